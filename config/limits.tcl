@@ -1,0 +1,28 @@
+# Machine-readable limits of whetstone-div, one source of truth for benches,
+# gates and tests. Every value is the whetstone-div specification's; the
+# section that states it is named beside it. Read with:
+#   source config/limits.tcl ;# sets ::wsd::limits (a dict)
+namespace eval ::wsd {}
+
+set ::wsd::limits [dict create \
+    spec_version 1 \
+    corners [dict create \
+        typ_1p20V_25C   [dict create mos mos_tt res res_typ temp 25  vdd 1.20 rc nominal] \
+        slow_1p08V_125C [dict create mos mos_ss res res_wcs temp 125 vdd 1.08 rc maximum] \
+        fast_1p32V_m40C [dict create mos mos_ff res res_bcs temp -40 vdd 1.32 rc minimum] \
+    ] \
+    corners_source {whetstone-div specification, §2} \
+    scl_swing [dict create \
+        design_V 0.40 \
+        min_V [dict create typ_1p20V_25C 0.35 slow_1p08V_125C 0.30] \
+    ] \
+    scl_swing_source {whetstone-div specification, §4} \
+    scl_input [dict create cm_below_vdd_V 0.20 amplitude_per_side_V 0.20] \
+    scl_input_source {whetstone-div specification, §4} \
+    scl_table_corners {typ_1p20V_25C slow_1p08V_125C} \
+    scl_table_corners_source {whetstone-div specification, §4 (table at typ and slow) and §8.3} \
+    drc_errors_max 0 \
+    drc_errors_max_source {whetstone-div specification, §8.1} \
+    ci_minutes_max 60 \
+    ci_minutes_max_source {whetstone-div specification, §8} \
+]

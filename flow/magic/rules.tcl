@@ -1,0 +1,32 @@
+# Layout rule values that the project's Magic generators draw to (um).
+# Each value is the kit's, from "SG13G2 Layout Rules, Rev. 0.4" (section and
+# rule name beside it); one source of truth for every generator.
+namespace eval ::wsd::rule {
+    variable grid          0.005 ;# manufacturing grid (Magic's internal unit here)
+    variable act_space     0.21  ;# §5.5 Act.b
+    variable act_ext       0.23  ;# §5.5 Act.c  source/drain extension past the gate
+    variable gat_width     0.13  ;# §5.8 Gat.a
+    variable gat_space     0.18  ;# §5.8 Gat.b
+    variable gat_endcap    0.18  ;# §5.8 Gat.c  GatPoly extension over Activ
+    variable gat_act_space 0.07  ;# §5.8 Gat.d  GatPoly space to Activ
+    variable cont          0.16  ;# §5.14 Cnt.a
+    variable cont_space    0.18  ;# §5.14 Cnt.b
+    variable act_enc_cont  0.07  ;# §5.14 Cnt.c
+    variable gat_enc_cont  0.07  ;# §5.14 Cnt.d
+    variable pcont_act     0.14  ;# §5.14 Cnt.e  Cont on GatPoly space to Activ
+    variable cont_gat      0.11  ;# §5.14 Cnt.f  Cont on Activ space to GatPoly
+    variable m1_width      0.16  ;# §5.16 M1.a
+    variable m1_space      0.18  ;# §5.16 M1.b
+    variable m1_space_wide 0.22  ;# §5.16 M1.e  (a line wider than 0.3 um)
+    variable m1_endcap     0.05  ;# §5.16 M1.c1 endcap enclosure of Cont
+    variable via           0.19  ;# §5.19 V1.a, §5.20 Vn.a
+    variable via_space     0.22  ;# §5.19 V1.b
+    variable mx_width      0.20  ;# §5.17 Mn.a
+    variable mx_space      0.21  ;# §5.17 Mn.b
+    variable mx_enc_via    0.005 ;# §5.17 Mn.c, §5.20 Vn.c enclosure of a via (Magic draws a via with it)
+    variable mx_area       0.144 ;# §5.17 Mn.d minimum Metal(n) area (um^2)
+    variable via_endcap    0.05  ;# §5.19 V1.c1, §5.17 Mn.c1 endcap enclosure of a via
+    variable psd_enc_rppd  0.18  ;# §6.3 Rppd.b pSD enclosure of the resistor's GatPoly
+    variable extb_enc_rppd 0.18  ;# §6.3 Rppd.d EXTBlock enclosure of the resistor's GatPoly
+    variable rppd_width    0.50  ;# §6.3 Rppd.a
+}

@@ -1,0 +1,270 @@
+# Independent cross-check of latch_sim's figures for wsd_scl_latch
+# (whetstone-div specification, §4 table figures, §8.3).
+#
+#   tclsh flow/sim/crosscheck_latch.tcl --netlist NETLIST --corner CORNER \
+#                                       --rundir DIR --results RESULTS.tcl
+#
+# Runs its own benches (decks and measures in flow/sim/crosscheck_lib.tcl,
+# none shared with latch_sim.tcl) on NETLIST at CORNER and compares each
+# figure of RESULTS.tcl (latch_sim's output for the same netlist and corner):
+#   swing         settled single-ended Q and QN levels at the end of two
+#                 long transparent phases (D high, D low) of a transient;
+#                 latch_sim takes them from .op
+#   supply        average current through a 0 V ammeter in the cell's
+#                 supply over the same static windows, the greater of the two
+#   clock-to-Q    a single-event transient per edge (CK falls, D changes
+#                 during hold, CK rises once), from the 50 % crossing of the
+#                 single-ended CK to the mean of the times at which the
+#                 single-ended Q and QN cross the middle of their own
+#                 settled levels (why not Q alone: see measure below);
+#                 latch_sim uses the differential zero crossings of CK and
+#                 Q in its long PRBS run
+# Tolerances: crosscheck_lib.tcl (::wsd::xc::tolerances, with reasons).
+# Bench conditions (tail current, load, input edge) are those RESULTS.tcl
+# records, so the figures are checked under the conditions they claim.
+# Writes into DIR: .spiceinit, xc_cell.spice, levels.sp, event.sp, their
+# logs and waveform text, and crosscheck.tcl (a dict: status PASS/FAIL,
+# corner, netlist, results, tolerances, measured and the checked figures).
+# Prints one PASS/FAIL line per figure (INFO where a rise/fall swap cannot
+# be told apart) and a closing count. Exit 0 when every figure agrees; 1 on
+# any miss, an unreadable or garbled input, a missing tool or an ngspice
+# failure; 2 on bad arguments.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here crosscheck_lib.tcl]
+
+proc usage {msg} {
+    puts stderr "crosscheck_latch: $msg"
+    puts stderr "usage: tclsh flow/sim/crosscheck_latch.tcl --netlist NETLIST --corner CORNER --rundir DIR --results RESULTS.tcl"
+    exit 2
+}
+
+set opts {}
+for {set i 0} {$i < $argc} {incr i} {
+    set a [lindex $argv $i]
+    switch -- $a {
+        --netlist - --corner - --rundir - --results {
+            if {$i + 1 >= $argc} { usage "$a needs a value" }
+            dict set opts [string range $a 2 end] [lindex $argv [incr i]]
+        }
+        default { usage "unknown argument '$a'" }
+    }
+}
+foreach k {netlist corner rundir results} {
+    if {![dict exists $opts $k]} { usage "--$k is required" }
+}
+
+set ::checks 0
+set ::failed 0
+proc report {status what detail} {
+    if {$status ne "INFO"} { incr ::checks }
+    if {$status eq "FAIL"} { incr ::failed }
+    puts "$status $what: $detail"
+}
+
+# Ends the run: the summary file only states PASS when nothing failed.
+proc finish {dir corner summary} {
+    set status [expr {$::failed || !$::checks ? "FAIL" : "PASS"}]
+    if {$dir ne ""} {
+        dict set summary status $status
+        dict set summary corner $corner
+        ::wsd::sim::write_results [file join $dir crosscheck.tcl] $summary
+    }
+    puts "crosscheck_latch: $corner: $::checks checks, $::failed failed"
+    exit [expr {$status eq "PASS" ? 0 : 1}]
+}
+
+proc stop {dir corner what msg} {
+    report FAIL $what $msg
+    finish $dir $corner {}
+}
+
+proc write_file {path text} {
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+# Runs ngspice on DIR/NAME.sp; any failure or error line in the log stops.
+proc run_ngspice {dir corner name} {
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec timeout 300 ngspice -b $name.sp > $log 2>@1} msg]
+    cd $here
+    if {$rc} { stop $dir $corner "ngspice $name" "ngspice on $dir/$name.sp failed ($msg); see $log" }
+    set f [open $log r]; set text [read $f]; close $f
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|failed!|singular|timestep too small} $line]} {
+            stop $dir $corner "ngspice $name" "ngspice on $dir/$name.sp reported '[string trim $line]'; see $log"
+        }
+    }
+}
+
+set corner [dict get $opts corner]
+set dir [file normalize [dict get $opts rundir]]
+set netlist [file normalize [dict get $opts netlist]]
+set respath [file normalize [dict get $opts results]]
+file mkdir $dir
+# A failed run must not leave an older run's outputs looking valid.
+foreach f {crosscheck.tcl levels.txt event.txt levels.log event.log} { file delete -force [file join $dir $f] }
+
+# ---- inputs
+if {[catch {::wsd::sim::load_limits} limits]} { stop $dir $corner "limits" $limits }
+if {[catch {::wsd::sim::corner_info $limits $corner} c]} { stop $dir $corner "corner" $c }
+if {[catch {::wsd::sim::read_results $respath} res]} { stop $dir $corner "read results" $res }
+foreach k {ib_A load_F} {
+    if {![dict exists $res $k] || ![::wsd::sim::is_number [dict get $res $k]] || [dict get $res $k] <= 0} {
+        stop $dir $corner "read results" "$respath: bench condition $k missing or not a positive number"
+    }
+}
+report PASS "read results" [::wsd::sim::project_path $respath]
+if {[dict get $res corner] ne $corner} {
+    stop $dir $corner "same corner" "results are for corner '[dict get $res corner]', the cross-check runs $corner"
+}
+if {[file normalize [dict get $res netlist]] ne $netlist} {
+    stop $dir $corner "same netlist" "results are of '[dict get $res netlist]', the cross-check runs $netlist"
+}
+report PASS "same corner and netlist" "$corner, [::wsd::sim::project_path $netlist]"
+if {![file readable $netlist]} { stop $dir $corner "netlist" "netlist missing or unreadable: $netlist" }
+
+set vdd [dict get $c vdd]
+# CML levels of §4, from limits.tcl: common mode VDD - cm_below, +- amplitude.
+set cm [expr {$vdd - [dict get $limits scl_input cm_below_vdd_V]}]
+set amp [dict get $limits scl_input amplitude_per_side_V]
+set vhi [expr {$cm + $amp}]
+set vlo [expr {$cm - $amp}]
+set ib [dict get $res ib_A]
+set load [dict get $res load_F]
+set edge [dict get $res stimulus edge_s]
+puts [format "crosscheck_latch: %s: tail current %g A, load %g F per output, input edges %g s, CML %.4g..%.4g V" \
+    $corner $ib $load $edge $vlo $vhi]
+
+set f [open $netlist r]; set text [read $f]; close $f
+if {[catch {::wsd::xc::netlist_for_ngspice $text $::wsd::sim::cell $::wsd::sim::ports} conv]} {
+    stop $dir $corner "netlist" "$netlist: $conv"
+}
+
+# ---- tools
+if {[auto_execok ngspice] eq ""} { stop $dir $corner "tools" "ngspice not found on PATH" }
+if {[auto_execok timeout] eq ""} { stop $dir $corner "tools" "timeout (coreutils) not found on PATH" }
+if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
+    stop $dir $corner "tools" "PDK_ROOT is unset or has no ihp-sg13g2 kit"
+}
+set ::env(PDK) ihp-sg13g2
+
+# ---- benches
+write_file [file join $dir .spiceinit] [::wsd::xc::spiceinit]
+write_file [file join $dir xc_cell.spice] \
+    "* $::wsd::sim::cell for ngspice, by flow/sim/crosscheck_latch.tcl from $netlist\n[dict get $conv spice]"
+set cell $::wsd::sim::cell
+set tail [dict get $conv tail_devices]
+write_file [file join $dir levels.sp] [::wsd::xc::levels_deck \
+    [::wsd::xc::deck_head "wsd_scl_latch cross-check, static levels" $corner $c $ib $tail] $c $vhi $vlo $edge $load $cell]
+write_file [file join $dir event.sp] [::wsd::xc::event_deck \
+    [::wsd::xc::deck_head "wsd_scl_latch cross-check, single clock events" $corner $c $ib $tail] $c $vhi $vlo $edge $load $cell]
+run_ngspice $dir $corner levels
+run_ngspice $dir $corner event
+
+# ---- measures
+proc measure {dir vhi vlo edge} {
+    set lv [::wsd::xc::read_wrdata [file join $dir levels.txt] {v(ql) v(qnl) i(vamml)}]
+    set t [dict get $lv time]
+    set m {}
+    foreach state {d1 d0} {
+        lassign [dict get $::wsd::xc::levels win_$state] a b
+        foreach {key col} {q v(ql) qn v(qnl)} {
+            lassign [::wsd::xc::settled_mean $t [dict get $lv $col] $a $b] v drift
+            if {abs($drift) > $::wsd::xc::settle_V} {
+                ::wsd::xc::fail "$key not settled in the $state window: drifts [format %.2g $drift] V"
+            }
+            dict set m ${key}_$state $v
+        }
+        lassign [::wsd::xc::settled_mean $t [dict get $lv i(vamml)] $a $b] i drift
+        if {abs($drift) > $::wsd::xc::settle_rel_I * abs($i)} {
+            ::wsd::xc::fail "supply current not settled in the $state window: drifts [format %.2g $drift] A"
+        }
+        dict set m i_$state $i
+    }
+    set fig [::wsd::xc::swing_figures [dict get $m q_d1] [dict get $m qn_d1] [dict get $m q_d0] [dict get $m qn_d0]]
+    dict set fig supply_A [::wsd::xc::supply_figure [dict get $m i_d1] [dict get $m i_d0]]
+    dict set fig levels $m
+
+    set ev [::wsd::xc::read_wrdata [file join $dir event.txt] {v(ck) v(qr) v(qnr) v(qf) v(qnf)}]
+    set t [dict get $ev time]
+    set te [dict get $::wsd::xc::event edge_s]
+    set tck [::wsd::xc::crossing $t [dict get $ev v(ck)] [expr {0.5 * ($vhi + $vlo)}] rise [expr {$te - $edge}]]
+    if {$tck eq ""} { ::wsd::xc::fail "CK never crosses its 50 % level after [format %.3g $te] s" }
+    # Clock-to-Q of an event: the mean of the times at which Q and QN each
+    # cross the middle of their own settled levels (high and low, taken
+    # after the rise and the fall event, both transparent again). Q alone
+    # would not do: on this cell Q's single-ended rise leads the
+    # differential crossing by about 6 ps and its fall lags by about as much
+    # (the side losing current rises with R_L*C, the one gaining it falls
+    # with I/C), so a Q-only delay differs from latch_sim's figure by more
+    # than the tolerance though both are right. The mean of the two
+    # single-ended crossings measures the same event by another method.
+    set mids {}
+    foreach {out hi_col lo_col} {q v(qr) v(qf) qn v(qnf) v(qnr)} {
+        set lv {}
+        foreach col [list $hi_col $lo_col] {
+            lassign [::wsd::xc::settled_mean $t [dict get $ev $col] {*}[dict get $::wsd::xc::event win_after]] v d
+            if {abs($d) > $::wsd::xc::settle_V} {
+                ::wsd::xc::fail "$col not settled after the clock edge: drifts [format %.2g $d] V"
+            }
+            lappend lv $v
+        }
+        lassign $lv hi lo
+        # Each event must move the output by at least half the static swing.
+        if {$hi - $lo < 0.5 * [dict get $fig swing_V]} {
+            ::wsd::xc::fail "[string toupper $out] ends at [format %.4f $hi] V and [format %.4f $lo] V after the two events: not a switch of at least half the static swing [format %.4f [dict get $fig swing_V]] V"
+        }
+        dict set mids $out [list $hi $lo [expr {0.5 * ($hi + $lo)}]]
+    }
+    foreach {kind qcol qncol qndir} {rise v(qr) v(qnr) fall fall v(qf) v(qnf) rise} {
+        set rec [dict create t_ck_s $tck]
+        set times {}
+        foreach {out col dir} [list q $qcol $kind qn $qncol $qndir] {
+            lassign [dict get $mids $out] hi lo mid
+            set w [dict get $ev $col]
+            # Start on the far side of the middle, a quarter swing away at least.
+            set before [::wsd::xc::window_mean $t $w {*}[dict get $::wsd::xc::event win_before]]
+            set away [expr {$dir eq "rise" ? $mid - $before : $before - $mid}]
+            if {$away < 0.25 * ($hi - $lo)} {
+                ::wsd::xc::fail "[string toupper $out] before the $kind event is [format %.4f $before] V, not on the far side of its 50 % level [format %.4f $mid] V"
+            }
+            set tx [::wsd::xc::crossing $t $w $mid $dir [expr {$te - $edge}]]
+            if {$tx eq ""} {
+                ::wsd::xc::fail "[string toupper $out] never crosses [format %.4f $mid] V going $dir after the clock edge of the $kind event"
+            }
+            lappend times $tx
+            dict set rec ${out}_mid_V $mid
+            dict set rec ${out}_before_V $before
+            dict set rec ${out}_delay_s [expr {$tx - $tck}]
+        }
+        dict set fig tclkq_${kind}_s [expr {0.5 * ([lindex $times 0] + [lindex $times 1]) - $tck}]
+        dict set fig event_$kind $rec
+    }
+    return $fig
+}
+if {[catch {measure $dir $vhi $vlo $edge} fig]} { stop $dir $corner "measure" $fig }
+puts [format "crosscheck_latch: %s measured: swing %.4f V (Q %.4f, QN %.4f), supply %.2f uA, clock-to-Q rise %.2f ps, fall %.2f ps" \
+    $corner [dict get $fig swing_V] [dict get $fig swing_q_V] [dict get $fig swing_qn_V] \
+    [expr {[dict get $fig supply_A] * 1e6}] [expr {[dict get $fig tclkq_rise_s] * 1e12}] \
+    [expr {[dict get $fig tclkq_fall_s] * 1e12}]]
+
+# ---- comparison
+set order {}
+foreach line [::wsd::xc::compare_all $fig $res] {
+    lassign $line status what detail
+    report $status "$what $corner" $detail
+    if {$what eq "clock-to-Q order"} { set order [list $status $detail] }
+}
+
+set measured {}
+set checked {}
+foreach k {swing_V swing_q_V swing_qn_V supply_A tclkq_rise_s tclkq_fall_s} {
+    dict set measured $k [format %.6g [dict get $fig $k]]
+    dict set checked $k [dict get $res $k]
+}
+finish $dir $corner [dict create netlist $netlist results $respath \
+    tolerances $::wsd::xc::tolerances measured $measured checked $checked order $order \
+    levels [dict get $fig levels] event_rise [dict get $fig event_rise] event_fall [dict get $fig event_fall]]

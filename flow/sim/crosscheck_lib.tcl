@@ -1,0 +1,451 @@
+# Pieces of the independent cross-check bench of wsd_scl_latch
+# (flow/sim/crosscheck_latch.tcl): netlist conversion, decks, waveform
+# measures and the comparison with latch_sim's results. Written apart from
+# latch_sim.tcl on purpose: it shares only the limits and results readers of
+# sim_lib.tcl, never latch_sim's netlist conversion, decks or measures, so a
+# fault in those shows up as a disagreement (whetstone-div specification,
+# §4 table figures, §8.3).
+
+namespace eval ::wsd {}
+if {![info exists ::wsd::root]} {
+    set ::wsd::root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+source [file join [file dirname [file normalize [info script]]] sim_lib.tcl]
+
+namespace eval ::wsd::xc {
+    # Tolerances of the comparison, relative to the cross-check's own value.
+    # Swing and supply current: both benches solve the same static state of
+    # the same netlist (here from a settled transient, there from .op); they
+    # agree to about 0.01 % on this cell, so 5 % leaves room for settling and
+    # solver tolerances while a factor of 2 (-50 % / +100 %) misses by 10x.
+    # Clock-to-Q: the two benches differ by design (mean of the single-ended
+    # 50 % crossings of Q and QN here, the differential zero crossing there;
+    # D changes 400 ps before the edge here, 250 ps there) by a few ps: 0.4 ps
+    # at typ and 2.7 ps at slow on the extracted cell, nearly all of it from
+    # the history, since the hold state still drifts at slow. 15 % (7 ps at
+    # 46 ps) covers that and still fails a factor of 2 by over 3x. The 3 ps
+    # floor covers delays under 20 ps, where 15 % shrinks to the 1 ps time
+    # step and the method difference; a factor of 2 of any delay above 6 ps
+    # still fails.
+    variable tolerances [dict create swing_rel 0.05 supply_rel 0.05 delay_rel 0.15 delay_abs_s 3e-12]
+
+    # A settled level: the means of the two halves of its window differ by
+    # no more than this (volts; relative for the current).
+    variable settle_V 1e-3
+    variable settle_rel_I 5e-3
+
+    # Static-levels bench (CK high, transparent): D goes high at d1_s and
+    # low at d0_s; each level is averaged over a window at the end of its
+    # phase, long after the output's RC (about 20 ps) has settled.
+    variable levels [dict create d1_s 0.2e-9 d0_s 3.0e-9 stop_s 6.0e-9 \
+        win_d1 {2.5e-9 2.9e-9} win_d0 {5.5e-9 5.9e-9} max_step_s 5e-12]
+
+    # Single-event bench: CK falls (hold) at hold_s, D changes at dchange_s,
+    # CK rises at edge_s; Q's level before the event is averaged over
+    # win_before, after it over win_after.
+    variable event [dict create hold_s 0.3e-9 dchange_s 0.6e-9 edge_s 1.0e-9 stop_s 2.0e-9 \
+        win_before {0.85e-9 0.95e-9} win_after {1.7e-9 2.0e-9} max_step_s 0.5e-12]
+}
+
+proc ::wsd::xc::fail {msg} {
+    return -code error -errorcode {WSD XC} $msg
+}
+
+# ---------------------------------------------------------------- selections
+# Each worst/least/greatest pick of the cross-check is one of these procs so
+# that tests/sim.test can feed it unequal inputs in both orders.
+
+# Swings from the settled levels: Q's and QN's own, and the least of the two
+# (the one the §4 limit applies to).
+proc ::wsd::xc::swing_figures {q_d1 qn_d1 q_d0 qn_d0} {
+    set swing_q [expr {$q_d1 - $q_d0}]
+    set swing_qn [expr {$qn_d0 - $qn_d1}]
+    return [dict create swing_q_V $swing_q swing_qn_V $swing_qn swing_V [expr {min($swing_q, $swing_qn)}]]
+}
+
+# Supply current: the greater of the two static states' currents drawn.
+proc ::wsd::xc::supply_figure {i_d1 i_d0} {
+    return [expr {max($i_d1, $i_d0)}]
+}
+
+# Delay tolerance: the larger of the relative and the absolute one.
+proc ::wsd::xc::delay_tolerance {measured} {
+    variable tolerances
+    return [expr {max([dict get $tolerances delay_rel] * abs($measured), [dict get $tolerances delay_abs_s])}]
+}
+
+# A rise/fall swap can be told apart only when the two measured delays
+# differ by more than the larger of their tolerances.
+proc ::wsd::xc::swap_resolvable {m_rise m_fall} {
+    set tol [expr {max([delay_tolerance $m_rise], [delay_tolerance $m_fall])}]
+    return [expr {abs($m_rise - $m_fall) > $tol}]
+}
+
+# ---------------------------------------------------------------- comparison
+
+# One figure: {ok deviation tolerance}; the deviation and tolerance are in
+# the figure's unit, the tolerance relative to the cross-check's value.
+proc ::wsd::xc::compare_figure {measured reported rel {abs_floor 0.0}} {
+    set dev [expr {abs($reported - $measured)}]
+    set tol [expr {max($rel * abs($measured), $abs_floor)}]
+    return [list [expr {$dev <= $tol}] $dev $tol]
+}
+
+# Compares the cross-check's figures (dict: swing_V swing_q_V swing_qn_V
+# supply_A tclkq_rise_s tclkq_fall_s) with a results dict of latch_sim.
+# Returns a list of {STATUS name detail}, STATUS PASS, FAIL or INFO.
+proc ::wsd::xc::compare_all {measured results} {
+    variable tolerances
+    set out {}
+    foreach {key label unit scale rel} {
+        swing_V     "swing"        V  1   swing_rel
+        swing_q_V   "swing Q"      V  1   swing_rel
+        swing_qn_V  "swing QN"     V  1   swing_rel
+        supply_A    "supply"       uA 1e6 supply_rel
+    } {
+        set m [dict get $measured $key]
+        if {![dict exists $results $key] || ![::wsd::sim::is_number [dict get $results $key]]} {
+            set shown [expr {[dict exists $results $key] ? "'[dict get $results $key]'" : "(none)"}]
+            lappend out [list FAIL $label "results value $shown missing or not a number"]
+            continue
+        }
+        set r [dict get $results $key]
+        lassign [compare_figure $m $r [dict get $tolerances $rel]] ok dev tol
+        lappend out [list [expr {$ok ? "PASS" : "FAIL"}] $label [format \
+            "cross-check %.4g %s, results %.4g %s, off by %.3f %% (tolerance %g %%)" \
+            [expr {$m * $scale}] $unit [expr {$r * $scale}] $unit \
+            [expr {$m != 0 ? 100.0 * $dev / abs($m) : 1e9}] [expr {100 * [dict get $tolerances $rel]}]]]
+    }
+    set have_delays 1
+    foreach kind {rise fall} {
+        set key tclkq_${kind}_s
+        set m [dict get $measured $key]
+        set label "clock-to-Q $kind"
+        if {![dict exists $results $key] || ![::wsd::sim::is_number [dict get $results $key]]} {
+            lappend out [list FAIL $label "results value missing or not a number"]
+            set have_delays 0
+            continue
+        }
+        set r [dict get $results $key]
+        lassign [compare_figure $m $r [dict get $tolerances delay_rel] [dict get $tolerances delay_abs_s]] ok dev tol
+        lappend out [list [expr {$ok ? "PASS" : "FAIL"}] $label [format \
+            "cross-check %.2f ps, results %.2f ps, off by %.2f ps (tolerance %.2f ps: %g %% or %g ps, whichever is larger)" \
+            [expr {$m * 1e12}] [expr {$r * 1e12}] [expr {$dev * 1e12}] [expr {$tol * 1e12}] \
+            [expr {100 * [dict get $tolerances delay_rel]}] [expr {[dict get $tolerances delay_abs_s] * 1e12}]]]
+    }
+    if {$have_delays} {
+        lappend out [order_check [dict get $measured tclkq_rise_s] [dict get $measured tclkq_fall_s] \
+            [dict get $results tclkq_rise_s] [dict get $results tclkq_fall_s]]
+    }
+    return $out
+}
+
+# Rise and fall in the right places: when the measured pair is resolvable,
+# the results pair must lie nearer to it straight than swapped.
+proc ::wsd::xc::order_check {m_rise m_fall r_rise r_fall} {
+    set both [format "cross-check rise %.2f ps, fall %.2f ps; results rise %.2f ps, fall %.2f ps" \
+        [expr {$m_rise * 1e12}] [expr {$m_fall * 1e12}] [expr {$r_rise * 1e12}] [expr {$r_fall * 1e12}]]
+    if {![swap_resolvable $m_rise $m_fall]} {
+        return [list INFO "clock-to-Q order" "$both: rise and fall differ by less than their tolerance, so this bench cannot tell a swap of rise and fall apart (a symmetric cell)"]
+    }
+    set straight [expr {abs($r_rise - $m_rise) + abs($r_fall - $m_fall)}]
+    set swapped [expr {abs($r_rise - $m_fall) + abs($r_fall - $m_rise)}]
+    if {$swapped < $straight} {
+        return [list FAIL "clock-to-Q order" "$both: the results' rise and fall match the cross-check swapped"]
+    }
+    return [list PASS "clock-to-Q order" "$both: the results' rise and fall are in their places"]
+}
+
+# ---------------------------------------------------------------- netlist
+
+# Text the kit's ngspice models read, from a netlist holding .subckt CELL
+# (hand CDL with M/R devices, or Magic's X-device extraction with C
+# parasitics). Kit devices given as M or R become X calls; everything else
+# is kept. Returns {spice TEXT tail_devices {{name params} ...}}; the tail
+# devices are the cell's top-level MOS devices whose gate is VBIAS.
+proc ::wsd::xc::netlist_for_ngspice {text cell ports} {
+    set mos {sg13_lv_nmos sg13_lv_pmos}
+    # Logical lines: comments dropped, '+' continuations joined, Magic's
+    # floating-node remarks ("$ **FLOATING", bare "**FLOATING") removed.
+    set lines {}
+    set n 0
+    foreach raw [split [string map [list \r ""] $text] \n] {
+        incr n
+        set line [string trim $raw]
+        if {$line eq "" || [string match {\**} $line]} continue
+        regsub {\s+\$.*$} $line "" line
+        regsub {\s+\*\*FLOATING$} $line "" line
+        regsub -all {\s*=\s*} $line = line
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} { fail "netlist line $n: continuation of nothing" }
+            lset lines end 1 "[lindex $lines end 1] [string trim [string range $line 1 end]]"
+        } else {
+            lappend lines [list $n $line]
+        }
+    }
+    set out {}
+    set inside ""
+    set found 0
+    set tail {}
+    foreach l $lines {
+        lassign $l n line
+        set tok [regexp -all -inline {\S+} $line]
+        set head [string tolower [lindex $tok 0]]
+        switch -glob -- $head {
+            .subckt {
+                if {$inside ne ""} { fail "netlist line $n: .subckt inside .subckt" }
+                set inside [string tolower [lindex $tok 1]]
+                if {$inside eq [string tolower $cell]} {
+                    incr found
+                    if {[string tolower [lrange $tok 2 end]] ne [string tolower $ports]} {
+                        fail "netlist line $n: $cell ports are '[lrange $tok 2 end]', expected '$ports'"
+                    }
+                }
+                lappend out $line
+                continue
+            }
+            .ends {
+                if {$inside eq ""} { fail "netlist line $n: .ends without .subckt" }
+                set inside ""
+                lappend out $line
+                continue
+            }
+            .end { break }
+            .* { fail "netlist line $n: control line not handled: $line" }
+        }
+        if {$inside eq ""} { fail "netlist line $n: element outside a .subckt: $line" }
+        # Split nodes/model from name=value parameters.
+        set pos [lsearch -all -inline -not [lrange $tok 1 end] *=*]
+        set params [lsearch -all -inline [lrange $tok 1 end] *=*]
+        set model [string tolower [lindex $pos end]]
+        switch -- [string index $head 0] {
+            m {
+                if {[llength $pos] != 5 || $model ni $mos} { fail "netlist line $n: MOS not handled: $line" }
+                set line "X$line"
+            }
+            r {
+                if {$model eq "rppd"} {
+                    if {[llength $pos] != 4} { fail "netlist line $n: rppd needs a b body: $line" }
+                    set line "X$line"
+                } elseif {[llength $pos] != 3 || [llength $params] || ![::wsd::sim::is_spice_number $model]} {
+                    fail "netlist line $n: resistor not handled: $line"
+                }
+            }
+            c {
+                if {[llength $pos] != 3 || [llength $params] || ![::wsd::sim::is_spice_number $model]} {
+                    fail "netlist line $n: capacitor not handled: $line"
+                }
+            }
+            x {}
+            default { fail "netlist line $n: element not handled: $line" }
+        }
+        if {$inside eq [string tolower $cell] && $model in $mos && [llength $pos] == 5
+                && [string tolower [lindex $pos 1]] eq "vbias"} {
+            lappend tail [list [lindex $tok 0] $model $params]
+        }
+        lappend out $line
+    }
+    if {$inside ne ""} { fail "netlist ends inside .subckt $inside" }
+    if {$found != 1} { fail "netlist holds $found definitions of .subckt $cell, expected 1" }
+    if {![llength $tail]} {
+        fail "no top-level MOS device of $cell has its gate on VBIAS (the bias replica copies them)"
+    }
+    return [dict create spice [join $out \n]\n tail_devices $tail]
+}
+
+# ---------------------------------------------------------------- decks
+
+proc ::wsd::xc::spiceinit {} {
+    set s "* Written by flow/sim/crosscheck_latch.tcl for this run folder.\n"
+    append s "set ngbehavior=hsa\nset num_threads=1\n"
+    append s "setcs sourcepath = ( \$sourcepath \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models )\n"
+    foreach o {psp103 psp103_nqs r3_cmc mosvar} {
+        append s "osdi '\$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$o.osdi'\n"
+    }
+    return $s
+}
+
+# Corner models, the cell and the bias: I_B into a diode-connected copy of
+# each tail device, device for device as the netlist states it.
+# rshunt gives nodes joined only by capacitance (floating extracted metal) a
+# DC path: 1 TOhm to ground on every node, 1 pA at 1 V.
+proc ::wsd::xc::deck_head {title corner c ib tail} {
+    set s "* $title, corner $corner (whetstone-div specification, sections 2, 4 and 8.3)\n"
+    append s "* generated by flow/sim/crosscheck_latch.tcl\n"
+    append s ".lib cornerMOSlv.lib [dict get $c mos]\n"
+    append s ".lib cornerRES.lib [dict get $c res]\n"
+    append s ".temp [dict get $c temp]\n"
+    append s ".option rshunt=1e12\n"
+    append s ".include xc_cell.spice\n"
+    append s "VBIASSUP vbsup 0 [dict get $c vdd]\n"
+    append s "IBIAS vbsup vbias $ib\n"
+    set i 0
+    foreach dev $tail {
+        lassign $dev name model params
+        append s "XREP$i vbias vbias 0 0 $model [join $params]\n"
+        incr i
+    }
+    return $s
+}
+
+# One DUT with its own supply; the supply current flows through a 0 V
+# ammeter whose current is positive when the cell draws.
+proc ::wsd::xc::dut {tag vdd load cell} {
+    set s "VSUP$tag sup$tag 0 $vdd\n"
+    append s "VAMM$tag sup$tag vdd$tag 0\n"
+    append s "XDUT$tag d$tag dn$tag ck ckn q$tag qn$tag vbias vdd$tag 0 $cell\n"
+    append s "CLQ$tag q$tag 0 $load\nCLQN$tag qn$tag 0 $load\n"
+    return $s
+}
+
+# PWL of a signal stepping between levels at given centre times.
+proc ::wsd::xc::pwl {name node v0 steps edge} {
+    set s "$name $node 0 PWL(0 $v0"
+    set v $v0
+    foreach st $steps {
+        lassign $st t vnew
+        append s [format " %.6e %.6f %.6e %.6f" [expr {$t - $edge / 2.0}] $v [expr {$t + $edge / 2.0}] $vnew]
+        set v $vnew
+    }
+    return "$s)\n"
+}
+
+proc ::wsd::xc::levels_deck {head c vhi vlo edge load cell} {
+    variable levels
+    set s $head
+    append s "* Static levels: CK high (transparent); D low at the start, high from d1, low from d0.\n"
+    append s "VCK ck 0 $vhi\nVCKN ckn 0 $vlo\n"
+    set d1 [dict get $levels d1_s]
+    set d0 [dict get $levels d0_s]
+    append s [pwl VDL dL $vlo [list [list $d1 $vhi] [list $d0 $vlo]] $edge]
+    append s [pwl VDNL dnL $vhi [list [list $d1 $vlo] [list $d0 $vhi]] $edge]
+    append s [dut L [dict get $c vdd] $load $cell]
+    append s ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append s [format "tran %.3e %.6e 0 %.3e\n" [dict get $levels max_step_s] [dict get $levels stop_s] [dict get $levels max_step_s]]
+    append s "wrdata levels.txt v(qL) v(qnL) i(VAMML)\n"
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# Two DUTs on the same clock, each sees one event: R has D going 0 -> 1
+# during hold (Q rises at the CK edge), F has D going 1 -> 0 (Q falls).
+proc ::wsd::xc::event_deck {head c vhi vlo edge load cell} {
+    variable event
+    set s $head
+    append s "* Single event: CK falls (hold), D changes, CK rises once.\n"
+    set th [dict get $event hold_s]
+    set te [dict get $event edge_s]
+    set td [dict get $event dchange_s]
+    append s [pwl VCK ck $vhi [list [list $th $vlo] [list $te $vhi]] $edge]
+    append s [pwl VCKN ckn $vlo [list [list $th $vhi] [list $te $vlo]] $edge]
+    append s [pwl VDR dR $vlo [list [list $td $vhi]] $edge]
+    append s [pwl VDNR dnR $vhi [list [list $td $vlo]] $edge]
+    append s [pwl VDF dF $vhi [list [list $td $vlo]] $edge]
+    append s [pwl VDNF dnF $vlo [list [list $td $vhi]] $edge]
+    append s [dut R [dict get $c vdd] $load $cell]
+    append s [dut F [dict get $c vdd] $load $cell]
+    append s ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append s [format "tran %.3e %.6e 0 %.3e\n" [dict get $event max_step_s] [dict get $event stop_s] [dict get $event max_step_s]]
+    append s "wrdata event.txt v(ck) v(qR) v(qnR) v(qF) v(qnF)\n"
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# ---------------------------------------------------------------- waveforms
+
+# Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames:
+# a header "time NAME ...", then rows of numbers. Every row must hold one
+# finite number per column and time must not run backwards.
+# Returns a dict: column name (lower case) -> list of values.
+proc ::wsd::xc::read_wrdata {path names} {
+    if {![file readable $path]} { fail "ngspice wrote no $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    set rows [split [string trim $text] \n]
+    set header [string tolower [regexp -all -inline {\S+} [lindex $rows 0]]]
+    set want [string tolower [linsert $names 0 time]]
+    if {$header ne $want} { fail "$path: header '$header', expected '$want'" }
+    set ncol [llength $want]
+    for {set i 0} {$i < $ncol} {incr i} { set col($i) {} }
+    set n 1
+    set last -1e300
+    foreach row [lrange $rows 1 end] {
+        incr n
+        set v [regexp -all -inline {\S+} $row]
+        if {[llength $v] != $ncol} { fail "$path line $n: [llength $v] values, expected $ncol" }
+        for {set i 0} {$i < $ncol} {incr i} {
+            if {![::wsd::sim::is_number [lindex $v $i]]} {
+                fail "$path line $n: '[lindex $v $i]' is not a number"
+            }
+            lappend col($i) [lindex $v $i]
+        }
+        if {[lindex $v 0] < $last} { fail "$path line $n: time runs backwards" }
+        set last [lindex $v 0]
+    }
+    if {$n < 3} { fail "$path: no data rows" }
+    set d {}
+    set i 0
+    foreach name $want { dict set d $name $col($i); incr i }
+    return $d
+}
+
+# Value of the piecewise-linear waveform at time t.
+proc ::wsd::xc::value_at {ts ys t} {
+    set n [llength $ts]
+    if {$t < [lindex $ts 0] || $t > [lindex $ts end]} { fail "time $t s outside the waveform" }
+    for {set i 1} {$i < $n} {incr i} {
+        set t1 [lindex $ts $i]
+        if {$t1 >= $t} {
+            set t0 [lindex $ts [expr {$i - 1}]]
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            if {$t1 == $t0} { return $y1 }
+            return [expr {$y0 + double($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $ys end]
+}
+
+# Time average of the piecewise-linear waveform over [a, b] (trapezoids).
+proc ::wsd::xc::window_mean {ts ys a b} {
+    if {!($b > $a)} { fail "empty averaging window \[$a, $b\]" }
+    if {$a < [lindex $ts 0] || $b > [lindex $ts end]} {
+        fail "averaging window \[$a, $b\] s outside the waveform \[[lindex $ts 0], [lindex $ts end]\] s"
+    }
+    set pts [list [list $a [value_at $ts $ys $a]]]
+    foreach t $ts y $ys {
+        if {$t > $a && $t < $b} { lappend pts [list $t $y] }
+    }
+    lappend pts [list $b [value_at $ts $ys $b]]
+    set area 0.0
+    for {set i 1} {$i < [llength $pts]} {incr i} {
+        lassign [lindex $pts [expr {$i - 1}]] t0 y0
+        lassign [lindex $pts $i] t1 y1
+        set area [expr {$area + 0.5 * ($y0 + $y1) * ($t1 - $t0)}]
+    }
+    return [expr {$area / ($b - $a)}]
+}
+
+# Mean over a window and its drift (second half's mean minus the first's).
+proc ::wsd::xc::settled_mean {ts ys a b} {
+    set mid [expr {0.5 * ($a + $b)}]
+    return [list [window_mean $ts $ys $a $b] \
+        [expr {[window_mean $ts $ys $mid $b] - [window_mean $ts $ys $a $mid]}]]
+}
+
+# First time at or after `from` where the waveform crosses `level` going
+# up (rise) or down (fall), by linear interpolation; "" when it never does.
+proc ::wsd::xc::crossing {ts ys level dir from} {
+    set n [llength $ts]
+    for {set i 1} {$i < $n} {incr i} {
+        set t1 [lindex $ts $i]
+        if {$t1 < $from} continue
+        set t0 [lindex $ts [expr {$i - 1}]]
+        set y0 [lindex $ys [expr {$i - 1}]]
+        set y1 [lindex $ys $i]
+        set hit [expr {$dir eq "rise" ? ($y0 < $level && $y1 >= $level) : ($y0 > $level && $y1 <= $level)}]
+        if {!$hit} continue
+        set t [expr {$t0 + double($level - $y0) * ($t1 - $t0) / ($y1 - $y0)}]
+        if {$t >= $from} { return $t }
+    }
+    return ""
+}

@@ -1,0 +1,80 @@
+# config/limits.tcl against the whetstone-div specification's own values,
+# read from the copy of the specification in tests/fixtures (CI also checks
+# that copy against the specification beside the clone).
+package require tcltest 2
+namespace import -force ::tcltest::*
+namespace eval ::wsd {}
+if {![info exists ::wsd::root]} {set ::wsd::root [file normalize [file dirname [info script]]/..]}
+source [file join $::wsd::root config limits.tcl]
+
+namespace eval ::wsd::spec {
+    variable text [exec cat [file join $::wsd::root tests fixtures whetstone-div-specification-v1.md]]
+    # Body of section N (from "## §N " to the next "## ").
+    proc section {n} {
+        variable text
+        set start [string first "\n## §$n " $text]
+        if {$start < 0} { error "specification has no §$n" }
+        set end [string first "\n## " $text [expr {$start + 1}]]
+        if {$end < 0} { set end end }
+        return [string range $text $start $end]
+    }
+    # Section N with its white space folded to single spaces.
+    proc prose {n} { regsub -all {\s+} [section $n] " " }
+    # Rows of the first markdown table of section N, as lists of cells.
+    proc table {n} {
+        set rows {}
+        foreach line [split [section $n] \n] {
+            if {![string match "|*|" [string trim $line]]} continue
+            if {[regexp {^\|[-| ]+\|$} [string trim $line]]} continue
+            set cells {}
+            foreach c [lrange [split [string trim $line] |] 1 end-1] { lappend cells [string trim $c] }
+            lappend rows $cells
+        }
+        return [lrange $rows 1 end]
+    }
+}
+
+test limits-corners-match-spec {every corner of §2 with its MOS and RES sections, temperature, VDD and RC rules} -body {
+    set got {}
+    foreach row [::wsd::spec::table 2] {
+        lassign $row name mos res temp vdd rc
+        regexp {^(-?[0-9.]+) C$} $temp -> t
+        regexp {^([0-9.]+) V$} $vdd -> v
+        set mine [dict get $::wsd::limits corners $name]
+        lappend got [expr {[dict get $mine mos] eq $mos && [dict get $mine res] eq $res
+            && [dict get $mine temp] == $t && [dict get $mine vdd] == $v && [dict get $mine rc] eq $rc}]
+    }
+    list [llength [dict keys [dict get $::wsd::limits corners]]] $got
+} -result {3 {1 1 1}}
+
+test limits-swing-match-spec {the §4 swing limits (typ, slow) and the design swing} -body {
+    set s [::wsd::spec::prose 4]
+    regexp {I_B\*R_L is ([0-9.]+) V by design} $s -> design
+    regexp {>= ([0-9.]+) V at typ and >= ([0-9.]+) V at slow} $s -> typ slow
+    set m [dict get $::wsd::limits scl_swing]
+    list [expr {[dict get $m design_V] == $design}] \
+         [expr {[dict get $m min_V typ_1p20V_25C] == $typ}] \
+         [expr {[dict get $m min_V slow_1p08V_125C] == $slow}]
+} -result {1 1 1}
+
+test limits-cml-input-match-spec {the §4 bench input levels} -body {
+    set s [::wsd::spec::prose 4]
+    regexp {common mode VDD - ([0-9.]+) V, ([0-9.]+) V amplitude per side} $s -> cm amp
+    set m [dict get $::wsd::limits scl_input]
+    list [expr {[dict get $m cm_below_vdd_V] == $cm}] [expr {[dict get $m amplitude_per_side_V] == $amp}]
+} -result {1 1}
+
+test limits-ci-minutes-match-spec {the §8 CI time limit} -body {
+    regexp {CI ends within ([0-9]+) minutes} [::wsd::spec::prose 8] -> m
+    expr {[dict get $::wsd::limits ci_minutes_max] == $m}
+} -result 1
+
+test limits-garbled-spec-fails {a specification without §2 makes the comparison fail, not pass} -body {
+    set saved $::wsd::spec::text
+    set ::wsd::spec::text [string map {"## §2 " "## x2 "} $saved]
+    set rc [catch {::wsd::spec::table 2} msg]
+    set ::wsd::spec::text $saved
+    list $rc $msg
+} -result {1 {specification has no §2}}
+
+if {![info exists ::wsd::in_runner]} {cleanupTests}

@@ -1,0 +1,60 @@
+# The unmet list (UNMET.md) names every cell of the whetstone-div
+# specification (§3, §4) that has no folder under cells/ yet, and names no
+# cell as unbuilt that is built.
+package require tcltest 2
+namespace import -force ::tcltest::*
+namespace eval ::wsd {}
+if {![info exists ::wsd::root]} {set ::wsd::root [file normalize [file dirname [info script]]/..]}
+
+namespace eval ::wsd::unmet {
+    variable spec [exec cat [file join $::wsd::root tests fixtures whetstone-div-specification-v1.md]]
+    variable list [exec cat [file join $::wsd::root UNMET.md]]
+    # Cell names of the specification's text: "wsd_fill_1, _2, _4" expands
+    # the short forms on the last full name's stem.
+    proc spec_cells {text} {
+        set cells {}
+        set stem ""
+        foreach tok [regexp -all -inline {\mwsd_[a-z0-9_]+|(?:^|\s)_[0-9]+\M} $text] {
+            set tok [string trim $tok]
+            if {[string match wsd_* $tok]} {
+                lappend cells $tok
+                regsub {_[0-9]+$} $tok {} stem
+            } elseif {$stem ne ""} {
+                lappend cells $stem$tok
+            }
+        }
+        lsort -unique [lsearch -all -inline -not -regexp $cells {^wsd_(site|)$}]
+    }
+    proc listed {cell} { variable list; expr {[string first "\[cell $cell\]" $list] >= 0} }
+    proc built {cell} { file isdirectory [file join $::wsd::root cells $cell] }
+}
+
+test unmet-spec-cells-parsed {the specification names the 22 cells of §3 and §4} -body {
+    llength [::wsd::unmet::spec_cells $::wsd::unmet::spec]
+} -result 22
+
+test unmet-every-unbuilt-cell-listed {each specification cell is built or on the unmet list} -body {
+    set missing {}
+    foreach c [::wsd::unmet::spec_cells $::wsd::unmet::spec] {
+        if {![::wsd::unmet::built $c] && ![::wsd::unmet::listed $c]} { lappend missing $c }
+    }
+    set missing
+} -result {}
+
+test unmet-no-built-cell-listed {no built cell stands on the unmet list as a cell not built} -body {
+    set wrong {}
+    foreach c [::wsd::unmet::spec_cells $::wsd::unmet::spec] {
+        if {[::wsd::unmet::built $c] && [::wsd::unmet::listed $c]} { lappend wrong $c }
+    }
+    set wrong
+} -result {}
+
+test unmet-check-catches-a-dropped-row {a list without the wsd_inv_2 row fails the check} -body {
+    set saved $::wsd::unmet::list
+    regsub {\n- \[cell wsd_inv_2\][^\n]*} $saved {} ::wsd::unmet::list
+    set r [expr {[::wsd::unmet::built wsd_inv_2] || [::wsd::unmet::listed wsd_inv_2]}]
+    set ::wsd::unmet::list $saved
+    set r
+} -result 0
+
+if {![info exists ::wsd::in_runner]} {cleanupTests}
