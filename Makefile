@@ -42,7 +42,7 @@ $(MAG): $(CELL_DIR)/layout.tcl $(ROOT)/flow/magic/paint.tcl $(ROOT)/flow/magic/r
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && WSD_ROOT=$(ROOT) WSD_CELL=$(CELL) WSD_PARAMS='$(CELL_PARAMS)' \
 	    $(MAGIC) $(ROOT)/flow/magic/draw_cell.tcl > draw.log 2>&1 || { tail -5 draw.log; exit 1; }
-	@test -s $@ || { echo "layout: Magic wrote no $(CELL).mag (see $(BUILD)/layout/draw.log)"; exit 1; }
+	@test -s $@ || { grep -h 'draw_cell:' $(BUILD)/layout/draw.log; echo "layout: Magic wrote no $(CELL).mag (see $(BUILD)/layout/draw.log)"; exit 1; }
 $(GDS): $(MAG) $(ROOT)/flow/klayout/add_extblock.py
 	cd $(BUILD)/layout && WSD_CELL=$(CELL) $(MAGIC) $(ROOT)/flow/magic/write_gds.tcl > gds.log 2>&1
 	@test -s $(BUILD)/layout/$(CELL)_magic.gds || { echo "layout: Magic wrote no GDS"; exit 1; }

@@ -34,18 +34,36 @@ namespace eval ::wsd::spec {
     }
 }
 
-test limits-corners-match-spec {every corner of §2 with its MOS and RES sections, temperature, VDD and RC rules} -body {
-    set got {}
-    foreach row [::wsd::spec::table 2] {
+# One flag per §2 corner row: 1 when LIMITS holds that corner with the
+# row's MOS and RES sections, temperature, VDD and RC rules.
+proc ::wsd::spec::corner_flags {limits} {
+    set flags {}
+    foreach row [table 2] {
         lassign $row name mos res temp vdd rc
-        regexp {^(-?[0-9.]+) C$} $temp -> t
-        regexp {^([0-9.]+) V$} $vdd -> v
-        set mine [dict get $::wsd::limits corners $name]
-        lappend got [expr {[dict get $mine mos] eq $mos && [dict get $mine res] eq $res
+        if {![regexp {^(-?[0-9.]+) C$} $temp -> t] || ![regexp {^([0-9.]+) V$} $vdd -> v]} {
+            error "unparsed §2 row: $row"
+        }
+        if {![dict exists $limits corners $name]} { lappend flags 0; continue }
+        set mine [dict get $limits corners $name]
+        lappend flags [expr {[dict get $mine mos] eq $mos && [dict get $mine res] eq $res
             && [dict get $mine temp] == $t && [dict get $mine vdd] == $v && [dict get $mine rc] eq $rc}]
     }
-    list [llength [dict keys [dict get $::wsd::limits corners]]] $got
+    return $flags
+}
+
+test limits-corners-match-spec {every corner of §2 with its MOS and RES sections, temperature, VDD and RC rules} -body {
+    list [llength [dict keys [dict get $::wsd::limits corners]]] [::wsd::spec::corner_flags $::wsd::limits]
 } -result {3 {1 1 1}}
+
+test limits-corners-one-value-off {one corner's VDD 10 mV off, or its RC rules paired wrongly, is flagged on that corner alone} -body {
+    set l $::wsd::limits; dict set l corners slow_1p08V_125C vdd 1.09
+    set a [::wsd::spec::corner_flags $l]
+    set l $::wsd::limits; dict set l corners fast_1p32V_m40C rc maximum
+    set b [::wsd::spec::corner_flags $l]
+    set l $::wsd::limits; dict unset l corners typ_1p20V_25C
+    set c [::wsd::spec::corner_flags $l]
+    list $a $b $c
+} -result {{1 0 1} {1 1 0} {0 1 1}}
 
 test limits-swing-match-spec {the §4 swing limits (typ, slow) and the design swing} -body {
     set s [::wsd::spec::prose 4]

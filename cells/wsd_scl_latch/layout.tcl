@@ -15,18 +15,18 @@
 # with keys of wsd_scl_latch::defaults; draws into the current edit cell.
 
 namespace eval wsd_scl_latch {
-    # Tail current is set by the tail size here and by I_B (the bias the
-    # benches feed to the VBIAS replica); loads by the rppd size. Default:
-    # I_B 300 uA, R_L = rppd 0.5 x 2.3 um (about 1.32 kOhm typ): I_B*R_L 0.40 V.
+    # Sizes in um (W summed over fingers). The tail current is set by the
+    # tail size and by the bias I_B that the benches feed to a replica of the
+    # tail (default 300 uA, flow/sim/sim_lib.tcl); the load by the rppd size:
+    # R_L = rppd 0.5 x 2.3 um, about 1.32 kOhm at typ, so I_B*R_L = 0.40 V.
     variable defaults {
         pair_w  4.0
-        latch_w 4.0
+        latch_w 6.0
         clk_w   6.0
         tail_w  16.0
         tail_l  0.5
         rl_w    0.5
         rl_l    2.3
-        ib      300e-6
     }
     # Finger counts are fixed by the floorplan's routing.
     variable fingers {pair 2 latch 1 clk 2 tail 2}
@@ -61,9 +61,10 @@ proc wsd_scl_latch::draw {args} {
     set bus_ntrk  [expr {$y_clk1 + 0.30 + $trk/2.0}]
     set bus_nlat  [expr {$bus_ntrk + $trk + 0.30}]
     set y_pair    [expr {$bus_nlat + $trk/2.0 + 0.30}]
-    set y_pair1   [expr {$y_pair + max($fw_pair, $fw_latch)}]
-    set y_gate    [expr {$y_pair1 + 0.20 + $pad/2.0}]         ;# pair gate contacts
-    set y_res0    [expr {max($y_gate + $pad/2.0 + 0.65 + 0.43, $y_tail + $fw_tail + 0.60 + 0.43)}]
+    # gate contacts 0.20 um above each pair's diffusion
+    set y_gate_d  [expr {$y_pair + $fw_pair + 0.20 + $pad/2.0}]   ;# tracking pair
+    set y_gate    [expr {$y_pair + $fw_latch + 0.20 + $pad/2.0}]  ;# hold pair
+    set y_res0    [expr {max(max($y_gate, $y_gate_d) + $pad/2.0 + 0.65 + 0.43, $y_tail + $fw_tail + 0.60 + 0.43)}]
     set y_res1    [expr {$y_res0 + $rl_l}]
     set y_vdd0    [expr {$y_res1 + 0.43 + 0.45}]
     set height    [expr {$y_vdd0 + $rail_h}]
@@ -99,17 +100,17 @@ proc wsd_scl_latch::draw {args} {
     poly_contact $c_r1 $yb
 
     # ---- tracking pair [ntrk | D | QN | D | ntrk | DN | Q | DN | ntrk] ----
-    set gtop [expr {$y_gate + $pad/2.0}]
+    set gtop [expr {$y_gate_d + $pad/2.0}]
     set d [nmos_row $x_pair $y_pair $fw_pair $lmin 4 [expr {$y_pair - $::wsd::rule::gat_endcap}] $gtop]
     lassign [dict get $d centres] d_r0 d_r1 d_r2 d_r3 d_r4
     set dgx0 [dict get $d gx0]; set dgx1 [dict get $d gx1]
-    rect poly [lindex $dgx0 0] [expr {$y_gate - $pad/2.0}] [lindex $dgx1 1] $gtop
-    rect poly [lindex $dgx0 2] [expr {$y_gate - $pad/2.0}] [lindex $dgx1 3] $gtop
-    poly_contact $d_r1 $y_gate
-    poly_contact $d_r3 $y_gate
+    rect poly [lindex $dgx0 0] [expr {$y_gate_d - $pad/2.0}] [lindex $dgx1 1] $gtop
+    rect poly [lindex $dgx0 2] [expr {$y_gate_d - $pad/2.0}] [lindex $dgx1 3] $gtop
+    poly_contact $d_r1 $y_gate_d
+    poly_contact $d_r3 $y_gate_d
 
     # ---- hold pair [QN | gate Q | nlat | gate QN | Q] ----
-    set h [nmos_row $x_latch $y_pair $fw_latch $lmin 2 [expr {$y_pair - $::wsd::rule::gat_endcap}] $gtop]
+    set h [nmos_row $x_latch $y_pair $fw_latch $lmin 2 [expr {$y_pair - $::wsd::rule::gat_endcap}] [expr {$y_gate + $pad/2.0}]]
     lassign [dict get $h centres] h_r0 h_r1 h_r2
     set hgx0 [dict get $h gx0]; set hgx1 [dict get $h gx1]
     set h_gq  [expr {([lindex $hgx0 0] + [lindex $hgx1 0]) / 2.0 - 0.06}]
@@ -178,8 +179,8 @@ proc wsd_scl_latch::draw {args} {
     set ht [expr {$trk / 2.0}]
     set i 0
     foreach {name layer x0 y0 x1 y1} [list \
-            D     m1 [expr {$d_r1 - $hp}] [expr {$y_gate - $hp}] [expr {$d_r1 + $hp}] [expr {$y_gate + $hp}] \
-            DN    m1 [expr {$d_r3 - $hp}] [expr {$y_gate - $hp}] [expr {$d_r3 + $hp}] [expr {$y_gate + $hp}] \
+            D     m1 [expr {$d_r1 - $hp}] [expr {$y_gate_d - $hp}] [expr {$d_r1 + $hp}] [expr {$y_gate_d + $hp}] \
+            DN    m1 [expr {$d_r3 - $hp}] [expr {$y_gate_d - $hp}] [expr {$d_r3 + $hp}] [expr {$y_gate_d + $hp}] \
             CK    m1 [expr {$c_r1 - $hp}] [expr {$yb - $hp}] [expr {$c_r1 + $hp}] [expr {$yb + $hp}] \
             CKN   m1 [expr {$c_r2 - $hp}] $bar_hi [expr {$c_r2 + $hp}] [expr {$bar_hi + $pad}] \
             Q     m2 [expr {$d_r3 - $hp}] [expr {$y_q - $ht}] [expr {$h_r2 + $hp}] [expr {$y_q + $ht}] \

@@ -20,8 +20,8 @@ RRL2 VDD Q VSS rppd w=0.5u l=2.3u b=0
 MMD1 QN D NTRK VSS sg13_lv_nmos W=4u L=0.13u ng=2
 MMD2 Q DN NTRK VSS sg13_lv_nmos W=4u L=0.13u ng=2
 * regenerative (hold) pair, cross-coupled
-MML1 QN Q NLAT VSS sg13_lv_nmos W=4u L=0.13u ng=1
-MML2 Q QN NLAT VSS sg13_lv_nmos W=4u L=0.13u ng=1
+MML1 QN Q NLAT VSS sg13_lv_nmos W=6u L=0.13u ng=1
+MML2 Q QN NLAT VSS sg13_lv_nmos W=6u L=0.13u ng=1
 * clock pair: CK steers the tail to the tracking pair, CKN to the hold pair
 MMC1 NTRK CK NTAIL VSS sg13_lv_nmos W=6u L=0.13u ng=2
 MMC2 NLAT CKN NTAIL VSS sg13_lv_nmos W=6u L=0.13u ng=2

@@ -21,7 +21,7 @@ export PDK=ihp-sg13g2
 run_drc="$PDK_ROOT/$PDK/libs.tech/klayout/tech/drc/run_drc.py"
 [ -f "$run_drc" ] || fail "kit DRC script not found: $run_drc"
 [ -n "${PYTHON_EXE:-}" ] || fail "PYTHON_EXE is not set"
-[ -x "$PYTHON_EXE" ] || fail "PYTHON_EXE is not an executable file: $PYTHON_EXE"
+command -v "$PYTHON_EXE" >/dev/null 2>&1 || fail "PYTHON_EXE is not an executable: $PYTHON_EXE"
 # run_drc.py starts 'klayout -b' from PATH for every deck.
 command -v klayout >/dev/null 2>&1 || fail "klayout not found on PATH"
 command -v tclsh >/dev/null 2>&1 || fail "tclsh not found on PATH (limits are read with it)"

@@ -22,7 +22,7 @@ export PDK=ihp-sg13g2
 run_lvs="$PDK_ROOT/$PDK/libs.tech/klayout/tech/lvs/run_lvs.py"
 [ -f "$run_lvs" ] || fail "kit LVS script not found: $run_lvs"
 [ -n "${PYTHON_EXE:-}" ] || fail "PYTHON_EXE is not set"
-[ -x "$PYTHON_EXE" ] || fail "PYTHON_EXE is not an executable file: $PYTHON_EXE"
+command -v "$PYTHON_EXE" >/dev/null 2>&1 || fail "PYTHON_EXE is not an executable: $PYTHON_EXE"
 # run_lvs.py starts 'klayout -b' from PATH.
 command -v klayout >/dev/null 2>&1 || fail "klayout not found on PATH"
 [ -f "$gds" ] || fail "GDS not found: $gds"

@@ -95,13 +95,18 @@ bias) runs on its own Metal3 track across the cell; VDD and VSS are Metal1
 rails; the cell has its own substrate taps under the VSS rail.
 
 Default sizing (`cells/wsd_scl_latch/layout.tcl`): tail sg13_lv_nmos
-16 um / 0.5 um, clock pair 6 um, tracking pair 4 um, hold pair 4 um (all
+16 um / 0.5 um, clock pair 6 um, tracking pair 4 um, hold pair 6 um (all
 L = 0.13 um), loads rppd 0.5 x 2.3 um (about 1.32 kOhm at typ), I_B 300 uA,
-so I_B*R_L = 0.40 V. The cell is 7.93 x 15.71 um.
+so I_B*R_L = 0.40 V. The cell is 7.93 x 17.71 um. The hold pair is 6 um:
+in schematic runs of the benches, a 2 um pair lost its state at typ and slow
+when D changed during hold (the clock pair's off side still conducts with
+0.4 V of differential clock), and a 4 um pair held but its differential
+output sagged to about 0.20 V at slow; 6 um kept about 0.33 V.
 
 Figures from `make` (run 2026-12-17, `make sim CELL=wsd_scl_latch` on the
-extraction with parasitics; the table with its bench conditions is
-`cells/wsd_scl_latch/table.md`): swing 0.362 V at typ and 0.347 V at slow
-(limits 0.35 and 0.30 V), supply current 281 uA and 248 uA, clock-to-Q
-about 46 ps and 45 ps. The benches bias VBIAS from a diode-connected replica
-of the tail fed with I_B; the bias cell is not built yet.
+extraction with parasitics; the table with its bench conditions and the
+independent cross-check is `cells/wsd_scl_latch/table.md`): swing 0.362 V at
+typ and 0.348 V at slow (limits 0.35 and 0.30 V), supply current 281 uA and
+248 uA, clock-to-Q 59 ps and 64 ps. The benches bias VBIAS from a
+diode-connected replica of the tail fed with I_B; the bias cell is not built
+yet.

@@ -32,10 +32,9 @@ The only cell built so far is wsd_scl_latch (issue 2).
 
 ## Figures and views not built or not met
 - [figure wsd_scl_latch max toggle rate] §4 maximum toggle rate in the latch's table — not measured yet (the table gives swing, supply current and clock-to-Q delay at typ and slow)
-- [figure wsd_scl_latch independent re-simulation] guide: each figure of the latch's table compared with an independent simulation — see the note in cells/wsd_scl_latch/table.md for which figures have one
+- [figure wsd_scl_latch clock-to-Q edge order] the independent bench (flow/sim/crosscheck_latch.tcl) re-measures every figure of the table, but the Q-rising and Q-falling delays of this symmetric cell differ by about 0.3 ps, less than its tolerance, so a swap of those two columns would not be caught — listed until a bench can tell them apart
 - [view Liberty] §3, §8.5 Liberty at all three corners for row cells, figures within 1 % / 0.5 ps of regenerated, one arc per cell re-simulated within 5 % / 2 ps — not built yet (no row cells)
 - [view Verilog from Liberty] §3, §8.5 Verilog models with delays from Liberty — not built yet
-- [gate abutment array DRC] §8.1 DRC on an abutment array of each cell — not built yet (single-cell DRC only)
 - [gate routed block] §8.4 OpenSTA reads Liberty; OpenROAD places and routes a block of every row cell; merged GDS DRC and LVS — not built yet
 - [constraints §10] back-end SDC (0.60 ns clock, 0.05 ns input transition, 5 fF load, 0.10 ns I/O delay, derates 0.95/1.05, max transition 0.15 ns, max capacitance 50 fF, max fanout 8, corner-RC pairs) and its test against the specification — not built yet
 - [corner fast_1p32V_m40C] §2 fast corner — in config/limits.tcl, not simulated for the latch (§4 asks its table at typ and slow only); needed by Liberty later
@@ -45,7 +44,6 @@ The only cell built so far is wsd_scl_latch (issue 2).
 - [phase 2 §11] flicker term eq. (13), tail transfer function eq. (12), E-TSPC 2/3 cell, modular programmable divider chain, corner and temperature sweeps by make target — not built yet
 
 ## Faults of §9 not built
-
 - [fault Liberty delay halved] — no Liberty yet
 - [fault tspc D/clock swapped] — no wsd_tspc_div2 yet
 - [fault loop min/max swapped] — no sizing loop yet
