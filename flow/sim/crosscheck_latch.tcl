@@ -152,7 +152,7 @@ if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_R
 set ::env(PDK) ihp-sg13g2
 
 # ---- benches
-write_file [file join $dir .spiceinit] [::wsd::xc::spiceinit]
+write_file [file join $dir .spiceinit] [::wsd::sim::spiceinit flow/sim/crosscheck_latch.tcl]
 write_file [file join $dir xc_cell.spice] \
     "* $::wsd::sim::cell for ngspice, by flow/sim/crosscheck_latch.tcl from $netlist\n[dict get $conv spice]"
 set cell $::wsd::sim::cell

@@ -1,9 +1,10 @@
 # Pieces of the independent cross-check bench of wsd_scl_latch
 # (flow/sim/crosscheck_latch.tcl): netlist conversion, decks, waveform
 # measures and the comparison with latch_sim's results. Written apart from
-# latch_sim.tcl on purpose: it shares only the limits and results readers of
-# sim_lib.tcl, never latch_sim's netlist conversion, decks or measures, so a
-# fault in those shows up as a disagreement (whetstone-div specification,
+# latch_sim.tcl on purpose: it shares only the limits and results readers and
+# the run folder's .spiceinit (the kit's model set-up) of sim_lib.tcl, never
+# latch_sim's netlist conversion, decks or measures, so a fault in those
+# shows up as a disagreement (whetstone-div specification,
 # §4 table figures, §8.3).
 
 namespace eval ::wsd {}
@@ -254,16 +255,6 @@ proc ::wsd::xc::netlist_for_ngspice {text cell ports} {
 }
 
 # ---------------------------------------------------------------- decks
-
-proc ::wsd::xc::spiceinit {} {
-    set s "* Written by flow/sim/crosscheck_latch.tcl for this run folder.\n"
-    append s "set ngbehavior=hsa\nset num_threads=1\n"
-    append s "setcs sourcepath = ( \$sourcepath \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models )\n"
-    foreach o {psp103 psp103_nqs r3_cmc mosvar} {
-        append s "osdi '\$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$o.osdi'\n"
-    }
-    return $s
-}
 
 # Corner models, the cell and the bias: I_B into a diode-connected copy of
 # each tail device, device for device as the netlist states it.

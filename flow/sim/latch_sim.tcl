@@ -77,7 +77,7 @@ proc main {opts} {
     set ev [::wsd::sim::stimulus_events $stim]
     set tail [dict get $conv tail]
 
-    write_file [file join $dir .spiceinit] [spiceinit]
+    write_file [file join $dir .spiceinit] [::wsd::sim::spiceinit flow/sim/latch_sim.tcl]
     set common [deck_common $corner $c $ib $vhi $vlo $tail]
     write_file [file join $dir dc.sp] [dc_deck $common $vhi $vlo]
     write_file [file join $dir tran.sp] [tran_deck $common $stim $ev $vhi $vlo]
@@ -150,18 +150,6 @@ proc write_file {path text} {
     set f [open $path w]
     puts -nonewline $f $text
     close $f
-}
-
-# Each run folder gets its own .spiceinit (CI runs with an empty HOME). The
-# kit paths go through $PDK_ROOT, which ngspice expands, one thread per run.
-proc spiceinit {} {
-    set s "* Written by flow/sim/latch_sim.tcl for this run folder.\n"
-    append s "set ngbehavior=hsa\nset num_threads=1\n"
-    append s "setcs sourcepath = ( \$sourcepath \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models )\n"
-    foreach o {psp103 psp103_nqs r3_cmc mosvar} {
-        append s "osdi '\$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$o.osdi'\n"
-    }
-    return $s
 }
 
 # Corner, supplies, bias replica, cell and rated load; the input sources

@@ -571,3 +571,16 @@ proc ::wsd::sim::project_path {path} {
     if {[string first $root/ $p] == 0} { return [string range $p [string length $root/] end] }
     return $p
 }
+
+# The .spiceinit of a run folder (CI runs with an empty HOME, so ngspice must
+# find one beside the deck). Kit paths go through $PDK_ROOT, which ngspice
+# expands; one thread per run. WRITER names the script in its first line.
+proc ::wsd::sim::spiceinit {writer} {
+    set s "* Written by $writer for this run folder.\n"
+    append s "set ngbehavior=hsa\nset num_threads=1\n"
+    append s "setcs sourcepath = ( \$sourcepath \$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models )\n"
+    foreach o {psp103 psp103_nqs r3_cmc mosvar} {
+        append s "osdi '\$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$o.osdi'\n"
+    }
+    return $s
+}
