@@ -2,7 +2,8 @@
 # §4 swing and CML inputs, §8.3 extraction gate).
 #
 #   tclsh flow/sim/latch_sim.tcl --netlist NETLIST --corner CORNER --rundir DIR
-#                                [--ib 300e-6] [--deck-only]
+#                                [--ib 300e-6] [--model MODEL.v] [--deck-only]
+#                                [--fmax-lo HZ] [--fmax-hi HZ] [--fmax-steps N]
 #
 # NETLIST holds .subckt wsd_scl_latch D DN CK CKN Q QN VBIAS VDD VSS (hand
 # CDL or Magic ext2spice output). CORNER is a key of the corners in
@@ -10,9 +11,21 @@
 # cell.spice (kit devices as X calls), .spiceinit, dc.sp, tran.sp,
 # tb_latch.v (the Verilog bench of the same stimulus), their logs and
 # results.tcl. --deck-only writes the files but runs nothing.
-# Exit 0 on success; 1 on any failure (ngspice missing or failing, a
-# measure missing or not a number, an unrecognised netlist line); 2 on
-# bad arguments.
+#
+# Maximum toggle rate (whetstone-div specification, §4): bisection between
+# --fmax-lo and --fmax-hi (default 1 GHz .. 40 GHz) in --fmax-steps steps
+# (default 12; see ::wsd::sim::toggle in sim_lib.tcl for the bench and the
+# pass criterion). Each run writes toggle_NN.sp (NN: 01 the lower bound, 02
+# the upper one, then the bisection steps), its log and toggle_NN.out; the
+# Verilog model (MODEL.v, default cells/wsd_scl_latch/wsd_scl_latch.v) gives
+# the expected bits of each run. results.tcl gets fmax_Hz (highest passing
+# frequency), fmax_fail_Hz (the failing one just above it), their
+# resolution, the amplitude ratio at fmax, both runs' samples and the DC
+# levels they are judged against.
+# Exit 0 on success; 1 on any failure (ngspice, iverilog or vvp missing or
+# failing, a measure missing or not a number, an unrecognised netlist line,
+# the lower bound of the toggle search failing or its upper bound passing);
+# 2 on bad arguments.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here sim_lib.tcl]
@@ -29,11 +42,14 @@ proc die {msg} {
 }
 
 # ---------------------------------------------------------------- arguments
-set opts [dict create ib $::wsd::sim::default_ib_A deck_only 0]
+set opts [dict create ib $::wsd::sim::default_ib_A deck_only 0 \
+    model [file join $::wsd::root cells $::wsd::sim::cell $::wsd::sim::cell.v] \
+    fmax-lo [dict get $::wsd::sim::toggle lo_Hz] fmax-hi [dict get $::wsd::sim::toggle hi_Hz] \
+    fmax-steps [dict get $::wsd::sim::toggle steps]]
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
-        --netlist - --corner - --rundir - --ib {
+        --netlist - --corner - --rundir - --ib - --model - --fmax-lo - --fmax-hi - --fmax-steps {
             if {$i + 1 >= $argc} { usage "$a needs a value" }
             dict set opts [string range $a 2 end] [lindex $argv [incr i]]
         }
@@ -46,6 +62,15 @@ foreach k {netlist corner rundir} {
 }
 set ib [dict get $opts ib]
 if {![::wsd::sim::is_number $ib] || $ib <= 0} { usage "--ib '$ib' is not a positive number" }
+foreach k {fmax-lo fmax-hi} {
+    if {![::wsd::sim::is_number [dict get $opts $k]] || [dict get $opts $k] <= 0} {
+        usage "--$k '[dict get $opts $k]' is not a positive number"
+    }
+}
+if {[dict get $opts fmax-hi] <= [dict get $opts fmax-lo]} { usage "--fmax-hi must be above --fmax-lo" }
+if {![string is integer -strict [dict get $opts fmax-steps]] || [dict get $opts fmax-steps] < 1} {
+    usage "--fmax-steps '[dict get $opts fmax-steps]' is not a positive integer"
+}
 
 # Everything below reports a failure through die, never a Tcl trace.
 proc main {opts} {
@@ -62,7 +87,10 @@ proc main {opts} {
     if {![file readable $netlist]} { die "netlist missing or unreadable: $netlist" }
     file mkdir $dir
     # A failed run must not leave an older run's outputs looking valid.
-    foreach f {results.tcl dc.out tran.out dc.log tran.log} { file delete -force [file join $dir $f] }
+    foreach f [concat {results.tcl dc.out tran.out dc.log tran.log} \
+            [glob -nocomplain -directory $dir -tails toggle_*]] {
+        file delete -force [file join $dir $f]
+    }
 
     set f [open $netlist r]; set text [read $f]; close $f
     file copy -force $netlist [file join $dir netlist_source.spice]
@@ -82,6 +110,9 @@ proc main {opts} {
     write_file [file join $dir dc.sp] [dc_deck $common $vhi $vlo]
     write_file [file join $dir tran.sp] [tran_deck $common $stim $ev $vhi $vlo]
     write_file [file join $dir tb_latch.v] [::wsd::sim::verilog_tb $stim [dict get $ev sample_times]]
+    # The toggle bench at the search's lower bound, for inspection.
+    set lo [dict get $opts fmax-lo]
+    write_file [file join $dir toggle_01.sp] [toggle_deck $common [::wsd::sim::toggle_stimulus $lo] $vhi $vlo toggle_01.out]
     if {[dict get $opts deck_only]} {
         puts "latch_sim: decks written to $dir (--deck-only, nothing run)"
         return
@@ -90,6 +121,12 @@ proc main {opts} {
     # Tools: ngspice first, so a missing simulator is what the message names.
     if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH" }
     if {[auto_execok timeout] eq ""} { die "timeout (coreutils) not found on PATH" }
+    # The toggle search needs the model in Icarus Verilog.
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} { die "$tool not found on PATH" }
+    }
+    set model [file normalize [dict get $opts model]]
+    if {![file readable $model]} { die "model file missing: $model" }
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2]} {
         die "PDK_ROOT is unset or has no ihp-sg13g2 kit"
     }
@@ -119,6 +156,24 @@ proc main {opts} {
         lappend vdiff [format %.4f $v]
     }
 
+    # d. Maximum toggle rate.
+    set dc_levels [dict create]
+    foreach k {q_d1 qn_d1 q_d0 qn_d0} { dict set dc_levels $k [dict get $dcv $k] }
+    set dc_diff [::wsd::sim::dc_differential $dc_levels]
+    set ::toggle_run 0
+    set search [::wsd::sim::fmax_search [list toggle_simulate $dir $common $vhi $vlo $model $dc_diff] \
+        [dict get $opts fmax-lo] [dict get $opts fmax-hi] [dict get $opts fmax-steps]]
+    set runs {}
+    foreach run [dict get $search runs] {
+        lassign $run f r
+        lappend runs [list $f [dict get $r pass] [dict get $r mismatches] [format %.4f [dict get $r ratio]]]
+    }
+    set fmax_search [dict create lo_Hz [dict get $opts fmax-lo] hi_Hz [dict get $opts fmax-hi] \
+        steps [dict get $opts fmax-steps]]
+    dict for {k v} $::wsd::sim::toggle {
+        if {$k ni {lo_Hz hi_Hz steps}} { dict set fmax_search $k $v }
+    }
+
     set results [dict create \
         corner $corner \
         netlist $netlist \
@@ -137,12 +192,26 @@ proc main {opts} {
         cml_high_V $vhi cml_low_V $vlo \
         tail_replica $tail tail_source [dict get $conv tail_source] \
         floating_nodes [dict get $conv floating_nodes] \
+        fmax_Hz [dict get $search pass_Hz] \
+        fmax_fail_Hz [dict get $search fail_Hz] \
+        fmax_amplitude_ratio [format %.4f [dict get $search pass_run ratio]] \
+        fmax_resolution_Hz [dict get $search resolution_Hz] \
+        fmax_search $fmax_search \
+        dc_levels_V $dc_levels \
+        dc_diff_V [format %.6g $dc_diff] \
+        fmax_pass_run [run_record [dict get $search pass_run]] \
+        fmax_fail_run [run_record [dict get $search fail_run]] \
+        fmax_runs $runs \
     ]
     ::wsd::sim::write_results [file join $dir results.tcl] $results
     puts [format "latch_sim: %s swing %.4f V (Q %.4f, QN %.4f), supply %.1f uA, tclkq rise %.1f ps fall %.1f ps, %d samples" \
         $corner $swing $swing_q $swing_qn [expr {$supply * 1e6}] \
         [expr {[dict get $trv tclkq_rise] * 1e12}] [expr {[dict get $trv tclkq_fall] * 1e12}] \
         [llength $samples]]
+    puts [format "latch_sim: %s maximum toggle rate %.3f GHz (amplitude %.1f %% of DC there), fails at %.3f GHz (%s); %d runs, resolution %.3g MHz" \
+        $corner [expr {[dict get $search pass_Hz] / 1e9}] [expr {100 * [dict get $search pass_run ratio]}] \
+        [expr {[dict get $search fail_Hz] / 1e9}] [::wsd::sim::toggle_describe [dict get $search fail_run]] \
+        [llength $runs] [expr {[dict get $search resolution_Hz] / 1e6}]]
     puts "latch_sim: wrote [file join $dir results.tcl]"
 }
 
@@ -229,6 +298,78 @@ proc tran_deck {common stim ev vhi vlo} {
     for {set j 0} {$j < $i} {incr j} { append s "echo \"s$j \$&s$j\" >> tran.out\n" }
     append s "quit\n.endc\n.end\n"
     return $s
+}
+
+# Toggle bench at one frequency: the common part, the CML trapezoid sources
+# of STIM and a measure of V(Q) - V(QN) at each of its sample instants,
+# written to OUTFILE.
+proc toggle_deck {common stim vhi vlo outfile} {
+    set ev [::wsd::sim::stimulus_events $stim]
+    set edge [dict get $stim edge_s]
+    set d0 [dict get $ev d_initial]
+    set dch [dict get $ev d_changes]
+    set ckch [dict get $ev ck_changes]
+    set s $common
+    append s [format "* Toggle bench at %.6g GHz: D alternates every clock period; edges %.4g ps (period/10).\n" \
+        [expr {1e-9 / [dict get $stim period_s]}] [expr {$edge * 1e12}]]
+    append s [::wsd::sim::pwl_source VD d $d0 $dch $edge $vhi $vlo]\n
+    append s [::wsd::sim::pwl_source VDN dn [expr {!$d0}] [::wsd::sim::invert_changes $dch] $edge $vhi $vlo]\n
+    append s [::wsd::sim::pwl_source VCK ck [dict get $ev ck_initial] $ckch $edge $vhi $vlo]\n
+    append s [::wsd::sim::pwl_source VCKN ckn [expr {![dict get $ev ck_initial]}] [::wsd::sim::invert_changes $ckch] $edge $vhi $vlo]\n
+    append s ".control\n"
+    # Time step a 200th of the period (a 400th moved the amplitude by 1e-4 of DC).
+    set step [expr {[dict get $stim period_s] / 200.0}]
+    append s [format "tran %.6e %.6e 0 %.6e\n" $step [dict get $ev t_stop] $step]
+    append s "let qdiff = v(q) - v(qn)\n"
+    set i 0
+    foreach t [::wsd::sim::toggle_sample_times $stim] {
+        append s [format "meas tran s%d FIND qdiff AT=%.9e\n" $i $t]
+        incr i
+    }
+    append s "echo \"s0 \$&s0\" > $outfile\n"
+    for {set j 1} {$j < $i} {incr j} { append s "echo \"s$j \$&s$j\" >> $outfile\n" }
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# One run of the toggle search at frequency F: ngspice on its own deck, the
+# model on the same stimulus, the verdict. Returns the verdict dict with the
+# run's frequency, stimulus, sample times, sampled bits and voltages.
+proc toggle_simulate {dir common vhi vlo model dc_diff f} {
+    set name [format toggle_%02d [incr ::toggle_run]]
+    set stim [::wsd::sim::toggle_stimulus $f]
+    set times [::wsd::sim::toggle_sample_times $stim]
+    write_file [file join $dir $name.sp] [toggle_deck $common $stim $vhi $vlo $name.out]
+    run_ngspice $dir $name
+    set names {}
+    for {set i 0} {$i < [llength $times]} {incr i} { lappend names s$i }
+    set vals [read_values [file join $dir $name.out] $names]
+    set samples {}
+    set vdiff {}
+    foreach k $names {
+        set v [dict get $vals $k]
+        lappend samples [expr {$v > 0 ? 1 : 0}]
+        lappend vdiff [format %.5f $v]
+    }
+    if {[catch {::wsd::sim::model_samples $model $stim $times [file join $dir model_$name]} expected]} {
+        die "model on the toggle stimulus at $f Hz: $expected"
+    }
+    set r [::wsd::sim::toggle_verdict $samples $expected $vdiff $dc_diff]
+    puts [format "latch_sim: toggle %s %.4f GHz: %s (%s)" $name [expr {$f / 1e9}] \
+        [expr {[dict get $r pass] ? "pass" : "fail"}] [::wsd::sim::toggle_describe $r]]
+    return [dict merge $r [dict create f_Hz $f stimulus $stim sample_times $times samples $samples \
+        sample_vdiff_V $vdiff]]
+}
+
+# The part of a toggle run the results keep.
+proc run_record {r} {
+    set out {}
+    foreach k {f_Hz stimulus sample_times samples sample_vdiff_V mismatches amplitude_V ratio} {
+        set v [dict get $r $k]
+        if {$k in {amplitude_V ratio}} { set v [format %.6g $v] }
+        dict set out $k $v
+    }
+    return $out
 }
 
 # Runs ngspice on DIR/NAME.sp in DIR; fails on a non-zero exit, a timeout,

@@ -35,8 +35,11 @@ namespace eval ::wsd::sim {
 
     # Keys every results file must hold, and the ones that must be numbers.
     variable required_keys {corner netlist swing_V swing_q_V swing_qn_V supply_A
-        tclkq_rise_s tclkq_fall_s samples sample_times stimulus}
-    variable number_keys {swing_V swing_q_V swing_qn_V supply_A tclkq_rise_s tclkq_fall_s}
+        tclkq_rise_s tclkq_fall_s samples sample_times stimulus
+        fmax_Hz fmax_fail_Hz fmax_amplitude_ratio fmax_resolution_Hz fmax_search
+        dc_levels_V fmax_pass_run fmax_fail_run}
+    variable number_keys {swing_V swing_q_V swing_qn_V supply_A tclkq_rise_s tclkq_fall_s
+        fmax_Hz fmax_fail_Hz fmax_amplitude_ratio fmax_resolution_Hz}
 
     # One stimulus description, expanded by stimulus_events for both the
     # ngspice sources and the Verilog testbench. D holds bit k from the middle
@@ -50,6 +53,33 @@ namespace eval ::wsd::sim {
         sample_lead_s 50e-12 \
         d_bits {1 0 0 1 0 1 1 0 0 1 1 1 1 1 0 0 0 1 1 0 1 1 1 0 1 0 1 0 0 0 0 1 0} \
     ]
+
+    # Maximum toggle rate (whetstone-div specification, §4: "the highest
+    # input frequency at which the cell divides (or follows) correctly over a
+    # fixed count of cycles with the differential output amplitude >= 50 % of
+    # its DC value"). For the latch: clock at f, D alternating every clock
+    # period and changing in the middle of the hold phase (where a divider's
+    # master sees its D change), so Q is a square wave at f/2.
+    #   lo_Hz hi_Hz steps   bisection between fixed bounds in a fixed count
+    #                       of steps: resolution (hi - lo) / 2^steps, 9.52 MHz.
+    #                       The lower bound must pass, the upper one fail.
+    #   warmup_periods      clock periods run before the first sample.
+    #   count_periods       periods sampled after them, one sample each.
+    #   edge_per_period     inputs are CML trapezoids (fast-edged square
+    #                       waves, not sines) whose linear 0-100 % edges take
+    #                       this fraction of the clock period.
+    #   lead_per_period     each sample lies this fraction of a period before
+    #                       a rising clock crossing: at the end of the hold
+    #                       phase, before the clock's edge begins (it starts
+    #                       edge/2 = 0.05 periods before the crossing), where a
+    #                       following latch (a divider's slave) takes the
+    #                       output. The end of the transparent phase is only
+    #                       the state the hold pair then regenerates.
+    #                       stimulus_events needs edge < lead < period/8.
+    #   amplitude_ratio_min the §4 50 %: the least |V(Q) - V(QN)| over the
+    #                       samples against the DC differential value.
+    variable toggle [dict create lo_Hz 1e9 hi_Hz 40e9 steps 12 warmup_periods 4 count_periods 16 \
+        edge_per_period 0.1 lead_per_period 0.11 amplitude_ratio_min 0.50]
 }
 
 # Error with a message and no Tcl stack noise for the scripts' callers.
@@ -510,6 +540,186 @@ proc ::wsd::sim::dc_figures {dcv} {
 # single-ended ones of a results dict.
 proc ::wsd::sim::gated_swing {r} {
     return [expr {min([dict get $r swing_V], [dict get $r swing_q_V], [dict get $r swing_qn_V])}]
+}
+
+# ---------------------------------------------------------------- toggle rate
+
+# Stimulus description (the form stimulus_events reads) of the toggle bench
+# at clock frequency F: D is 1 in clock period 0, 0 in period 1, ..., each
+# change in the middle of a hold phase; CK starts high (transparent).
+proc ::wsd::sim::toggle_stimulus {f} {
+    variable toggle
+    if {![is_number $f] || $f <= 0} { fail "toggle frequency '$f' is not a positive number" }
+    set period [expr {1.0 / $f}]
+    set periods [expr {[dict get $toggle warmup_periods] + [dict get $toggle count_periods]}]
+    # Bit k is D's value through phase k (see stimulus_events): phases 2m
+    # and 2m+1 make period m.
+    set bits {}
+    for {set k 0} {$k <= 2 * $periods} {incr k} { lappend bits [expr {($k / 2) % 2 == 0}] }
+    return [dict create period_s $period \
+        edge_s [expr {[dict get $toggle edge_per_period] * $period}] \
+        sample_lead_s [expr {[dict get $toggle lead_per_period] * $period}] \
+        d_bits $bits]
+}
+
+# Sample times of the toggle bench: one per counted clock period, at the
+# end of its hold phase (sample_lead_s before the next rising clock crossing).
+proc ::wsd::sim::toggle_sample_times {stim} {
+    variable toggle
+    set ev [stimulus_events $stim]
+    set period [dict get $stim period_s]
+    set lead [dict get $stim sample_lead_s]
+    set warm [dict get $toggle warmup_periods]
+    set count [dict get $toggle count_periods]
+    set times {}
+    for {set m $warm} {$m < $warm + $count} {incr m} {
+        set t [expr {($m + 1) * $period - $lead}]
+        if {$t > [dict get $ev t_stop]} { fail "toggle stimulus is shorter than [expr {$warm + $count}] clock periods" }
+        lappend times [format %.10g $t]
+    }
+    return $times
+}
+
+# DC differential value of the corner: |V(Q) - V(QN)| in the two static
+# transparent states (D high, D low), the larger of the two, so the 50 %
+# threshold is the stricter one. DCV: q_d1 qn_d1 q_d0 qn_d0.
+proc ::wsd::sim::dc_differential {dcv} {
+    foreach k {q_d1 qn_d1 q_d0 qn_d0} {
+        if {![dict exists $dcv $k] || ![is_number [dict get $dcv $k]]} { fail "DC levels lack '$k'" }
+    }
+    set d1 [expr {[dict get $dcv q_d1] - [dict get $dcv qn_d1]}]
+    set d0 [expr {[dict get $dcv qn_d0] - [dict get $dcv q_d0]}]
+    if {$d1 <= 0 || $d0 <= 0} {
+        fail "DC differential output not positive in both states (D high [format %.4g $d1] V, D low [format %.4g $d0] V)"
+    }
+    return [expr {max($d1, $d0)}]
+}
+
+# Differential output amplitude of a toggle run: the least |V(Q) - V(QN)|
+# over the sample instants.
+proc ::wsd::sim::toggle_amplitude {vdiffs} {
+    if {![llength $vdiffs]} { fail "no output samples" }
+    set amp {}
+    foreach v $vdiffs {
+        if {![is_number $v]} { fail "output sample '$v' is not a number" }
+        set a [expr {abs($v)}]
+        if {$amp eq "" || $a < $amp} { set amp $a }
+    }
+    return $amp
+}
+
+# Verdict of one toggle run: every sampled bit equals the model's (EXPECTED)
+# and the amplitude is at least amplitude_ratio_min of DC_DIFF.
+# Returns {pass 0|1 mismatches N amplitude_V A ratio R}.
+proc ::wsd::sim::toggle_verdict {samples expected vdiffs dc_diff} {
+    variable toggle
+    if {[llength $samples] != [llength $expected] || [llength $samples] != [llength $vdiffs]} {
+        fail "[llength $samples] samples, [llength $expected] expected bits, [llength $vdiffs] voltages"
+    }
+    if {![is_number $dc_diff] || $dc_diff <= 0} { fail "DC differential '$dc_diff' is not a positive number" }
+    set mismatches 0
+    foreach s $samples e $expected {
+        if {$s != $e} { incr mismatches }
+    }
+    set amp [toggle_amplitude $vdiffs]
+    set ok [expr {$mismatches == 0 && $amp >= [dict get $toggle amplitude_ratio_min] * $dc_diff}]
+    return [dict create pass $ok mismatches $mismatches amplitude_V $amp ratio [expr {$amp / $dc_diff}]]
+}
+
+# Highest passing frequency by bisection with a fixed count of steps between
+# fixed bounds. SIMULATE is a command prefix called with a frequency; it
+# returns a dict holding at least "pass" (0 or 1). The lower bound must pass
+# and the upper bound must fail, else the search fails naming the bound.
+# Returns {pass_Hz F fail_Hz F resolution_Hz R runs {{f result} ...}
+# pass_run RESULT fail_run RESULT}; pass_Hz and fail_Hz are resolution_Hz apart.
+proc ::wsd::sim::fmax_search {simulate lo hi steps} {
+    if {![is_number $lo] || ![is_number $hi] || $lo <= 0 || $hi <= $lo} {
+        fail "toggle search bounds '$lo' .. '$hi' Hz are not 0 < lo < hi"
+    }
+    if {![string is integer -strict $steps] || $steps < 1} { fail "toggle search steps '$steps' is not a positive integer" }
+    set runs {}
+    set rlo [toggle_try $simulate $lo]
+    lappend runs [list $lo $rlo]
+    if {![dict get $rlo pass]} {
+        fail "toggle search: the lower bound [format %.4g [expr {$lo / 1e9}]] GHz fails ([toggle_describe $rlo]); nothing below it is searched"
+    }
+    set rhi [toggle_try $simulate $hi]
+    lappend runs [list $hi $rhi]
+    if {[dict get $rhi pass]} {
+        fail "toggle search: the upper bound [format %.4g [expr {$hi / 1e9}]] GHz passes ([toggle_describe $rhi]); the maximum toggle rate lies above the searched range"
+    }
+    set plo $lo
+    set phi $hi
+    for {set i 0} {$i < $steps} {incr i} {
+        set mid [expr {0.5 * ($plo + $phi)}]
+        set r [toggle_try $simulate $mid]
+        lappend runs [list $mid $r]
+        if {[dict get $r pass]} {
+            set plo $mid
+            set rlo $r
+        } else {
+            set phi $mid
+            set rhi $r
+        }
+    }
+    return [dict create pass_Hz $plo fail_Hz $phi resolution_Hz [expr {($hi - $lo) / pow(2, $steps)}] \
+        runs $runs pass_run $rlo fail_run $rhi]
+}
+
+# One toggle run of the search: its result must say pass or fail.
+proc ::wsd::sim::toggle_try {simulate f} {
+    set r [{*}$simulate $f]
+    if {[catch {dict get $r pass} ok] || $ok ni {0 1}} { fail "toggle run at $f Hz gave no pass/fail: $r" }
+    return $r
+}
+
+# One line on a toggle run's verdict dict.
+proc ::wsd::sim::toggle_describe {r} {
+    set parts {}
+    if {[dict exists $r mismatches]} { lappend parts "[dict get $r mismatches] sample(s) differ from the model" }
+    if {[dict exists $r ratio] && [is_number [dict get $r ratio]]} {
+        lappend parts [format "amplitude %.1f %% of DC" [expr {100.0 * [dict get $r ratio]}]]
+    }
+    return [expr {[llength $parts] ? [join $parts ", "] : "no detail"}]
+}
+
+# Runs the Verilog model on the stimulus in Icarus Verilog, in a fresh
+# folder DIR (removed afterwards); returns the list of Q senses at the
+# sample times, or raises an error naming what went wrong.
+proc ::wsd::sim::model_samples {model stim times dir} {
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
+    }
+    if {![file readable $model]} { fail "model file missing: $model" }
+    set tb [verilog_tb $stim $times]
+    file delete -force $dir
+    file mkdir $dir
+    set f [open [file join $dir tb.v] w]; puts -nonewline $f $tb; close $f
+    set rc [catch {
+        exec iverilog -g2012 -o [file join $dir tb.vvp] [file join $dir tb.v] [file normalize $model] 2>@1
+    } out]
+    if {$rc} { file delete -force $dir; fail "iverilog failed: [string trim $out]" }
+    set rc [catch {exec vvp -n [file join $dir tb.vvp] 2>@1} out]
+    file delete -force $dir
+    if {$rc} { fail "vvp failed: [string trim $out]" }
+    set got {}
+    set done 0
+    foreach line [split $out \n] {
+        if {[regexp {^SAMPLE (\d+) (\S+) (\S+)$} $line -> i q qn]} {
+            if {$i != [llength $got]} { fail "model sample $i out of order" }
+            if {!(($q eq "1" && $qn eq "0") || ($q eq "0" && $qn eq "1"))} {
+                fail "model output at sample $i is Q=$q QN=$qn, not a valid differential level"
+            }
+            lappend got $q
+        } elseif {$line eq "TB_DONE"} {
+            set done 1
+        }
+    }
+    if {!$done} { fail "model testbench did not finish: [string range $out 0 300]" }
+    if {[llength $got] != [llength $times]} {
+        fail "model gave [llength $got] samples for [llength $times] sample times"
+    }
+    return $got
 }
 
 # ---------------------------------------------------------------- results

@@ -29,7 +29,8 @@ deliberate layout change. `.ci/run` installs the Debian packages it uses
 the unmet list.
 
 The environment must give `PDK_ROOT` (the folder that holds `ihp-sg13g2`)
-and `PYTHON_EXE` (a Python with the `klayout` module). The project sets
+and `PYTHON_EXE` (a Python with the `klayout` module; `python3` is used when
+it is unset). The project sets
 `PDK=ihp-sg13g2` itself, whatever the machine's default. A missing tool or
 kit stops `make` with a message naming it (`flow/check_tools.sh`).
 

@@ -48,3 +48,7 @@ The only cell built so far is wsd_scl_latch (issue 2).
 - [fault tspc D/clock swapped] — no wsd_tspc_div2 yet
 - [fault loop min/max swapped] — no sizing loop yet
 - [fault quadratic sum in dB] — no jitter model yet
+
+## Finds in files this project cannot change
+- [find toolchain-facts netgen pass rule] shared/notes/toolchain-facts.md says to pass netgen on `Final result: Circuits match uniquely.` with no `Property errors were found`. With the positional wrapper that the port-order check needs, a W just past tolerance shows only as "Netlists match uniquely with property errors." and "The following cells had property errors:", and the final line still says "Circuits match uniquely." (netgen 1.5.321, measured by tests/gates.test and tests/faults.test). flow/lvs/check_netgen.tcl requires every per-cell line to be exactly "Netlists match uniquely."; the note should say so.
+- [find toolchain-facts netgen CDL] the same notes give the KLayout CDL form (M- and R-prefixed devices) without saying that netgen reads `MMD1 ... sg13_lv_nmos` as its own transistor class, not the kit's subcircuit that Magic's extraction names, and refuses a `.cdl` file that starts with `.SUBCKT`; flow/lvs/netgen_prepare.tcl converts a copy (X calls, `.spice` name) in the run folder.
