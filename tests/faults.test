@@ -76,4 +76,21 @@ test fault-inputs-swapped-netgen {inputs D and CK swapped in the layout fail the
     ::wsd::faults::caught [::wsd::faults::run in_ng inputs_d_ck_swapped.patch lvs-netgen] {*netgen LVS gate FAIL*}
 } -result 1
 
+test fault-rppd-l-past-tolerance-klayout {one load resistor l +1.5 % fails the KLayout LVS gate} -body {
+    ::wsd::faults::caught [::wsd::faults::run l_kl schematic_rppd_l_past_tolerance.patch lvs-klayout] {*KLayout LVS gate FAIL*}
+} -result 1
+
+test fault-rppd-l-past-tolerance-netgen {one load resistor l +1.5 %, past netgen's 1 %, fails the netgen LVS gate} -body {
+    ::wsd::faults::caught [::wsd::faults::run l_ng schematic_rppd_l_past_tolerance.patch lvs-netgen] {*netgen LVS gate FAIL*property errors*}
+} -result 1
+
+test fault-rppd-l-inside-tolerance-netgen {one load resistor l +0.4 %, inside netgen's 1 %, passes netgen} -body {
+    lassign [::wsd::faults::run l_in_ng schematic_rppd_l_inside_tolerance.patch lvs-netgen] rc out
+    set rc
+} -result 0
+
+test fault-rppd-l-inside-tolerance-klayout {one load resistor l +0.4 % fails the KLayout deck, which compares exactly} -body {
+    ::wsd::faults::caught [::wsd::faults::run l_in_kl schematic_rppd_l_inside_tolerance.patch lvs-klayout] {*KLayout LVS gate FAIL*}
+} -result 1
+
 if {![info exists ::wsd::in_runner]} {cleanupTests}
