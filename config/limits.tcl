@@ -19,6 +19,8 @@ set ::wsd::limits [dict create \
     scl_swing_source {whetstone-div specification, §4} \
     scl_input [dict create cm_below_vdd_V 0.20 amplitude_per_side_V 0.20] \
     scl_input_source {whetstone-div specification, §4} \
+    scl_toggle_amplitude_ratio_min 0.50 \
+    scl_toggle_amplitude_ratio_min_source {whetstone-div specification, §4 (maximum toggle rate: differential output amplitude >= 50 % of its DC value)} \
     scl_table_corners {typ_1p20V_25C slow_1p08V_125C} \
     scl_table_corners_source {whetstone-div specification, §4 (table at typ and slow) and §8.3} \
     drc_errors_max 0 \

@@ -82,6 +82,11 @@ test limits-cml-input-match-spec {the §4 bench input levels} -body {
     list [expr {[dict get $m cm_below_vdd_V] == $cm}] [expr {[dict get $m amplitude_per_side_V] == $amp}]
 } -result {1 1}
 
+test limits-toggle-amplitude-match-spec {the §4 toggle-rate amplitude ratio (50 % of the DC value)} -body {
+    regexp {differential output amplitude >= ([0-9.]+) % of its DC value} [::wsd::spec::prose 4] -> pct
+    expr {[dict get $::wsd::limits scl_toggle_amplitude_ratio_min] == $pct / 100.0}
+} -result 1
+
 test limits-ci-minutes-match-spec {the §8 CI time limit} -body {
     regexp {CI ends within ([0-9]+) minutes} [::wsd::spec::prose 8] -> m
     expr {[dict get $::wsd::limits ci_minutes_max] == $m}

@@ -10,8 +10,15 @@
 # cells/wsd_scl_latch/wsd_scl_latch.v, run in Icarus Verilog on the stimulus
 # and sample times stored in the file); its swing is at least the corner's
 # limit in limits.tcl; its clock-to-Q delays lie between 0 and half a clock
-# period and its supply current is positive. Then every corner of
-# scl_table_corners must be present exactly once.
+# period and its supply current is positive; its maximum toggle rate is
+# positive with a failing frequency one search step above it, the stored
+# run at fmax (the toggle bench of sim_lib.tcl at that frequency) passes
+# again when judged here (its bits against the model, its least amplitude
+# against 50 % of the DC differential from its stored DC levels, the ratio
+# as stated) and the stored run at the failing frequency fails. No limit
+# applies to the toggle rate's value (the specification states none for
+# the latch). Then every corner of scl_table_corners must be present
+# exactly once.
 # Prints one "PASS ..." or "FAIL ..." line per check and a closing count.
 # Exit 0 when all pass, 1 on any failure, 2 on bad arguments.
 
@@ -52,42 +59,93 @@ proc report {ok what detail} {
     }
 }
 
-# Runs the model on the stimulus in Icarus Verilog; returns the list of Q
-# senses at the sample times, or raises an error naming what went wrong.
+# The model in Icarus Verilog (sim_lib.tcl), in a run folder of its own.
 proc model_samples {model stim times} {
-    foreach tool {iverilog vvp} {
-        if {[auto_execok $tool] eq ""} { error "$tool not found on PATH" }
+    return [::wsd::sim::model_samples $model $stim $times \
+        [file join $::wsd::root build sim model_runs [pid]-[incr ::model_run]]]
+}
+
+# A toggle run record of the results (fmax_pass_run or fmax_fail_run) at
+# frequency F: it must be the toggle bench of sim_lib.tcl at F. Returns its
+# verdict recomputed from its samples, the model's bits on its stimulus and
+# the DC differential DC_DIFF; raises an error naming what does not fit.
+proc toggle_record_verdict {rec f model dc_diff} {
+    if {[catch {dict size $rec}]} { error "not a dict" }
+    foreach k {f_Hz stimulus sample_times samples sample_vdiff_V ratio} {
+        if {![dict exists $rec $k]} { error "lacks '$k'" }
     }
-    if {![file readable $model]} { error "model file missing: $model" }
-    set tb [::wsd::sim::verilog_tb $stim $times]
-    set dir [file join $::wsd::root build sim model_runs [pid]-[incr ::model_run]]
-    file mkdir $dir
-    set f [open [file join $dir tb.v] w]; puts -nonewline $f $tb; close $f
-    set rc [catch {
-        exec iverilog -g2012 -o [file join $dir tb.vvp] [file join $dir tb.v] [file normalize $model] 2>@1
-    } out]
-    if {$rc} { file delete -force $dir; error "iverilog failed: [string trim $out]" }
-    set rc [catch {exec vvp -n [file join $dir tb.vvp] 2>@1} out]
-    file delete -force $dir
-    if {$rc} { error "vvp failed: [string trim $out]" }
-    set got {}
-    set done 0
-    foreach line [split $out \n] {
-        if {[regexp {^SAMPLE (\d+) (\S+) (\S+)$} $line -> i q qn]} {
-            if {$i != [llength $got]} { error "model sample $i out of order" }
-            if {!(($q eq "1" && $qn eq "0") || ($q eq "0" && $qn eq "1"))} {
-                error "model output at sample $i is Q=$q QN=$qn, not a valid differential level"
-            }
-            lappend got $q
-        } elseif {$line eq "TB_DONE"} {
-            set done 1
+    if {![::wsd::sim::is_number [dict get $rec f_Hz]] || abs([dict get $rec f_Hz] - $f) > 1e-9 * $f} {
+        error "run at [dict get $rec f_Hz] Hz, not at the stated $f Hz"
+    }
+    # The stimulus must be the bench definition's at that frequency.
+    set want [::wsd::sim::toggle_stimulus $f]
+    set stim [dict get $rec stimulus]
+    foreach k {period_s edge_s sample_lead_s} {
+        if {[catch {dict get $stim $k} v] || ![::wsd::sim::is_number $v]
+                || abs($v - [dict get $want $k]) > 1e-9 * [dict get $want $k]} {
+            error "stimulus $k is not the toggle bench's at $f Hz"
         }
     }
-    if {!$done} { error "model testbench did not finish: [string range $out 0 300]" }
-    if {[llength $got] != [llength $times]} {
-        error "model gave [llength $got] samples for [llength $times] sample times"
+    if {[catch {dict get $stim d_bits} bits] || $bits ne [dict get $want d_bits]} {
+        error "stimulus D pattern is not the toggle bench's"
     }
-    return $got
+    set times [dict get $rec sample_times]
+    set want_times [::wsd::sim::toggle_sample_times $want]
+    if {[llength $times] != [llength $want_times]} {
+        error "[llength $times] sample times, the toggle bench takes [llength $want_times]"
+    }
+    foreach t $times w $want_times {
+        if {![::wsd::sim::is_number $t] || abs($t - $w) > 1e-6 * [dict get $want period_s]} {
+            error "sample time $t s is not the toggle bench's ($w s)"
+        }
+    }
+    set samples [dict get $rec samples]
+    set vdiff [dict get $rec sample_vdiff_V]
+    foreach s $samples v $vdiff {
+        if {$s ni {0 1}} { error "sample '$s' is not 0 or 1" }
+        if {![::wsd::sim::is_number $v]} { error "sample voltage '$v' is not a number" }
+        if {($v > 0) != $s} { error "sample bit $s does not match its voltage $v V" }
+    }
+    set expected [model_samples $model $stim $times]
+    return [::wsd::sim::toggle_verdict $samples $expected $vdiff $dc_diff]
+}
+
+# The toggle checks of one results dict R: the bracket, the run at fmax
+# (must pass, ratio as stated) and the run just above it (must fail).
+proc toggle_checks {r corner model} {
+    set f [dict get $r fmax_Hz]
+    set ff [dict get $r fmax_fail_Hz]
+    set res [dict get $r fmax_resolution_Hz]
+    set ghz [format "%.4f GHz passes, %.4f GHz fails" [expr {$f / 1e9}] [expr {$ff / 1e9}]]
+    set search [dict get $r fmax_search]
+    if {[catch {dict get $search lo_Hz} lo] || [catch {dict get $search hi_Hz} hi]
+            || ![::wsd::sim::is_number $lo] || ![::wsd::sim::is_number $hi]} {
+        report 0 "toggle bracket $corner" "fmax_search lacks numeric lo_Hz and hi_Hz"
+    } elseif {!($f > 0 && $res > 0 && $ff > $f && $ff - $f <= $res * (1 + 1e-9) && $f >= $lo && $ff <= $hi)} {
+        report 0 "toggle bracket $corner" "$ghz: not a positive fmax with a failing frequency one step ([format %.4g [expr {$res / 1e6}]] MHz) above it inside the searched [format %.4g [expr {$lo / 1e9}]] .. [format %.4g [expr {$hi / 1e9}]] GHz"
+    } else {
+        report 1 "toggle bracket $corner" "$ghz (resolution [format %.3g [expr {$res / 1e6}]] MHz, searched [format %.4g [expr {$lo / 1e9}]] .. [format %.4g [expr {$hi / 1e9}]] GHz)"
+    }
+    if {[catch {::wsd::sim::dc_differential [dict get $r dc_levels_V]} dc]} {
+        report 0 "toggle at fmax $corner" "dc_levels_V: $dc"
+        report 0 "toggle above fmax $corner" "dc_levels_V: $dc"
+        return
+    }
+    set min [dict get $::wsd::sim::toggle amplitude_ratio_min]
+    foreach {key freq want label} [list fmax_pass_run $f 1 "toggle at fmax" fmax_fail_run $ff 0 "toggle above fmax"] {
+        if {[catch {toggle_record_verdict [dict get $r $key] $freq $model $dc} v]} {
+            report 0 "$label $corner" "$key: $v"
+            continue
+        }
+        set text [format "%.4f GHz: %d of %d samples differ from %s, amplitude %.2f %% of the DC differential %.4f V (pass needs none and >= %g %%)" \
+            [expr {$freq / 1e9}] [dict get $v mismatches] [llength [dict get $r $key samples]] \
+            [::wsd::sim::project_path $model] [expr {100.0 * [dict get $v ratio]}] $dc [expr {100 * $min}]]
+        if {$want && abs([dict get $v ratio] - [dict get $r fmax_amplitude_ratio]) > 2e-4} {
+            report 0 "$label $corner" "$text; the results state a ratio of [dict get $r fmax_amplitude_ratio]"
+        } else {
+            report [expr {[dict get $v pass] == $want}] "$label $corner" "$text, must [expr {$want ? "pass" : "fail"}]"
+        }
+    }
 }
 
 if {[catch {::wsd::sim::load_limits} limits]} {
@@ -153,6 +211,9 @@ foreach path $files {
     }
     set i [dict get $r supply_A]
     report [expr {$i > 0}] "supply $corner" "[format %.1f [expr {$i * 1e6}]] uA drawn from VDD"
+
+    # Maximum toggle rate (§4): re-judged from the stored runs.
+    toggle_checks $r $corner $model
 }
 
 foreach corner [dict get $limits scl_table_corners] {

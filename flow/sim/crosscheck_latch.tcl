@@ -19,12 +19,20 @@
 #                 settled levels (why not Q alone: see measure below);
 #                 latch_sim uses the differential zero crossings of CK and
 #                 Q in its long PRBS run
+#   toggle rate   a bracket check of latch_sim's maximum toggle rate with D
+#                 in the other phase (Q starting low), its own deck and
+#                 waveform measure: passes at fmax - 1 %, fails at the
+#                 reported failing frequency + 1 %, and the reported bracket
+#                 is no wider than 1 % (tol_rel of ::wsd::xc::toggle_check,
+#                 with its reasons); the verdicts at the reported pair
+#                 itself are printed as INFO
 # Tolerances: crosscheck_lib.tcl (::wsd::xc::tolerances, with reasons).
 # Bench conditions (tail current, load, input edge) are those RESULTS.tcl
 # records, so the figures are checked under the conditions they claim.
-# Writes into DIR: .spiceinit, xc_cell.spice, levels.sp, event.sp, their
-# logs and waveform text, and crosscheck.tcl (a dict: status PASS/FAIL,
-# corner, netlist, results, tolerances, measured and the checked figures).
+# Writes into DIR: .spiceinit, xc_cell.spice, levels.sp, event.sp,
+# toggle.sp, their logs and waveform text, and crosscheck.tcl (a dict:
+# status PASS/FAIL, corner, netlist, results, tolerances, measured, the
+# checked figures and the toggle bracket's points and verdicts).
 # Prints one PASS/FAIL line per figure (INFO where a rise/fall swap cannot
 # be told apart) and a closing count. Exit 0 when every figure agrees; 1 on
 # any miss, an unreadable or garbled input, a missing tool or an ngspice
@@ -105,7 +113,9 @@ set netlist [file normalize [dict get $opts netlist]]
 set respath [file normalize [dict get $opts results]]
 file mkdir $dir
 # A failed run must not leave an older run's outputs looking valid.
-foreach f {crosscheck.tcl levels.txt event.txt levels.log event.log} { file delete -force [file join $dir $f] }
+foreach f {crosscheck.tcl levels.txt event.txt toggle.txt levels.log event.log toggle.log} {
+    file delete -force [file join $dir $f]
+}
 
 # ---- inputs
 if {[catch {::wsd::sim::load_limits} limits]} { stop $dir $corner "limits" $limits }
@@ -117,6 +127,11 @@ foreach k {ib_A load_F} {
     }
 }
 report PASS "read results" [::wsd::sim::project_path $respath]
+set defdiff [::wsd::xc::toggle_definition_diff $res]
+if {$defdiff ne ""} {
+    stop $dir $corner "toggle definition" "$respath: the toggle search did not use the bench definition of sim_lib.tcl: $defdiff"
+}
+if {[catch {::wsd::xc::toggle_points $res} toggle_points]} { stop $dir $corner "read results" "$respath: $toggle_points" }
 if {[dict get $res corner] ne $corner} {
     stop $dir $corner "same corner" "results are for corner '[dict get $res corner]', the cross-check runs $corner"
 }
@@ -161,8 +176,20 @@ write_file [file join $dir levels.sp] [::wsd::xc::levels_deck \
     [::wsd::xc::deck_head "wsd_scl_latch cross-check, static levels" $corner $c $ib $tail] $c $vhi $vlo $edge $load $cell]
 write_file [file join $dir event.sp] [::wsd::xc::event_deck \
     [::wsd::xc::deck_head "wsd_scl_latch cross-check, single clock events" $corner $c $ib $tail] $c $vhi $vlo $edge $load $cell]
+# Toggle bracket: one DUT per point, each with its own clock, D and bias.
+set toggle_tags {below B above A at_fmax F at_fail X}
+set pts {}
+set biases {}
+foreach {point tag} $toggle_tags {
+    lappend pts $tag [dict get $toggle_points $point]
+    lappend biases vbias$tag
+}
+write_file [file join $dir toggle.sp] [::wsd::xc::toggle_deck \
+    [::wsd::xc::deck_head "wsd_scl_latch cross-check, toggle bracket" $corner $c $ib $tail $biases] \
+    $c $vhi $vlo $load $cell $pts]
 run_ngspice $dir $corner levels
 run_ngspice $dir $corner event
+run_ngspice $dir $corner toggle
 
 # ---- measures
 proc measure {dir vhi vlo edge} {
@@ -246,10 +273,30 @@ proc measure {dir vhi vlo edge} {
     return $fig
 }
 if {[catch {measure $dir $vhi $vlo $edge} fig]} { stop $dir $corner "measure" $fig }
+
+proc measure_toggle {dir levels points tags} {
+    set cols {}
+    foreach {point tag} $tags { lappend cols v(q$tag) v(qn$tag) }
+    set w [::wsd::xc::read_wrdata [file join $dir toggle.txt] $cols]
+    set dc [::wsd::xc::dc_differential $levels]
+    set verdicts {}
+    foreach {point tag} $tags {
+        dict set verdicts $point [::wsd::xc::toggle_measure [dict get $w time] [dict get $w v(q[string tolower $tag])] \
+            [dict get $w v(qn[string tolower $tag])] [dict get $points $point] $dc]
+    }
+    return [list $dc $verdicts]
+}
+if {[catch {measure_toggle $dir [dict get $fig levels] $toggle_points $toggle_tags} tm]} { stop $dir $corner "measure toggle" $tm }
+lassign $tm toggle_dc toggle_verdicts
 puts [format "crosscheck_latch: %s measured: swing %.4f V (Q %.4f, QN %.4f), supply %.2f uA, clock-to-Q rise %.2f ps, fall %.2f ps" \
     $corner [dict get $fig swing_V] [dict get $fig swing_q_V] [dict get $fig swing_qn_V] \
     [expr {[dict get $fig supply_A] * 1e6}] [expr {[dict get $fig tclkq_rise_s] * 1e12}] \
     [expr {[dict get $fig tclkq_fall_s] * 1e12}]]
+
+puts [format "crosscheck_latch: %s toggle: DC differential %.4f V; %s" $corner $toggle_dc [join [lmap {point tag} $toggle_tags {
+    format "%s %.4f GHz %s (%.1f %%)" $point [expr {[dict get $toggle_points $point] / 1e9}] \
+        [expr {[dict get $toggle_verdicts $point pass] ? "pass" : "fail"}] [expr {100 * [dict get $toggle_verdicts $point ratio]}]
+}] ", "]]
 
 # ---- comparison
 set order {}
@@ -259,12 +306,27 @@ foreach line [::wsd::xc::compare_all $fig $res] {
     if {$what eq "clock-to-Q order"} { set order [list $status $detail] }
 }
 
+foreach line [::wsd::xc::toggle_compare $res $toggle_verdicts] {
+    lassign $line status what detail
+    report $status "$what $corner" $detail
+}
+
 set measured {}
 set checked {}
 foreach k {swing_V swing_q_V swing_qn_V supply_A tclkq_rise_s tclkq_fall_s} {
     dict set measured $k [format %.6g [dict get $fig $k]]
     dict set checked $k [dict get $res $k]
 }
+foreach k {fmax_Hz fmax_fail_Hz} { dict set checked $k [dict get $res $k] }
+set toggle_summary [dict create tol_rel [dict get $::wsd::xc::toggle_check tol_rel] \
+    dc_diff_V [format %.6g $toggle_dc] points {} verdicts {}]
+foreach {point tag} $toggle_tags {
+    dict set toggle_summary points $point [dict get $toggle_points $point]
+    set v [dict get $toggle_verdicts $point]
+    dict set toggle_summary verdicts $point [dict create pass [dict get $v pass] \
+        mismatches [dict get $v mismatches] ratio [format %.4f [dict get $v ratio]]]
+}
 finish $dir $corner [dict create netlist $netlist results $respath \
     tolerances $::wsd::xc::tolerances measured $measured checked $checked order $order \
+    toggle $toggle_summary \
     levels [dict get $fig levels] event_rise [dict get $fig event_rise] event_fall [dict get $fig event_fall]]

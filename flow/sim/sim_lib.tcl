@@ -63,7 +63,11 @@ namespace eval ::wsd::sim {
     #   lo_Hz hi_Hz steps   bisection between fixed bounds in a fixed count
     #                       of steps: resolution (hi - lo) / 2^steps, 9.52 MHz.
     #                       The lower bound must pass, the upper one fail.
-    #   warmup_periods      clock periods run before the first sample.
+    #   warmup_periods      clock periods run before the first sample: the
+    #                       held amplitude near fmax settles from the DC start
+    #                       within about 12 periods (with 4, the first samples
+    #                       still carried the start: fmax 3 % lower, and
+    #                       dependent on D's phase).
     #   count_periods       periods sampled after them, one sample each.
     #   edge_per_period     inputs are CML trapezoids (fast-edged square
     #                       waves, not sines) whose linear 0-100 % edges take
@@ -77,9 +81,10 @@ namespace eval ::wsd::sim {
     #                       the state the hold pair then regenerates.
     #                       stimulus_events needs edge < lead < period/8.
     #   amplitude_ratio_min the §4 50 %: the least |V(Q) - V(QN)| over the
-    #                       samples against the DC differential value.
-    variable toggle [dict create lo_Hz 1e9 hi_Hz 40e9 steps 12 warmup_periods 4 count_periods 16 \
-        edge_per_period 0.1 lead_per_period 0.11 amplitude_ratio_min 0.50]
+    #                       samples against the DC differential value, read
+    #                       from config/limits.tcl (scl_toggle_amplitude_ratio_min).
+    variable toggle [dict create lo_Hz 1e9 hi_Hz 40e9 steps 12 warmup_periods 12 count_periods 16 \
+        edge_per_period 0.1 lead_per_period 0.11]
 }
 
 # Error with a message and no Tcl stack noise for the scripts' callers.
@@ -94,6 +99,9 @@ proc ::wsd::sim::load_limits {} {
     if {![info exists ::wsd::limits]} { fail "$path did not set ::wsd::limits" }
     return $::wsd::limits
 }
+
+dict set ::wsd::sim::toggle amplitude_ratio_min \
+    [dict get [::wsd::sim::load_limits] scl_toggle_amplitude_ratio_min]
 
 # Corner record {mos res temp vdd ...} from limits, or an error naming the known ones.
 proc ::wsd::sim::corner_info {limits corner} {

@@ -1,6 +1,6 @@
 # Markdown table of wsd_scl_latch bench results, one row per corner
 # (whetstone-div specification, §4: a table at typ and slow of swing,
-# supply current and delay).
+# supply current, delay and maximum toggle rate).
 #
 #   tclsh flow/sim/write_table.tcl RESULTS.tcl [RESULTS.tcl ...] --command "make sim"
 #                                  [--crosscheck CROSSCHECK.tcl ...] > table.md
@@ -9,9 +9,11 @@
 # netlist(s) they were run on. With --crosscheck (the crosscheck.tcl files
 # written by crosscheck_latch.tcl, one per corner of the table) it adds a
 # line saying each figure agreed with the independent bench, with its
-# tolerances and values; each such file must say PASS, be of the same
-# netlist and have checked exactly the figures of the results file of its
-# corner, else nothing is written. Exit 0 on success; 1 when a results or
+# tolerances and values, and the toggle rate's bracket check; each such file
+# must say PASS, be of the same netlist and have checked exactly the figures
+# of the results file of its corner (the toggle rate's bracket included),
+# else nothing is written. The toggle search's definition must be the same
+# in every results file. Exit 0 on success; 1 when a results or
 # cross-check file is missing, garbled, lacks a key or does not fit; 2 on
 # bad arguments.
 
@@ -75,6 +77,7 @@ proc xc_fail {msg} {
 }
 set xc {}
 set xc_tol ""
+set xc_toggle_tol ""
 foreach path $xfiles {
     if {![file readable $path]} { xc_fail "file missing or unreadable: $path" }
     set f [open $path r]; set d [read $f]; close $f
@@ -101,11 +104,38 @@ foreach path $xfiles {
             xc_fail "$path: checked $k [dict get $d checked $k], the $corner results state [dict get $r $k] (stale cross-check?)"
         }
     }
+    foreach k {fmax_Hz fmax_fail_Hz} {
+        if {[catch {dict get $d checked $k} v] || ![::wsd::sim::is_number $v]} {
+            xc_fail "$path: checked $k missing or not a number"
+        }
+        if {$v != [dict get $r $k]} {
+            xc_fail "$path: checked $k $v, the $corner results state [dict get $r $k] (stale cross-check?)"
+        }
+    }
+    # The toggle bracket: passed below fmax, failed above the failing frequency.
+    foreach {point want} {below 1 above 0 at_fmax {} at_fail {}} {
+        foreach k {pass ratio} {
+            if {[catch {dict get $d toggle verdicts $point $k} v] || ![::wsd::sim::is_number $v]} {
+                xc_fail "$path: toggle verdict $point $k missing or not a number"
+            }
+        }
+        if {[catch {dict get $d toggle points $point} v] || ![::wsd::sim::is_number $v]} {
+            xc_fail "$path: toggle point $point missing or not a number"
+        }
+        if {$want ne "" && [dict get $d toggle verdicts $point pass] != $want} {
+            xc_fail "$path: toggle bracket $point [expr {$want ? "did not pass" : "did not fail"}]"
+        }
+    }
     foreach k {swing_rel supply_rel delay_rel delay_abs_s} {
         if {[catch {dict get $d tolerances $k} v] || ![::wsd::sim::is_number $v]} {
             xc_fail "$path: tolerance $k missing or not a number"
         }
     }
+    if {[catch {dict get $d toggle tol_rel} v] || ![::wsd::sim::is_number $v]} {
+        xc_fail "$path: toggle tol_rel missing or not a number"
+    }
+    if {$xc_tol ne "" && [dict get $d toggle tol_rel] != $xc_toggle_tol} { xc_fail "$path: toggle tolerances differ between corners" }
+    set xc_toggle_tol [dict get $d toggle tol_rel]
     if {$xc_tol ne "" && [dict get $d tolerances] ne $xc_tol} { xc_fail "$path: tolerances differ between corners" }
     set xc_tol [dict get $d tolerances]
     dict set xc $corner $d
@@ -153,16 +183,50 @@ foreach c $order {
         puts "Nodes joined only by capacitance, tied to VSS by 1 TOhm in the $c run: [join [dict get $r floating_nodes] {, }]."
     }
 }
+# The toggle search's definition, one for the whole table.
+set search ""
+foreach c $order {
+    set sd [dict get $rows $c fmax_search]
+    if {[catch {dict size $sd}]} { puts stderr "write_table: FAIL: $c: fmax_search is not a dict"; exit 1 }
+    foreach k {lo_Hz hi_Hz steps warmup_periods count_periods edge_per_period lead_per_period amplitude_ratio_min} {
+        if {![dict exists $sd $k] || ![::wsd::sim::is_number [dict get $sd $k]]} {
+            puts stderr "write_table: FAIL: $c: fmax_search lacks a numeric $k"
+            exit 1
+        }
+    }
+    if {$search ne "" && $sd ne $search} {
+        puts stderr "write_table: FAIL: the toggle searches of the corners differ ($search / $sd)"
+        exit 1
+    }
+    set search $sd
+}
+
 puts ""
-puts "| corner | single-ended DC swing (V) | swing limit (V) | supply current (uA) | clock-to-Q, Q rising (ps) | clock-to-Q, Q falling (ps) |"
-puts "|---|---|---|---|---|---|"
+puts "| corner | single-ended DC swing (V) | swing limit (V) | supply current (uA) | clock-to-Q, Q rising (ps) | clock-to-Q, Q falling (ps) | maximum toggle rate (GHz) |"
+puts "|---|---|---|---|---|---|---|"
 foreach c $order {
     set r [dict get $rows $c]
     set lim [expr {[dict exists $swing_min $c] ? ">= [dict get $swing_min $c]" : "none stated"}]
-    puts [format "| %s | %.3f | %s | %.1f | %.1f | %.1f |" $c [dict get $r swing_V] $lim \
+    puts [format "| %s | %.3f | %s | %.1f | %.1f | %.1f | %.2f |" $c [dict get $r swing_V] $lim \
         [expr {[dict get $r supply_A] * 1e6}] \
-        [expr {[dict get $r tclkq_rise_s] * 1e12}] [expr {[dict get $r tclkq_fall_s] * 1e12}]]
+        [expr {[dict get $r tclkq_rise_s] * 1e12}] [expr {[dict get $r tclkq_fall_s] * 1e12}] \
+        [expr {[dict get $r fmax_Hz] / 1e9}]]
 }
+set fails {}
+foreach c $order {
+    set r [dict get $rows $c]
+    set fr [dict get $r fmax_fail_run]
+    lappend fails [format "%s at %.3f GHz (amplitude %.2f %% of DC; %.2f %% at the rate in the table)" $c \
+        [expr {[dict get $r fmax_fail_Hz] / 1e9}] [expr {100.0 * [dict get $fr ratio]}] \
+        [expr {100.0 * [dict get $r fmax_amplitude_ratio]}]]
+}
+puts ""
+puts [format "Maximum toggle rate (whetstone-div specification, \u00a74): the highest clock frequency at which the latch follows correctly. Clock at f, D alternating every clock period (changing in the middle of the hold phase), CML trapezoid inputs with linear edges of %g of the period; after %d warm-up periods, one sample per period for %d periods, %g periods before each rising clock crossing (the end of the hold phase, where a following latch takes the output). A frequency passes when every sampled bit equals the Verilog model's on the same stimulus and the least |V(Q) - V(QN)| over the samples is at least %g %% of the corner's DC differential value (the larger of its two static transparent states). Found by bisection between %g and %g GHz in %d steps (resolution %.3g MHz); the step above it failed: %s." \
+    [dict get $search edge_per_period] [dict get $search warmup_periods] [dict get $search count_periods] \
+    [dict get $search lead_per_period] [expr {100 * [dict get $search amplitude_ratio_min]}] \
+    [expr {[dict get $search lo_Hz] / 1e9}] [expr {[dict get $search hi_Hz] / 1e9}] [dict get $search steps] \
+    [expr {([dict get $search hi_Hz] - [dict get $search lo_Hz]) / pow(2, [dict get $search steps]) / 1e6}] \
+    [join $fails "; "]]
 if {[llength $xfiles]} {
     set vals {}
     foreach c $order {
@@ -171,11 +235,25 @@ if {[llength $xfiles]} {
             [dict get $m swing_V] [expr {[dict get $m supply_A] * 1e6}] \
             [expr {[dict get $m tclkq_rise_s] * 1e12}] [expr {[dict get $m tclkq_fall_s] * 1e12}]]
     }
+    set tvals {}
+    set strict {}
+    foreach c $order {
+        set t [dict get $xc $c toggle]
+        lappend tvals [format "passes at %.3f GHz (amplitude %.1f %% of DC), fails at %.3f GHz (%.1f %%)" \
+            [expr {[dict get $t points below] / 1e9}] [expr {100.0 * [dict get $t verdicts below ratio]}] \
+            [expr {[dict get $t points above] / 1e9}] [expr {100.0 * [dict get $t verdicts above ratio]}]]
+        lappend strict [format "%s %s at the rate in the table (%.2f %%) and %s at the failing frequency (%.2f %%)" $c \
+            [expr {[dict get $t verdicts at_fmax pass] ? "passed" : "failed"}] [expr {100.0 * [dict get $t verdicts at_fmax ratio]}] \
+            [expr {[dict get $t verdicts at_fail pass] ? "passed" : "failed"}] [expr {100.0 * [dict get $t verdicts at_fail ratio]}]]
+    }
     puts ""
-    puts [format "Cross-check: each figure in the table was compared with an independent ngspice bench on the same netlist and corner (flow/sim/crosscheck_latch.tcl: settled levels at the end of long static phases of a transient, mean supply current over those phases, clock-to-Q from single-event benches as the mean of the single-ended 50 %% crossings of Q and QN) and agreed within %g %% (swing), %g %% (supply current) and %g %% or %g ps, whichever is larger (clock-to-Q). Its values: %s." \
+    puts [format "Cross-check: each figure in the table was compared with an independent ngspice bench on the same netlist and corner (flow/sim/crosscheck_latch.tcl: settled levels at the end of long static phases of a transient, mean supply current over those phases, clock-to-Q from single-event benches as the mean of the single-ended 50 %% crossings of Q and QN, the maximum toggle rate by re-simulating on both sides of its bracket) and agreed within %g %% (swing), %g %% (supply current), %g %% or %g ps, whichever is larger (clock-to-Q) and %g %% (maximum toggle rate: passes at the table's rate less %g %%, fails at the failing frequency plus %g %%, the table's bracket at most %g %% wide). Its values: %s." \
         [expr {100 * [dict get $xc_tol swing_rel]}] [expr {100 * [dict get $xc_tol supply_rel]}] \
         [expr {100 * [dict get $xc_tol delay_rel]}] [expr {[dict get $xc_tol delay_abs_s] * 1e12}] \
-        [join $vals "; "]]
+        [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] \
+        [join [lmap v $vals t $tvals {string cat $v ", toggle rate " $t}] "; "]]
+    puts [format "Its toggle bench has its own deck, sources, time step and waveform measure, one bias replica per cell, expected bits from its own pattern rather than the model, and D in the other phase (low in the first period, so Q starts low). At the table's bracket itself (information only, not gated): %s." \
+        [join $strict "; "]]
     # Say where the comparison cannot tell rise from fall.
     set blind {}
     foreach c $order {

@@ -108,6 +108,9 @@ Figures from `make` (run 2026-12-17, `make sim CELL=wsd_scl_latch` on the
 extraction with parasitics; the table with its bench conditions and the
 independent cross-check is `cells/wsd_scl_latch/table.md`): swing 0.362 V at
 typ and 0.348 V at slow (limits 0.35 and 0.30 V), supply current 281 uA and
-248 uA, clock-to-Q 59 ps and 64 ps. The benches bias VBIAS from a
+248 uA, clock-to-Q 59 ps and 64 ps, maximum toggle rate 10.1 GHz and
+9.36 GHz (the highest clock at which the latch follows D, alternating every
+period, over 16 sampled periods with at least 50 % of its DC differential
+output; bisection in 12 steps between 1 and 40 GHz). The benches bias VBIAS from a
 diode-connected replica of the tail fed with I_B; the bias cell is not built
 yet.

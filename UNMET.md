@@ -31,7 +31,6 @@ The only cell built so far is wsd_scl_latch (issue 2).
 - [cell wsd_tspc_div2] §3 true-single-phase-clock divide-by-2, and its comparison with the kit's reset flip-flop wired as a toggle (§7) — not built yet
 
 ## Figures and views not built or not met
-- [figure wsd_scl_latch max toggle rate] §4 maximum toggle rate in the latch's table — not measured yet (the table gives swing, supply current and clock-to-Q delay at typ and slow)
 - [figure wsd_scl_latch clock-to-Q edge order] the independent bench (flow/sim/crosscheck_latch.tcl) re-measures every figure of the table, but the Q-rising and Q-falling delays of this symmetric cell differ by about 0.3 ps, less than its tolerance, so a swap of those two columns would not be caught — listed until a bench can tell them apart
 - [view Liberty] §3, §8.5 Liberty at all three corners for row cells, figures within 1 % / 0.5 ps of regenerated, one arc per cell re-simulated within 5 % / 2 ps — not built yet (no row cells)
 - [view Verilog from Liberty] §3, §8.5 Verilog models with delays from Liberty — not built yet
