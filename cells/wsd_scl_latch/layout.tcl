@@ -28,8 +28,8 @@ namespace eval wsd_scl_latch {
         rl_w    0.5
         rl_l    2.3
     }
-    # Finger counts are fixed by the floorplan's routing.
-    variable fingers {pair 2 latch 1 clk 2 tail 2}
+    # Finger counts (tracking pair 2, hold pair 1, clock pair 2, tail 2) are
+    # fixed by the floorplan's routing. Port order of every view:
     variable ports {D DN CK CKN Q QN VBIAS VDD VSS}
 }
 
@@ -48,6 +48,8 @@ proc wsd_scl_latch::draw {args} {
     set fw_clk   [expr {$clk_w / 2.0}]
     set fw_tail  [expr {$tail_w / 2.0}]
     set pitch    [expr {$lmin + 2*$::wsd::rule::cont_gat + $::wsd::rule::cont}]
+    # outer source/drain region of a row (as nmos_row draws it)
+    set end      [expr {$::wsd::rule::act_enc_cont + $::wsd::rule::cont + $::wsd::rule::cont_gat}]
     set trk 0.30           ;# Metal2/Metal3 track width
     set pad 0.30           ;# contact and via pad side
 
@@ -71,9 +73,9 @@ proc wsd_scl_latch::draw {args} {
 
     # ---- horizontal plan ----
     set x_tail 0.40
-    set x_clk  [expr {$x_tail + 2*0.34 + 2*$tail_l + $pitch - $lmin + 0.60}]
+    set x_clk  [expr {$x_tail + 2*$end + 2*$tail_l + $pitch - $lmin + 0.60}]
     set x_pair [expr {$x_clk + $pitch}]
-    set x_latch [expr {$x_pair + 2*0.34 + 4*$lmin + 3*($pitch - $lmin) + 0.25}]
+    set x_latch [expr {$x_pair + 2*$end + 4*$lmin + 3*($pitch - $lmin) + 0.25}]
 
     # ---- tail: [VSS | VBIAS | ntail | VBIAS | VSS] ----
     set t [nmos_row $x_tail $y_tail $fw_tail $tail_l 2 $bar_lo [expr {$y_tail + $fw_tail + $::wsd::rule::gat_endcap}]]
@@ -178,6 +180,7 @@ proc wsd_scl_latch::draw {args} {
     set hp [expr {$pad / 2.0}]
     set ht [expr {$trk / 2.0}]
     set i 0
+    set names {}
     foreach {name layer x0 y0 x1 y1} [list \
             D     m1 [expr {$d_r1 - $hp}] [expr {$y_gate_d - $hp}] [expr {$d_r1 + $hp}] [expr {$y_gate_d + $hp}] \
             DN    m1 [expr {$d_r3 - $hp}] [expr {$y_gate_d - $hp}] [expr {$d_r3 + $hp}] [expr {$y_gate_d + $hp}] \
@@ -190,6 +193,8 @@ proc wsd_scl_latch::draw {args} {
             VSS   m1 0 0 $width $rail_h] {
         incr i
         pin $name $i $layer $x0 $y0 $x1 $y1
+        lappend names $name
     }
+    if {$names ne $ports} { error "pins drawn in the order $names, not $ports" }
     return [dict create width $width height $height]
 }
