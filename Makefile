@@ -1,9 +1,13 @@
-# whetstone-div: build and sign off a cell, one target per step.
-#   make            build wsd_scl_latch at its default sizing, sign it off
-#                   (DRC, both LVS, extraction + simulation, LEF, originality)
-#                   and write its table, cells/wsd_scl_latch/table.md
-#   make test       run the tests (ends with "N passed, N failed")
-# Every step works in its own run folder under build/$(CELL)/<step>/.
+# whetstone-div: build and sign off cells, one target per step.
+#   make            sign off every SCL cell at its default sizing (DRC, both
+#                   LVS, extraction + simulation, LEF, originality, picture)
+#                   and write each table, cells/<cell>/table.md
+#   make test       check the tools, run the tests (ends "N passed, N failed")
+#   make help       the targets and the known cells with their parameters
+# One cell at one sizing:  make <step> CELL=<cell> CELL_PARAMS='<key value ...>'
+# Every step works in its own run folder, build/<cell>/<sizing>/<step>/,
+# where <sizing> is "default" or the parameters that differ from it; each
+# step reruns when one of its inputs changed and only then.
 
 # The project's kit, whatever the machine's default is (toolchain facts).
 export PDK := ihp-sg13g2
@@ -11,99 +15,182 @@ export PDK := ihp-sg13g2
 export PDK_ROOT
 PYTHON_EXE ?= python3
 export PYTHON_EXE
+TCLSH ?= tclsh
 
-CELL     ?= wsd_scl_latch
-ROOT     := $(CURDIR)
+ROOT      := $(CURDIR)
+CELL_INFO := $(TCLSH) $(ROOT)/flow/cell/cell_info.tcl
+CELL      ?=
+CELL_PARAMS ?=
+SCL_CELLS := $(shell $(CELL_INFO) known scl)
+
+# Steps of one cell; naming one of them checks CELL and CELL_PARAMS against
+# the cell's description (an unknown cell lists the known ones, a bad
+# parameter names the valid keys and ranges).
+CELL_STEPS := signoff layout schematic drc drc-abut lvs lvs-klayout lvs-netgen pex sim lef lef-update xor png
+ifneq ($(filter $(CELL_STEPS),$(MAKECMDGOALS)),)
+ifeq ($(CELL),)
+$(error name the cell: make $(filter $(CELL_STEPS),$(MAKECMDGOALS)) CELL=<cell>, known cells: $(shell $(CELL_INFO) known))
+endif
+SIZING := $(shell $(CELL_INFO) sizing $(CELL) '$(CELL_PARAMS)' 2>&1 || echo FAILED)
+ifneq ($(filter FAILED,$(SIZING)),)
+$(error $(filter-out FAILED,$(SIZING)))
+endif
+else
+SIZING := default
+endif
+
 CELL_DIR := $(ROOT)/cells/$(CELL)
-BUILD    := $(ROOT)/build/$(CELL)
+BUILD    := $(ROOT)/build/$(CELL)/$(SIZING)
 MAGIC_RC  = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC     = magic -dnull -noconsole -rcfile $(MAGIC_RC)
-TCLSH    ?= tclsh
-# Corners simulated for the cell's table (limits: config/limits.tcl).
+# Corners of the SCL table (limits: config/limits.tcl).
 SIM_CORNERS := $(shell echo 'source $(ROOT)/config/limits.tcl; puts [dict get $$::wsd::limits scl_table_corners]' | $(TCLSH))
-CELL_PARAMS ?=
 
-GDS      := $(BUILD)/layout/$(CELL).gds
+# What a cell's layout and schematic are made from: its description and
+# generator and those of its sub-cells, and the shared drawing code.
+DESCRIBE   := $(ROOT)/flow/cell/describe.tcl
+SOURCES     = $(if $(CELL),$(shell $(CELL_INFO) sources $(CELL)))
+DESCRIPTIONS = $(filter %/cell.tcl,$(SOURCES))
+DRAW_FLOW  := $(DESCRIBE) $(addprefix $(ROOT)/flow/magic/,draw_cell.tcl paint.tcl rules.tcl)
+SIM_FLOW   := $(wildcard $(ROOT)/flow/sim/*.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+CELL_SIM   := $(CELL_DIR)/cell.tcl $(CELL_DIR)/stimulus.tcl $(CELL_DIR)/$(CELL).v
+
 MAG      := $(BUILD)/layout/$(CELL).mag
-CDL      := $(CELL_DIR)/$(CELL).cdl
+GDS      := $(BUILD)/layout/$(CELL).gds
+CDL      := $(BUILD)/schematic/$(CELL).cdl
+LEF      := $(BUILD)/lef/$(CELL).lef
+PEX      := $(BUILD)/extract/$(CELL)_pex.spice
 
-.PHONY: all tools layout drc drc-abut lvs lvs-klayout lvs-netgen pex sim lef lef-regen lef-update xor test clean
+.PHONY: all help tools test clean $(CELL_STEPS)
 .DELETE_ON_ERROR:
 
-all: tools drc drc-abut lvs sim lef xor
-	@echo "make: $(CELL) signed off; table in cells/$(CELL)/table.md"
+all:
+	@for c in $(SCL_CELLS); do echo "make: $$c"; done
+	$(MAKE) --no-print-directory $(addprefix signoff-,$(SCL_CELLS))
+	@echo "make: signed off $(SCL_CELLS); tables in cells/<cell>/table.md"
+signoff-%:
+	$(MAKE) --no-print-directory signoff CELL=$*
+
+signoff: drc drc-abut lvs sim lef xor png
+	@echo "make: $(CELL) ($(SIZING)) signed off; run folders in $(BUILD)"
+
+help:
+	@echo "make                  sign off every SCL cell ($(SCL_CELLS)) at its default sizing"
+	@echo "make test             check the tools, then run the tests"
+	@echo "make <step> CELL=<cell> CELL_PARAMS='<key value ...>'   one step of one cell, steps:"
+	@echo "  signoff (all below), layout, schematic, drc, drc-abut, lvs (lvs-klayout, lvs-netgen),"
+	@echo "  pex, sim, lef, lef-update (write the regenerated LEF over the committed one), xor, png"
+	@echo "Run folders: build/<cell>/<sizing>/<step>/; known cells and their parameters:"
+	@$(CELL_INFO) help
 
 tools:
 	@bash $(ROOT)/flow/check_tools.sh
 
-# ---- layout: Magic draws, writes GDS; KLayout adds EXTBLOCK over rppd ----
+# ---- layout: Magic draws (sub-cells too), writes GDS; KLayout adds EXTBLOCK over rppd ----
 layout: $(GDS)
-$(MAG): $(CELL_DIR)/layout.tcl $(ROOT)/flow/magic/paint.tcl $(ROOT)/flow/magic/rules.tcl | tools
+$(MAG): $(SOURCES) $(DRAW_FLOW) | tools
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && WSD_ROOT=$(ROOT) WSD_CELL=$(CELL) WSD_PARAMS='$(CELL_PARAMS)' \
 	    $(MAGIC) $(ROOT)/flow/magic/draw_cell.tcl > draw.log 2>&1 || { tail -5 draw.log; exit 1; }
 	@test -s $@ || { grep -h 'draw_cell:' $(BUILD)/layout/draw.log; echo "layout: Magic wrote no $(CELL).mag (see $(BUILD)/layout/draw.log)"; exit 1; }
-$(GDS): $(MAG) $(ROOT)/flow/klayout/add_extblock.py
+$(GDS): $(MAG) $(ROOT)/flow/magic/write_gds.tcl $(ROOT)/flow/klayout/add_extblock.py
 	cd $(BUILD)/layout && WSD_CELL=$(CELL) $(MAGIC) $(ROOT)/flow/magic/write_gds.tcl > gds.log 2>&1
 	@test -s $(BUILD)/layout/$(CELL)_magic.gds || { echo "layout: Magic wrote no GDS"; exit 1; }
-	$(PYTHON_EXE) $(ROOT)/flow/klayout/add_extblock.py $(BUILD)/layout/$(CELL)_magic.gds $@ $(CELL)
+	$(PYTHON_EXE) $(ROOT)/flow/klayout/add_extblock.py $(BUILD)/layout/$(CELL)_magic.gds $@
+
+# ---- schematic: written from the description's device list, never the layout ----
+schematic: $(CDL)
+$(CDL): $(DESCRIPTIONS) $(DESCRIBE) $(ROOT)/flow/cell/write_cdl.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) $(ROOT)/flow/cell/write_cdl.tcl $(CELL) '$(CELL_PARAMS)' > $@
 
 # ---- DRC (§8.1): the kit's run_drc.py, full deck, counted from its report ----
-drc: $(GDS)
+drc: $(BUILD)/drc/verdict
+$(BUILD)/drc/verdict: $(GDS) $(wildcard $(ROOT)/flow/drc/*)
 	bash $(ROOT)/flow/drc/drc.sh $(GDS) $(CELL) $(BUILD)/drc
+	echo PASS > $@
 
-# An abutment array of the cell (2 x 2, upper row mirrored), DRC'd the same way.
-drc-abut: $(GDS)
+# An abutment array of the cell (2 x 2, upper row mirrored), its size from
+# the regenerated LEF, DRC'd the same way.
+drc-abut: $(BUILD)/abut/verdict
+$(BUILD)/abut/verdict: $(GDS) $(LEF) $(ROOT)/flow/klayout/abut_array.py $(wildcard $(ROOT)/flow/drc/*)
 	rm -rf $(BUILD)/abut && mkdir -p $(BUILD)/abut
-	$(PYTHON_EXE) $(ROOT)/flow/klayout/abut_array.py $(GDS) $(CELL) $(CELL_DIR)/$(CELL).lef $(BUILD)/abut/$(CELL)_abut.gds
+	$(PYTHON_EXE) $(ROOT)/flow/klayout/abut_array.py $(GDS) $(CELL) $(LEF) $(BUILD)/abut/$(CELL)_abut.gds
 	bash $(ROOT)/flow/drc/drc.sh $(BUILD)/abut/$(CELL)_abut.gds $(CELL)_abut $(BUILD)/abut/drc
+	echo PASS > $@
 
 # ---- LVS (§8.2): KLayout deck on the DRC'd GDS; netgen on Magic's extraction ----
 lvs: lvs-klayout lvs-netgen
-lvs-klayout: $(GDS)
+lvs-klayout: $(BUILD)/lvs_klayout/verdict
+$(BUILD)/lvs_klayout/verdict: $(GDS) $(CDL) $(ROOT)/flow/lvs/klayout_lvs.sh $(ROOT)/flow/lvs/check_klayout_lvs.py
 	bash $(ROOT)/flow/lvs/klayout_lvs.sh $(GDS) $(CDL) $(CELL) $(BUILD)/lvs_klayout
-lvs-netgen: $(BUILD)/extract/$(CELL)_lvs.spice
+	echo PASS > $@
+lvs-netgen: $(BUILD)/lvs_netgen/verdict
+$(BUILD)/lvs_netgen/verdict: $(BUILD)/extract/$(CELL)_lvs.spice $(CDL) $(wildcard $(ROOT)/flow/lvs/*netgen*)
 	bash $(ROOT)/flow/lvs/netgen_lvs.sh $< $(CDL) $(CELL) $(BUILD)/lvs_netgen
+	echo PASS > $@
 
-$(BUILD)/extract/$(CELL)_%.spice: $(MAG)
-	mkdir -p $(BUILD)/extract/$*
-	cp $(MAG) $(BUILD)/extract/$*/
+$(BUILD)/extract/$(CELL)_%.spice: $(MAG) $(ROOT)/flow/magic/extract.tcl
+	rm -rf $(BUILD)/extract/$* && mkdir -p $(BUILD)/extract/$*
+	cp $(BUILD)/layout/*.mag $(BUILD)/extract/$*/
 	cd $(BUILD)/extract/$* && WSD_CELL=$(CELL) WSD_EXTRACT=$* $(MAGIC) $(ROOT)/flow/magic/extract.tcl > extract.log 2>&1
 	@test -s $(BUILD)/extract/$*/$(CELL)_$*.spice || { echo "extract: Magic wrote no $(CELL)_$*.spice"; exit 1; }
 	cp $(BUILD)/extract/$*/$(CELL)_$*.spice $@
 
-# ---- extraction with parasitics and simulation (§8.3) ----
-pex: $(BUILD)/extract/$(CELL)_pex.spice
+# ---- extraction with parasitics and simulation (§8.3, §4 table) ----
+pex: $(PEX)
 SIM_RESULTS := $(foreach c,$(SIM_CORNERS),$(BUILD)/sim/$(c)/results.tcl)
-$(BUILD)/sim/%/results.tcl: $(BUILD)/extract/$(CELL)_pex.spice
+XC_RESULTS  := $(foreach c,$(SIM_CORNERS),$(BUILD)/simx/$(c)/crosscheck.tcl)
+$(BUILD)/sim/%/results.tcl: $(PEX) $(SIM_FLOW) $(CELL_SIM)
 	rm -rf $(BUILD)/sim/$* && mkdir -p $(BUILD)/sim/$*
-	$(TCLSH) $(ROOT)/flow/sim/latch_sim.tcl --netlist $< --corner $* --rundir $(BUILD)/sim/$*
-sim: $(SIM_RESULTS)
-	$(TCLSH) $(ROOT)/flow/sim/check_latch.tcl $(SIM_RESULTS) --model $(CELL_DIR)/$(CELL).v
-	for c in $(SIM_CORNERS); do rm -rf $(BUILD)/simx/$$c && $(TCLSH) $(ROOT)/flow/sim/crosscheck_latch.tcl --netlist $(BUILD)/extract/$(CELL)_pex.spice --corner $$c --rundir $(BUILD)/simx/$$c --results $(BUILD)/sim/$$c/results.tcl || exit 1; done
-	$(TCLSH) $(ROOT)/flow/sim/write_table.tcl $(SIM_RESULTS) $(foreach c,$(SIM_CORNERS),--crosscheck $(BUILD)/simx/$(c)/crosscheck.tcl) --command "make sim CELL=$(CELL)" > $(BUILD)/sim/table.md
-	cp $(BUILD)/sim/table.md $(CELL_DIR)/table.md
+	$(TCLSH) $(ROOT)/flow/sim/scl_bench.tcl --cell $(CELL) --params '$(CELL_PARAMS)' --netlist $(PEX) --corner $* --rundir $(BUILD)/sim/$*
+$(BUILD)/simx/%/crosscheck.tcl: $(BUILD)/sim/%/results.tcl
+	rm -rf $(BUILD)/simx/$*
+	$(TCLSH) $(ROOT)/flow/sim/crosscheck_scl.tcl --cell $(CELL) --params '$(CELL_PARAMS)' --netlist $(PEX) --corner $* --rundir $(BUILD)/simx/$* --results $<
+$(BUILD)/sim/check.txt: $(SIM_RESULTS)
+	$(TCLSH) $(ROOT)/flow/sim/check_scl.tcl --cell $(CELL) $(SIM_RESULTS) > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@ && cat $@
+$(BUILD)/sim/table.md: $(BUILD)/sim/check.txt $(XC_RESULTS)
+	$(TCLSH) $(ROOT)/flow/sim/write_scl_table.tcl --cell $(CELL) $(SIM_RESULTS) $(foreach x,$(XC_RESULTS),--crosscheck $(x)) \
+	    --command "make sim CELL=$(CELL)$(if $(CELL_PARAMS), CELL_PARAMS='$(CELL_PARAMS)')" > $@
+sim: $(BUILD)/sim/table.md
+ifeq ($(SIZING),default)
+	$(TCLSH) $(ROOT)/flow/sim/install_table.tcl $< $(CELL_DIR)/table.md
+else
+	@echo "sim: table of sizing $(SIZING) in $<"
+endif
 
 # ---- LEF (§8.5): regenerated from the layout, equal to the committed one ----
-lef: lef-regen $(GDS)
-	$(TCLSH) $(ROOT)/flow/lef/check_lef_pins.tcl $(BUILD)/lef/$(CELL).lef
+lef: $(BUILD)/lef/verdict
+$(BUILD)/lef/verdict: $(LEF) $(CELL_DIR)/$(CELL).lef $(GDS) $(wildcard $(ROOT)/flow/lef/*)
+	$(TCLSH) $(ROOT)/flow/lef/check_lef_pins.tcl $(LEF)
 	$(PYTHON_EXE) $(ROOT)/flow/lef/lef_on_layout.py $(CELL_DIR)/$(CELL).lef $(GDS) $(CELL)
-	$(TCLSH) $(ROOT)/flow/lef/compare_lef.tcl $(CELL_DIR)/$(CELL).lef $(BUILD)/lef/$(CELL).lef
-lef-regen: $(MAG)
+	$(TCLSH) $(ROOT)/flow/lef/compare_lef.tcl $(CELL_DIR)/$(CELL).lef $(LEF)
+	echo PASS > $@
+$(LEF): $(MAG) $(ROOT)/flow/magic/write_lef.tcl
 	rm -rf $(BUILD)/lef && mkdir -p $(BUILD)/lef
-	cp $(MAG) $(BUILD)/lef/
+	cp $(BUILD)/layout/*.mag $(BUILD)/lef/
 	cd $(BUILD)/lef && WSD_CELL=$(CELL) $(MAGIC) $(ROOT)/flow/magic/write_lef.tcl > lef.log 2>&1
-	@test -s $(BUILD)/lef/$(CELL).lef || { echo "lef: Magic wrote no $(CELL).lef"; exit 1; }
+	@test -s $@ || { echo "lef: Magic wrote no $(CELL).lef"; exit 1; }
 
 # Write the regenerated LEF over the committed one (after a deliberate change).
-lef-update: lef-regen
-	cp $(BUILD)/lef/$(CELL).lef $(CELL_DIR)/$(CELL).lef
+lef-update: $(LEF)
+	cp $(LEF) $(CELL_DIR)/$(CELL).lef
 
 # ---- originality (§8.6): XOR against every kit standard cell ----
-xor: $(GDS)
+xor: $(BUILD)/xor/verdict
+$(BUILD)/xor/verdict: $(GDS) $(ROOT)/flow/xor/originality.py
+	mkdir -p $(dir $@)
 	$(PYTHON_EXE) $(ROOT)/flow/xor/originality.py $(GDS) $(CELL)
+	echo PASS > $@
 
-test:
+# ---- a picture of the layout with the kit's layer colours ----
+png: $(BUILD)/png/$(CELL).png
+$(BUILD)/png/$(CELL).png: $(GDS) $(ROOT)/flow/klayout/layout_png.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) $(ROOT)/flow/klayout/layout_png.py $(GDS) $(CELL) $@
+
+test: tools
 	$(TCLSH) $(ROOT)/tests/all.tcl
 
 clean:

@@ -1,11 +1,13 @@
 # Machine-readable limits of whetstone-div, one source of truth for benches,
-# gates and tests. Every value is the whetstone-div specification's; the
-# section that states it is named beside it. Read with:
+# gates and tests. Every value is the whetstone-div specification's
+# (version spec_version, whose copy is tests/fixtures/
+# whetstone-div-specification-v<spec_version>.md); the section that states
+# it is named beside it. Read with:
 #   source config/limits.tcl ;# sets ::wsd::limits (a dict)
 namespace eval ::wsd {}
 
 set ::wsd::limits [dict create \
-    spec_version 1 \
+    spec_version 2 \
     corners [dict create \
         typ_1p20V_25C   [dict create mos mos_tt res res_typ temp 25  vdd 1.20 rc nominal] \
         slow_1p08V_125C [dict create mos mos_ss res res_wcs temp 125 vdd 1.08 rc maximum] \
@@ -21,6 +23,8 @@ set ::wsd::limits [dict create \
     scl_input_source {whetstone-div specification, §4} \
     scl_toggle_amplitude_ratio_min 0.50 \
     scl_toggle_amplitude_ratio_min_source {whetstone-div specification, §4 (maximum toggle rate: differential output amplitude >= 50 % of its DC value)} \
+    scl_toggle_clock sine \
+    scl_toggle_clock_source {whetstone-div specification, §4 (version 2: the clock is a sine; a latch's rate is that of two copies wired as a divide-by-2)} \
     scl_table_corners {typ_1p20V_25C slow_1p08V_125C} \
     scl_table_corners_source {whetstone-div specification, §4 (table at typ and slow) and §8.3} \
     drc_errors_max 0 \

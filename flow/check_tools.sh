@@ -19,7 +19,7 @@ elif ! "$PYTHON_EXE" -c 'import klayout.db' >/dev/null 2>&1; then
     missing=1
 fi
 if [ -z "${PDK_ROOT:-}" ] || [ ! -d "${PDK_ROOT}/ihp-sg13g2/libs.tech" ]; then
-    echo "check_tools: missing kit: ihp-sg13g2 under PDK_ROOT='${PDK_ROOT:-}'" >&2
+    echo "check_tools: missing kit: ihp-sg13g2 under PDK_ROOT='${PDK_ROOT:-}'; set PDK_ROOT to the folder that holds ihp-sg13g2" >&2
     missing=1
 fi
 exit $missing

@@ -498,6 +498,37 @@ test gates-xor-kit-copy-extra-m1-passes {a kit copy with one added Metal1 box is
     passed [run $py $xor $g wsd_copy]
 } -result pass
 
+# A GDS written at dbu 0.0005 um holds the same shapes in twice as many
+# database units: only the gate's rescaling branch lines it up with the kit.
+test gates-xor-kit-copy-dbu-fails {a renamed copy of kit cell sg13g2_inv_1 written at dbu 0.0005 um is caught} -body {
+    set d [dir xor_dbu]
+    set g [file join $d copy.gds]
+    set r [run $py [case make_kit_copy.py] [kit_gds] sg13g2_inv_1 wsd_copy 0 0 $g --dbu 0.0005]
+    if {[lindex $r 0] != 0} { error "cannot make the copy: $r" }
+    failed [run $py $xor $g wsd_copy] "*equals kit cell(s): sg13g2_inv_1 *"
+} -result fail
+
+# Control: the rescale must not make every cell equal.
+test gates-xor-kit-copy-dbu-extra-m1-passes {the dbu 0.0005 um copy with one added Metal1 box is no longer equal: passes} -body {
+    set d [dir xor_dbu_extra]
+    set g [file join $d copy.gds]
+    set r [run $py [case make_kit_copy.py] [kit_gds] sg13g2_inv_1 wsd_copy 0 0 $g --dbu 0.0005 --extra-m1]
+    if {[lindex $r 0] != 0} { error "cannot make the copy: $r" }
+    passed [run $py $xor $g wsd_copy]
+} -result pass
+
+# The planted fault skips the rescale exactly when the units differ (and
+# scales by 1 when they are equal), so only the dbu case above catches it.
+test gates-xor-dbu-inverted-mutant-caught {with the dbu comparison inverted (patched copy) the dbu 0.0005 um kit copy passes: gates-xor-kit-copy-dbu-fails catches that mutant} -body {
+    set d [dir xor_dbu_mutant]
+    set g [file join $d copy.gds]
+    set r [run $py [case make_kit_copy.py] [kit_gds] sg13g2_inv_1 wsd_copy 0 0 $g --dbu 0.0005]
+    if {[lindex $r 0] != 0} { error "cannot make the copy: $r" }
+    set mutant [patched $xor originality_dbu_inverted.patch [file join $d originality.py]]
+    list [failed [run $py $xor $g wsd_copy] "*equals kit cell(s): sg13g2_inv_1 *"] \
+        [passed [run $py $mutant $g wsd_copy]]
+} -result {fail pass}
+
 test gates-xor-no-layers-fails {a cell without Activ, GatPoly and Metal1 fails} -body {
     set d [dir xor_nolayers]
     set g [file join $d copy.gds]
@@ -571,6 +602,41 @@ test gates-lef-compare-empty-fails {two empty files are no LEF: fails} -body {
     set d [dir lef_empty]
     failed [run tclsh $lef_cmp [write [file join $d a.lef] ""] [write [file join $d b.lef] ""]] "*no MACRO*"
 } -result fail
+
+# Two LEFs in folder D that differ only in length: long.lef is the fixture with a
+# leading comment line (so file line numbers differ from non-comment line
+# numbers) and without its trailing blank line (so its last non-comment line
+# has text); short.lef is long.lef without that last line, "END LIBRARY"
+# (line 55 of long.lef). Returns {long short}.
+proc ::wsd::gates::lef_length_pair {d} {
+    set long [write [file join $d long.lef] \
+        "# leading comment: file line numbers count it\n[string trimright [read_text [case gt_nmos.lef]]]\n"]
+    return [list $long [without_lines $long [file join $d short.lef] "END LIBRARY"]]
+}
+
+test gates-lef-compare-committed-shorter-fails {committed LEF one line shorter: fails naming the regenerated file, the count, its line and text} -body {
+    lassign [lef_length_pair [dir lef_short_committed]] long short
+    failed [run tclsh $lef_cmp $short $long] \
+        "LEF compare FAIL: $long has 1 more non-comment line(s), first at line 55: END LIBRARY\n*"
+} -result fail
+
+test gates-lef-compare-regenerated-shorter-fails {regenerated LEF one line shorter: fails naming the committed file, the count, its line and text} -body {
+    lassign [lef_length_pair [dir lef_short_regenerated]] long short
+    failed [run tclsh $lef_cmp $long $short] \
+        "LEF compare FAIL: $long has 1 more non-comment line(s), first at line 55: END LIBRARY\n*"
+} -result fail
+
+# The planted fault swaps the two length branches: the shorter file is named
+# with "0 more" and no line, so the exact message tests above catch it.
+test gates-lef-compare-branches-swapped-mutant-caught {with the length branches swapped (patched copy) a shorter committed LEF gives "0 more ... first at line :": gates-lef-compare-committed-shorter-fails catches that mutant} -body {
+    set d [dir lef_swapped_mutant]
+    lassign [lef_length_pair $d] long short
+    set mutant [patched $lef_cmp compare_lef_branches_swapped.patch [file join $d compare_lef.tcl]]
+    set want "LEF compare FAIL: $long has 1 more non-comment line(s), first at line 55: END LIBRARY\n*"
+    set r [run tclsh $mutant $short $long]
+    list [failed [run tclsh $lef_cmp $short $long] $want] [string match $want [lindex $r 1]] \
+        [failed $r "LEF compare FAIL: $short has 0 more non-comment line(s), first at line : \n*"]
+} -result {fail 0 fail}
 
 test gates-lef-pins-passes {every pin of the test cell LEF has a RECT inside SIZE} -body {
     set r [run tclsh $lef_pins [case gt_nmos.lef]]

@@ -1,75 +1,90 @@
 # flow/lef/lef_on_layout.py: each pin of the committed LEF lies on the
 # labelled shape of the same net in the layout (whetstone-div specification,
-# §8.5; §9 "a LEF pin moved off its shape").
+# §8.5; §9 "a LEF pin moved off its shape"), for every SCL cell.
 package require tcltest 2
 namespace import -force ::tcltest::*
 namespace eval ::wsd {}
 if {![info exists ::wsd::root]} {set ::wsd::root [file normalize [file dirname [info script]]/..]}
 source [file join $::wsd::root tests lib sandbox.tcl]
+source [file join $::wsd::root flow cell describe.tcl]
 
 namespace eval ::wsd::leftest {
     variable dir [::wsd::sandbox::copy lef_on_layout]
-    variable built [::wsd::sandbox::make $dir layout]
-    variable gds [file join $dir build wsd_scl_latch layout wsd_scl_latch.gds]
-    variable lef [file join $dir cells wsd_scl_latch wsd_scl_latch.lef]
+    variable built {}
+    foreach c [::wsd::cell::known scl] { dict set built $c [::wsd::sandbox::make $dir layout CELL=$c] }
+    proc gds {cell} { variable dir; file join $dir build $cell default layout $cell.gds }
     # Run the check on LEF text; returns {rc output}.
-    proc check {lef_text {gds_file ""}} {
+    proc check {cell lef_text {gds_file ""}} {
         variable dir
-        variable gds
-        if {$gds_file eq ""} { set gds_file $gds }
-        set f [file join $dir case.lef]
+        if {$gds_file eq ""} { set gds_file [gds $cell] }
+        set f [file join $dir case_$cell.lef]
         set fh [open $f w]; puts -nonewline $fh $lef_text; close $fh
-        set rc [catch {exec $::env(PYTHON_EXE) [file join $::wsd::root flow lef lef_on_layout.py] $f $gds_file wsd_scl_latch 2>@1} out]
+        set rc [catch {exec $::env(PYTHON_EXE) [file join $::wsd::root flow lef lef_on_layout.py] $f $gds_file $cell 2>@1} out]
         list $rc $out
     }
-    proc committed {} { variable lef; exec cat $lef }
+    proc committed {cell} { exec cat [file join $::wsd::root cells $cell $cell.lef] }
+    # The first RECT of pin NAME, as text.
+    proc rect_of {text name} {
+        if {![regexp "PIN $name\\n.*?RECT (\[-0-9. \]+) ;" $text -> r]} { error "no RECT of pin $name" }
+        return [string trim $r]
+    }
+    proc replace_rect {text name new} {
+        set old [rect_of $text $name]
+        set i [string first "RECT $old ;" $text [string first "PIN $name\n" $text]]
+        string replace $text $i [expr {$i + [string length "RECT $old ;"] - 1}] "RECT $new ;"
+    }
 }
 
-test lef-layout-built {the copy's layout was built for these tests} -body {
-    lindex $::wsd::leftest::built 0
-} -result 0
+foreach cell [::wsd::cell::known scl] {
+    set inputs [::wsd::cell::ports_of_direction $cell input]
+    set first [lindex $inputs 0]
+    set second [lindex $inputs 1]
+    set bias [dict get [::wsd::cell::bias $cell [::wsd::cell::params $cell]] port]
 
-test lef-on-layout-pass {the committed LEF lies on the layout's pin shapes} -body {
-    lindex [::wsd::leftest::check [::wsd::leftest::committed]] 0
-} -result 0
+    test lef-layout-built-$cell "the copy's layout of $cell was built for these tests" -body {
+        lindex [dict get $::wsd::leftest::built $cell] 0
+    } -result 0
 
-test lef-on-layout-moved {pin D moved 0.5 um off its pad fails (the planted fault of tests/cases/faults)} -body {
-    set dir $::wsd::leftest::dir
-    ::wsd::sandbox::patch $dir [file join $::wsd::root tests cases faults lef_pin_moved.patch]
-    set r [::wsd::leftest::check [::wsd::leftest::committed]]
-    exec patch -R -p1 -s -d $dir -i [file join $::wsd::root tests cases faults lef_pin_moved.patch]
-    list [lindex $r 0] [string match "*pin D:*not all on drawn Metal1*" [lindex $r 1]]
-} -result {1 1}
+    test lef-on-layout-pass-$cell "the committed LEF of $cell lies on the layout's pin shapes" -body {
+        lindex [::wsd::leftest::check $cell [::wsd::leftest::committed $cell]] 0
+    } -result 0
 
-test lef-on-layout-other-net {pin D moved onto DN's pad (metal there, wrong net) fails} -body {
-    set t [::wsd::leftest::committed]
-    regexp {PIN D\n.*?RECT ([0-9.]+ [0-9.]+ [0-9.]+ [0-9.]+) ;} $t -> drect
-    regexp {PIN DN\n.*?RECT ([0-9.]+ [0-9.]+ [0-9.]+ [0-9.]+) ;} $t -> dnrect
-    set i [string first "RECT $drect" $t]
-    set t [string replace $t $i [expr {$i + [string length "RECT $drect"] - 1}] "RECT $dnrect"]
-    set r [::wsd::leftest::check $t]
-    list [lindex $r 0] [string match "*pin D:*touches no 'D' label*" [lindex $r 1]]
-} -result {1 1}
+    test lef-on-layout-moved-$cell "pin $first of $cell moved 0.5 um off its shape fails" -body {
+        set t [::wsd::leftest::committed $cell]
+        lassign [::wsd::leftest::rect_of $t $first] x0 y0 x1 y1
+        set t [::wsd::leftest::replace_rect $t $first [format "%.3f %.3f %.3f %.3f" [expr {$x0 + 0.5}] $y0 [expr {$x1 + 0.5}] $y1]]
+        set r [::wsd::leftest::check $cell $t]
+        list [lindex $r 0] [string match "*pin $first:*" [lindex $r 1]]
+    } -result {1 1}
 
-test lef-on-layout-pin-missing {a layout label with no LEF pin fails} -body {
-    set t [::wsd::leftest::committed]
-    regsub {  PIN VBIAS\n.*?  END VBIAS\n} $t {} t
-    set r [::wsd::leftest::check $t]
-    list [lindex $r 0] [string match "*label VBIAS on Metal3 has no LEF pin*" [lindex $r 1]]
-} -result {1 1}
+    test lef-on-layout-other-net-$cell "pin $first of $cell moved onto $second's shape (metal there, wrong net) fails" -body {
+        set t [::wsd::leftest::committed $cell]
+        set t [::wsd::leftest::replace_rect $t $first [::wsd::leftest::rect_of $t $second]]
+        set r [::wsd::leftest::check $cell $t]
+        list [lindex $r 0] [string match "*pin $first:*touches no '$first' label*" [lindex $r 1]]
+    } -result {1 1}
 
-test lef-on-layout-garbled {a garbled RECT fails} -body {
-    set t [string map {"RECT 0.000 0.000" "RECT 0.000 x0.000"} [::wsd::leftest::committed]]
-    lindex [::wsd::leftest::check $t] 0
-} -result 1
+    test lef-on-layout-pin-missing-$cell "a layout label of $cell with no LEF pin ($bias) fails" -body {
+        set t [::wsd::leftest::committed $cell]
+        regsub "  PIN $bias\\n.*?  END $bias\\n" $t {} t
+        set r [::wsd::leftest::check $cell $t]
+        list [lindex $r 0] [string match "*label $bias on * has no LEF pin*" [lindex $r 1]]
+    } -result {1 1}
 
-test lef-on-layout-no-macro {a LEF without the cell's MACRO fails} -body {
-    set r [::wsd::leftest::check "VERSION 5.7 ;\nEND LIBRARY\n"]
-    list [lindex $r 0] [string match "*no MACRO wsd_scl_latch*" [lindex $r 1]]
-} -result {1 1}
+    test lef-on-layout-garbled-$cell "a garbled RECT of $cell fails" -body {
+        set t [::wsd::leftest::committed $cell]
+        set r [::wsd::leftest::rect_of $t $first]
+        lindex [::wsd::leftest::check $cell [string map [list "RECT $r" "RECT x$r"] $t]] 0
+    } -result 1
 
-test lef-on-layout-no-gds {a missing GDS fails} -body {
-    lindex [::wsd::leftest::check [::wsd::leftest::committed] [file join $::wsd::leftest::dir none.gds]] 0
-} -result 1
+    test lef-on-layout-no-macro-$cell "a LEF without $cell's MACRO fails" -body {
+        set r [::wsd::leftest::check $cell "VERSION 5.7 ;\nEND LIBRARY\n"]
+        list [lindex $r 0] [string match "*no MACRO $cell*" [lindex $r 1]]
+    } -result {1 1}
+
+    test lef-on-layout-no-gds-$cell "a missing GDS fails" -body {
+        lindex [::wsd::leftest::check $cell [::wsd::leftest::committed $cell] [file join $::wsd::leftest::dir none.gds]] 0
+    } -result 1
+}
 
 if {![info exists ::wsd::in_runner]} {cleanupTests}

@@ -1,38 +1,14 @@
 # config/limits.tcl against the whetstone-div specification's own values,
-# read from the copy of the specification in tests/fixtures (CI also checks
-# that copy against the specification beside the clone).
+# read from the copy of the specification in tests/fixtures whose version
+# limits.tcl names (CI also checks that copy against the specification
+# beside the clone).
 package require tcltest 2
 namespace import -force ::tcltest::*
 namespace eval ::wsd {}
 if {![info exists ::wsd::root]} {set ::wsd::root [file normalize [file dirname [info script]]/..]}
 source [file join $::wsd::root config limits.tcl]
 
-namespace eval ::wsd::spec {
-    variable text [exec cat [file join $::wsd::root tests fixtures whetstone-div-specification-v1.md]]
-    # Body of section N (from "## §N " to the next "## ").
-    proc section {n} {
-        variable text
-        set start [string first "\n## §$n " $text]
-        if {$start < 0} { error "specification has no §$n" }
-        set end [string first "\n## " $text [expr {$start + 1}]]
-        if {$end < 0} { set end end }
-        return [string range $text $start $end]
-    }
-    # Section N with its white space folded to single spaces.
-    proc prose {n} { regsub -all {\s+} [section $n] " " }
-    # Rows of the first markdown table of section N, as lists of cells.
-    proc table {n} {
-        set rows {}
-        foreach line [split [section $n] \n] {
-            if {![string match "|*|" [string trim $line]]} continue
-            if {[regexp {^\|[-| ]+\|$} [string trim $line]]} continue
-            set cells {}
-            foreach c [lrange [split [string trim $line] |] 1 end-1] { lappend cells [string trim $c] }
-            lappend rows $cells
-        }
-        return [lrange $rows 1 end]
-    }
-}
+source [file join $::wsd::root tests lib spec.tcl]
 
 # One flag per §2 corner row: 1 when LIMITS holds that corner with the
 # row's MOS and RES sections, temperature, VDD and RC rules.
@@ -86,6 +62,17 @@ test limits-toggle-amplitude-match-spec {the §4 toggle-rate amplitude ratio (50
     regexp {differential output amplitude >= ([0-9.]+) % of its DC value} [::wsd::spec::prose 4] -> pct
     expr {[dict get $::wsd::limits scl_toggle_amplitude_ratio_min] == $pct / 100.0}
 } -result 1
+
+test limits-spec-version {limits.tcl follows the version of its copy of the specification} -body {
+    regexp {^# whetstone-div specification\s+Version ([0-9]+),} $::wsd::spec::text -> v
+    list $v [dict get $::wsd::limits spec_version]
+} -result {2 2}
+
+test limits-toggle-clock-match-spec {the §4 toggle-rate clock is a sine, and a latch's rate is that of a divide-by-2 (version 2)} -body {
+    set s [::wsd::spec::prose 4]
+    list [regexp {The clock is a sine} $s] [dict get $::wsd::limits scl_toggle_clock] \
+        [regexp {A latch's rate is that of two copies wired as a divide-by-2} $s]
+} -result {1 sine 1}
 
 test limits-ci-minutes-match-spec {the §8 CI time limit} -body {
     regexp {CI ends within ([0-9]+) minutes} [::wsd::spec::prose 8] -> m

@@ -1,50 +1,86 @@
 # The README's main job, `make`, on a clean copy of the project: every gate
-# of wsd_scl_latch passes (whetstone-div specification, §8), and the table it
-# writes carries the same figures as the committed cells/wsd_scl_latch/table.md.
+# of every SCL cell passes (whetstone-div specification, §8); the tables
+# and LEFs it writes equal the committed ones byte for byte (so a fresh
+# clone stays clean); a second `make` runs no step; editing a bench reruns
+# that cell's simulation and nothing else, and the rerun writes the same
+# table.
 package require tcltest 2
 namespace import -force ::tcltest::*
 namespace eval ::wsd {}
 if {![info exists ::wsd::root]} {set ::wsd::root [file normalize [file dirname [info script]]/..]}
 source [file join $::wsd::root tests lib sandbox.tcl]
+source [file join $::wsd::root flow cell describe.tcl]
 
 namespace eval ::wsd::signoff {
     variable dir [::wsd::sandbox::copy signoff]
-    variable result [::wsd::sandbox::make $dir all]
-    # The table's figure rows (lines starting with "| <corner> |").
-    proc rows {file} {
-        set rows {}
-        foreach line [split [exec cat $file] \n] {
-            if {[regexp {^\| [a-z]+_[0-9p]+V_m?[0-9]+C \|} $line]} { lappend rows $line }
-        }
-        return $rows
+    variable cells [::wsd::cell::known scl]
+    variable jobs [expr {[catch {exec nproc} n] ? 2 : $n}]
+    puts "signoff: make -j$jobs on a copy ([llength $cells] cells, several minutes)"
+    variable result [::wsd::sandbox::make $dir all -j$jobs]
+    variable second [::wsd::sandbox::make $dir all -j$jobs]
+    # Scripts whose names in make's output show that a step ran.
+    variable tool_steps {draw_cell.tcl write_gds.tcl write_cdl.tcl drc.sh klayout_lvs.sh netgen_lvs.sh extract.tcl
+        scl_bench.tcl crosscheck_scl.tcl check_scl.tcl write_scl_table.tcl write_lef.tcl originality.py layout_png.py}
+    proc ran {out} {
+        variable tool_steps
+        lmap s $tool_steps { if {[string first $s $out] < 0} continue; set s }
+    }
+    proc same_file {rel} {
+        variable dir
+        set a [file join $::wsd::root $rel]
+        set b [file join $dir $rel]
+        expr {[file exists $b] && [exec cat $a] eq [exec cat $b]}
     }
 }
 
-test signoff-make-all {make on a clean copy signs wsd_scl_latch off} -body {
+test signoff-make-all {make on a clean copy signs every SCL cell off} -body {
     lassign $::wsd::signoff::result rc out
-    if {$rc != 0} { puts [join [lrange [split $out \n] end-25 end] \n] }
+    if {$rc != 0} { puts [join [lrange [split $out \n] end-30 end] \n] }
     set rc
 } -result 0
 
-foreach {name pattern} {
-    drc          {*DRC gate PASS: wsd_scl_latch,*}
-    drc-abut     {*DRC gate PASS: wsd_scl_latch_abut,*}
-    lvs-klayout  {*KLayout LVS gate PASS: wsd_scl_latch*}
-    lvs-netgen   {*netgen LVS gate PASS: wsd_scl_latch*}
-    sim          {*check_latch: * checks, 0 failed*}
-    lef          {*LEF compare PASS:*}
-    lef-layout   {*LEF-on-layout PASS: wsd_scl_latch*}
-    xor          {*originality gate PASS: wsd_scl_latch*}
-} {
-    test signoff-gate-$name "make's output shows the $name gate's own pass line" -body {
-        string match $pattern [lindex $::wsd::signoff::result 1]
-    } -result 1
+foreach cell $::wsd::signoff::cells {
+    foreach {name pattern} [list \
+        drc          "*DRC gate PASS: $cell,*" \
+        drc-abut     "*DRC gate PASS: ${cell}_abut,*" \
+        lvs-klayout  "*KLayout LVS gate PASS: $cell*" \
+        lvs-netgen   "*netgen LVS gate PASS: $cell*" \
+        sim          "*check_scl: $cell: * checks, 0 failed*" \
+        crosscheck   "*crosscheck_scl: * 0 failed*" \
+        lef          "*LEF compare PASS: */cells/$cell/$cell.lef equals*" \
+        lef-layout   "*LEF-on-layout PASS: $cell*" \
+        xor          "*originality gate PASS: $cell*" \
+        png          "*layout_png: wrote */$cell.png*" \
+        signed-off   "*make: $cell (default) signed off*"] {
+        test signoff-gate-$name-$cell "make's output shows the $name gate's own pass line for $cell" -body {
+            string match $pattern [lindex $::wsd::signoff::result 1]
+        } -result 1
+    }
+    foreach f [list cells/$cell/table.md cells/$cell/$cell.lef] {
+        test signoff-unchanged-[file tail $f]-$cell "make leaves the committed $f as it is (figures and date equal)" -body {
+            ::wsd::signoff::same_file $f
+        } -result 1
+    }
 }
 
-test signoff-table-equals-committed {the regenerated table's figures equal the committed table's} -body {
-    set new [::wsd::signoff::rows [file join $::wsd::signoff::dir cells wsd_scl_latch table.md]]
-    set old [::wsd::signoff::rows [file join $::wsd::root cells wsd_scl_latch table.md]]
-    list [llength $old] [expr {$new eq $old}]
-} -result {2 1}
+test signoff-second-make-runs-nothing {a second make in a row runs no step and changes no committed file} -body {
+    lassign $::wsd::signoff::second rc out
+    set changed {}
+    foreach cell $::wsd::signoff::cells {
+        foreach f [list cells/$cell/table.md cells/$cell/$cell.lef] {
+            if {![::wsd::signoff::same_file $f]} { lappend changed $f }
+        }
+    }
+    list $rc [::wsd::signoff::ran $out] $changed
+} -result {0 {} {}}
+
+test signoff-bench-edit-reruns-sim {editing a bench reruns that cell's simulation, cross-check and table, no other step, and the table comes out the same} -body {
+    set dir $::wsd::signoff::dir
+    after 1100
+    set f [open [file join $dir flow sim scl_bench.tcl] a]; puts $f "# edited by tests/signoff.test"; close $f
+    lassign [::wsd::sandbox::make $dir signoff CELL=wsd_scl_latch] rc out
+    list $rc [::wsd::signoff::ran $out] [llength [regexp -all -inline {scl_bench.tcl --cell wsd_scl_latch} $out]] \
+        [::wsd::signoff::same_file cells/wsd_scl_latch/table.md]
+} -result {0 {scl_bench.tcl crosscheck_scl.tcl check_scl.tcl write_scl_table.tcl} 2 1}
 
 if {![info exists ::wsd::in_runner]} {cleanupTests}

@@ -1,13 +1,15 @@
-# The unmet list (UNMET.md) names every cell of the whetstone-div
-# specification (§3, §4) that has no folder under cells/ yet, and names no
-# cell as unbuilt that is built.
+# The unmet list (UNMET.md) names every cell and block of the whetstone-div
+# specification (§3, §4, §7) that has no folder under cells/ yet, and names
+# no cell as unbuilt that is built.
 package require tcltest 2
 namespace import -force ::tcltest::*
 namespace eval ::wsd {}
 if {![info exists ::wsd::root]} {set ::wsd::root [file normalize [file dirname [info script]]/..]}
 
+source [file join $::wsd::root tests lib spec.tcl]
+
 namespace eval ::wsd::unmet {
-    variable spec [exec cat [file join $::wsd::root tests fixtures whetstone-div-specification-v1.md]]
+    variable spec $::wsd::spec::text
     variable list [exec cat [file join $::wsd::root UNMET.md]]
     # Cell names of the specification's text: "wsd_fill_1, _2, _4" expands
     # the short forms on the last full name's stem.
@@ -23,15 +25,21 @@ namespace eval ::wsd::unmet {
                 lappend cells $stem$tok
             }
         }
-        lsort -unique [lsearch -all -inline -not -regexp $cells {^wsd_(site|)$}]
+        set cells [lsort -unique [lsearch -all -inline -not -regexp $cells {^wsd_(site|)$}]]
+        # A family's stem ("built from wsd_inv") where its members are named.
+        lmap c $cells { if {[llength [lsearch -all -glob $cells ${c}_*]]} continue; set c }
     }
-    proc listed {cell} { variable list; expr {[string first "\[cell $cell\]" $list] >= 0} }
+    proc listed {cell} {
+        variable list
+        expr {[string first "\[cell $cell\]" $list] >= 0 || [string first "\[block $cell\]" $list] >= 0}
+    }
     proc built {cell} { file isdirectory [file join $::wsd::root cells $cell] }
 }
 
-test unmet-spec-cells-parsed {the specification names the 22 cells of §3 and §4} -body {
-    llength [::wsd::unmet::spec_cells $::wsd::unmet::spec]
-} -result 22
+test unmet-spec-cells-parsed {the specification names the 22 cells of §3 and §4 and the block wsd_backend of §7} -body {
+    set c [::wsd::unmet::spec_cells $::wsd::unmet::spec]
+    list [llength $c] [expr {"wsd_backend" in $c}] [expr {"wsd_inv" in $c}]
+} -result {23 1 0}
 
 test unmet-every-unbuilt-cell-listed {each specification cell is built or on the unmet list} -body {
     set missing {}

@@ -10,37 +10,17 @@
 #   contacts above; the two load resistors; the VDD rail.
 #   Q on Metal2, QN crosses it on Metal3.
 #
-# Usage inside Magic: source this file, then
-#   wsd_scl_latch::draw ?key value ...?
-# with keys of wsd_scl_latch::defaults; draws into the current edit cell.
+# The parameters, their defaults and ranges and the port order are the
+# description's (cells/wsd_scl_latch/cell.tcl). Used through
+# ::wsd::paint::draw_cell (flow/magic/paint.tcl), which loads the edit cell,
+# passes the validated parameter dict and checks the pins against the
+# description; finger counts (tracking pair 2, hold pair 1, clock pair 2,
+# tail 2) are fixed by the floorplan's routing.
 
-namespace eval wsd_scl_latch {
-    # Sizes in um (W summed over fingers). The tail current is set by the
-    # tail size and by the bias I_B that the benches feed to a replica of the
-    # tail (default 300 uA, flow/sim/sim_lib.tcl); the load by the rppd size:
-    # R_L = rppd 0.5 x 2.3 um, about 1.32 kOhm at typ, so I_B*R_L = 0.40 V.
-    variable defaults {
-        pair_w  4.0
-        latch_w 6.0
-        clk_w   6.0
-        tail_w  16.0
-        tail_l  0.5
-        rl_w    0.5
-        rl_l    2.3
-    }
-    # Finger counts (tracking pair 2, hold pair 1, clock pair 2, tail 2) are
-    # fixed by the floorplan's routing. Port order of every view:
-    variable ports {D DN CK CKN Q QN VBIAS VDD VSS}
-}
+namespace eval wsd_scl_latch {}
 
-proc wsd_scl_latch::draw {args} {
-    variable defaults
-    variable ports
+proc wsd_scl_latch::draw {p} {
     namespace import -force ::wsd::paint::*
-    set p [dict merge $defaults $args]
-    foreach key [dict keys $p] {
-        if {![dict exists $defaults $key]} { error "unknown parameter $key" }
-    }
     dict with p {}
     set lmin $::wsd::rule::gat_width
     set fw_pair  [expr {$pair_w / 2.0}]
@@ -176,11 +156,9 @@ proc wsd_scl_latch::draw {args} {
     rect psc 0.40 0.17 [expr {$width - 0.40}] 0.33
     rect m3 0 $bar_lo $width [expr {$bar_lo + $pad}]
 
-    # ---- pins, in the fixed port order; each label covers its pin shape ----
+    # ---- pins; each label covers its pin shape ----
     set hp [expr {$pad / 2.0}]
     set ht [expr {$trk / 2.0}]
-    set i 0
-    set names {}
     foreach {name layer x0 y0 x1 y1} [list \
             D     m1 [expr {$d_r1 - $hp}] [expr {$y_gate_d - $hp}] [expr {$d_r1 + $hp}] [expr {$y_gate_d + $hp}] \
             DN    m1 [expr {$d_r3 - $hp}] [expr {$y_gate_d - $hp}] [expr {$d_r3 + $hp}] [expr {$y_gate_d + $hp}] \
@@ -191,10 +169,7 @@ proc wsd_scl_latch::draw {args} {
             VBIAS m3 0 $bar_lo $width [expr {$bar_lo + $pad}] \
             VDD   m1 0 $y_vdd0 $width $height \
             VSS   m1 0 0 $width $rail_h] {
-        incr i
-        pin $name $i $layer $x0 $y0 $x1 $y1
-        lappend names $name
+        pin $name $layer $x0 $y0 $x1 $y1
     }
-    if {$names ne $ports} { error "pins drawn in the order $names, not $ports" }
     return [dict create width $width height $height]
 }

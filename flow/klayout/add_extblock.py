@@ -4,9 +4,10 @@ Magic's GDS output with the kit's tech file has no EXTBLOCK over rppd, and
 without it the kit's KLayout LVS extracts no resistor. Rppd.d of "SG13G2
 Layout Rules, Rev. 0.4" §6.3 asks EXTBlock to enclose the resistor's GatPoly
 by 0.18 um: the block is the resistor's GatPoly (the poly that touches
-PolyRes, heads included) grown by that amount.
+PolyRes, heads included) grown by that amount. Each cell gets the blocks of
+its own resistors, so a hierarchical layout keeps each device in its cell.
 
-usage: $PYTHON_EXE add_extblock.py IN.gds OUT.gds TOPCELL
+usage: $PYTHON_EXE add_extblock.py IN.gds OUT.gds
 """
 import sys
 
@@ -19,24 +20,23 @@ EXTB_ENC_RPPD_UM = 0.18  # SG13G2 Layout Rules §6.3 Rppd.d
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 3:
         sys.exit(__doc__)
-    src, dst, top_name = argv[1:]
+    src, dst = argv[1:]
     layout = db.Layout()
     layout.read(src)
-    top = layout.cell(top_name)
-    if top is None:
-        sys.exit(f"add_extblock: no cell {top_name} in {src}")
     li = {k: layout.layer(*k) for k in (GATPOLY, POLYRES, EXTBLOCK)}
-    poly = db.Region(top.begin_shapes_rec(li[GATPOLY])).merged()
-    polyres = db.Region(top.begin_shapes_rec(li[POLYRES])).merged()
-    resistor_poly = poly.interacting(polyres)
     grow = int(round(EXTB_ENC_RPPD_UM / layout.dbu))
-    block = (resistor_poly + polyres).merged().sized(grow).merged()
-    top.shapes(li[EXTBLOCK]).insert(block)
+    for cell in layout.each_cell():
+        polyres = db.Region(cell.shapes(li[POLYRES])).merged()
+        if polyres.is_empty():
+            continue
+        poly = db.Region(cell.shapes(li[GATPOLY])).merged()
+        block = (poly.interacting(polyres) + polyres).merged().sized(grow).merged()
+        cell.shapes(li[EXTBLOCK]).insert(block)
+        print(f"add_extblock: {cell.name}: {polyres.count()} resistor bodies, "
+              f"{block.count()} EXTBLOCK shapes")
     layout.write(dst)
-    print(f"add_extblock: {top_name}: {polyres.count()} resistor bodies, "
-          f"{block.count()} EXTBLOCK shapes")
 
 
 if __name__ == "__main__":

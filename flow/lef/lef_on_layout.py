@@ -3,8 +3,8 @@
 For each PIN of MACRO TOPCELL in the LEF: each of its RECTs must lie inside
 the drawn metal of its layer in the GDS, on the net that carries the pin's
 label (a text of the pin's name on that layer's text datatype touching that
-metal). Also: every pin label of the GDS has a LEF pin. Fails on anything it
-cannot read.
+metal). Also: every pin label of the top cell has a LEF pin. Fails on
+anything it cannot read.
 
 usage: $PYTHON_EXE lef_on_layout.py CELL.lef CELL.gds TOPCELL
 """
@@ -70,7 +70,9 @@ def main(argv):
     labels = set()
     for lef_layer, (ly, dt, tdt) in LAYERS.items():
         metal = db.Region(cell.begin_shapes_rec(layout.layer(ly, dt))).merged()
-        texts = db.Texts(cell.begin_shapes_rec(layout.layer(ly, tdt)))
+        # The cell's own pin labels: those of its sub-cells name their pins,
+        # not this cell's (a hierarchical cell's instances keep theirs).
+        texts = db.Texts(cell.shapes(layout.layer(ly, tdt)))
         for t in texts.each():
             labels.add((t.string, lef_layer))
         for name, rects in pins.items():

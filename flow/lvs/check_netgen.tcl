@@ -44,7 +44,7 @@ foreach line [split $text \n] {
         "*roperty errors*"            "property errors (a device W or L differs by more than the setup's tolerance)"
         "*has no matching property*"  "a device property is missing on one side"
         "*failed pin matching*"       "pin matching failed (ports differ or are in another order)"
-        "*\\*\\*Mismatch\\*\\**"      "a pin is marked **Mismatch**"
+        "*\\*\\*Mismatch\\*\\**"      "a line (pin, device or net count) is marked **Mismatch**"
         "*altered to match*"          "netgen altered a pin list to make it match"
         "*do not match*"              "netlists do not match"
         "*failed matching*"           "a sub-cell failed matching"

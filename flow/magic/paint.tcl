@@ -3,6 +3,8 @@
 # flow/magic/rules.tcl.
 namespace eval ::wsd::paint {
     namespace export *
+    # Cells drawn in this Magic process (draw_cell), sub-cells first.
+    variable drawn {}
 }
 
 proc ::wsd::paint::snap {v} {
@@ -46,12 +48,49 @@ proc ::wsd::paint::via_stack {cx cy {pad 0.30}} {
     crect m2 $cx $cy $side $side
 }
 
-# Label the box (x0,y0)-(x1,y1) on LAYER as port NAME with order INDEX; the
-# label covers the pin's shape, which LEF writes as the pin.
-proc ::wsd::paint::pin {name index layer x0 y0 x1 y1} {
+# Label the box (x0,y0)-(x1,y1) on LAYER as port NAME of the cell being
+# drawn; the label covers the pin's shape, which LEF writes as the pin. Its
+# order, direction (LEF DIRECTION) and use (LEF USE) are the description's.
+proc ::wsd::paint::pin {name layer x0 y0 x1 y1} {
+    variable drawing
+    set cell [dict get $drawing cell]
+    set ports [::wsd::cell::ports $cell]
+    set index [lsearch -exact $ports $name]
+    if {$index < 0} { error "pin $name is not a port of $cell (ports: $ports)" }
+    if {$name in [dict get $drawing pins]} { error "pin $name of $cell drawn twice" }
+    dict lappend drawing pins $name
+    set info [::wsd::cell::port_info $cell $name]
     box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
     label $name c $layer
-    port make $index
+    port make [expr {$index + 1}]
+    # By name: the box may hold another pin's label too.
+    port $name class [dict get $info direction]
+    port $name use [dict get $info use]
+}
+
+# Draw CELL at the validated parameter dict PARAMS into a Magic cell of
+# that name, with its generator cells/CELL/layout.tcl (which may draw
+# sub-cells through this proc too). Fails unless every port of the
+# description is drawn once. Returns the generator's {width W height H}.
+proc ::wsd::paint::draw_cell {cell params} {
+    variable drawing
+    set outer [expr {[info exists drawing] ? $drawing : ""}]
+    if {[namespace which ::${cell}::draw] eq ""} {
+        uplevel #0 [list source [file join $::wsd::root cells $cell layout.tcl]]
+    }
+    load $cell -silent
+    uplevel #0 {snap internal}  ;# Magic dispatches its commands by their plain name
+    set drawing [dict create cell $cell pins {}]
+    set size [::${cell}::draw $params]
+    variable drawn
+    set drawn [concat [lsearch -all -inline -not -exact $drawn $cell] [list $cell]]
+    set missing {}
+    foreach p [::wsd::cell::ports $cell] {
+        if {$p ni [dict get $drawing pins]} { lappend missing $p }
+    }
+    if {[llength $missing]} { error "$cell: ports not drawn: $missing" }
+    set drawing $outer
+    return $size
 }
 
 # A row of nmos fingers with vertical gates along x.

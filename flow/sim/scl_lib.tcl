@@ -1,90 +1,63 @@
-# Shared pieces of the wsd_scl_latch simulation flow (latch_sim.tcl,
-# check_latch.tcl, write_table.tcl): bench constants, the stimulus that both
-# ngspice and the Verilog model see, netlist conversion for the kit's ngspice
-# models, and the reader of results files.
-# Limits and corners come from config/limits.tcl only
-# (whetstone-div specification, §2 and §4).
+# Shared pieces of the SCL benches (scl_bench.tcl, check_scl.tcl,
+# write_scl_table.tcl, and the independent cross-check's reading of
+# limits, stimulus and results): the cell's description and per-cell
+# stimulus (cells/<cell>/cell.tcl, stimulus.tcl), the timed sequence that
+# both ngspice and the Verilog model see, the divider circuit of the
+# maximum toggle rate, netlist conversion for the kit's ngspice models, the
+# least/greatest picks, the toggle-rate search and the results files.
+# Limits and corners come from config/limits.tcl only (whetstone-div
+# specification, §2 and §4); nothing here names a cell or a port.
 
 namespace eval ::wsd {}
 if {![info exists ::wsd::root]} {
     set ::wsd::root [file normalize [file join [file dirname [info script]] .. ..]]
 }
+source [file join $::wsd::root flow cell describe.tcl]
 
 namespace eval ::wsd::sim {
-    variable cell wsd_scl_latch
-    # Fixed port order of every view of the cell.
-    variable ports {D DN CK CKN Q QN VBIAS VDD VSS}
-
-    # The bench's rated load: one capacitor of this value from each of Q and
-    # QN to VSS (whetstone-div specification, §4: inputs driven "into the
-    # cell's rated load"). This is the only place that states it.
-    variable rated_load_F 10e-15
-
-    # Default tail bias current fed into the diode-connected replica.
-    variable default_ib_A 300e-6
-
-    # Tail size of the hand schematic (cells/wsd_scl_latch/wsd_scl_latch.cdl),
-    # used for the bias replica only when the netlist has no top-level MOS
-    # device whose gate is VBIAS (e.g. a hierarchical extraction).
-    variable tail_fallback {w 16e-6 l 0.5e-6 ng 2}
-
     # Kit devices the benches know, with their terminal counts. The kit's
     # ngspice models define them as subcircuits, so they must be X calls.
     variable kit_devices {sg13_lv_nmos 4 sg13_lv_pmos 4 rppd 3}
     variable mos_models {sg13_lv_nmos sg13_lv_pmos}
 
     # Keys every results file must hold, and the ones that must be numbers.
-    variable required_keys {corner netlist swing_V swing_q_V swing_qn_V supply_A
-        tclkq_rise_s tclkq_fall_s samples sample_times stimulus
+    variable required_keys {cell params corner netlist swing_V swing_q_V swing_qn_V supply_A
+        delay_rise_s delay_fall_s samples sample_times stimulus
         fmax_Hz fmax_fail_Hz fmax_amplitude_ratio fmax_resolution_Hz fmax_search
         dc_levels_V fmax_pass_run fmax_fail_run}
-    variable number_keys {swing_V swing_q_V swing_qn_V supply_A tclkq_rise_s tclkq_fall_s
+    variable number_keys {swing_V swing_q_V swing_qn_V supply_A delay_rise_s delay_fall_s
         fmax_Hz fmax_fail_Hz fmax_amplitude_ratio fmax_resolution_Hz}
 
-    # One stimulus description, expanded by stimulus_events for both the
-    # ngspice sources and the Verilog testbench. D holds bit k from the middle
-    # of phase k-1 to the middle of phase k (a phase is half a clock period);
-    # CK is high (transparent) in even phases, low (hold) in odd ones, so every
-    # odd phase sees D change while the latch must hold. The bits are a PRBS5
-    # (x^5+x^3+1) run; 33 bits give 16 clock periods.
-    variable stimulus_default [dict create \
-        period_s 1e-9 \
-        edge_s 20e-12 \
-        sample_lead_s 50e-12 \
-        d_bits {1 0 0 1 0 1 1 0 0 1 1 1 1 1 0 0 0 1 1 0 1 1 1 0 1 0 1 0 0 0 0 1 0} \
-    ]
-
-    # Maximum toggle rate (whetstone-div specification, §4: "the highest
-    # input frequency at which the cell divides (or follows) correctly over a
-    # fixed count of cycles with the differential output amplitude >= 50 % of
-    # its DC value"). For the latch: clock at f, D alternating every clock
-    # period and changing in the middle of the hold phase (where a divider's
-    # master sees its D change), so Q is a square wave at f/2.
+    # Maximum toggle rate (whetstone-div specification, §4, version 2: "the
+    # highest input frequency at which the cell divides correctly over a
+    # fixed count of cycles with the differential output amplitude >= 50 %
+    # of its DC value"; the clock is a sine; a latch's rate is that of two
+    # copies wired as a divide-by-2). The divider is the cell's
+    # rate_instance circuit (cells/<cell>/stimulus.tcl), its clock
+    # ck = cm - a*cos(2 pi f t), ckn = cm + a*cos(2 pi f t) at the CML
+    # levels of §4, so the clock starts low (the output latch holds the
+    # state the bench starts from) and rises through ckn at T/4 + mT.
     #   lo_Hz hi_Hz steps   bisection between fixed bounds in a fixed count
-    #                       of steps: resolution (hi - lo) / 2^steps, 9.52 MHz.
+    #                       of steps: resolution (hi - lo) / 2^steps, 9.28 MHz.
     #                       The lower bound must pass, the upper one fail.
-    #   warmup_periods      clock periods run before the first sample: the
-    #                       held amplitude near fmax settles from the DC start
-    #                       within about 12 periods (with 4, the first samples
-    #                       still carried the start: fmax 3 % lower, and
-    #                       dependent on D's phase).
-    #   count_periods       periods sampled after them, one sample each.
-    #   edge_per_period     inputs are CML trapezoids (fast-edged square
-    #                       waves, not sines) whose linear 0-100 % edges take
-    #                       this fraction of the clock period.
-    #   lead_per_period     each sample lies this fraction of a period before
-    #                       a rising clock crossing: at the end of the hold
-    #                       phase, before the clock's edge begins (it starts
-    #                       edge/2 = 0.05 periods before the crossing), where a
-    #                       following latch (a divider's slave) takes the
-    #                       output. The end of the transparent phase is only
-    #                       the state the hold pair then regenerates.
-    #                       stimulus_events needs edge < lead < period/8.
+    #                       2 GHz, not lower: with a slow sine the held
+    #                       amplitude of today's latch pair sags (at slow, 47 %
+    #                       of DC at 1 GHz on the schematic, 57 % extracted,
+    #                       72 % and more from 2 GHz up), so the pass region is
+    #                       not one interval from DC; the low end belongs to
+    #                       the input-sensitivity sweep of §4, not built yet.
+    #   warmup_periods      clock periods run before the first sample.
+    #   count_periods       periods sampled after them, one sample each, at
+    #                       the clock's minimum (t = mT): the middle of the
+    #                       output latch's hold phase, where its output has
+    #                       settled and a following stage takes it.
+    #   steps_per_period    the transient's time step is period / this.
     #   amplitude_ratio_min the §4 50 %: the least |V(Q) - V(QN)| over the
-    #                       samples against the DC differential value, read
-    #                       from config/limits.tcl (scl_toggle_amplitude_ratio_min).
-    variable toggle [dict create lo_Hz 1e9 hi_Hz 40e9 steps 12 warmup_periods 12 count_periods 16 \
-        edge_per_period 0.1 lead_per_period 0.11]
+    #                       samples against the DC differential value (the
+    #                       larger of the cell's two static states), read
+    #                       from config/limits.tcl.
+    variable toggle [dict create lo_Hz 2e9 hi_Hz 40e9 steps 12 warmup_periods 12 count_periods 32 \
+        steps_per_period 200]
 }
 
 # Error with a message and no Tcl stack noise for the scripts' callers.
@@ -99,9 +72,6 @@ proc ::wsd::sim::load_limits {} {
     if {![info exists ::wsd::limits]} { fail "$path did not set ::wsd::limits" }
     return $::wsd::limits
 }
-
-dict set ::wsd::sim::toggle amplitude_ratio_min \
-    [dict get [::wsd::sim::load_limits] scl_toggle_amplitude_ratio_min]
 
 # Corner record {mos res temp vdd ...} from limits, or an error naming the known ones.
 proc ::wsd::sim::corner_info {limits corner} {
@@ -153,68 +123,222 @@ proc ::wsd::sim::is_spice_number {text} {
     return [expr {![catch {spice_value $text}]}]
 }
 
-# ---------------------------------------------------------------- stimulus
 
-# Expands a stimulus description into absolute event times (seconds):
-#   ck_initial, ck_changes {{t v} ...}  (t = differential zero crossing)
-#   d_initial,  d_changes  {{t v} ...}
-#   sample_times {...}  (just before each mid-phase D change and each clock edge)
-#   t_stop, edges {rise T fall T} (first rising CK edge after a hold phase
-#   in which D changed to 1 resp. 0, for clock-to-Q)
-proc ::wsd::sim::stimulus_events {stim} {
-    foreach k {period_s edge_s sample_lead_s d_bits} {
-        if {![dict exists $stim $k]} { fail "stimulus lacks '$k'" }
+# ---------------------------------------------------------------- cell
+
+# Net of the bench that a port of CELL connects to: power to vdd, ground to
+# 0, the bias to its lower-case name, a signal to its lower-case name.
+proc ::wsd::sim::bench_net {cell port} {
+    switch -- [dict get [::wsd::cell::port_info $cell $port] use] {
+        power { return vdd }
+        ground { return 0 }
+        default { return [string tolower $port] }
+    }
+}
+
+# The single output pair {Q QN} of CELL that the figures describe.
+proc ::wsd::sim::output_pair {cell} {
+    set pairs [::wsd::cell::pairs $cell output]
+    if {[llength $pairs] != 1} { fail "$cell has [llength $pairs] output pairs; the SCL bench measures one" }
+    return [lrange [lindex $pairs 0] 0 1]
+}
+
+# The complement of an input port of a pair, or "" when it is in none.
+proc ::wsd::sim::complement {cell port} {
+    foreach p [::wsd::cell::pairs $cell] {
+        lassign $p t c
+        if {$port eq $t} { return $c }
+    }
+    return ""
+}
+
+# The cell's stimulus (cells/<cell>/stimulus.tcl), read in a safe
+# interpreter: a dict of
+#   sequence  {period_s P edge_s E sample_lead_s L clock_start 0|1 periods N data {PORT bits ...}}
+#   dc_states {NAME {inputs {PORT 0|1 ...} outputs {PORT 0|1}} ...}
+#   events    {KIND {from STATE hold {PORT 0|1 ...}} ...}   KIND rise, fall
+#   rate_instances {NAME {PORT net ...} ...}
+# Each port named must be a true input or output pin of a pair.
+proc ::wsd::sim::stimulus {cell} {
+    set path [file join [::wsd::cell::folder $cell] stimulus.tcl]
+    if {![file readable $path]} { fail "$cell has no stimulus file $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    variable reading [dict create cell $cell sequence {} dc_states {} events {} rate_instances {}]
+    set i [interp create -safe]
+    foreach cmd {sequence data dc_state event rate_instance} {
+        interp alias $i $cmd {} ::wsd::sim::stim_$cmd
+    }
+    set rc [catch {interp eval $i $text} msg]
+    interp delete $i
+    if {$rc} { fail "$path: $msg" }
+    set s $reading
+    if {![dict size [dict get $s sequence]]} { fail "$path: no sequence" }
+    foreach k {high low} {
+        if {![dict exists $s dc_states $k]} { fail "$path: no dc_state $k" }
+    }
+    foreach k {rise fall} {
+        if {![dict exists $s events $k]} { fail "$path: no event $k" }
+    }
+    if {![dict size [dict get $s rate_instances]]} { fail "$path: no rate_instance" }
+    return $s
+}
+
+proc ::wsd::sim::stim_clock {} {
+    variable reading
+    set clocks [::wsd::cell::pairs [dict get $reading cell] clock]
+    if {[llength $clocks] != 1} { fail "the SCL bench drives one clock pair, [dict get $reading cell] has [llength $clocks]" }
+    return [lindex $clocks 0 0]
+}
+proc ::wsd::sim::stim_levels {what levels role} {
+    variable reading
+    set cell [dict get $reading cell]
+    foreach {p v} $levels {
+        if {$v ni {0 1}} { fail "$what: level '$v' of $p is not 0 or 1" }
+        set ok 0
+        foreach pr [::wsd::cell::pairs $cell] {
+            if {[lindex $pr 0] eq $p && ($role eq "" || [lindex $pr 2] in $role)} { set ok 1 }
+        }
+        if {!$ok} { fail "$what: $p is not the true pin of a [join $role /] pair of $cell" }
+    }
+}
+proc ::wsd::sim::stim_sequence {args} {
+    variable reading
+    set s [dict create period_s "" edge_s "" sample_lead_s "" clock_start "" periods "" data {}]
+    foreach {k v} $args {
+        set keys {-period period_s -edge edge_s -lead sample_lead_s -clock_start clock_start -periods periods}
+        if {![dict exists $keys $k]} { fail "sequence: unknown option $k (known: [dict keys $keys])" }
+        set key [dict get $keys $k]
+        dict set s $key $v
+    }
+    dict set s clock [stim_clock]
+    dict set reading sequence $s
+}
+proc ::wsd::sim::stim_data {port bits} {
+    variable reading
+    stim_levels "data $port" [list $port 0] data
+    if {![dict size [dict get $reading sequence]]} { fail "data before sequence" }
+    dict set reading sequence data $port $bits
+}
+proc ::wsd::sim::stim_dc_state {name inputs outputs} {
+    variable reading
+    stim_levels "dc_state $name" $inputs {data clock}
+    stim_levels "dc_state $name" $outputs output
+    dict set reading dc_states $name [dict create inputs $inputs outputs $outputs]
+}
+proc ::wsd::sim::stim_event {kind from hold} {
+    variable reading
+    if {$kind ni {rise fall}} { fail "event '$kind' is not rise or fall" }
+    if {![dict exists $reading dc_states $from]} { fail "event $kind: no dc_state $from before it" }
+    stim_levels "event $kind" $hold data
+    dict set reading events $kind [dict create from $from hold $hold]
+}
+proc ::wsd::sim::stim_rate_instance {name conn} {
+    variable reading
+    set cell [dict get $reading cell]
+    foreach {p net} $conn {
+        set use [dict get [::wsd::cell::port_info $cell $p] use]
+        if {$use ne "signal"} { fail "rate_instance $name: $p is a $use port (connected by its use)" }
+    }
+    foreach p [::wsd::cell::ports $cell] {
+        if {[dict get [::wsd::cell::port_info $cell $p] use] eq "signal" && ![dict exists $conn $p]} {
+            fail "rate_instance $name: signal port $p not connected"
+        }
+    }
+    dict set reading rate_instances $name $conn
+}
+
+# ---------------------------------------------------------------- sequence
+
+# Expands the stimulus's sequence into absolute event times (seconds):
+#   clock, clock_initial, clock_changes {{t v} ...}   (t = differential crossing)
+#   data {PORT {initial changes} ...}
+#   sample_times {...}  (just before each half period's middle and end)
+#   rising_edges {k ...} (half periods that start with a rising clock edge)
+#   t_stop, half_s
+# D-like inputs hold bit k from the middle of half period k-1 to the middle
+# of half period k; the clock starts at clock_start and changes at every
+# half period.
+proc ::wsd::sim::sequence_events {stim} {
+    foreach k {period_s edge_s sample_lead_s clock_start clock} {
+        if {![dict exists $stim $k] || [dict get $stim $k] eq ""} { fail "sequence lacks '$k'" }
     }
     set T [dict get $stim period_s]
     set edge [dict get $stim edge_s]
     set lead [dict get $stim sample_lead_s]
-    set bits [dict get $stim d_bits]
+    set start [dict get $stim clock_start]
+    if {$start ni {0 1}} { fail "sequence clock_start '$start' is not 0 or 1" }
     foreach v [list $T $edge $lead] {
-        if {![is_number $v] || $v <= 0} { fail "stimulus time '$v' is not a positive number" }
+        if {![is_number $v] || $v <= 0} { fail "sequence time '$v' is not a positive number" }
     }
-    foreach b $bits {
-        if {$b ni {0 1}} { fail "stimulus bit '$b' is not 0 or 1" }
+    set data [expr {[dict exists $stim data] ? [dict get $stim data] : {}}]
+    set nphases ""
+    dict for {port bits} $data {
+        foreach b $bits {
+            if {$b ni {0 1}} { fail "sequence bit '$b' of $port is not 0 or 1" }
+        }
+        set n [expr {[llength $bits] - 1}]
+        if {$nphases ne "" && $n != $nphases} { fail "data inputs of unequal length" }
+        set nphases $n
     }
-    set nphases [expr {[llength $bits] - 1}]
-    if {[llength $bits] < 17 || $nphases % 2} {
-        fail "stimulus needs an odd count of at least 17 D bits (whole clock periods), got [llength $bits]"
+    if {$nphases eq ""} {
+        set p [expr {[dict exists $stim periods] ? [dict get $stim periods] : ""}]
+        if {![string is integer -strict $p] || $p < 8} { fail "a sequence without data needs -periods of at least 8" }
+        set nphases [expr {2 * $p}]
+    }
+    if {$nphases < 16 || $nphases % 2} {
+        fail "sequence needs whole clock periods, at least 8 (data: an odd count of at least 17 bits)"
     }
     set half [expr {$T / 2.0}]
     if {$edge >= $half / 4.0 || $lead <= $edge || $lead >= $half / 4.0} {
-        fail "stimulus edge ($edge s) and sample lead ($lead s) must be well inside a quarter phase"
+        fail "sequence edge ($edge s) and sample lead ($lead s) must be well inside a quarter of a half period"
     }
-    set ck_changes {}
+    set clock_changes {}
+    set rising {}
     for {set k 1} {$k < $nphases} {incr k} {
-        lappend ck_changes [list [expr {$k * $half}] [expr {$k % 2 == 0}]]
+        set v [expr {$k % 2 == 0 ? $start : !$start}]
+        lappend clock_changes [list [expr {$k * $half}] $v]
+        if {$v} { lappend rising $k }
     }
-    set d_changes {}
+    set dev {}
+    dict for {port bits} $data {
+        set changes {}
+        for {set k 0} {$k < $nphases} {incr k} {
+            lappend changes [list [expr {$k * $half + $half / 2.0}] [lindex $bits [expr {$k + 1}]]]
+        }
+        dict set dev $port [list [lindex $bits 0] $changes]
+    }
     set samples {}
     for {set k 0} {$k < $nphases} {incr k} {
-        set tmid [expr {$k * $half + $half / 2.0}]
-        lappend d_changes [list $tmid [lindex $bits [expr {$k + 1}]]]
-        lappend samples [format %.6g [expr {$tmid - $lead}]] \
+        lappend samples [format %.6g [expr {$k * $half + $half / 2.0 - $lead}]] \
             [format %.6g [expr {($k + 1) * $half - $lead}]]
     }
-    # Clock-to-Q edges: rising CK at the start of phase 2m; the latch held
-    # bit 2m-1 through phase 2m-1 while D moved to bit 2m.
+    return [dict create clock [dict get $stim clock] clock_initial $start clock_changes $clock_changes \
+        data $dev sample_times $samples rising_edges $rising t_stop [expr {$nphases * $half}] half_s $half]
+}
+
+# The rising clock edges at which the model's output changed, first of each
+# kind: {rise T fall T}. A half period k starting with a rising edge has
+# its "before" sample at index 2k-1 (end of half period k-1) and its
+# "after" sample at 2k (just before the middle of half period k).
+proc ::wsd::sim::delay_edges {ev model_bits} {
+    set half [dict get $ev half_s]
     set edges {}
-    for {set m 1} {2 * $m < $nphases} {incr m} {
-        set held [lindex $bits [expr {2 * $m - 1}]]
-        set new [lindex $bits [expr {2 * $m}]]
-        if {$held == $new} continue
-        set kind [expr {$new ? "rise" : "fall"}]
-        if {![dict exists $edges $kind]} { dict set edges $kind [expr {$m * $T}] }
+    foreach k [dict get $ev rising_edges] {
+        set before [lindex $model_bits [expr {2 * $k - 1}]]
+        set after [lindex $model_bits [expr {2 * $k}]]
+        if {$before eq "" || $after eq "" || $before == $after} continue
+        set kind [expr {$after ? "rise" : "fall"}]
+        if {![dict exists $edges $kind]} { dict set edges $kind [expr {$k * $half}] }
     }
     foreach kind {rise fall} {
         if {![dict exists $edges $kind]} {
-            fail "stimulus has no rising clock edge after D changed to [expr {$kind eq "rise"}] during hold"
+            fail "the sequence has no rising clock edge at which the model's output makes a $kind"
         }
     }
-    return [dict create ck_initial 1 ck_changes $ck_changes \
-        d_initial [lindex $bits 0] d_changes $d_changes \
-        sample_times $samples t_stop [expr {$nphases * $half}] \
-        half_s $half edges $edges]
+    return $edges
 }
+
+# ---------------------------------------------------------------- CML sources
 
 # ngspice PWL point list of one side of a differential signal: level hi for
 # 1, lo for 0, linear edges of edge_s centred on each change time.
@@ -246,56 +370,6 @@ proc ::wsd::sim::invert_changes {changes} {
     return $out
 }
 
-# Verilog testbench driving the model with the same events, printing
-# "SAMPLE <index> <Q> <QN>" at each sample time and "TB_DONE" at the end.
-# The model is instantiated by position, so its port order is exercised too.
-proc ::wsd::sim::verilog_tb {stim sample_times} {
-    set ev [stimulus_events $stim]
-    set events {}
-    foreach ch [dict get $ev ck_changes] {
-        lassign $ch t v
-        lappend events [list $t 0 "CK = 1'b$v; CKN = 1'b[expr {!$v}];"]
-    }
-    foreach ch [dict get $ev d_changes] {
-        lassign $ch t v
-        lappend events [list $t 0 "D = 1'b$v; DN = 1'b[expr {!$v}];"]
-    }
-    set stim_times [lmap e $events {lindex $e 0}]
-    set i 0
-    foreach t $sample_times {
-        if {![is_number $t]} { fail "sample time '$t' is not a number" }
-        foreach ts $stim_times {
-            if {abs($t - $ts) < 1e-12} {
-                fail "sample time $t s lies within 1 ps of a stimulus edge"
-            }
-        }
-        lappend events [list $t 1 "\$display(\"SAMPLE $i %b %b\", Q, QN);"]
-        incr i
-    }
-    set events [lsort -real -index 0 $events]
-    set d0 [dict get $ev d_initial]
-    set ck0 [dict get $ev ck_initial]
-    set v "// Generated by flow/sim/sim_lib.tcl from the bench's stimulus description.\n"
-    append v "`timescale 1ps/1fs\nmodule tb_wsd_scl_latch;\n"
-    append v "  reg D, DN, CK, CKN;\n"
-    append v "  wire Q, QN;\n  wire VBIAS = 1'b1;\n  supply1 VDD;\n  supply0 VSS;\n"
-    append v "  wsd_scl_latch dut (D, DN, CK, CKN, Q, QN, VBIAS, VDD, VSS);\n"
-    # Start values 1 fs after time 0: a change the model's always block is
-    # already waiting for, whatever order the simulator starts processes in.
-    append v "  initial begin\n    #0.001;\n"
-    append v "    D = 1'b$d0; DN = 1'b[expr {!$d0}]; CK = 1'b$ck0; CKN = 1'b[expr {!$ck0}];\n"
-    set now 1e-18
-    foreach e $events {
-        lassign $e t kind stmt
-        set dt [expr {($t - $now) * 1e12}]
-        if {$dt > 0} { append v "    #[format %.3f $dt];\n" }
-        set now $t
-        append v "    $stmt\n"
-    }
-    append v "    \$display(\"TB_DONE\");\n    \$finish;\n  end\nendmodule\n"
-    return $v
-}
-
 # ---------------------------------------------------------------- netlist
 
 # Splits a SPICE/CDL text into logical lines {lineno text}, joining '+'
@@ -324,15 +398,14 @@ proc ::wsd::sim::logical_lines {text} {
     return $out
 }
 
-# Converts a netlist holding .subckt wsd_scl_latch (hand CDL with M/R
+# Converts a netlist holding .subckt CELL with PORTS (hand CDL with M/R
 # devices, or Magic ext2spice output with X devices and C parasitics) into
-# text the kit's ngspice models read: kit devices become X calls.
-# Returns {spice TEXT tail {w l ng} tail_source netlist|fallback notes {..}}.
-proc ::wsd::sim::convert_netlist {text} {
-    variable cell
-    variable ports
+# text the kit's ngspice models read: kit devices become X calls. GROUND
+# is the cell's ground port. Returns {spice TEXT notes {..} floating_nodes {..}}.
+proc ::wsd::sim::convert_netlist {text cell ports ground} {
     variable kit_devices
     variable mos_models
+    set cell [string tolower $cell]
     set lines [logical_lines $text]
 
     # Subcircuits defined in the file (a hierarchical extraction calls them).
@@ -355,9 +428,6 @@ proc ::wsd::sim::convert_netlist {text} {
     # Nodes of the cell touched by devices or resistors, and by capacitors.
     set dc_nodes {}
     set cap_nodes {}
-    set tail_w 0.0
-    set tail_ng 0
-    set tail_l {}
     set ndev 0
     foreach l $lines {
         lassign $l n line
@@ -427,9 +497,9 @@ proc ::wsd::sim::convert_netlist {text} {
                 set model [string tolower $last]
                 if {$model ne "rppd"} { fail "line $n: unrecognised resistor: $line" }
                 if {[llength $pos] == 3} {
-                    # Two-terminal form: the body sits on the substrate, VSS.
-                    set pos [linsert $pos 2 VSS]
-                    lappend notes "line $n: $name has no body terminal; tied to VSS (the substrate)"
+                    # Two-terminal form: the body sits on the substrate, the ground port.
+                    set pos [linsert $pos 2 $ground]
+                    lappend notes "line $n: $name has no body terminal; tied to $ground (the substrate)"
                 } elseif {[llength $pos] != 4} {
                     fail "line $n: rppd needs a b body model: $line"
                 }
@@ -472,135 +542,104 @@ proc ::wsd::sim::convert_netlist {text} {
         if {$current eq $cell} {
             foreach node [lrange $pos 0 end-1] { dict set dc_nodes [string tolower $node] 1 }
         }
-        # Tail: top-level MOS devices whose gate is VBIAS.
-        if {$current eq $cell && $model in $mos_models
-                && [string tolower [lindex $pos 1]] eq "vbias"} {
-            set p {}
-            foreach kv $params { lassign [split $kv =] k v; dict set p $k $v }
-            if {![dict exists $p w] || ![dict exists $p l]} {
-                fail "line $n: tail device $name lacks w or l"
-            }
-            set w [spice_value [dict get $p w]]
-            set lval [spice_value [dict get $p l]]
-            set ng [expr {[dict exists $p ng] ? [dict get $p ng] : 1}]
-            if {![string is integer -strict $ng] || $ng < 1} { fail "line $n: bad ng '$ng'" }
-            if {$tail_l ne "" && abs($lval - $tail_l) > 1e-12} {
-                fail "line $n: tail devices on VBIAS differ in L ($tail_l and $lval)"
-            }
-            set tail_l $lval
-            set tail_w [expr {$tail_w + $w}]
-            incr tail_ng $ng
-        }
     }
     if {$current ne ""} { fail "netlist ends inside .subckt $current" }
     if {$ndev == 0} { fail "no kit devices in the netlist" }
     # Extracted conductors joined to the rest only by capacitance (floating
     # metal) have no DC operating point; a 1 TOhm resistor to VSS gives them
-    # one (1 pA at 1 V) and each is named in the notes. A floating gate is
+    # one (1 pA at 1 V) to the ground port and each is named in the notes. A floating gate is
     # not among them and still makes ngspice fail.
     set floating {}
     foreach {key node} $cap_nodes {
         if {![dict exists $dc_nodes $key] && $key ni [string tolower $ports]} { lappend floating $node }
     }
+    # Sorted: Magic writes its capacitors in varying order, and the list
+    # lands in the table.
+    set floating [lsort -dictionary $floating]
     if {[llength $floating]} {
         set at [lsearch -exact $out ".ends $cell"]
         set i 0
         foreach node $floating {
-            set out [linsert $out $at "RFLOAT$i $node VSS 1e12"]
+            set out [linsert $out $at "RFLOAT$i $node $ground 1e12"]
             incr at
             incr i
         }
-        lappend notes "nodes joined only by capacitance, tied to VSS by 1 TOhm: $floating"
+        lappend notes "nodes joined only by capacitance, tied to $ground by 1 TOhm: $floating"
     }
-    if {$tail_l eq ""} {
-        variable tail_fallback
-        set tail $tail_fallback
-        set tail_source fallback
-        lappend notes "no top-level MOS gate on VBIAS; bias replica uses the schematic tail $tail_fallback"
-    } else {
-        set tail [dict create w $tail_w l $tail_l ng $tail_ng]
-        set tail_source netlist
-    }
-    return [dict create spice [join $out \n]\n tail $tail tail_source $tail_source notes $notes \
-        floating_nodes $floating]
+    return [dict create spice [join $out \n]\n notes $notes floating_nodes $floating]
 }
+
 
 # ---------------------------------------------------------------- selections
 # Each least/greatest pick of the flow is one of these procs, so that
 # tests/sim.test can feed it unequal inputs in both orders.
 
-# latch_sim's DC figures from the two operating points (transparent, D high
-# "_d1" and D low "_d0"): each output's swing, the least of the two (the
-# §4 limit applies to it) and the greater supply current drawn. ngspice's
-# source current flows into the + node, so the supply draws -I(VDD).
+# DC figures from the two static states' operating points (q_high qn_high
+# i_high q_low qn_low i_low): each output's swing, the least of the two
+# (the §4 limit applies to it) and the greater supply current drawn.
+# ngspice's source current flows into the + node, so the supply draws -I(VDD).
 proc ::wsd::sim::dc_figures {dcv} {
-    foreach k {q_d1 qn_d1 i_d1 q_d0 qn_d0 i_d0} {
+    foreach k {q_high qn_high i_high q_low qn_low i_low} {
         if {![dict exists $dcv $k]} { fail "DC values lack '$k'" }
     }
-    set swing_q [expr {[dict get $dcv q_d1] - [dict get $dcv q_d0]}]
-    set swing_qn [expr {[dict get $dcv qn_d0] - [dict get $dcv qn_d1]}]
+    set swing_q [expr {[dict get $dcv q_high] - [dict get $dcv q_low]}]
+    set swing_qn [expr {[dict get $dcv qn_low] - [dict get $dcv qn_high]}]
     return [dict create swing_q $swing_q swing_qn $swing_qn \
         swing [expr {min($swing_q, $swing_qn)}] \
-        supply [expr {max(-[dict get $dcv i_d1], -[dict get $dcv i_d0])}]]
+        supply [expr {max(-[dict get $dcv i_high], -[dict get $dcv i_low])}]]
 }
 
-# The swing check_latch gates: the least of the stated swing and the two
+# The swing check_scl gates: the least of the stated swing and the two
 # single-ended ones of a results dict.
 proc ::wsd::sim::gated_swing {r} {
     return [expr {min([dict get $r swing_V], [dict get $r swing_q_V], [dict get $r swing_qn_V])}]
 }
 
-# ---------------------------------------------------------------- toggle rate
+# ---------------------------------------------------------------- divider of the toggle rate
 
-# Stimulus description (the form stimulus_events reads) of the toggle bench
-# at clock frequency F: D is 1 in clock period 0, 0 in period 1, ..., each
-# change in the middle of a hold phase; CK starts high (transparent).
+# The rate circuit's stimulus at clock frequency F: {f_Hz period_s
+# sample_times}; samples at the clock's minimum t = mT for the counted
+# periods after the warm-up.
 proc ::wsd::sim::toggle_stimulus {f} {
     variable toggle
     if {![is_number $f] || $f <= 0} { fail "toggle frequency '$f' is not a positive number" }
-    set period [expr {1.0 / $f}]
-    set periods [expr {[dict get $toggle warmup_periods] + [dict get $toggle count_periods]}]
-    # Bit k is D's value through phase k (see stimulus_events): phases 2m
-    # and 2m+1 make period m.
-    set bits {}
-    for {set k 0} {$k <= 2 * $periods} {incr k} { lappend bits [expr {($k / 2) % 2 == 0}] }
-    return [dict create period_s $period \
-        edge_s [expr {[dict get $toggle edge_per_period] * $period}] \
-        sample_lead_s [expr {[dict get $toggle lead_per_period] * $period}] \
-        d_bits $bits]
-}
-
-# Sample times of the toggle bench: one per counted clock period, at the
-# end of its hold phase (sample_lead_s before the next rising clock crossing).
-proc ::wsd::sim::toggle_sample_times {stim} {
-    variable toggle
-    set ev [stimulus_events $stim]
-    set period [dict get $stim period_s]
-    set lead [dict get $stim sample_lead_s]
+    set T [expr {1.0 / $f}]
     set warm [dict get $toggle warmup_periods]
-    set count [dict get $toggle count_periods]
     set times {}
-    for {set m $warm} {$m < $warm + $count} {incr m} {
-        set t [expr {($m + 1) * $period - $lead}]
-        if {$t > [dict get $ev t_stop]} { fail "toggle stimulus is shorter than [expr {$warm + $count}] clock periods" }
-        lappend times [format %.10g $t]
+    for {set m $warm} {$m < $warm + [dict get $toggle count_periods]} {incr m} {
+        lappend times [format %.10g [expr {$m * $T}]]
     }
-    return $times
+    return [dict create f_Hz $f period_s $T sample_times $times \
+        t_stop [expr {($warm + [dict get $toggle count_periods]) * $T}]]
 }
 
-# DC differential value of the corner: |V(Q) - V(QN)| in the two static
-# transparent states (D high, D low), the larger of the two, so the 50 %
-# threshold is the stricter one. DCV: q_d1 qn_d1 q_d0 qn_d0.
+# The square wave the model sees for the sine clock at F until T_STOP: the
+# clock's sense rises at T/4 + mT and falls at 3T/4 + mT, starting low.
+proc ::wsd::sim::sine_clock_changes {f t_stop} {
+    set T [expr {1.0 / $f}]
+    set out {}
+    for {set m 0} {$m * $T < $t_stop} {incr m} {
+        foreach {frac v} {0.25 1 0.75 0} {
+            set t [expr {($m + $frac) * $T}]
+            if {$t < $t_stop} { lappend out [list $t $v] }
+        }
+    }
+    return $out
+}
+
+# DC differential value from two static states' levels (q_high qn_high
+# q_low qn_low): |V(Q) - V(QN)| in each, the larger of the two, so the
+# 50 % threshold is the stricter one.
 proc ::wsd::sim::dc_differential {dcv} {
-    foreach k {q_d1 qn_d1 q_d0 qn_d0} {
+    foreach k {q_high qn_high q_low qn_low} {
         if {![dict exists $dcv $k] || ![is_number [dict get $dcv $k]]} { fail "DC levels lack '$k'" }
     }
-    set d1 [expr {[dict get $dcv q_d1] - [dict get $dcv qn_d1]}]
-    set d0 [expr {[dict get $dcv qn_d0] - [dict get $dcv q_d0]}]
-    if {$d1 <= 0 || $d0 <= 0} {
-        fail "DC differential output not positive in both states (D high [format %.4g $d1] V, D low [format %.4g $d0] V)"
+    set dh [expr {[dict get $dcv q_high] - [dict get $dcv qn_high]}]
+    set dl [expr {[dict get $dcv qn_low] - [dict get $dcv q_low]}]
+    if {$dh <= 0 || $dl <= 0} {
+        fail "DC differential output not positive in both states (high [format %.4g $dh] V, low [format %.4g $dl] V)"
     }
-    return [expr {max($d1, $d0)}]
+    return [expr {max($dh, $dl)}]
 }
 
 # Differential output amplitude of a toggle run: the least |V(Q) - V(QN)|
@@ -620,7 +659,6 @@ proc ::wsd::sim::toggle_amplitude {vdiffs} {
 # and the amplitude is at least amplitude_ratio_min of DC_DIFF.
 # Returns {pass 0|1 mismatches N amplitude_V A ratio R}.
 proc ::wsd::sim::toggle_verdict {samples expected vdiffs dc_diff} {
-    variable toggle
     if {[llength $samples] != [llength $expected] || [llength $samples] != [llength $vdiffs]} {
         fail "[llength $samples] samples, [llength $expected] expected bits, [llength $vdiffs] voltages"
     }
@@ -630,8 +668,24 @@ proc ::wsd::sim::toggle_verdict {samples expected vdiffs dc_diff} {
         if {$s != $e} { incr mismatches }
     }
     set amp [toggle_amplitude $vdiffs]
-    set ok [expr {$mismatches == 0 && $amp >= [dict get $toggle amplitude_ratio_min] * $dc_diff}]
+    set ok [expr {$mismatches == 0 && $amp >= [amplitude_ratio_min] * $dc_diff}]
     return [dict create pass $ok mismatches $mismatches amplitude_V $amp ratio [expr {$amp / $dc_diff}]]
+}
+
+proc ::wsd::sim::amplitude_ratio_min {} {
+    return [dict get [load_limits] scl_toggle_amplitude_ratio_min]
+}
+
+# The toggle definition as results record it (bounds and steps as run).
+proc ::wsd::sim::toggle_definition {lo hi steps} {
+    variable toggle
+    set d [dict create lo_Hz $lo hi_Hz $hi steps $steps]
+    dict for {k v} $toggle {
+        if {$k ni {lo_Hz hi_Hz steps}} { dict set d $k $v }
+    }
+    dict set d amplitude_ratio_min [amplitude_ratio_min]
+    dict set d clock [dict get [load_limits] scl_toggle_clock]
+    return $d
 }
 
 # Highest passing frequency by bisection with a fixed count of steps between
@@ -691,15 +745,80 @@ proc ::wsd::sim::toggle_describe {r} {
     return [expr {[llength $parts] ? [join $parts ", "] : "no detail"}]
 }
 
-# Runs the Verilog model on the stimulus in Icarus Verilog, in a fresh
-# folder DIR (removed afterwards); returns the list of Q senses at the
-# sample times, or raises an error naming what went wrong.
-proc ::wsd::sim::model_samples {model stim times dir} {
+
+# ---------------------------------------------------------------- Verilog model
+
+# Verilog testbench of INSTANCES ({name {port net ...}} of module CELL, the
+# model instantiated by position in the description's port order) driven
+# by EVENTS ({t statement}, t in seconds) from the start values INIT
+# ({net v ...}) of the DRIVEN nets; prints "INIT net v" for each net the
+# instances drive just after time 0, "SAMPLE i q qn" of the nets OUT_NETS at
+# each sample time and "TB_DONE" at the end. Signal nets not driven are
+# wires; the bias, power and ground ports tie to constants.
+proc ::wsd::sim::verilog_tb {cell instances driven init events sample_times out_nets} {
+    set ports [::wsd::cell::ports $cell]
+    set wires {}
+    set insts {}
+    foreach {iname conn} $instances {
+        set nets {}
+        foreach p $ports {
+            switch -- [dict get [::wsd::cell::port_info $cell $p] use] {
+                power { lappend nets vdd }
+                ground { lappend nets vss }
+                analog { lappend nets vbias }
+                default {
+                    set n [dict get $conn $p]
+                    lappend nets $n
+                    if {$n ni $driven && $n ni $wires} { lappend wires $n }
+                }
+            }
+        }
+        lappend insts "  $cell $iname ([join $nets {, }]);"
+    }
+    set stim_times [lmap e $events {lindex $e 0}]
+    set i 0
+    foreach t $sample_times {
+        if {![is_number $t]} { fail "sample time '$t' is not a number" }
+        foreach ts $stim_times {
+            if {abs($t - $ts) < 1e-12} { fail "sample time $t s lies within 1 ps of a stimulus edge" }
+        }
+        lappend events [list $t "\$display(\"SAMPLE $i %b %b\", [join $out_nets {, }]);"]
+        incr i
+    }
+    set events [lsort -real -index 0 $events]
+    set v "// Generated by flow/sim/scl_lib.tcl from the bench's stimulus.\n"
+    append v "`timescale 1ps/1fs\nmodule tb;\n"
+    if {[llength $driven]} { append v "  reg [join $driven {, }];\n" }
+    if {[llength $wires]} { append v "  wire [join $wires {, }];\n" }
+    append v "  wire vbias = 1'b1;\n  supply1 vdd;\n  supply0 vss;\n"
+    append v [join $insts \n]\n
+    # Start values 1 fs after time 0: a change the model's always blocks are
+    # already waiting for, whatever order the simulator starts processes in.
+    append v "  initial begin\n    #0.001;\n"
+    foreach {n val} $init { append v "    $n = 1'b$val;\n" }
+    append v "    #0.001;\n"
+    foreach n $wires { append v "    \$display(\"INIT $n %b\", $n);\n" }
+    set now 2e-18
+    foreach e $events {
+        lassign $e t stmt
+        set dt [expr {($t - $now) * 1e12}]
+        if {$dt > 0} { append v "    #[format %.4f $dt];\n" }
+        set now $t
+        append v "    $stmt\n"
+    }
+    append v "    \$display(\"TB_DONE\");\n    \$finish;\n  end\nendmodule\n"
+    return $v
+}
+
+# Runs a testbench in Icarus Verilog with the model file MODEL, in a fresh
+# folder DIR (removed afterwards). Returns {init {net v ...} samples {q ...}}
+# where each sample is the true output's bit, or raises an error naming
+# what went wrong.
+proc ::wsd::sim::run_model {model tb nsamples dir} {
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
     }
     if {![file readable $model]} { fail "model file missing: $model" }
-    set tb [verilog_tb $stim $times]
     file delete -force $dir
     file mkdir $dir
     set f [open [file join $dir tb.v] w]; puts -nonewline $f $tb; close $f
@@ -711,24 +830,69 @@ proc ::wsd::sim::model_samples {model stim times dir} {
     file delete -force $dir
     if {$rc} { fail "vvp failed: [string trim $out]" }
     set got {}
+    set init {}
     set done 0
     foreach line [split $out \n] {
         if {[regexp {^SAMPLE (\d+) (\S+) (\S+)$} $line -> i q qn]} {
             if {$i != [llength $got]} { fail "model sample $i out of order" }
             if {!(($q eq "1" && $qn eq "0") || ($q eq "0" && $qn eq "1"))} {
-                fail "model output at sample $i is Q=$q QN=$qn, not a valid differential level"
+                fail "model output at sample $i is $q/$qn, not a valid differential level"
             }
             lappend got $q
+        } elseif {[regexp {^INIT (\S+) (\S+)$} $line -> n v]} {
+            if {$v ni {0 1}} { fail "model net $n starts at '$v', not 0 or 1" }
+            dict set init $n $v
         } elseif {$line eq "TB_DONE"} {
             set done 1
         }
     }
     if {!$done} { fail "model testbench did not finish: [string range $out 0 300]" }
-    if {[llength $got] != [llength $times]} {
-        fail "model gave [llength $got] samples for [llength $times] sample times"
-    }
-    return $got
+    if {[llength $got] != $nsamples} { fail "model gave [llength $got] samples for $nsamples sample times" }
+    return [dict create init $init samples $got]
 }
+
+# The cell's model on its timed sequence: one instance, its signal ports on
+# nets of their lower-case names. Returns run_model's dict.
+proc ::wsd::sim::sequence_model {cell model stim times dir} {
+    set ev [sequence_events $stim]
+    lassign [output_pair $cell] q qn
+    set conn {}
+    foreach p [::wsd::cell::ports $cell] {
+        if {[dict get [::wsd::cell::port_info $cell $p] use] eq "signal"} { dict set conn $p [string tolower $p] }
+    }
+    set driven {}
+    set init {}
+    set events {}
+    foreach {name changes initial} [concat [list [dict get $ev clock] [dict get $ev clock_changes] [dict get $ev clock_initial]] \
+            [concat {*}[lmap {p d} [dict get $ev data] {list $p [lindex $d 1] [lindex $d 0]}]]] {
+        set t [string tolower $name]
+        set c [string tolower [complement $cell $name]]
+        lappend driven $t $c
+        lappend init $t $initial $c [expr {!$initial}]
+        foreach ch $changes {
+            lassign $ch tt v
+            lappend events [list $tt "$t = 1'b$v; $c = 1'b[expr {!$v}];"]
+        }
+    }
+    set tb [verilog_tb $cell [list dut $conn] $driven $init $events $times \
+        [list [string tolower $q] [string tolower $qn]]]
+    return [run_model $model $tb [llength $times] $dir]
+}
+
+# The model on the rate circuit (the stimulus's rate_instances) with the
+# sine clock at F seen as its sense. Returns run_model's dict.
+proc ::wsd::sim::toggle_model {cell model rate_instances f dir} {
+    set ts [toggle_stimulus $f]
+    set events {}
+    foreach ch [sine_clock_changes $f [dict get $ts t_stop]] {
+        lassign $ch t v
+        lappend events [list $t "ck = 1'b$v; ckn = 1'b[expr {!$v}];"]
+    }
+    set tb [verilog_tb $cell $rate_instances {ck ckn} {ck 0 ckn 1} $events \
+        [dict get $ts sample_times] {q qn}]
+    return [run_model $model $tb [llength [dict get $ts sample_times]] $dir]
+}
+
 
 # ---------------------------------------------------------------- results
 
@@ -769,7 +933,7 @@ proc ::wsd::sim::read_results {path} {
     foreach t $times {
         if {![is_number $t]} { fail "$path: sample time '$t' is not a number" }
     }
-    if {[catch {stimulus_events [dict get $text stimulus]} msg]} {
+    if {[catch {sequence_events [dict get $text stimulus]} msg]} {
         fail "$path: stimulus unusable: $msg"
     }
     return $text

@@ -1,51 +1,59 @@
-# Gate on wsd_scl_latch bench results (whetstone-div specification, §4 swing,
-# §8.3: ngspice matches the Verilog model at typ and slow; SCL cells reach
-# the stated swing).
+# Gate on an SCL cell's bench results (whetstone-div specification, §4
+# swing, §8.3: ngspice matches the Verilog model at typ and slow; SCL cells
+# reach the stated swing).
 #
-#   tclsh flow/sim/check_latch.tcl RESULTS.tcl [RESULTS.tcl ...] [--model MODEL.v]
+#   tclsh flow/sim/check_scl.tcl --cell CELL RESULTS.tcl [RESULTS.tcl ...] [--model MODEL.v]
 #
-# For each results file (written by latch_sim.tcl): the file reads as a dict
-# with every key and numeric value; its corner is one of config/limits.tcl;
-# its samples equal those of the Verilog model (default
-# cells/wsd_scl_latch/wsd_scl_latch.v, run in Icarus Verilog on the stimulus
-# and sample times stored in the file); its swing is at least the corner's
-# limit in limits.tcl; its clock-to-Q delays lie between 0 and half a clock
+# For each results file (written by scl_bench.tcl): the file reads as a
+# dict with every key and numeric value, of CELL; its corner is one of
+# config/limits.tcl; its samples equal those of the Verilog model (default
+# cells/CELL/CELL.v, run in Icarus Verilog on the sequence and sample times
+# stored in the file); its swing is at least the corner's limit in
+# limits.tcl; its clock-to-output delays lie between 0 and half a clock
 # period and its supply current is positive; its maximum toggle rate is
 # positive with a failing frequency one search step above it, the stored
-# run at fmax (the toggle bench of sim_lib.tcl at that frequency) passes
-# again when judged here (its bits against the model, its least amplitude
-# against 50 % of the DC differential from its stored DC levels, the ratio
-# as stated) and the stored run at the failing frequency fails. No limit
-# applies to the toggle rate's value (the specification states none for
-# the latch). Then every corner of scl_table_corners must be present
-# exactly once.
+# run at fmax (the rate circuit of the cell's stimulus at that frequency)
+# passes again when judged here (its bits against the model run on that
+# circuit, its least amplitude against 50 % of the DC differential from
+# its stored DC levels, the ratio as stated) and the stored run at the
+# failing frequency fails. No limit applies to the toggle rate's value
+# here (§7 sets the prescalers' input rate, not a cell's). Then every
+# corner of scl_table_corners must be present exactly once.
 # Prints one "PASS ..." or "FAIL ..." line per check and a closing count.
 # Exit 0 when all pass, 1 on any failure, 2 on bad arguments.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here sim_lib.tcl]
+source [file join $here scl_lib.tcl]
 
 # Output is UTF-8 whatever the locale (the text cites the specification with \u00a7).
 fconfigure stdout -encoding utf-8
 
 set files {}
-set model [file join $::wsd::root cells wsd_scl_latch wsd_scl_latch.v]
+set model ""
+set cell ""
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
-    if {$a eq "--model"} {
-        if {$i + 1 >= $argc} { puts stderr "check_latch: --model needs a file"; exit 2 }
-        set model [lindex $argv [incr i]]
+    if {$a in {--model --cell}} {
+        if {$i + 1 >= $argc} { puts stderr "check_scl: $a needs a value"; exit 2 }
+        set [string range $a 2 end] [lindex $argv [incr i]]
     } elseif {[string match --* $a]} {
-        puts stderr "check_latch: unknown option '$a'"
+        puts stderr "check_scl: unknown option '$a'"
         exit 2
     } else {
         lappend files $a
     }
 }
-if {![llength $files]} {
-    puts stderr "usage: tclsh flow/sim/check_latch.tcl RESULTS.tcl \[RESULTS.tcl ...\] \[--model MODEL.v\]"
+if {![llength $files] || $cell eq ""} {
+    puts stderr "usage: tclsh flow/sim/check_scl.tcl --cell CELL RESULTS.tcl \[RESULTS.tcl ...\] \[--model MODEL.v\]"
     exit 2
 }
+if {[catch {::wsd::sim::stimulus $cell} stim]} {
+    puts "FAIL cell $cell: $stim"
+    puts "check_scl: 1 checks, 1 failed"
+    exit 1
+}
+if {$model eq ""} { set model [file join [::wsd::cell::folder $cell] $cell.v] }
+lassign [::wsd::sim::output_pair $cell] qname qnname
 
 set ::checks 0
 set ::failed 0
@@ -59,44 +67,34 @@ proc report {ok what detail} {
     }
 }
 
-# The model in Icarus Verilog (sim_lib.tcl), in a run folder of its own.
-proc model_samples {model stim times} {
-    return [::wsd::sim::model_samples $model $stim $times \
-        [file join $::wsd::root build sim model_runs [pid]-[incr ::model_run]]]
+# The model in Icarus Verilog (scl_lib.tcl), in a run folder of its own.
+proc model_dir {} { return [file join $::wsd::root build sim model_runs [pid]-[incr ::model_run]] }
+proc model_samples {cell model stim times} {
+    return [dict get [::wsd::sim::sequence_model $cell $model $stim $times [model_dir]] samples]
 }
 
 # A toggle run record of the results (fmax_pass_run or fmax_fail_run) at
-# frequency F: it must be the toggle bench of sim_lib.tcl at F. Returns its
-# verdict recomputed from its samples, the model's bits on its stimulus and
-# the DC differential DC_DIFF; raises an error naming what does not fit.
-proc toggle_record_verdict {rec f model dc_diff} {
+# frequency F: it must be the rate circuit's run at F (scl_lib.tcl). Returns
+# its verdict recomputed from its samples, the model's bits on the cell's
+# rate circuit and the DC differential DC_DIFF; raises an error naming
+# what does not fit.
+proc toggle_record_verdict {cell stim rec f model dc_diff} {
     if {[catch {dict size $rec}]} { error "not a dict" }
-    foreach k {f_Hz stimulus sample_times samples sample_vdiff_V ratio} {
+    foreach k {f_Hz sample_times samples sample_vdiff_V ratio} {
         if {![dict exists $rec $k]} { error "lacks '$k'" }
     }
     if {![::wsd::sim::is_number [dict get $rec f_Hz]] || abs([dict get $rec f_Hz] - $f) > 1e-9 * $f} {
         error "run at [dict get $rec f_Hz] Hz, not at the stated $f Hz"
     }
-    # The stimulus must be the bench definition's at that frequency.
     set want [::wsd::sim::toggle_stimulus $f]
-    set stim [dict get $rec stimulus]
-    foreach k {period_s edge_s sample_lead_s} {
-        if {[catch {dict get $stim $k} v] || ![::wsd::sim::is_number $v]
-                || abs($v - [dict get $want $k]) > 1e-9 * [dict get $want $k]} {
-            error "stimulus $k is not the toggle bench's at $f Hz"
-        }
-    }
-    if {[catch {dict get $stim d_bits} bits] || $bits ne [dict get $want d_bits]} {
-        error "stimulus D pattern is not the toggle bench's"
-    }
     set times [dict get $rec sample_times]
-    set want_times [::wsd::sim::toggle_sample_times $want]
+    set want_times [dict get $want sample_times]
     if {[llength $times] != [llength $want_times]} {
-        error "[llength $times] sample times, the toggle bench takes [llength $want_times]"
+        error "[llength $times] sample times, the rate bench takes [llength $want_times]"
     }
     foreach t $times w $want_times {
         if {![::wsd::sim::is_number $t] || abs($t - $w) > 1e-6 * [dict get $want period_s]} {
-            error "sample time $t s is not the toggle bench's ($w s)"
+            error "sample time $t s is not the rate bench's ($w s)"
         }
     }
     set samples [dict get $rec samples]
@@ -106,13 +104,13 @@ proc toggle_record_verdict {rec f model dc_diff} {
         if {![::wsd::sim::is_number $v]} { error "sample voltage '$v' is not a number" }
         if {($v > 0) != $s} { error "sample bit $s does not match its voltage $v V" }
     }
-    set expected [model_samples $model $stim $times]
+    set expected [dict get [::wsd::sim::toggle_model $cell $model [dict get $stim rate_instances] $f [model_dir]] samples]
     return [::wsd::sim::toggle_verdict $samples $expected $vdiff $dc_diff]
 }
 
 # The toggle checks of one results dict R: the bracket, the run at fmax
 # (must pass, ratio as stated) and the run just above it (must fail).
-proc toggle_checks {r corner model} {
+proc toggle_checks {cell stim r corner model} {
     set f [dict get $r fmax_Hz]
     set ff [dict get $r fmax_fail_Hz]
     set res [dict get $r fmax_resolution_Hz]
@@ -131,9 +129,9 @@ proc toggle_checks {r corner model} {
         report 0 "toggle above fmax $corner" "dc_levels_V: $dc"
         return
     }
-    set min [dict get $::wsd::sim::toggle amplitude_ratio_min]
+    set min [::wsd::sim::amplitude_ratio_min]
     foreach {key freq want label} [list fmax_pass_run $f 1 "toggle at fmax" fmax_fail_run $ff 0 "toggle above fmax"] {
-        if {[catch {toggle_record_verdict [dict get $r $key] $freq $model $dc} v]} {
+        if {[catch {toggle_record_verdict $cell $stim [dict get $r $key] $freq $model $dc} v]} {
             report 0 "$label $corner" "$key: $v"
             continue
         }
@@ -150,7 +148,7 @@ proc toggle_checks {r corner model} {
 
 if {[catch {::wsd::sim::load_limits} limits]} {
     report 0 "limits" $limits
-    puts "check_latch: $::checks checks, $::failed failed"
+    puts "check_scl: $::checks checks, $::failed failed"
     exit 1
 }
 set corners [dict get $limits corners]
@@ -164,6 +162,10 @@ foreach path $files {
         continue
     }
     report 1 "read $label" "all [llength $::wsd::sim::required_keys] keys present, values numeric"
+    if {[dict get $r cell] ne $cell} {
+        report 0 "cell $label" "results of '[dict get $r cell]', not of $cell"
+        continue
+    }
     set corner [dict get $r corner]
     if {![dict exists $corners $corner]} {
         report 0 "corner $label" "'$corner' is not a corner of config/limits.tcl"
@@ -174,7 +176,7 @@ foreach path $files {
     # Samples against the model at the same times, on the same stimulus.
     set times [dict get $r sample_times]
     set spice [dict get $r samples]
-    if {[catch {model_samples $model [dict get $r stimulus] $times} msim]} {
+    if {[catch {model_samples $cell $model [dict get $r stimulus] $times} msim]} {
         report 0 "samples $corner" "model not run: $msim"
     } else {
         set diffs {}
@@ -198,22 +200,22 @@ foreach path $files {
     } else {
         set lim [dict get $swing_min $corner]
         report [expr {$swing >= $lim}] "swing $corner" \
-            "[format %.4f $swing] V (Q [dict get $r swing_q_V], QN [dict get $r swing_qn_V]) against >= $lim V (whetstone-div specification, \u00a74)"
+            "[format %.4f $swing] V ($qname [dict get $r swing_q_V], $qnname [dict get $r swing_qn_V]) against >= $lim V (whetstone-div specification, \u00a74)"
     }
 
-    # Plausibility of the measures: a clock-to-Q outside (0, T/2) means the
-    # measure caught the wrong crossing.
+    # Plausibility of the measures: a clock-to-output delay outside
+    # (0, T/2) means the measure caught the wrong crossing.
     set half [expr {[dict get $r stimulus period_s] / 2.0}]
     foreach kind {rise fall} {
-        set t [dict get $r tclkq_${kind}_s]
-        report [expr {$t > 0 && $t < $half}] "clock-to-Q $kind $corner" \
+        set t [dict get $r delay_${kind}_s]
+        report [expr {$t > 0 && $t < $half}] "clock-to-output $kind $corner" \
             "[format %.2f [expr {$t * 1e12}]] ps, expected within (0, [format %.0f [expr {$half * 1e12}]]) ps"
     }
     set i [dict get $r supply_A]
     report [expr {$i > 0}] "supply $corner" "[format %.1f [expr {$i * 1e6}]] uA drawn from VDD"
 
     # Maximum toggle rate (§4): re-judged from the stored runs.
-    toggle_checks $r $corner $model
+    toggle_checks $cell $stim $r $corner $model
 }
 
 foreach corner [dict get $limits scl_table_corners] {
@@ -226,5 +228,5 @@ foreach corner [dict get $limits scl_table_corners] {
     }
 }
 
-puts "check_latch: $::checks checks, $::failed failed"
+puts "check_scl: $cell: $::checks checks, $::failed failed"
 exit [expr {$::failed ? 1 : 0}]

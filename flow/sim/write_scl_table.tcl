@@ -1,13 +1,13 @@
-# Markdown table of wsd_scl_latch bench results, one row per corner
+# Markdown table of an SCL cell's bench results, one row per corner
 # (whetstone-div specification, §4: a table at typ and slow of swing,
 # supply current, delay and maximum toggle rate).
 #
-#   tclsh flow/sim/write_table.tcl RESULTS.tcl [RESULTS.tcl ...] --command "make sim"
-#                                  [--crosscheck CROSSCHECK.tcl ...] > table.md
+#   tclsh flow/sim/write_scl_table.tcl --cell CELL RESULTS.tcl [RESULTS.tcl ...] --command "make sim"
+#                                      [--crosscheck CROSSCHECK.tcl ...] > table.md
 #
 # States the command that produced the results, the date (UTC) and the
 # netlist(s) they were run on. With --crosscheck (the crosscheck.tcl files
-# written by crosscheck_latch.tcl, one per corner of the table) it adds a
+# written by crosscheck_scl.tcl, one per corner of the table) it adds a
 # line saying each figure agreed with the independent bench, with its
 # tolerances and values, and the toggle rate's bracket check; each such file
 # must say PASS, be of the same netlist and have checked exactly the figures
@@ -18,7 +18,7 @@
 # bad arguments.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here sim_lib.tcl]
+source [file join $here scl_lib.tcl]
 
 # Output is UTF-8 whatever the locale (the text cites the specification with \u00a7).
 fconfigure stdout -encoding utf-8
@@ -26,9 +26,13 @@ fconfigure stdout -encoding utf-8
 set files {}
 set command ""
 set xfiles {}
+set cell ""
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
-    if {$a eq "--command"} {
+    if {$a eq "--cell"} {
+        if {$i + 1 >= $argc} { puts stderr "write_table: --cell needs a value"; exit 2 }
+        set cell [lindex $argv [incr i]]
+    } elseif {$a eq "--command"} {
         if {$i + 1 >= $argc} { puts stderr "write_table: --command needs a value"; exit 2 }
         set command [lindex $argv [incr i]]
     } elseif {$a eq "--crosscheck"} {
@@ -41,9 +45,16 @@ for {set i 0} {$i < $argc} {incr i} {
         lappend files $a
     }
 }
-if {![llength $files] || $command eq ""} {
-    puts stderr "usage: tclsh flow/sim/write_table.tcl RESULTS.tcl \[RESULTS.tcl ...\] --command COMMAND \[--crosscheck CROSSCHECK.tcl ...\]"
+if {![llength $files] || $command eq "" || $cell eq ""} {
+    puts stderr "usage: tclsh flow/sim/write_scl_table.tcl --cell CELL RESULTS.tcl \[RESULTS.tcl ...\] --command COMMAND \[--crosscheck CROSSCHECK.tcl ...\]"
     exit 2
+}
+if {[catch {
+    lassign [::wsd::sim::output_pair $cell] qname qnname
+    set stim [::wsd::sim::stimulus $cell]
+} msg]} {
+    puts stderr "write_table: FAIL: $msg"
+    exit 1
 }
 
 if {[catch {::wsd::sim::load_limits} limits]} {
@@ -57,6 +68,10 @@ set netlists {}
 foreach path $files {
     if {[catch {::wsd::sim::read_results $path} r]} {
         puts stderr "write_table: FAIL: $r"
+        exit 1
+    }
+    if {[dict get $r cell] ne $cell} {
+        puts stderr "write_table: FAIL: $path holds results of [dict get $r cell], not $cell"
         exit 1
     }
     set corner [dict get $r corner]
@@ -94,7 +109,7 @@ foreach path $xfiles {
     if {[file normalize [dict get $d netlist]] ne [file normalize [dict get $r netlist]]} {
         xc_fail "$path: of netlist [dict get $d netlist], the $corner results of [dict get $r netlist]"
     }
-    foreach k {swing_V swing_q_V swing_qn_V supply_A tclkq_rise_s tclkq_fall_s} {
+    foreach k {swing_V swing_q_V swing_qn_V supply_A delay_rise_s delay_fall_s} {
         foreach part {checked measured} {
             if {[catch {dict get $d $part $k} v] || ![::wsd::sim::is_number $v]} {
                 xc_fail "$path: $part $k missing or not a number"
@@ -156,7 +171,7 @@ foreach c [lsort [dict keys $rows]] {
 }
 
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-puts "## wsd_scl_latch: ngspice bench results"
+puts "## $cell: ngspice bench results"
 puts ""
 puts "Command: `$command`; table written $date (UTC)."
 if {[llength $netlists] == 1} {
@@ -173,14 +188,14 @@ proc recorded {rows key scale unit} {
     }
     return [join [lmap v $vals {expr {$v eq "not recorded" ? $v : "$v $unit"}}] " / "]
 }
-puts [format "Bench: tail bias %s into a diode-connected replica of the tail; CML inputs (common mode VDD - %.2f V, %.2f V per side); load %s on each of Q and QN (whetstone-div specification, \u00a74)." \
+puts [format "Bench: tail bias %s into a diode-connected replica of the tail; CML inputs (common mode VDD - %.2f V, %.2f V per side); rated load %s on each of %s and %s (whetstone-div specification, \u00a74; cells/%s/cell.tcl)." \
     [recorded $rows ib_A 1e6 uA] \
     [dict get $limits scl_input cm_below_vdd_V] [dict get $limits scl_input amplitude_per_side_V] \
-    [recorded $rows load_F 1e15 fF]]
+    [recorded $rows load_F 1e15 fF] $qname $qnname $cell]
 foreach c $order {
     set r [dict get $rows $c]
     if {[dict exists $r floating_nodes] && [llength [dict get $r floating_nodes]]} {
-        puts "Nodes joined only by capacitance, tied to VSS by 1 TOhm in the $c run: [join [dict get $r floating_nodes] {, }]."
+        puts "Nodes joined only by capacitance, tied to ground by 1 TOhm in the $c run: [join [dict get $r floating_nodes] {, }]."
     }
 }
 # The toggle search's definition, one for the whole table.
@@ -188,7 +203,7 @@ set search ""
 foreach c $order {
     set sd [dict get $rows $c fmax_search]
     if {[catch {dict size $sd}]} { puts stderr "write_table: FAIL: $c: fmax_search is not a dict"; exit 1 }
-    foreach k {lo_Hz hi_Hz steps warmup_periods count_periods edge_per_period lead_per_period amplitude_ratio_min} {
+    foreach k {lo_Hz hi_Hz steps warmup_periods count_periods steps_per_period amplitude_ratio_min} {
         if {![dict exists $sd $k] || ![::wsd::sim::is_number [dict get $sd $k]]} {
             puts stderr "write_table: FAIL: $c: fmax_search lacks a numeric $k"
             exit 1
@@ -202,14 +217,14 @@ foreach c $order {
 }
 
 puts ""
-puts "| corner | single-ended DC swing (V) | swing limit (V) | supply current (uA) | clock-to-Q, Q rising (ps) | clock-to-Q, Q falling (ps) | maximum toggle rate (GHz) |"
+puts "| corner | single-ended DC swing (V) | swing limit (V) | supply current (uA) | clock-to-output, $qname rising (ps) | clock-to-output, $qname falling (ps) | maximum toggle rate (GHz) |"
 puts "|---|---|---|---|---|---|---|"
 foreach c $order {
     set r [dict get $rows $c]
     set lim [expr {[dict exists $swing_min $c] ? ">= [dict get $swing_min $c]" : "none stated"}]
     puts [format "| %s | %.3f | %s | %.1f | %.1f | %.1f | %.2f |" $c [dict get $r swing_V] $lim \
         [expr {[dict get $r supply_A] * 1e6}] \
-        [expr {[dict get $r tclkq_rise_s] * 1e12}] [expr {[dict get $r tclkq_fall_s] * 1e12}] \
+        [expr {[dict get $r delay_rise_s] * 1e12}] [expr {[dict get $r delay_fall_s] * 1e12}] \
         [expr {[dict get $r fmax_Hz] / 1e9}]]
 }
 set fails {}
@@ -221,9 +236,11 @@ foreach c $order {
         [expr {100.0 * [dict get $r fmax_amplitude_ratio]}]]
 }
 puts ""
-puts [format "Maximum toggle rate (whetstone-div specification, \u00a74): the highest clock frequency at which the latch follows correctly. Clock at f, D alternating every clock period (changing in the middle of the hold phase), CML trapezoid inputs with linear edges of %g of the period; after %d warm-up periods, one sample per period for %d periods, %g periods before each rising clock crossing (the end of the hold phase, where a following latch takes the output). A frequency passes when every sampled bit equals the Verilog model's on the same stimulus and the least |V(Q) - V(QN)| over the samples is at least %g %% of the corner's DC differential value (the larger of its two static transparent states). Found by bisection between %g and %g GHz in %d steps (resolution %.3g MHz); the step above it failed: %s." \
-    [dict get $search edge_per_period] [dict get $search warmup_periods] [dict get $search count_periods] \
-    [dict get $search lead_per_period] [expr {100 * [dict get $search amplitude_ratio_min]}] \
+set ninst [dict size [dict get $stim rate_instances]]
+set circuit [expr {$ninst == 1 ? "the cell itself" : "$ninst copies of the cell wired as a divide-by-2"}]
+puts [format "Maximum toggle rate (whetstone-div specification, \u00a74): the highest frequency of a sine clock at which %s (cells/%s/stimulus.tcl) divides correctly. Sine clock at the CML levels, starting low; the outputs start in the Verilog model's state; after %d warm-up periods, one sample per period for %d periods, at the clock's minimum (the middle of the output latch's hold phase); time step a %dth of the period. A frequency passes when every sampled bit equals the Verilog model's on the same circuit and clock and the least |V(%s) - V(%s)| over the samples is at least %g %% of the corner's DC differential value (the larger of its two static states). Found by bisection between %g and %g GHz in %d steps (resolution %.3g MHz); the step above it failed: %s." \
+    $circuit $cell [dict get $search warmup_periods] [dict get $search count_periods] \
+    [dict get $search steps_per_period] $qname $qnname [expr {100 * [dict get $search amplitude_ratio_min]}] \
     [expr {[dict get $search lo_Hz] / 1e9}] [expr {[dict get $search hi_Hz] / 1e9}] [dict get $search steps] \
     [expr {([dict get $search hi_Hz] - [dict get $search lo_Hz]) / pow(2, [dict get $search steps]) / 1e6}] \
     [join $fails "; "]]
@@ -231,9 +248,9 @@ if {[llength $xfiles]} {
     set vals {}
     foreach c $order {
         set m [dict get $xc $c measured]
-        lappend vals [format "%s swing %.3f V, supply %.1f uA, clock-to-Q %.1f / %.1f ps" $c \
+        lappend vals [format "%s swing %.3f V, supply %.1f uA, clock-to-output %.1f / %.1f ps" $c \
             [dict get $m swing_V] [expr {[dict get $m supply_A] * 1e6}] \
-            [expr {[dict get $m tclkq_rise_s] * 1e12}] [expr {[dict get $m tclkq_fall_s] * 1e12}]]
+            [expr {[dict get $m delay_rise_s] * 1e12}] [expr {[dict get $m delay_fall_s] * 1e12}]]
     }
     set tvals {}
     set strict {}
@@ -247,12 +264,12 @@ if {[llength $xfiles]} {
             [expr {[dict get $t verdicts at_fail pass] ? "passed" : "failed"}] [expr {100.0 * [dict get $t verdicts at_fail ratio]}]]
     }
     puts ""
-    puts [format "Cross-check: each figure in the table was compared with an independent ngspice bench on the same netlist and corner (flow/sim/crosscheck_latch.tcl: settled levels at the end of long static phases of a transient, mean supply current over those phases, clock-to-Q from single-event benches as the mean of the single-ended 50 %% crossings of Q and QN, the maximum toggle rate by re-simulating on both sides of its bracket) and agreed within %g %% (swing), %g %% (supply current), %g %% or %g ps, whichever is larger (clock-to-Q) and %g %% (maximum toggle rate: passes at the table's rate less %g %%, fails at the failing frequency plus %g %%, the table's bracket at most %g %% wide). Its values: %s." \
+    puts [format "Cross-check: each figure in the table was compared with an independent ngspice bench on the same netlist and corner (flow/sim/crosscheck_scl.tcl: settled levels of one copy per static state in a transient, mean supply current over the same windows, clock-to-output from single-event benches as the mean of the single-ended 50 %% crossings of the two outputs, the maximum toggle rate by re-simulating on both sides of its bracket) and agreed within %g %% (swing), %g %% (supply current), %g %% or %g ps, whichever is larger (clock-to-output) and %g %% (maximum toggle rate: passes at the table's rate less %g %%, fails at the failing frequency plus %g %%, the table's bracket at most %g %% wide). Its values: %s." \
         [expr {100 * [dict get $xc_tol swing_rel]}] [expr {100 * [dict get $xc_tol supply_rel]}] \
         [expr {100 * [dict get $xc_tol delay_rel]}] [expr {[dict get $xc_tol delay_abs_s] * 1e12}] \
         [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] \
         [join [lmap v $vals t $tvals {string cat $v ", toggle rate " $t}] "; "]]
-    puts [format "Its toggle bench has its own deck, sources, time step and waveform measure, one bias replica per cell, expected bits from its own pattern rather than the model, and D in the other phase (low in the first period, so Q starts low). At the table's bracket itself (information only, not gated): %s." \
+    puts [format "Its toggle bench has its own deck, sources (behavioural cosine sources), time step and waveform measure, one bias replica per point, expected bits from its own pattern rather than the model, and the output starting in the other state. At the table's bracket itself (information only, not gated): %s." \
         [join $strict "; "]]
     # Say where the comparison cannot tell rise from fall.
     set blind {}

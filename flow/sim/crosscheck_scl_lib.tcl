@@ -1,17 +1,18 @@
-# Pieces of the independent cross-check bench of wsd_scl_latch
-# (flow/sim/crosscheck_latch.tcl): netlist conversion, decks, waveform
-# measures and the comparison with latch_sim's results. Written apart from
-# latch_sim.tcl on purpose: it shares only the limits and results readers and
-# the run folder's .spiceinit (the kit's model set-up) of sim_lib.tcl, never
-# latch_sim's netlist conversion, decks or measures, so a fault in those
-# shows up as a disagreement (whetstone-div specification,
-# §4 table figures, §8.3).
+# Pieces of the independent cross-check bench of an SCL cell
+# (flow/sim/crosscheck_scl.tcl): netlist conversion, decks, waveform
+# measures and the comparison with scl_bench's results. Written apart from
+# scl_bench.tcl on purpose: it shares only the cell's description and
+# stimulus (what to drive), the limits and results readers and the run
+# folder's .spiceinit (the kit's model set-up) of scl_lib.tcl, never
+# scl_bench's netlist conversion, decks, sources or measures, so a fault in
+# those shows up as a disagreement (whetstone-div specification, §4 table
+# figures, §8.3).
 
 namespace eval ::wsd {}
 if {![info exists ::wsd::root]} {
     set ::wsd::root [file normalize [file join [file dirname [info script]] .. ..]]
 }
-source [file join [file dirname [file normalize [info script]]] sim_lib.tcl]
+source [file join [file dirname [file normalize [info script]]] scl_lib.tcl]
 
 namespace eval ::wsd::xc {
     # Tolerances of the comparison, relative to the cross-check's own value.
@@ -35,38 +36,42 @@ namespace eval ::wsd::xc {
     variable settle_V 1e-3
     variable settle_rel_I 5e-3
 
-    # Static-levels bench (CK high, transparent): D goes high at d1_s and
-    # low at d0_s; each level is averaged over a window at the end of its
-    # phase, long after the output's RC (about 20 ps) has settled.
-    variable levels [dict create d1_s 0.2e-9 d0_s 3.0e-9 stop_s 6.0e-9 \
-        win_d1 {2.5e-9 2.9e-9} win_d0 {5.5e-9 5.9e-9} max_step_s 5e-12]
+    # Static-levels bench: one copy of the cell per static state of the
+    # stimulus, its inputs held, its outputs started near the state's
+    # levels (.ic) and left to settle in a transient; each level is
+    # averaged over a window long after the output's RC (about 20 ps).
+    # scl_bench solves the same states by .op with .nodeset.
+    variable levels [dict create stop_s 3.0e-9 win {2.5e-9 2.9e-9} max_step_s 5e-12]
 
-    # Single-event bench: CK falls (hold) at hold_s, D changes at dchange_s,
-    # CK rises at edge_s; Q's level before the event is averaged over
-    # win_before, after it over win_after.
+    # Single-event bench: each copy starts in its event's static state;
+    # where that state's clock is high, the clock falls (hold) at hold_s;
+    # the event's inputs change at dchange_s; the clock rises at edge_s. The
+    # output's level before the event is averaged over win_before, after it
+    # over win_after.
     variable event [dict create hold_s 0.3e-9 dchange_s 0.6e-9 edge_s 1.0e-9 stop_s 2.0e-9 \
         win_before {0.85e-9 0.95e-9} win_after {1.7e-9 2.0e-9} max_step_s 0.5e-12]
 
-    # Maximum toggle rate, a bracket check of latch_sim's figure: this bench
-    # runs the toggle definition of sim_lib.tcl (::wsd::sim::toggle: D
-    # alternating every period, edges period/10, one sample per period at the
-    # end of the hold phase, 50 % of the DC differential) with its own deck,
-    # sources, time step (a 100th of the period, latch_sim a 200th) and
-    # measure (wrdata waveforms, interpolated), and with D in the other
-    # phase: D low in the first period, so Q starts low and every sampled
-    # bit is the complement of latch_sim's. Its expected bits come from that
-    # pattern, not from the Verilog model.
-    # Each DUT has its own bias replica (four DUTs on one bias node kicked it
-    # enough to move the amplitude ratio by 6e-4).
+    # Maximum toggle rate, a bracket check of scl_bench's figure: this bench
+    # runs the toggle definition of scl_lib.tcl (::wsd::sim::toggle: the
+    # stimulus's rate circuit, a sine clock, one sample per period at the
+    # clock's minimum, 50 % of the DC differential) with its own deck,
+    # sources (behavioural sources of the cosine, scl_bench uses SIN
+    # sources), time step (a 100th of the period, scl_bench a 200th) and
+    # measure (wrdata waveforms, interpolated), and with the output in the
+    # other state: it starts high, so every sampled bit is the complement of
+    # scl_bench's. Its expected bits come from that start (the output
+    # toggles at every rising clock crossing), not from the Verilog model.
+    # Each point has its own bias replica, so no circuit's switching kicks
+    # another's bias.
     # It must pass at the reported fmax less tol_rel and fail at the reported
     # failing frequency plus tol_rel, and the reported bracket may be no
-    # wider than tol_rel of fmax. Why 1 %: on the extracted cell this
-    # bench's amplitude ratio at the reported pair differs from latch_sim's
-    # by about 2e-4, about 0.04 % in frequency (the ratio falls by about 6 %
-    # of DC per GHz there), while the bracket is 0.1 % wide: a pass/fail
-    # test at the reported pair itself would turn on that noise. 1 % covers
-    # it over 20x and still fails fmax doubled or halved by about 50x. The
-    # verdicts at the reported pair itself are kept as information.
+    # wider than tol_rel of fmax. Why 1 %: the two benches' amplitude
+    # ratios at the same frequency differ by solver and start-state noise
+    # of a few 1e-4 (the ratio falls by several % of DC per GHz near fmax),
+    # while the bracket is 0.15 % wide: a pass/fail test at the reported pair
+    # itself would turn on that noise. 1 % covers it many times and still
+    # fails fmax doubled or halved. The verdicts at the reported pair itself
+    # are kept as information.
     variable toggle_check [dict create tol_rel 0.01 steps_per_period 100]
 }
 
@@ -115,15 +120,15 @@ proc ::wsd::xc::compare_figure {measured reported rel {abs_floor 0.0}} {
 }
 
 # Compares the cross-check's figures (dict: swing_V swing_q_V swing_qn_V
-# supply_A tclkq_rise_s tclkq_fall_s) with a results dict of latch_sim.
+# supply_A delay_rise_s delay_fall_s) with a results dict of scl_bench.
 # Returns a list of {STATUS name detail}, STATUS PASS, FAIL or INFO.
 proc ::wsd::xc::compare_all {measured results} {
     variable tolerances
     set out {}
     foreach {key label unit scale rel} {
         swing_V     "swing"        V  1   swing_rel
-        swing_q_V   "swing Q"      V  1   swing_rel
-        swing_qn_V  "swing QN"     V  1   swing_rel
+        swing_q_V   "swing true output"       V  1   swing_rel
+        swing_qn_V  "swing complement output" V  1   swing_rel
         supply_A    "supply"       uA 1e6 supply_rel
     } {
         set m [dict get $measured $key]
@@ -141,9 +146,9 @@ proc ::wsd::xc::compare_all {measured results} {
     }
     set have_delays 1
     foreach kind {rise fall} {
-        set key tclkq_${kind}_s
+        set key delay_${kind}_s
         set m [dict get $measured $key]
-        set label "clock-to-Q $kind"
+        set label "clock-to-output $kind"
         if {![dict exists $results $key] || ![::wsd::sim::is_number [dict get $results $key]]} {
             lappend out [list FAIL $label "results value missing or not a number"]
             set have_delays 0
@@ -157,8 +162,8 @@ proc ::wsd::xc::compare_all {measured results} {
             [expr {100 * [dict get $tolerances delay_rel]}] [expr {[dict get $tolerances delay_abs_s] * 1e12}]]]
     }
     if {$have_delays} {
-        lappend out [order_check [dict get $measured tclkq_rise_s] [dict get $measured tclkq_fall_s] \
-            [dict get $results tclkq_rise_s] [dict get $results tclkq_fall_s]]
+        lappend out [order_check [dict get $measured delay_rise_s] [dict get $measured delay_fall_s] \
+            [dict get $results delay_rise_s] [dict get $results delay_fall_s]]
     }
     return $out
 }
@@ -169,14 +174,14 @@ proc ::wsd::xc::order_check {m_rise m_fall r_rise r_fall} {
     set both [format "cross-check rise %.2f ps, fall %.2f ps; results rise %.2f ps, fall %.2f ps" \
         [expr {$m_rise * 1e12}] [expr {$m_fall * 1e12}] [expr {$r_rise * 1e12}] [expr {$r_fall * 1e12}]]
     if {![swap_resolvable $m_rise $m_fall]} {
-        return [list INFO "clock-to-Q order" "$both: rise and fall differ by less than their tolerance, so this bench cannot tell a swap of rise and fall apart (a symmetric cell)"]
+        return [list INFO "clock-to-output order" "$both: rise and fall differ by less than their tolerance, so this bench cannot tell a swap of rise and fall apart (a symmetric cell)"]
     }
     set straight [expr {abs($r_rise - $m_rise) + abs($r_fall - $m_fall)}]
     set swapped [expr {abs($r_rise - $m_fall) + abs($r_fall - $m_rise)}]
     if {$swapped < $straight} {
-        return [list FAIL "clock-to-Q order" "$both: the results' rise and fall match the cross-check swapped"]
+        return [list FAIL "clock-to-output order" "$both: the results' rise and fall match the cross-check swapped"]
     }
-    return [list PASS "clock-to-Q order" "$both: the results' rise and fall are in their places"]
+    return [list PASS "clock-to-output order" "$both: the results' rise and fall are in their places"]
 }
 
 # ---------------------------------------------------------------- netlist
@@ -184,8 +189,7 @@ proc ::wsd::xc::order_check {m_rise m_fall r_rise r_fall} {
 # Text the kit's ngspice models read, from a netlist holding .subckt CELL
 # (hand CDL with M/R devices, or Magic's X-device extraction with C
 # parasitics). Kit devices given as M or R become X calls; everything else
-# is kept. Returns {spice TEXT tail_devices {{name params} ...}}; the tail
-# devices are the cell's top-level MOS devices whose gate is VBIAS.
+# is kept. Returns {spice TEXT}.
 proc ::wsd::xc::netlist_for_ngspice {text cell ports} {
     set mos {sg13_lv_nmos sg13_lv_pmos}
     # Logical lines: comments dropped, '+' continuations joined, Magic's
@@ -209,7 +213,6 @@ proc ::wsd::xc::netlist_for_ngspice {text cell ports} {
     set out {}
     set inside ""
     set found 0
-    set tail {}
     foreach l $lines {
         lassign $l n line
         set tok [regexp -all -inline {\S+} $line]
@@ -262,58 +265,66 @@ proc ::wsd::xc::netlist_for_ngspice {text cell ports} {
             x {}
             default { fail "netlist line $n: element not handled: $line" }
         }
-        if {$inside eq [string tolower $cell] && $model in $mos && [llength $pos] == 5
-                && [string tolower [lindex $pos 1]] eq "vbias"} {
-            lappend tail [list [lindex $tok 0] $model $params]
-        }
         lappend out $line
     }
     if {$inside ne ""} { fail "netlist ends inside .subckt $inside" }
     if {$found != 1} { fail "netlist holds $found definitions of .subckt $cell, expected 1" }
-    if {![llength $tail]} {
-        fail "no top-level MOS device of $cell has its gate on VBIAS (the bias replica copies them)"
-    }
-    return [dict create spice [join $out \n]\n tail_devices $tail]
+    return [dict create spice [join $out \n]\n]
 }
 
 # ---------------------------------------------------------------- decks
 
 # Corner models, the cell and the bias: I_B into a diode-connected copy of
-# each tail device, device for device as the netlist states it.
+# the description's tail device (cells/<cell>/cell.tcl, "bias").
 # rshunt gives nodes joined only by capacitance (floating extracted metal) a
 # DC path: 1 TOhm to ground on every node, 1 pA at 1 V.
-# BIASES names the bias nodes, one replica each: "vbias" shared by every DUT
-# (default), or one per DUT so that no DUT's switching kicks another's bias.
-proc ::wsd::xc::deck_head {title corner c ib tail {biases vbias}} {
+# BIASES names the bias nodes, one replica each, so that no circuit's
+# switching kicks another's bias.
+proc ::wsd::xc::deck_head {title corner c bias biases} {
     set s "* $title, corner $corner (whetstone-div specification, sections 2, 4 and 8.3)\n"
-    append s "* generated by flow/sim/crosscheck_latch.tcl\n"
+    append s "* generated by flow/sim/crosscheck_scl.tcl\n"
     append s ".lib cornerMOSlv.lib [dict get $c mos]\n"
     append s ".lib cornerRES.lib [dict get $c res]\n"
     append s ".temp [dict get $c temp]\n"
     append s ".option rshunt=1e12\n"
     append s ".include xc_cell.spice\n"
     append s "VBIASSUP vbsup 0 [dict get $c vdd]\n"
+    set params {}
+    dict for {k v} [dict get $bias replica params] {
+        lappend params [expr {[string tolower $k] in {w l} ? "$k=${v}e-6" : "$k=$v"}]
+    }
     foreach node $biases {
-        set sfx [string range $node 5 end]
-        append s "IBIAS$sfx vbsup $node $ib\n"
-        set i 0
-        foreach dev $tail {
-            lassign $dev name model params
-            append s "XREP$i$sfx $node $node 0 0 $model [join $params]\n"
-            incr i
-        }
+        append s "IB$node vbsup $node [dict get $bias current_A]\n"
+        append s "XREP$node $node $node 0 0 [dict get $bias replica model] [join $params]\n"
     }
     return $s
 }
 
-# One DUT with its own supply; the supply current flows through a 0 V
-# ammeter whose current is positive when the cell draws.
-proc ::wsd::xc::dut {tag vdd load cell {ck ck} {ckn ckn} {vbias vbias}} {
+# One copy of CELL with its own supply; the supply current flows through a
+# 0 V ammeter whose current is positive when the cell draws.
+proc ::wsd::xc::dut {tag cell vdd load biasnode {nets {}}} {
     set s "VSUP$tag sup$tag 0 $vdd\n"
     append s "VAMM$tag sup$tag vdd$tag 0\n"
-    append s "XDUT$tag d$tag dn$tag $ck $ckn q$tag qn$tag $vbias vdd$tag 0 $cell\n"
-    append s "CLQ$tag q$tag 0 $load\nCLQN$tag qn$tag 0 $load\n"
+    append s [instance XDUT$tag $cell vdd$tag $biasnode [lmap {p n} $nets {list $p $n}] $tag]
     return $s
+}
+
+# The X line of one copy: power on VDDNODE, the bias on BIASNODE, ground on
+# 0, signal ports on the nets NETS maps them to, else on <port><tag>.
+proc ::wsd::xc::instance {name cell vddnode biasnode nets tag} {
+    set nets [concat {*}$nets]
+    set conn {}
+    foreach p [::wsd::cell::ports $cell] {
+        switch -- [dict get [::wsd::cell::port_info $cell $p] use] {
+            power { lappend conn $vddnode }
+            ground { lappend conn 0 }
+            analog { lappend conn $biasnode }
+            default {
+                lappend conn [expr {[dict exists $nets $p] ? [dict get $nets $p] : "[string tolower $p]$tag"}]
+            }
+        }
+    }
+    return "$name [join $conn] $cell\n"
 }
 
 # PWL of a signal stepping between levels at given centre times.
@@ -328,45 +339,101 @@ proc ::wsd::xc::pwl {name node v0 steps edge} {
     return "$s)\n"
 }
 
-proc ::wsd::xc::levels_deck {head c vhi vlo edge load cell} {
-    variable levels
-    set s $head
-    append s "* Static levels: CK high (transparent); D low at the start, high from d1, low from d0.\n"
-    append s "VCK ck 0 $vhi\nVCKN ckn 0 $vlo\n"
-    set d1 [dict get $levels d1_s]
-    set d0 [dict get $levels d0_s]
-    append s [pwl VDL dL $vlo [list [list $d1 $vhi] [list $d0 $vlo]] $edge]
-    append s [pwl VDNL dnL $vhi [list [list $d1 $vlo] [list $d0 $vhi]] $edge]
-    append s [dut L [dict get $c vdd] $load $cell]
-    append s ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append s [format "tran %.3e %.6e 0 %.3e\n" [dict get $levels max_step_s] [dict get $levels stop_s] [dict get $levels max_step_s]]
-    append s "wrdata levels.txt v(qL) v(qnL) i(VAMML)\n"
+# Sources of one input pair (true pin T, complement C) of copy TAG: level
+# V0 (0 or 1) at the start, then the {t v} STEPS.
+proc ::wsd::xc::pair_sources {tag t cp v0 steps vhi vlo edge} {
+    set lv [list $vlo $vhi]
+    set st {}
+    set stn {}
+    foreach x $steps {
+        lassign $x tt v
+        lappend st [list $tt [lindex $lv $v]]
+        lappend stn [list $tt [lindex $lv [expr {!$v}]]]
+    }
+    set s [pwl V$t$tag [string tolower $t]$tag [lindex $lv $v0] $st $edge]
+    append s [pwl V$cp$tag [string tolower $cp]$tag [lindex $lv [expr {!$v0}]] $stn $edge]
+    return $s
+}
+
+# .ic of copy TAG's outputs (true Q, complement QN) at state V.
+proc ::wsd::xc::output_ic {tag q qn v ohi olo} {
+    set a [expr {$v ? $ohi : $olo}]
+    set b [expr {$v ? $olo : $ohi}]
+    return "v([string tolower $q]$tag)=$a v([string tolower $qn]$tag)=$b"
+}
+
+# One copy TAG of CELL in static state STATE (a dc_state of the stimulus):
+# its input pairs at the state's levels, then the {t v} steps STEPS gives
+# per true input pin; its own supply, bias node and rated load.
+proc ::wsd::xc::state_copy {tag cell stim state steps c vhi vlo edge load} {
+    lassign [::wsd::sim::output_pair $cell] q qn
+    set st [dict get $stim dc_states $state]
+    set s ""
+    foreach pr [concat [::wsd::cell::pairs $cell data] [::wsd::cell::pairs $cell clock]] {
+        lassign $pr t cp
+        if {![dict exists $st inputs $t]} { fail "static state $state does not set the input pair $t/$cp" }
+        set st_steps [expr {[dict exists $steps $t] ? [dict get $steps $t] : {}}]
+        append s [pair_sources $tag $t $cp [dict get $st inputs $t] $st_steps $vhi $vlo $edge]
+    }
+    append s [dut $tag $cell [dict get $c vdd] $load vbias$tag]
+    append s "CL$q$tag [string tolower $q]$tag 0 $load\nCL$qn$tag [string tolower $qn]$tag 0 $load\n"
+    return $s
+}
+
+# The control block of a transient to STOP with maximum step STEP, its
+# columns COLS written to FILE.
+proc ::wsd::xc::transient {step stop file cols} {
+    set s ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append s [format "tran %.3e %.6e 0 %.3e\n" $step $stop $step]
+    append s "wrdata $file [join $cols]\n"
     append s "quit\n.endc\n.end\n"
     return $s
 }
 
-# Two DUTs on the same clock, each sees one event: R has D going 0 -> 1
-# during hold (Q rises at the CK edge), F has D going 1 -> 0 (Q falls).
-proc ::wsd::xc::event_deck {head c vhi vlo edge load cell} {
-    variable event
+# Static levels: one copy per static state of the stimulus (tags H and L),
+# its inputs held at the state's levels, its outputs started there.
+proc ::wsd::xc::levels_deck {head cell stim c vhi vlo ohi olo edge load} {
+    variable levels
+    lassign [::wsd::sim::output_pair $cell] q qn
     set s $head
-    append s "* Single event: CK falls (hold), D changes, CK rises once.\n"
-    set th [dict get $event hold_s]
-    set te [dict get $event edge_s]
-    set td [dict get $event dchange_s]
-    append s [pwl VCK ck $vhi [list [list $th $vlo] [list $te $vhi]] $edge]
-    append s [pwl VCKN ckn $vlo [list [list $th $vhi] [list $te $vlo]] $edge]
-    append s [pwl VDR dR $vlo [list [list $td $vhi]] $edge]
-    append s [pwl VDNR dnR $vhi [list [list $td $vlo]] $edge]
-    append s [pwl VDF dF $vhi [list [list $td $vlo]] $edge]
-    append s [pwl VDNF dnF $vlo [list [list $td $vhi]] $edge]
-    append s [dut R [dict get $c vdd] $load $cell]
-    append s [dut F [dict get $c vdd] $load $cell]
-    append s ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append s [format "tran %.3e %.6e 0 %.3e\n" [dict get $event max_step_s] [dict get $event stop_s] [dict get $event max_step_s]]
-    append s "wrdata event.txt v(ck) v(qR) v(qnR) v(qF) v(qnF)\n"
-    append s "quit\n.endc\n.end\n"
-    return $s
+    append s "* Static levels: each copy holds one static state of cells/$cell/stimulus.tcl.\n"
+    set ic {}
+    set cols {}
+    foreach {state tag} {high H low L} {
+        append s [state_copy $tag $cell $stim $state {} $c $vhi $vlo $edge $load]
+        lappend ic [output_ic $tag $q $qn [dict get $stim dc_states $state outputs $q] $ohi $olo]
+        lappend cols v([string tolower $q]$tag) v([string tolower $qn]$tag) i(VAMM$tag)
+    }
+    append s ".ic [join $ic]\n"
+    append s [transient [dict get $levels max_step_s] [dict get $levels stop_s] levels.txt $cols]
+    return [list $s $cols]
+}
+
+# Single events: copies R and F, each from its event's static state; the
+# clock falls at hold_s where the state's clock is high, the event's
+# inputs change at dchange_s, the clock rises at edge_s.
+proc ::wsd::xc::event_deck {head cell stim c vhi vlo ohi olo edge load} {
+    variable event
+    lassign [::wsd::sim::output_pair $cell] q qn
+    set ck [lindex [::wsd::cell::pairs $cell clock] 0 0]
+    set s $head
+    append s "* Single events of cells/$cell/stimulus.tcl: one rising clock edge each.\n"
+    set ic {}
+    set cols {}
+    foreach {kind tag} {rise R fall F} {
+        set e [dict get $stim events $kind]
+        set from [dict get $e from]
+        set steps {}
+        dict for {t v} [dict get $e hold] { dict set steps $t [list [list [dict get $event dchange_s] $v]] }
+        if {[dict get $stim dc_states $from inputs $ck]} { dict lappend steps $ck [list [dict get $event hold_s] 0] }
+        dict lappend steps $ck [list [dict get $event edge_s] 1]
+        append s [state_copy $tag $cell $stim $from $steps $c $vhi $vlo $edge $load]
+        lappend ic [output_ic $tag $q $qn [dict get $stim dc_states $from outputs $q] $ohi $olo]
+        lappend cols v([string tolower $ck]$tag) v([string tolower $q]$tag) v([string tolower $qn]$tag)
+    }
+    append s ".ic [join $ic]\n"
+    append s [transient [dict get $event max_step_s] [dict get $event stop_s] event.txt $cols]
+    return [list $s $cols]
 }
 
 # ---------------------------------------------------------------- toggle rate
@@ -387,73 +454,65 @@ proc ::wsd::xc::toggle_points {results} {
         at_fmax [expr {double($f)}] at_fail [expr {double($ff)}]]
 }
 
-# One DUT's sources: CK starts high (transparent), falls at mT + T/2 and
-# rises at (m+1)T; D is low in period 0, high in period 1, ..., changing at
-# mT + 3T/4, in the middle of the hold phase. Inputs are CML trapezoids with
-# linear edges of edge_per_period T.
-proc ::wsd::xc::toggle_sources {tag f vhi vlo} {
-    set def $::wsd::sim::toggle
-    set T [expr {1.0 / $f}]
-    set edge [expr {[dict get $def edge_per_period] * $T}]
-    set periods [expr {[dict get $def warmup_periods] + [dict get $def count_periods]}]
-    set ck {}
-    set ckn {}
-    set d {}
-    set dn {}
-    for {set m 0} {$m < $periods} {incr m} {
-        lappend ck [list [expr {($m + 0.5) * $T}] $vlo] [list [expr {($m + 1) * $T}] $vhi]
-        lappend ckn [list [expr {($m + 0.5) * $T}] $vhi] [list [expr {($m + 1) * $T}] $vlo]
-        # D changes in every hold phase, the last one too (a hold in which D
-        # stays put ends with a smaller held amplitude on this cell).
-        set next [expr {($m + 1) % 2}]
-        lappend d [list [expr {($m + 0.75) * $T}] [expr {$next ? $vhi : $vlo}]]
-        lappend dn [list [expr {($m + 0.75) * $T}] [expr {$next ? $vlo : $vhi}]]
+# The rate circuit of the stimulus at F for point TAG: its instances on
+# nets suffixed with the tag, the cosine clock as behavioural sources
+# (ck = cm - a cos(2 pi f t), ckn = cm + a cos(2 pi f t)), the rated load on
+# q/qn and the output started high (the other state than scl_bench's).
+proc ::wsd::xc::rate_circuit {tag cell stim c f vhi vlo ohi olo load} {
+    set cm [expr {0.5 * ($vhi + $vlo)}]
+    set a [expr {0.5 * ($vhi - $vlo)}]
+    set s [format "BCK%s ck%s 0 V=%.6g-%.6g*cos(2*3.141592653589793*%.9g*time)\n" $tag $tag $cm $a $f]
+    append s [format "BCKN%s ckn%s 0 V=%.6g+%.6g*cos(2*3.141592653589793*%.9g*time)\n" $tag $tag $cm $a $f]
+    set vdd [dict get $c vdd]
+    append s "VSUP$tag vdd$tag 0 $vdd\n"
+    dict for {name conn} [dict get $stim rate_instances] {
+        set nets {}
+        dict for {p n} $conn { lappend nets [list $p $n$tag] }
+        append s [instance X$name$tag $cell vdd$tag vbias$tag $nets $tag]
     }
-    set s [pwl VCK$tag ck$tag $vhi $ck $edge]
-    append s [pwl VCKN$tag ckn$tag $vlo $ckn $edge]
-    append s [pwl VD$tag d$tag $vlo $d $edge]
-    append s [pwl VDN$tag dn$tag $vhi $dn $edge]
+    append s "CLQ$tag q$tag 0 $load\nCLQN$tag qn$tag 0 $load\n"
     return $s
 }
 
-# One deck, one DUT per point ({tag f} ...), each with its own clock, D and
-# bias node vbias<tag> (HEAD from deck_head with those bias nodes).
-proc ::wsd::xc::toggle_deck {head c vhi vlo load cell points} {
+# One deck, one rate circuit per point ({tag f} ...), each with its own
+# clock, supply and bias node vbias<tag> (HEAD from deck_head with those).
+proc ::wsd::xc::toggle_deck {head cell stim c vhi vlo ohi olo load points} {
     variable toggle_check
     set def $::wsd::sim::toggle
     set periods [expr {[dict get $def warmup_periods] + [dict get $def count_periods]}]
     set s $head
-    append s "* Toggle bracket: D alternating every clock period, low in the first one.\n"
+    append s "* Toggle bracket: the rate circuit of cells/$cell/stimulus.tcl, output starting high.\n"
     set fmin 1e300
     set fmax 0
     set cols {}
+    set ic {}
     foreach {tag f} $points {
-        append s [toggle_sources $tag $f $vhi $vlo]
-        append s [dut $tag [dict get $c vdd] $load $cell ck$tag ckn$tag vbias$tag]
+        append s [rate_circuit $tag $cell $stim $c $f $vhi $vlo $ohi $olo $load]
+        lappend ic "v(q$tag)=$ohi v(qn$tag)=$olo"
         set fmin [expr {min($fmin, $f)}]
         set fmax [expr {max($fmax, $f)}]
         lappend cols v(q$tag) v(qn$tag)
     }
+    append s ".ic [join $ic]\n"
     set step [expr {1.0 / $fmax / [dict get $toggle_check steps_per_period]}]
-    append s ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append s [format "tran %.4e %.6e 0 %.4e\n" $step [expr {$periods / $fmin}] $step]
-    append s "wrdata toggle.txt [join $cols]\n"
-    append s "quit\n.endc\n.end\n"
+    append s [transient $step [expr {($periods + 0.5) / $fmin}] toggle.txt $cols]
     return $s
 }
 
-# DC differential value from the settled static levels (q_d1 qn_d1 q_d0
-# qn_d0): the larger |V(Q) - V(QN)| of the two states.
+# DC differential value from the settled static levels (q_high qn_high
+# q_low qn_low): the larger |V(Q) - V(QN)| of the two states.
 proc ::wsd::xc::dc_differential {levels} {
-    set a [expr {[dict get $levels q_d1] - [dict get $levels qn_d1]}]
-    set b [expr {[dict get $levels qn_d0] - [dict get $levels q_d0]}]
+    set a [expr {[dict get $levels q_high] - [dict get $levels qn_high]}]
+    set b [expr {[dict get $levels qn_low] - [dict get $levels q_low]}]
     if {$a <= 0 || $b <= 0} { fail "static differential output not positive: [format %.4g $a] V, [format %.4g $b] V" }
     return [expr {$a > $b ? $a : $b}]
 }
 
-# Verdict of one DUT of the toggle deck from its waveforms: the bits at the
-# end of each counted hold phase against the pattern's, and the least
-# |V(Q) - V(QN)| there against amplitude_ratio_min of DC_DIFF.
+# Verdict of one rate circuit from its waveforms: the output at the
+# clock's minimum t = mT of each counted period against its own pattern
+# (started high, toggled at each of the m rising clock crossings before
+# mT, so high for even m), and the least |V(q) - V(qn)| there against
+# amplitude_ratio_min of DC_DIFF.
 proc ::wsd::xc::toggle_measure {ts q qn f dc_diff} {
     set def $::wsd::sim::toggle
     set T [expr {1.0 / $f}]
@@ -462,15 +521,14 @@ proc ::wsd::xc::toggle_measure {ts q qn f dc_diff} {
     set least ""
     set vs {}
     for {set m $warm} {$m < $warm + [dict get $def count_periods]} {incr m} {
-        set t [expr {($m + 1 - [dict get $def lead_per_period]) * $T}]
+        set t [expr {$m * $T}]
         set v [expr {[value_at $ts $q $t] - [value_at $ts $qn $t]}]
         lappend vs [format %.5f $v]
-        # Period m held D's value of period m: high in odd periods.
-        if {($v > 0) != ($m % 2)} { incr bad }
+        if {($v > 0) != ($m % 2 == 0)} { incr bad }
         if {$least eq "" || abs($v) < $least} { set least [expr {abs($v)}] }
     }
     set ratio [expr {$least / $dc_diff}]
-    return [dict create pass [expr {$bad == 0 && $ratio >= [dict get $def amplitude_ratio_min]}] \
+    return [dict create pass [expr {$bad == 0 && $ratio >= [::wsd::sim::amplitude_ratio_min]}] \
         mismatches $bad amplitude_V $least ratio $ratio vdiff_V $vs]
 }
 
@@ -509,18 +567,20 @@ proc ::wsd::xc::toggle_compare {results verdicts} {
     return $out
 }
 
-# The results' toggle search must have used sim_lib's definition (the
+# The results' toggle search must have used scl_lib's definition (the
 # search bounds and steps may differ). Returns "" or what differs.
 proc ::wsd::xc::toggle_definition_diff {results} {
     if {![dict exists $results fmax_search] || [catch {dict size [dict get $results fmax_search]}]} {
         return "results lack fmax_search"
     }
     set diffs {}
-    dict for {k v} $::wsd::sim::toggle {
+    dict for {k v} [::wsd::sim::toggle_definition 0 0 0] {
         if {$k in {lo_Hz hi_Hz steps}} continue
         if {![dict exists $results fmax_search $k]} { lappend diffs "$k missing"; continue }
         set r [dict get $results fmax_search $k]
-        if {![::wsd::sim::is_number $r] || $r != $v} { lappend diffs "$k $r, definition $v" }
+        if {[::wsd::sim::is_number $v] ? (![::wsd::sim::is_number $r] || $r != $v) : $r ne $v} {
+            lappend diffs "$k $r, definition $v"
+        }
     }
     return [join $diffs "; "]
 }

@@ -1,32 +1,32 @@
-# Independent cross-check of latch_sim's figures for wsd_scl_latch
+# Independent cross-check of scl_bench's figures for an SCL cell
 # (whetstone-div specification, §4 table figures, §8.3).
 #
-#   tclsh flow/sim/crosscheck_latch.tcl --netlist NETLIST --corner CORNER \
-#                                       --rundir DIR --results RESULTS.tcl
+#   tclsh flow/sim/crosscheck_scl.tcl --cell CELL [--params P] --netlist NETLIST
+#                                     --corner CORNER --rundir DIR --results RESULTS.tcl
 #
-# Runs its own benches (decks and measures in flow/sim/crosscheck_lib.tcl,
-# none shared with latch_sim.tcl) on NETLIST at CORNER and compares each
-# figure of RESULTS.tcl (latch_sim's output for the same netlist and corner):
-#   swing         settled single-ended Q and QN levels at the end of two
-#                 long transparent phases (D high, D low) of a transient;
-#                 latch_sim takes them from .op
-#   supply        average current through a 0 V ammeter in the cell's
-#                 supply over the same static windows, the greater of the two
-#   clock-to-Q    a single-event transient per edge (CK falls, D changes
-#                 during hold, CK rises once), from the 50 % crossing of the
-#                 single-ended CK to the mean of the times at which the
-#                 single-ended Q and QN cross the middle of their own
-#                 settled levels (why not Q alone: see measure below);
-#                 latch_sim uses the differential zero crossings of CK and
-#                 Q in its long PRBS run
-#   toggle rate   a bracket check of latch_sim's maximum toggle rate with D
-#                 in the other phase (Q starting low), its own deck and
-#                 waveform measure: passes at fmax - 1 %, fails at the
-#                 reported failing frequency + 1 %, and the reported bracket
-#                 is no wider than 1 % (tol_rel of ::wsd::xc::toggle_check,
-#                 with its reasons); the verdicts at the reported pair
-#                 itself are printed as INFO
-# Tolerances: crosscheck_lib.tcl (::wsd::xc::tolerances, with reasons).
+# Runs its own benches (decks and measures in flow/sim/crosscheck_scl_lib.tcl,
+# none shared with scl_bench.tcl) on NETLIST at CORNER and compares each
+# figure of RESULTS.tcl (scl_bench's output for the same cell, netlist and
+# corner):
+#   swing         settled single-ended output levels of one copy per static
+#                 state of the stimulus in a transient (scl_bench: .op)
+#   supply        average current through a 0 V ammeter in each copy's
+#                 supply over the same windows, the greater of the two
+#   clock-to-     a single-event transient per edge (from the event's static
+#   output        state: the clock falls where it is high, the event's
+#                 inputs change, the clock rises once), from the 50 %
+#                 crossing of the single-ended clock to the mean of the
+#                 times at which the single-ended outputs cross the middle
+#                 of their own settled levels; scl_bench uses the
+#                 differential crossings in its long sequence
+#   toggle rate   a bracket check of scl_bench's maximum toggle rate with
+#                 the output starting in the other state, its own deck,
+#                 sources and waveform measure: passes at fmax - 1 %, fails
+#                 at the reported failing frequency + 1 %, and the reported
+#                 bracket is no wider than 1 % (tol_rel of
+#                 ::wsd::xc::toggle_check, with its reasons); the verdicts
+#                 at the reported pair itself are printed as INFO
+# Tolerances: crosscheck_scl_lib.tcl (::wsd::xc::tolerances, with reasons).
 # Bench conditions (tail current, load, input edge) are those RESULTS.tcl
 # records, so the figures are checked under the conditions they claim.
 # Writes into DIR: .spiceinit, xc_cell.spice, levels.sp, event.sp,
@@ -39,11 +39,11 @@
 # failure; 2 on bad arguments.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here crosscheck_lib.tcl]
+source [file join $here crosscheck_scl_lib.tcl]
 
 proc usage {msg} {
-    puts stderr "crosscheck_latch: $msg"
-    puts stderr "usage: tclsh flow/sim/crosscheck_latch.tcl --netlist NETLIST --corner CORNER --rundir DIR --results RESULTS.tcl"
+    puts stderr "crosscheck_scl: $msg"
+    puts stderr "usage: tclsh flow/sim/crosscheck_scl.tcl --cell CELL \[--params P\] --netlist NETLIST --corner CORNER --rundir DIR --results RESULTS.tcl"
     exit 2
 }
 
@@ -51,14 +51,14 @@ set opts {}
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
-        --netlist - --corner - --rundir - --results {
+        --cell - --params - --netlist - --corner - --rundir - --results {
             if {$i + 1 >= $argc} { usage "$a needs a value" }
             dict set opts [string range $a 2 end] [lindex $argv [incr i]]
         }
         default { usage "unknown argument '$a'" }
     }
 }
-foreach k {netlist corner rundir results} {
+foreach k {cell netlist corner rundir results} {
     if {![dict exists $opts $k]} { usage "--$k is required" }
 }
 
@@ -78,7 +78,7 @@ proc finish {dir corner summary} {
         dict set summary corner $corner
         ::wsd::sim::write_results [file join $dir crosscheck.tcl] $summary
     }
-    puts "crosscheck_latch: $corner: $::checks checks, $::failed failed"
+    puts "crosscheck_scl: $corner: $::checks checks, $::failed failed"
     exit [expr {$status eq "PASS" ? 0 : 1}]
 }
 
@@ -118,8 +118,15 @@ foreach f {crosscheck.tcl levels.txt event.txt toggle.txt levels.log event.log t
 }
 
 # ---- inputs
+set cell [dict get $opts cell]
 if {[catch {::wsd::sim::load_limits} limits]} { stop $dir $corner "limits" $limits }
 if {[catch {::wsd::sim::corner_info $limits $corner} c]} { stop $dir $corner "corner" $c }
+if {[catch {
+    set params [::wsd::cell::params $cell [expr {[dict exists $opts params] ? [dict get $opts params] : {}}]]
+    set stim [::wsd::sim::stimulus $cell]
+    set bias [::wsd::cell::bias $cell $params]
+    lassign [::wsd::sim::output_pair $cell] qname qnname
+} msg]} { stop $dir $corner "cell" $msg }
 if {[catch {::wsd::sim::read_results $respath} res]} { stop $dir $corner "read results" $res }
 foreach k {ib_A load_F} {
     if {![dict exists $res $k] || ![::wsd::sim::is_number [dict get $res $k]] || [dict get $res $k] <= 0} {
@@ -127,9 +134,10 @@ foreach k {ib_A load_F} {
     }
 }
 report PASS "read results" [::wsd::sim::project_path $respath]
+if {[dict get $res cell] ne $cell} { stop $dir $corner "same cell" "results are of '[dict get $res cell]', the cross-check runs $cell" }
 set defdiff [::wsd::xc::toggle_definition_diff $res]
 if {$defdiff ne ""} {
-    stop $dir $corner "toggle definition" "$respath: the toggle search did not use the bench definition of sim_lib.tcl: $defdiff"
+    stop $dir $corner "toggle definition" "$respath: the toggle search did not use the bench definition of scl_lib.tcl: $defdiff"
 }
 if {[catch {::wsd::xc::toggle_points $res} toggle_points]} { stop $dir $corner "read results" "$respath: $toggle_points" }
 if {[dict get $res corner] ne $corner} {
@@ -138,7 +146,7 @@ if {[dict get $res corner] ne $corner} {
 if {[file normalize [dict get $res netlist]] ne $netlist} {
     stop $dir $corner "same netlist" "results are of '[dict get $res netlist]', the cross-check runs $netlist"
 }
-report PASS "same corner and netlist" "$corner, [::wsd::sim::project_path $netlist]"
+report PASS "same cell, corner and netlist" "$cell, $corner, [::wsd::sim::project_path $netlist]"
 if {![file readable $netlist]} { stop $dir $corner "netlist" "netlist missing or unreadable: $netlist" }
 
 set vdd [dict get $c vdd]
@@ -147,14 +155,17 @@ set cm [expr {$vdd - [dict get $limits scl_input cm_below_vdd_V]}]
 set amp [dict get $limits scl_input amplitude_per_side_V]
 set vhi [expr {$cm + $amp}]
 set vlo [expr {$cm - $amp}]
-set ib [dict get $res ib_A]
+# Output start levels (.ic): VDD and VDD less the §4 design swing.
+set ohi $vdd
+set olo [expr {$vdd - [dict get $limits scl_swing design_V]}]
+dict set bias current_A [dict get $res ib_A]
 set load [dict get $res load_F]
 set edge [dict get $res stimulus edge_s]
-puts [format "crosscheck_latch: %s: tail current %g A, load %g F per output, input edges %g s, CML %.4g..%.4g V" \
-    $corner $ib $load $edge $vlo $vhi]
+puts [format "crosscheck_scl: %s %s: tail current %g A, load %g F per output, input edges %g s, CML %.4g..%.4g V" \
+    $cell $corner [dict get $bias current_A] $load $edge $vlo $vhi]
 
 set f [open $netlist r]; set text [read $f]; close $f
-if {[catch {::wsd::xc::netlist_for_ngspice $text $::wsd::sim::cell $::wsd::sim::ports} conv]} {
+if {[catch {::wsd::xc::netlist_for_ngspice $text $cell [::wsd::cell::ports $cell]} conv]} {
     stop $dir $corner "netlist" "$netlist: $conv"
 }
 
@@ -167,112 +178,120 @@ if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_R
 set ::env(PDK) ihp-sg13g2
 
 # ---- benches
-write_file [file join $dir .spiceinit] [::wsd::sim::spiceinit flow/sim/crosscheck_latch.tcl]
+write_file [file join $dir .spiceinit] [::wsd::sim::spiceinit flow/sim/crosscheck_scl.tcl]
 write_file [file join $dir xc_cell.spice] \
-    "* $::wsd::sim::cell for ngspice, by flow/sim/crosscheck_latch.tcl from $netlist\n[dict get $conv spice]"
-set cell $::wsd::sim::cell
-set tail [dict get $conv tail_devices]
-write_file [file join $dir levels.sp] [::wsd::xc::levels_deck \
-    [::wsd::xc::deck_head "wsd_scl_latch cross-check, static levels" $corner $c $ib $tail] $c $vhi $vlo $edge $load $cell]
-write_file [file join $dir event.sp] [::wsd::xc::event_deck \
-    [::wsd::xc::deck_head "wsd_scl_latch cross-check, single clock events" $corner $c $ib $tail] $c $vhi $vlo $edge $load $cell]
-# Toggle bracket: one DUT per point, each with its own clock, D and bias.
-set toggle_tags {below B above A at_fmax F at_fail X}
-set pts {}
-set biases {}
-foreach {point tag} $toggle_tags {
-    lappend pts $tag [dict get $toggle_points $point]
-    lappend biases vbias$tag
-}
-write_file [file join $dir toggle.sp] [::wsd::xc::toggle_deck \
-    [::wsd::xc::deck_head "wsd_scl_latch cross-check, toggle bracket" $corner $c $ib $tail $biases] \
-    $c $vhi $vlo $load $cell $pts]
+    "* $cell for ngspice, by flow/sim/crosscheck_scl.tcl from $netlist\n[dict get $conv spice]"
+if {[catch {
+    lassign [::wsd::xc::levels_deck [::wsd::xc::deck_head "$cell cross-check, static levels" $corner $c $bias {vbiasH vbiasL}] \
+        $cell $stim $c $vhi $vlo $ohi $olo $edge $load] deck levels_cols
+    write_file [file join $dir levels.sp] $deck
+    lassign [::wsd::xc::event_deck [::wsd::xc::deck_head "$cell cross-check, single clock events" $corner $c $bias {vbiasR vbiasF}] \
+        $cell $stim $c $vhi $vlo $ohi $olo $edge $load] deck event_cols
+    write_file [file join $dir event.sp] $deck
+    # Toggle bracket: one rate circuit per point, each with its own clock and bias.
+    set toggle_tags {below B above A at_fmax F at_fail X}
+    set pts {}
+    set biases {}
+    foreach {point tag} $toggle_tags {
+        lappend pts $tag [dict get $toggle_points $point]
+        lappend biases vbias$tag
+    }
+    write_file [file join $dir toggle.sp] [::wsd::xc::toggle_deck \
+        [::wsd::xc::deck_head "$cell cross-check, toggle bracket" $corner $c $bias $biases] \
+        $cell $stim $c $vhi $vlo $ohi $olo $load $pts]
+} msg]} { stop $dir $corner "decks" $msg }
 run_ngspice $dir $corner levels
 run_ngspice $dir $corner event
 run_ngspice $dir $corner toggle
 
 # ---- measures
-proc measure {dir vhi vlo edge} {
-    set lv [::wsd::xc::read_wrdata [file join $dir levels.txt] {v(ql) v(qnl) i(vamml)}]
+proc measure {dir vhi vlo edge q qn levels_cols event_cols} {
+    set lv [::wsd::xc::read_wrdata [file join $dir levels.txt] $levels_cols]
     set t [dict get $lv time]
+    lassign [dict get $::wsd::xc::levels win] a b
     set m {}
-    foreach state {d1 d0} {
-        lassign [dict get $::wsd::xc::levels win_$state] a b
-        foreach {key col} {q v(ql) qn v(qnl)} {
+    foreach {state tag} {high h low l} {
+        foreach {key col} [list q v([string tolower $q]$tag) qn v([string tolower $qn]$tag)] {
             lassign [::wsd::xc::settled_mean $t [dict get $lv $col] $a $b] v drift
             if {abs($drift) > $::wsd::xc::settle_V} {
-                ::wsd::xc::fail "$key not settled in the $state window: drifts [format %.2g $drift] V"
+                ::wsd::xc::fail "$key not settled in the $state state: drifts [format %.2g $drift] V"
             }
             dict set m ${key}_$state $v
         }
-        lassign [::wsd::xc::settled_mean $t [dict get $lv i(vamml)] $a $b] i drift
+        lassign [::wsd::xc::settled_mean $t [dict get $lv i(vamm$tag)] $a $b] i drift
         if {abs($drift) > $::wsd::xc::settle_rel_I * abs($i)} {
-            ::wsd::xc::fail "supply current not settled in the $state window: drifts [format %.2g $drift] A"
+            ::wsd::xc::fail "supply current not settled in the $state state: drifts [format %.2g $drift] A"
         }
         dict set m i_$state $i
     }
-    set fig [::wsd::xc::swing_figures [dict get $m q_d1] [dict get $m qn_d1] [dict get $m q_d0] [dict get $m qn_d0]]
-    dict set fig supply_A [::wsd::xc::supply_figure [dict get $m i_d1] [dict get $m i_d0]]
+    set fig [::wsd::xc::swing_figures [dict get $m q_high] [dict get $m qn_high] [dict get $m q_low] [dict get $m qn_low]]
+    dict set fig supply_A [::wsd::xc::supply_figure [dict get $m i_high] [dict get $m i_low]]
     dict set fig levels $m
 
-    set ev [::wsd::xc::read_wrdata [file join $dir event.txt] {v(ck) v(qr) v(qnr) v(qf) v(qnf)}]
+    lassign $event_cols ckr qr qnr ckf qf qnf
+    set ev [::wsd::xc::read_wrdata [file join $dir event.txt] $event_cols]
     set t [dict get $ev time]
     set te [dict get $::wsd::xc::event edge_s]
-    set tck [::wsd::xc::crossing $t [dict get $ev v(ck)] [expr {0.5 * ($vhi + $vlo)}] rise [expr {$te - $edge}]]
-    if {$tck eq ""} { ::wsd::xc::fail "CK never crosses its 50 % level after [format %.3g $te] s" }
-    # Clock-to-Q of an event: the mean of the times at which Q and QN each
-    # cross the middle of their own settled levels (high and low, taken
-    # after the rise and the fall event, both transparent again). Q alone
-    # would not do: on this cell Q's single-ended rise leads the
-    # differential crossing by about 6 ps and its fall lags by about as much
-    # (the side losing current rises with R_L*C, the one gaining it falls
-    # with I/C), so a Q-only delay differs from latch_sim's figure by more
-    # than the tolerance though both are right. The mean of the two
-    # single-ended crossings measures the same event by another method.
+    set tck {}
+    foreach {kind col} [list rise $ckr fall $ckf] {
+        set x [::wsd::xc::crossing $t [dict get $ev [string tolower $col]] [expr {0.5 * ($vhi + $vlo)}] rise [expr {$te - $edge}]]
+        if {$x eq ""} { ::wsd::xc::fail "the clock of the $kind event never crosses its 50 % level after [format %.3g $te] s" }
+        dict set tck $kind $x
+    }
+    # Clock-to-output of an event: the mean of the times at which the true
+    # and the complement output each cross the middle of their own settled
+    # levels (high and low, taken after the rise and the fall event). One
+    # output alone would not do: on an SCL cell the single-ended rise leads
+    # the differential crossing by several ps and the fall lags by about as
+    # much (the side losing current rises with R_L*C, the one gaining it
+    # falls with I/C), so a one-output delay differs from scl_bench's
+    # differential figure by more than the tolerance though both are right.
+    # The mean of the two single-ended crossings measures the same event by
+    # another method.
     set mids {}
-    foreach {out hi_col lo_col} {q v(qr) v(qf) qn v(qnf) v(qnr)} {
-        set lv {}
+    foreach {out hi_col lo_col} [list q $qr $qf qn $qnf $qnr] {
+        set lvs {}
         foreach col [list $hi_col $lo_col] {
-            lassign [::wsd::xc::settled_mean $t [dict get $ev $col] {*}[dict get $::wsd::xc::event win_after]] v d
+            lassign [::wsd::xc::settled_mean $t [dict get $ev [string tolower $col]] {*}[dict get $::wsd::xc::event win_after]] v d
             if {abs($d) > $::wsd::xc::settle_V} {
                 ::wsd::xc::fail "$col not settled after the clock edge: drifts [format %.2g $d] V"
             }
-            lappend lv $v
+            lappend lvs $v
         }
-        lassign $lv hi lo
+        lassign $lvs hi lo
         # Each event must move the output by at least half the static swing.
         if {$hi - $lo < 0.5 * [dict get $fig swing_V]} {
-            ::wsd::xc::fail "[string toupper $out] ends at [format %.4f $hi] V and [format %.4f $lo] V after the two events: not a switch of at least half the static swing [format %.4f [dict get $fig swing_V]] V"
+            ::wsd::xc::fail "output $out ends at [format %.4f $hi] V and [format %.4f $lo] V after the two events: not a switch of at least half the static swing [format %.4f [dict get $fig swing_V]] V"
         }
         dict set mids $out [list $hi $lo [expr {0.5 * ($hi + $lo)}]]
     }
-    foreach {kind qcol qncol qndir} {rise v(qr) v(qnr) fall fall v(qf) v(qnf) rise} {
-        set rec [dict create t_ck_s $tck]
+    foreach {kind qcol qncol qndir} [list rise $qr $qnr fall fall $qf $qnf rise] {
+        set rec [dict create t_ck_s [dict get $tck $kind]]
         set times {}
         foreach {out col dir} [list q $qcol $kind qn $qncol $qndir] {
             lassign [dict get $mids $out] hi lo mid
-            set w [dict get $ev $col]
+            set w [dict get $ev [string tolower $col]]
             # Start on the far side of the middle, a quarter swing away at least.
             set before [::wsd::xc::window_mean $t $w {*}[dict get $::wsd::xc::event win_before]]
             set away [expr {$dir eq "rise" ? $mid - $before : $before - $mid}]
             if {$away < 0.25 * ($hi - $lo)} {
-                ::wsd::xc::fail "[string toupper $out] before the $kind event is [format %.4f $before] V, not on the far side of its 50 % level [format %.4f $mid] V"
+                ::wsd::xc::fail "output $out before the $kind event is [format %.4f $before] V, not on the far side of its 50 % level [format %.4f $mid] V"
             }
             set tx [::wsd::xc::crossing $t $w $mid $dir [expr {$te - $edge}]]
             if {$tx eq ""} {
-                ::wsd::xc::fail "[string toupper $out] never crosses [format %.4f $mid] V going $dir after the clock edge of the $kind event"
+                ::wsd::xc::fail "output $out never crosses [format %.4f $mid] V going $dir after the clock edge of the $kind event"
             }
             lappend times $tx
             dict set rec ${out}_mid_V $mid
             dict set rec ${out}_before_V $before
-            dict set rec ${out}_delay_s [expr {$tx - $tck}]
+            dict set rec ${out}_delay_s [expr {$tx - [dict get $tck $kind]}]
         }
-        dict set fig tclkq_${kind}_s [expr {0.5 * ([lindex $times 0] + [lindex $times 1]) - $tck}]
+        dict set fig delay_${kind}_s [expr {0.5 * ([lindex $times 0] + [lindex $times 1]) - [dict get $tck $kind]}]
         dict set fig event_$kind $rec
     }
     return $fig
 }
-if {[catch {measure $dir $vhi $vlo $edge} fig]} { stop $dir $corner "measure" $fig }
+if {[catch {measure $dir $vhi $vlo $edge $qname $qnname $levels_cols $event_cols} fig]} { stop $dir $corner "measure" $fig }
 
 proc measure_toggle {dir levels points tags} {
     set cols {}
@@ -288,12 +307,12 @@ proc measure_toggle {dir levels points tags} {
 }
 if {[catch {measure_toggle $dir [dict get $fig levels] $toggle_points $toggle_tags} tm]} { stop $dir $corner "measure toggle" $tm }
 lassign $tm toggle_dc toggle_verdicts
-puts [format "crosscheck_latch: %s measured: swing %.4f V (Q %.4f, QN %.4f), supply %.2f uA, clock-to-Q rise %.2f ps, fall %.2f ps" \
-    $corner [dict get $fig swing_V] [dict get $fig swing_q_V] [dict get $fig swing_qn_V] \
-    [expr {[dict get $fig supply_A] * 1e6}] [expr {[dict get $fig tclkq_rise_s] * 1e12}] \
-    [expr {[dict get $fig tclkq_fall_s] * 1e12}]]
+puts [format "crosscheck_scl: %s %s measured: swing %.4f V (%s %.4f, %s %.4f), supply %.2f uA, clock-to-output rise %.2f ps, fall %.2f ps" \
+    $cell $corner [dict get $fig swing_V] $qname [dict get $fig swing_q_V] $qnname [dict get $fig swing_qn_V] \
+    [expr {[dict get $fig supply_A] * 1e6}] [expr {[dict get $fig delay_rise_s] * 1e12}] \
+    [expr {[dict get $fig delay_fall_s] * 1e12}]]
 
-puts [format "crosscheck_latch: %s toggle: DC differential %.4f V; %s" $corner $toggle_dc [join [lmap {point tag} $toggle_tags {
+puts [format "crosscheck_scl: %s toggle: DC differential %.4f V; %s" $corner $toggle_dc [join [lmap {point tag} $toggle_tags {
     format "%s %.4f GHz %s (%.1f %%)" $point [expr {[dict get $toggle_points $point] / 1e9}] \
         [expr {[dict get $toggle_verdicts $point pass] ? "pass" : "fail"}] [expr {100 * [dict get $toggle_verdicts $point ratio]}]
 }] ", "]]
@@ -303,7 +322,7 @@ set order {}
 foreach line [::wsd::xc::compare_all $fig $res] {
     lassign $line status what detail
     report $status "$what $corner" $detail
-    if {$what eq "clock-to-Q order"} { set order [list $status $detail] }
+    if {$what eq "clock-to-output order"} { set order [list $status $detail] }
 }
 
 foreach line [::wsd::xc::toggle_compare $res $toggle_verdicts] {
@@ -313,7 +332,7 @@ foreach line [::wsd::xc::toggle_compare $res $toggle_verdicts] {
 
 set measured {}
 set checked {}
-foreach k {swing_V swing_q_V swing_qn_V supply_A tclkq_rise_s tclkq_fall_s} {
+foreach k {swing_V swing_q_V swing_qn_V supply_A delay_rise_s delay_fall_s} {
     dict set measured $k [format %.6g [dict get $fig $k]]
     dict set checked $k [dict get $res $k]
 }
@@ -326,7 +345,7 @@ foreach {point tag} $toggle_tags {
     dict set toggle_summary verdicts $point [dict create pass [dict get $v pass] \
         mismatches [dict get $v mismatches] ratio [format %.4f [dict get $v ratio]]]
 }
-finish $dir $corner [dict create netlist $netlist results $respath \
+finish $dir $corner [dict create cell $cell netlist $netlist results $respath \
     tolerances $::wsd::xc::tolerances measured $measured checked $checked order $order \
     toggle $toggle_summary \
     levels [dict get $fig levels] event_rise [dict get $fig event_rise] event_fall [dict get $fig event_fall]]

@@ -1,0 +1,345 @@
+# Reader of the cell descriptions, cells/<cell>/cell.tcl: the one place that
+# states a cell's kind, ports (order, direction, use, differential pairs),
+# behaviour, generator parameters (defaults, ranges, grid), rated load, bias
+# and device list. Every flow step and test reads a cell through these procs;
+# no script of the flow names a cell, a port or a size.
+#
+# A description is a Tcl script of these commands, evaluated in a safe
+# interpreter (it can do nothing else):
+#   kind scl|row_logic|row_physical
+#   behaviour TEXT
+#   port NAME input|output|inout signal|analog|power|ground
+#   pair TRUE COMPLEMENT data|clock|output   (differential pair of two ports)
+#   param NAME DEFAULT MIN MAX STEP UNIT TEXT
+#   params_of CELL                       (take CELL's parameters, same defaults)
+#   rated_load FARAD                     (on each output, §4 "rated load")
+#   bias PORT -current EXPR -replica DEVICE   (or -replica INSTANCE/DEVICE)
+#   device NAME MODEL {NODE ...} {KEY EXPR ...}
+#   instance NAME CELL {PORT NET ...}
+# A device's NAME starts with its SPICE letter (M, R) as the CDL writes it;
+# its values are expr expressions of the parameters (sizes in um, ib in uA).
+# Sourced by tclsh and by Magic; needs nothing but Tcl 8.6.
+
+namespace eval ::wsd {}
+if {![info exists ::wsd::root]} {
+    set ::wsd::root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+namespace eval ::wsd::cell {
+    variable cache [dict create]
+    # The kit's devices a description may use, with their terminal counts
+    # (whetstone-div specification, §2: sg13_lv devices, rppd loads).
+    variable kit_devices {sg13_lv_nmos 4 sg13_lv_pmos 4 rppd 3}
+    variable kinds {scl row_logic row_physical}
+    variable directions {input output inout}
+    variable uses {signal analog power ground}
+    variable roles {data clock output}
+}
+
+proc ::wsd::cell::fail {msg} { return -code error -errorcode {WSD CELL} $msg }
+
+# Cells with a description (of one KIND when given), sorted.
+proc ::wsd::cell::known {{kind ""}} {
+    set out {}
+    foreach f [glob -nocomplain -directory [file join $::wsd::root cells] */cell.tcl] {
+        set c [file tail [file dirname $f]]
+        if {$kind eq "" || [kind $c] eq $kind} { lappend out $c }
+    }
+    return [lsort $out]
+}
+
+proc ::wsd::cell::folder {cell} { return [file join $::wsd::root cells $cell] }
+
+# The raw description of CELL (cached): a dict of kind behaviour ports pairs
+# params rated_load_F bias devices instances file.
+proc ::wsd::cell::read {cell} {
+    variable cache
+    if {[dict exists $cache $cell]} { return [dict get $cache $cell] }
+    set path [file join [folder $cell] cell.tcl]
+    if {![file readable $path]} {
+        fail "unknown cell '$cell' (no $path); known cells: [join [known] {, }]"
+    }
+    set f [open $path r]; set text [::read $f]; close $f
+    set i [interp create -safe]
+    set d [dict create name $cell file $path kind "" behaviour "" ports {} pairs {} params {} \
+        rated_load_F "" bias "" devices {} instances {} params_of ""]
+    foreach cmd {kind behaviour port pair param params_of rated_load bias device instance} {
+        interp alias $i $cmd {} ::wsd::cell::dsl_$cmd
+    }
+    variable reading $d
+    set rc [catch {interp eval $i $text} msg]
+    interp delete $i
+    if {$rc} { fail "$path: $msg" }
+    set d $reading
+    check $d
+    dict set cache $cell $d
+    return $d
+}
+
+# ---- the description's commands (each adds to ::wsd::cell::reading)
+proc ::wsd::cell::dsl_kind {k} {
+    variable reading
+    variable kinds
+    if {$k ni $kinds} { fail "kind '$k' is not one of $kinds" }
+    dict set reading kind $k
+}
+proc ::wsd::cell::dsl_behaviour {text} {
+    variable reading
+    dict set reading behaviour [string trim [regsub -all {\s+} $text " "]]
+}
+proc ::wsd::cell::dsl_port {name dir use} {
+    variable reading
+    variable directions
+    variable uses
+    if {[dict exists $reading ports $name]} { fail "port $name stated twice" }
+    if {$dir ni $directions} { fail "port $name: direction '$dir' is not one of $directions" }
+    if {$use ni $uses} { fail "port $name: use '$use' is not one of $uses" }
+    dict set reading ports $name [dict create direction $dir use $use]
+}
+proc ::wsd::cell::dsl_pair {true comp role} {
+    variable reading
+    variable roles
+    if {$role ni $roles} { fail "pair $true $comp: role '$role' is not one of $roles" }
+    foreach p [list $true $comp] {
+        if {![dict exists $reading ports $p]} { fail "pair $true $comp: no port $p stated before it" }
+        foreach q [dict get $reading pairs] {
+            if {$p in [lrange $q 0 1]} { fail "port $p is in two pairs" }
+        }
+    }
+    dict lappend reading pairs [list $true $comp $role]
+}
+proc ::wsd::cell::dsl_param {name default min max step unit text} {
+    variable reading
+    if {[dict exists $reading params $name]} { fail "parameter $name stated twice" }
+    foreach v [list $default $min $max $step] {
+        if {![string is double -strict $v]} { fail "parameter $name: '$v' is not a number" }
+    }
+    if {!($min <= $default && $default <= $max) || $step <= 0} {
+        fail "parameter $name: default $default not within $min .. $max, or step $step not positive"
+    }
+    dict set reading params $name [dict create default $default min $min max $max step $step unit $unit text $text]
+}
+proc ::wsd::cell::dsl_params_of {cell} {
+    variable reading
+    set saved $reading
+    set sub [read $cell]
+    set reading $saved
+    dict set reading params_of $cell
+    dict for {k v} [dict get $sub params] { dict set reading params $k $v }
+}
+proc ::wsd::cell::dsl_rated_load {farad} {
+    variable reading
+    if {![string is double -strict $farad] || $farad <= 0} { fail "rated_load '$farad' is not a positive number" }
+    dict set reading rated_load_F $farad
+}
+proc ::wsd::cell::dsl_bias {port args} {
+    variable reading
+    if {![dict exists $reading ports $port]} { fail "bias: no port $port" }
+    set opts [dict create -current "" -replica ""]
+    foreach {k v} $args {
+        if {![dict exists $opts $k]} { fail "bias: unknown option $k (known: [dict keys $opts])" }
+        dict set opts $k $v
+    }
+    if {[dict get $opts -replica] eq ""} { fail "bias $port: -replica is required" }
+    dict set reading bias [dict create port $port current [dict get $opts -current] replica [dict get $opts -replica]]
+}
+proc ::wsd::cell::dsl_device {name model nodes params} {
+    variable reading
+    variable kit_devices
+    if {![dict exists $kit_devices $model]} { fail "device $name: model '$model' is not one of [dict keys $kit_devices]" }
+    if {[llength $nodes] != [dict get $kit_devices $model]} {
+        fail "device $name: $model has [dict get $kit_devices $model] terminals, [llength $nodes] given"
+    }
+    set letter [expr {$model eq "rppd" ? "R" : "M"}]
+    if {[string index $name 0] ne $letter} { fail "device $name: a $model device's name starts with $letter" }
+    if {[llength $params] % 2} { fail "device $name: parameters are not key value pairs" }
+    foreach d [dict get $reading devices] {
+        if {[lindex $d 0] eq $name} { fail "device $name stated twice" }
+    }
+    dict lappend reading devices [list $name $model $nodes $params]
+}
+proc ::wsd::cell::dsl_instance {name cell conn} {
+    variable reading
+    if {[string index $name 0] ne "X"} { fail "instance $name: name starts with X" }
+    if {[llength $conn] % 2} { fail "instance $name: connections are not port net pairs" }
+    dict lappend reading instances [list $name $cell $conn]
+}
+
+# Consistency of a description once read.
+proc ::wsd::cell::check {d} {
+    variable reading
+    set name [dict get $d name]
+    if {[dict get $d kind] eq ""} { fail "$name: no kind" }
+    if {![dict size [dict get $d ports]]} { fail "$name: no port" }
+    set saved $reading
+    foreach inst [dict get $d instances] {
+        lassign $inst iname icell conn
+        set sub [read $icell]
+        set subports [dict keys [dict get $sub ports]]
+        if {[lsort [dict keys $conn]] ne [lsort $subports]} {
+            fail "$name: instance $iname connects [dict keys $conn], $icell has ports $subports"
+        }
+    }
+    set reading $saved
+    if {![llength [dict get $d devices]] && ![llength [dict get $d instances]]} { fail "$name: no device or instance" }
+}
+
+# ---- reading a cell
+
+proc ::wsd::cell::kind {cell} { return [dict get [read $cell] kind] }
+proc ::wsd::cell::ports {cell} { return [dict keys [dict get [read $cell] ports]] }
+proc ::wsd::cell::port_info {cell port} {
+    set d [read $cell]
+    if {![dict exists $d ports $port]} { fail "$cell has no port $port (ports: [ports $cell])" }
+    return [dict get $d ports $port]
+}
+proc ::wsd::cell::ports_of_use {cell use} {
+    set out {}
+    dict for {p info} [dict get [read $cell] ports] {
+        if {[dict get $info use] eq $use} { lappend out $p }
+    }
+    return $out
+}
+proc ::wsd::cell::ports_of_direction {cell dir} {
+    set out {}
+    dict for {p info} [dict get [read $cell] ports] {
+        if {[dict get $info direction] eq $dir} { lappend out $p }
+    }
+    return $out
+}
+# Differential pairs {true complement role}, optionally of one role only.
+proc ::wsd::cell::pairs {cell {role ""}} {
+    set out {}
+    foreach p [dict get [read $cell] pairs] {
+        if {$role eq "" || [lindex $p 2] eq $role} { lappend out $p }
+    }
+    return $out
+}
+proc ::wsd::cell::rated_load {cell} {
+    set v [dict get [read $cell] rated_load_F]
+    if {$v eq ""} { fail "$cell states no rated_load" }
+    return $v
+}
+proc ::wsd::cell::subcells {cell} {
+    set out {}
+    foreach inst [dict get [read $cell] instances] {
+        set c [lindex $inst 1]
+        foreach s [concat [subcells $c] [list $c]] {
+            if {$s ni $out} { lappend out $s }
+        }
+    }
+    return $out
+}
+
+# The full, validated parameter dict of CELL: defaults with OVERRIDES (a
+# key value list) applied. A key the cell does not have, a value that is
+# not a number, off its grid or out of its range fails, naming the valid
+# keys and their ranges.
+proc ::wsd::cell::params {cell {overrides {}}} {
+    set spec [dict get [read $cell] params]
+    if {[llength $overrides] % 2} { fail "$cell parameters '$overrides' are not key value pairs" }
+    set p [dict create]
+    dict for {k s} $spec { dict set p $k [dict get $s default] }
+    foreach {k v} $overrides {
+        if {![dict exists $spec $k]} {
+            fail "$cell has no parameter '$k'; valid: [param_help $cell]"
+        }
+        set s [dict get $spec $k]
+        if {![string is double -strict $v]} { fail "$cell parameter $k '$v' is not a number; valid: [param_help $cell]" }
+        if {$v < [dict get $s min] || $v > [dict get $s max]} {
+            fail "$cell parameter $k $v is out of its range [dict get $s min] .. [dict get $s max] [dict get $s unit]"
+        }
+        set n [expr {$v / [dict get $s step]}]
+        if {abs($n - round($n)) > 1e-6} {
+            fail "$cell parameter $k $v is not a multiple of its step [dict get $s step] [dict get $s unit]"
+        }
+        dict set p $k $v
+    }
+    # Canonical numbers: the same sizing always reads the same.
+    dict for {k v} $p { dict set p $k [canonical $v] }
+    return $p
+}
+
+proc ::wsd::cell::canonical {v} {
+    set s [format %.6g $v]
+    if {[string first . $s] < 0 && [string first e $s] < 0} { append s .0 }
+    return $s
+}
+
+# "key default (min..max unit), ..." for messages and make help.
+proc ::wsd::cell::param_help {cell} {
+    set out {}
+    dict for {k s} [dict get [read $cell] params] {
+        lappend out "$k [dict get $s default] ([dict get $s min]..[dict get $s max] [dict get $s unit], step [dict get $s step])"
+    }
+    return [join $out ", "]
+}
+
+# Sizing id of a parameter dict: "default" at the defaults, else the
+# differing keys and values, e.g. "pair_w-6.0_tail_w-20.0" (a folder name).
+proc ::wsd::cell::sizing_id {cell params} {
+    set spec [dict get [read $cell] params]
+    set parts {}
+    dict for {k v} $params {
+        if {$v != [dict get $spec $k default]} { lappend parts $k-$v }
+    }
+    if {![llength $parts]} { return default }
+    return [join $parts _]
+}
+
+# Evaluates an expr expression of the parameters.
+proc ::wsd::cell::eval_expr {expression params} {
+    dict with params {}
+    return [expr $expression]
+}
+
+# The bias of CELL at PARAMS: {port P current_A I replica {model M params {k v ...}}}.
+proc ::wsd::cell::bias {cell params} {
+    set d [read $cell]
+    set b [dict get $d bias]
+    if {$b eq ""} { fail "$cell states no bias" }
+    set path [split [dict get $b replica] /]
+    set current [dict get $b current]
+    set c $cell
+    set p $params
+    while {[llength $path] > 1} {
+        set iname [lindex $path 0]
+        set inst [lsearch -inline -index 0 [dict get [read $c] instances] $iname]
+        if {$inst eq ""} { fail "$cell bias replica: no instance $iname in $c" }
+        set c [lindex $inst 1]
+        set p [subcell_params $c $p]
+        if {$current eq ""} { set current [dict get [read $c] bias current] }
+        set path [lrange $path 1 end]
+    }
+    set dev [lsearch -inline -index 0 [dict get [read $c] devices] [lindex $path 0]]
+    if {$dev eq ""} { fail "$cell bias replica: no device [lindex $path 0] in $c" }
+    lassign [evaluated_device $dev $p] name model nodes dparams
+    if {$current eq ""} { fail "$cell bias states no -current" }
+    return [dict create port [dict get $b port] current_A [expr {[eval_expr $current $p] * 1e-6}] \
+        replica [dict create model $model params $dparams]]
+}
+
+# The parameters a sub-cell instance gets: the parent's of the same name.
+proc ::wsd::cell::subcell_params {sub params} {
+    set over {}
+    dict for {k v} $params {
+        if {[dict exists [dict get [read $sub] params] $k]} { lappend over $k $v }
+    }
+    return [params $sub $over]
+}
+
+proc ::wsd::cell::evaluated_device {dev params} {
+    lassign $dev name model nodes exprs
+    set vals {}
+    foreach {k e} $exprs {
+        if {[catch {eval_expr $e $params} v]} { fail "device $name: $k = {$e}: $v" }
+        dict set vals $k $v
+    }
+    return [list $name $model $nodes $vals]
+}
+
+# Devices of CELL at PARAMS: {name model nodes {key value ...}} with values
+# evaluated (sizes in um), and instances {name cell {port net ...}}.
+proc ::wsd::cell::devices {cell params} {
+    return [lmap dev [dict get [read $cell] devices] { evaluated_device $dev $params }]
+}
+proc ::wsd::cell::instances {cell} { return [dict get [read $cell] instances] }

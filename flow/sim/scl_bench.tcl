@@ -1,0 +1,493 @@
+# ngspice bench of an SCL cell at one corner (whetstone-div specification,
+# §4 table figures and CML inputs, §8.3 extraction gate), from the cell's
+# description (cells/<cell>/cell.tcl) and its stimulus (stimulus.tcl).
+#
+#   tclsh flow/sim/scl_bench.tcl --cell CELL --netlist NETLIST --corner CORNER --rundir DIR
+#        [--params 'KEY VALUE ...'] [--model MODEL.v] [--deck-only]
+#        [--fmax-lo HZ] [--fmax-hi HZ] [--fmax-steps N]
+#
+# NETLIST holds .subckt CELL with the description's ports in order (a
+# schematic CDL or Magic's ext2spice output). CORNER is a key of the
+# corners in config/limits.tcl. PARAMS is the sizing (the bias current and
+# the bias replica's size come from it). Writes into DIR:
+#   cell.spice (kit devices as X calls), .spiceinit
+#   dc_high.sp, dc_low.sp   the two static states of the stimulus (.op with
+#                           .nodeset on the outputs): swing, supply current,
+#                           and the DC differential of the toggle rate
+#   tran.sp                 the timed sequence: output samples against the
+#                           Verilog model, clock-to-output delays at the first
+#                           rising clock edges where the model's output rises
+#                           and falls (starting from the model's state: .ic)
+#   toggle_NN.sp            the maximum toggle rate's runs (the rate circuit
+#                           of the stimulus with a sine clock, see
+#                           ::wsd::sim::toggle): NN 01 the lower bound, 02 the
+#                           upper one, then the bisection steps
+#   their logs and outputs, and results.tcl.
+# --deck-only writes cell.spice, the DC decks, tran.sp and toggle_01.sp
+# (the lower bound) but runs nothing (it still runs the Verilog model,
+# which places the delay measures).
+# Exit 0 on success; 1 on any failure (a tool missing or failing, a
+# measure missing or not a number, an unrecognised netlist line, a static
+# state that does not hold, the search's lower bound failing or its upper
+# bound passing); 2 on bad arguments.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here scl_lib.tcl]
+
+proc usage {msg} {
+    puts stderr "scl_bench: $msg"
+    puts stderr "usage: tclsh flow/sim/scl_bench.tcl --cell CELL --netlist NETLIST --corner CORNER --rundir DIR \[--params P\] \[--model M\] \[--deck-only\] \[--fmax-lo HZ --fmax-hi HZ --fmax-steps N\]"
+    exit 2
+}
+
+proc die {msg} {
+    puts stderr "scl_bench: FAIL: $msg"
+    exit 1
+}
+
+# ---------------------------------------------------------------- arguments
+set opts [dict create params {} deck_only 0 \
+    fmax-lo [dict get $::wsd::sim::toggle lo_Hz] fmax-hi [dict get $::wsd::sim::toggle hi_Hz] \
+    fmax-steps [dict get $::wsd::sim::toggle steps]]
+for {set i 0} {$i < $argc} {incr i} {
+    set a [lindex $argv $i]
+    switch -- $a {
+        --cell - --params - --netlist - --corner - --rundir - --model - --fmax-lo - --fmax-hi - --fmax-steps {
+            if {$i + 1 >= $argc} { usage "$a needs a value" }
+            dict set opts [string range $a 2 end] [lindex $argv [incr i]]
+        }
+        --deck-only { dict set opts deck_only 1 }
+        default { usage "unknown argument '$a'" }
+    }
+}
+foreach k {cell netlist corner rundir} {
+    if {![dict exists $opts $k]} { usage "--$k is required" }
+}
+foreach k {fmax-lo fmax-hi} {
+    if {![::wsd::sim::is_number [dict get $opts $k]] || [dict get $opts $k] <= 0} {
+        usage "--$k '[dict get $opts $k]' is not a positive number"
+    }
+}
+if {[dict get $opts fmax-hi] <= [dict get $opts fmax-lo]} { usage "--fmax-hi must be above --fmax-lo" }
+if {![string is integer -strict [dict get $opts fmax-steps]] || [dict get $opts fmax-steps] < 1} {
+    usage "--fmax-steps '[dict get $opts fmax-steps]' is not a positive integer"
+}
+
+proc write_file {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Everything below reports a failure through die, never a Tcl trace.
+proc main {opts} {
+    set cell [dict get $opts cell]
+    set corner [dict get $opts corner]
+    set netlist [file normalize [dict get $opts netlist]]
+    set dir [file normalize [dict get $opts rundir]]
+    set params [::wsd::cell::params $cell [dict get $opts params]]
+    set model [file normalize [expr {[dict exists $opts model] ? [dict get $opts model]
+        : [file join [::wsd::cell::folder $cell] $cell.v]}]]
+
+    set limits [::wsd::sim::load_limits]
+    set c [::wsd::sim::corner_info $limits $corner]
+    set vdd [dict get $c vdd]
+    lassign [::wsd::sim::cml_levels $limits $vdd] vhi vlo
+    # Output levels the bench starts a state from (.ic, .nodeset): VDD and
+    # VDD less the design swing of §4.
+    set ohi $vdd
+    set olo [expr {$vdd - [dict get $limits scl_swing design_V]}]
+    set stim [::wsd::sim::stimulus $cell]
+    set bias [::wsd::cell::bias $cell $params]
+    set load [::wsd::cell::rated_load $cell]
+    lassign [::wsd::sim::output_pair $cell] q qn
+    set ground [lindex [::wsd::cell::ports_of_use $cell ground] 0]
+
+    if {![file readable $netlist]} { die "netlist missing or unreadable: $netlist" }
+    file mkdir $dir
+    # A failed run must not leave an older run's outputs looking valid.
+    foreach f [glob -nocomplain -directory $dir -tails results.tcl dc_* tran.* toggle_* model_*] {
+        file delete -force [file join $dir $f]
+    }
+    set f [open $netlist r]; set text [read $f]; close $f
+    if {[catch {::wsd::sim::convert_netlist $text $cell [::wsd::cell::ports $cell] $ground} conv]} {
+        die "netlist $netlist: $conv"
+    }
+    foreach note [dict get $conv notes] { puts "scl_bench: note: $note" }
+    write_file [file join $dir cell.spice] \
+        "* $cell converted for the kit's ngspice models by flow/sim/scl_bench.tcl\n* from $netlist\n[dict get $conv spice]"
+    write_file [file join $dir .spiceinit] [::wsd::sim::spiceinit flow/sim/scl_bench.tcl]
+
+    set ctx [dict create cell $cell corner $corner c $c vhi $vhi vlo $vlo ohi $ohi olo $olo \
+        bias $bias load $load q $q qn $qn stim $stim dir $dir model $model]
+    foreach state {high low} {
+        write_file [file join $dir dc_$state.sp] [dc_deck $ctx $state]
+    }
+    # The model places the delay measures and the start state.
+    set seq [dict get $stim sequence]
+    set ev [::wsd::sim::sequence_events $seq]
+    set times [dict get $ev sample_times]
+    if {[catch {::wsd::sim::sequence_model $cell $model $seq $times [file join $dir model_tran]} mrun]} {
+        die "model on the sequence: $mrun"
+    }
+    set edges [::wsd::sim::delay_edges $ev [dict get $mrun samples]]
+    write_file [file join $dir tran.sp] [tran_deck $ctx $ev $edges [dict get $mrun init]]
+    set lo [dict get $opts fmax-lo]
+    write_file [file join $dir toggle_01.sp] [toggle_deck $ctx $lo \
+        [toggle_init $ctx $lo [file join $dir model_toggle_01]] toggle_01.out]
+    if {[dict get $opts deck_only]} {
+        puts "scl_bench: decks written to $dir (--deck-only, nothing simulated)"
+        return
+    }
+
+    # Tools: ngspice first, so a missing simulator is what the message names.
+    if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH" }
+    if {[auto_execok timeout] eq ""} { die "timeout (coreutils) not found on PATH" }
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2]} {
+        die "PDK_ROOT is unset or has no ihp-sg13g2 kit"
+    }
+    set ::env(PDK) ihp-sg13g2
+
+    # a. The two static states: swing, supply current, DC differential.
+    set dcv {}
+    foreach state {high low} {
+        run_ngspice $dir dc_$state
+        set v [read_values [file join $dir dc_$state.out] {q qn i vbias}]
+        set want [dict get $stim dc_states $state outputs $q]
+        set got [expr {[dict get $v q] > [dict get $v qn]}]
+        if {$got != $want} {
+            die "static state $state: V($q) - V($qn) = [format %.4g [expr {[dict get $v q] - [dict get $v qn]}]] V, the stimulus expects $q = $want"
+        }
+        foreach k {q qn i} { dict set dcv ${k}_$state [dict get $v $k] }
+        set vbias [dict get $v vbias]
+    }
+    set fig [::wsd::sim::dc_figures $dcv]
+    set dc_levels [dict create]
+    foreach k {q_high qn_high q_low qn_low} { dict set dc_levels $k [dict get $dcv $k] }
+    set dc_diff [::wsd::sim::dc_differential $dc_levels]
+
+    # b. The timed sequence: samples and clock-to-output delays.
+    set names [list delay_rise delay_fall]
+    for {set i 0} {$i < [llength $times]} {incr i} { lappend names s$i }
+    run_ngspice $dir tran
+    set trv [read_values [file join $dir tran.out] $names]
+    set samples {}
+    set vdiff {}
+    for {set i 0} {$i < [llength $times]} {incr i} {
+        set v [dict get $trv s$i]
+        lappend samples [expr {$v > 0 ? 1 : 0}]
+        lappend vdiff [format %.4f $v]
+    }
+
+    # c. Maximum toggle rate.
+    set ::toggle_run 0
+    set search [::wsd::sim::fmax_search [list toggle_simulate $ctx $dc_diff] \
+        [dict get $opts fmax-lo] [dict get $opts fmax-hi] [dict get $opts fmax-steps]]
+    set runs {}
+    foreach run [dict get $search runs] {
+        lassign $run f r
+        lappend runs [list $f [dict get $r pass] [dict get $r mismatches] [format %.4f [dict get $r ratio]]]
+    }
+
+    set results [dict create \
+        cell $cell params $params corner $corner netlist $netlist \
+        swing_V [format %.6g [dict get $fig swing]] \
+        swing_q_V [format %.6g [dict get $fig swing_q]] \
+        swing_qn_V [format %.6g [dict get $fig swing_qn]] \
+        supply_A [format %.6g [dict get $fig supply]] \
+        delay_rise_s [format %.6g [dict get $trv delay_rise]] \
+        delay_fall_s [format %.6g [dict get $trv delay_fall]] \
+        delay_edges_s $edges \
+        samples $samples sample_times $times stimulus $seq sample_vdiff_V $vdiff \
+        vdd_V $vdd temp_C [dict get $c temp] mos [dict get $c mos] res [dict get $c res] \
+        ib_A [dict get $bias current_A] vbias_V $vbias load_F $load \
+        cml_high_V $vhi cml_low_V $vlo \
+        bias_replica [dict get $bias replica] \
+        floating_nodes [dict get $conv floating_nodes] \
+        fmax_Hz [dict get $search pass_Hz] \
+        fmax_fail_Hz [dict get $search fail_Hz] \
+        fmax_amplitude_ratio [format %.4f [dict get $search pass_run ratio]] \
+        fmax_resolution_Hz [dict get $search resolution_Hz] \
+        fmax_search [::wsd::sim::toggle_definition [dict get $opts fmax-lo] [dict get $opts fmax-hi] [dict get $opts fmax-steps]] \
+        dc_levels_V $dc_levels \
+        dc_diff_V [format %.6g $dc_diff] \
+        fmax_pass_run [run_record [dict get $search pass_run]] \
+        fmax_fail_run [run_record [dict get $search fail_run]] \
+        fmax_runs $runs \
+    ]
+    ::wsd::sim::write_results [file join $dir results.tcl] $results
+    puts [format "scl_bench: %s %s swing %.4f V (%s %.4f, %s %.4f), supply %.1f uA, clock-to-output rise %.1f ps fall %.1f ps, %d samples" \
+        $cell $corner [dict get $fig swing] $q [dict get $fig swing_q] $qn [dict get $fig swing_qn] \
+        [expr {[dict get $fig supply] * 1e6}] \
+        [expr {[dict get $trv delay_rise] * 1e12}] [expr {[dict get $trv delay_fall] * 1e12}] \
+        [llength $samples]]
+    puts [format "scl_bench: %s %s maximum toggle rate %.3f GHz (amplitude %.1f %% of DC there), fails at %.3f GHz (%s); %d runs, resolution %.3g MHz" \
+        $cell $corner [expr {[dict get $search pass_Hz] / 1e9}] [expr {100 * [dict get $search pass_run ratio]}] \
+        [expr {[dict get $search fail_Hz] / 1e9}] [::wsd::sim::toggle_describe [dict get $search fail_run]] \
+        [llength $runs] [expr {[dict get $search resolution_Hz] / 1e6}]]
+    puts "scl_bench: wrote [file join $dir results.tcl]"
+}
+
+# Corner, supplies and the bias: I_B into a diode-connected replica of the
+# description's tail device sets VBIAS. The cell's supply is VDD alone, so
+# I(VDD) is the cell's current.
+proc deck_head {ctx title} {
+    set c [dict get $ctx c]
+    set b [dict get $ctx bias]
+    set s "* [dict get $ctx cell] bench: $title, corner [dict get $ctx corner] (whetstone-div specification, sections 2 and 4)\n"
+    append s "* generated by flow/sim/scl_bench.tcl from config/limits.tcl and cells/[dict get $ctx cell]\n"
+    append s ".lib cornerMOSlv.lib [dict get $c mos]\n"
+    append s ".lib cornerRES.lib [dict get $c res]\n"
+    append s ".temp [dict get $c temp]\n"
+    append s ".param vdd_V=[dict get $c vdd] ib_A=[dict get $b current_A]\n"
+    append s "* CML levels: high [dict get $ctx vhi] V, low [dict get $ctx vlo] V\n"
+    append s ".include cell.spice\n"
+    append s "VDD vdd 0 {vdd_V}\n"
+    append s "VDDBIAS vddbias 0 {vdd_V}\n"
+    set bn [string tolower [dict get $b port]]
+    append s "IB vddbias $bn {ib_A}\n"
+    set rp {}
+    dict for {k v} [dict get $b replica params] {
+        lappend rp [expr {[string tolower $k] in {w l} ? "[string tolower $k]=[format %.6g $v]u" : "$k=[format %.6g $v]"}]
+    }
+    append s "XMBIAS $bn $bn 0 0 [dict get $b replica model] [join $rp]\n"
+    return $s
+}
+
+# One instance of the cell: signal ports on the nets of CONN (default:
+# their lower-case names), the others on the nets of their use.
+proc dut {ctx name {conn {}}} {
+    set cell [dict get $ctx cell]
+    set nets {}
+    foreach p [::wsd::cell::ports $cell] {
+        if {[dict exists $conn $p]} { lappend nets [dict get $conn $p] } else { lappend nets [::wsd::sim::bench_net $cell $p] }
+    }
+    return "X$name [join $nets] $cell\n"
+}
+
+# Rated load on the measured output pair.
+proc loads {ctx} {
+    set l [dict get $ctx load]
+    return "* Rated load (cells/[dict get $ctx cell]/cell.tcl), one per output.\nCLQ [string tolower [dict get $ctx q]] 0 $l\nCLQN [string tolower [dict get $ctx qn]] 0 $l\n"
+}
+
+# Static sources of the input pairs: LEVELS {PORT 0|1 ...} of true pins.
+proc static_inputs {ctx levels what} {
+    set cell [dict get $ctx cell]
+    set s ""
+    foreach pr [concat [::wsd::cell::pairs $cell data] [::wsd::cell::pairs $cell clock]] {
+        lassign $pr t c
+        if {![dict exists $levels $t]} { die "$what does not set the input pair $t/$c" }
+        set v [dict get $levels $t]
+        set hi [dict get $ctx vhi]; set lo [dict get $ctx vlo]
+        append s "V$t [string tolower $t] 0 [expr {$v ? $hi : $lo}]\n"
+        append s "V$c [string tolower $c] 0 [expr {$v ? $lo : $hi}]\n"
+    }
+    return $s
+}
+
+# Levels of the output pair for a state (1: true output high).
+proc output_levels {ctx v} {
+    set a [expr {$v ? [dict get $ctx ohi] : [dict get $ctx olo]}]
+    set b [expr {$v ? [dict get $ctx olo] : [dict get $ctx ohi]}]
+    return "v([string tolower [dict get $ctx q]])=$a v([string tolower [dict get $ctx qn]])=$b"
+}
+
+proc dc_deck {ctx state} {
+    set st [dict get $ctx stim dc_states $state]
+    set s [deck_head $ctx "static state $state"]
+    append s [dut $ctx DUT] [loads $ctx]
+    append s [static_inputs $ctx [dict get $st inputs] "dc_state $state"]
+    set v [dict get $st outputs [dict get $ctx q]]
+    append s "* The state's output (cells/[dict get $ctx cell]/stimulus.tcl) as the start of the solution.\n"
+    append s ".nodeset [output_levels $ctx $v]\n"
+    set q [string tolower [dict get $ctx q]]
+    set qn [string tolower [dict get $ctx qn]]
+    append s ".control\nop\n"
+    append s "echo \"q \$&v($q)\" > dc_$state.out\n"
+    append s "echo \"qn \$&v($qn)\" >> dc_$state.out\n"
+    append s "echo \"i \$&i(vdd)\" >> dc_$state.out\n"
+    append s "echo \"vbias \$&v([string tolower [dict get $ctx bias port]])\" >> dc_$state.out\n"
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# The timed sequence: PWL CML sources, the model's start state as .ic,
+# a sample measure at each sample time, and the delays from the rising
+# differential clock crossing of EDGES to the output's zero crossing.
+proc tran_deck {ctx ev edges init} {
+    set cell [dict get $ctx cell]
+    set seq [dict get $ctx stim sequence]
+    set edge [dict get $seq edge_s]
+    set hi [dict get $ctx vhi]; set lo [dict get $ctx vlo]
+    set s [deck_head $ctx "timed sequence"]
+    append s [dut $ctx DUT] [loads $ctx]
+    append s "* Sequence of cells/$cell/stimulus.tcl, CML levels.\n"
+    set drives [list [dict get $ev clock] [dict get $ev clock_initial] [dict get $ev clock_changes]]
+    dict for {p d} [dict get $ev data] { lappend drives $p [lindex $d 0] [lindex $d 1] }
+    foreach {t init0 changes} $drives {
+        set cp [::wsd::sim::complement $cell $t]
+        append s [::wsd::sim::pwl_source V$t [string tolower $t] $init0 $changes $edge $hi $lo]\n
+        append s [::wsd::sim::pwl_source V$cp [string tolower $cp] [expr {!$init0}] [::wsd::sim::invert_changes $changes] $edge $hi $lo]\n
+    }
+    set q [string tolower [dict get $ctx q]]
+    set qn [string tolower [dict get $ctx qn]]
+    if {![dict exists $init $q]} { die "the model gave no start value of $q" }
+    append s "* The model's start state.\n.ic [output_levels $ctx [dict get $init $q]]\n"
+    set ck [string tolower [dict get $ev clock]]
+    set ckn [string tolower [::wsd::sim::complement $cell [dict get $ev clock]]]
+    append s ".control\n"
+    append s [format "tran 1p %.6e 0 2p\n" [dict get $ev t_stop]]
+    append s "let ckdiff = v($ck) - v($ckn)\nlet qdiff = v($q) - v($qn)\n"
+    # The search starts a quarter period before the edge, where the output
+    # is still held, so the first crossing is the one the edge causes.
+    set quarter [expr {[dict get $seq period_s] / 4.0}]
+    foreach {kind dir} {rise RISE fall FALL} {
+        set td [format %.6e [expr {[dict get $edges $kind] - $quarter}]]
+        append s "meas tran delay_$kind TRIG ckdiff VAL=0 RISE=1 TD=$td TARG qdiff VAL=0 $dir=1 TD=$td\n"
+    }
+    append s "echo \"delay_rise \$&delay_rise\" > tran.out\n"
+    append s "echo \"delay_fall \$&delay_fall\" >> tran.out\n"
+    append s [sample_measures [dict get $ev sample_times] tran.out]
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# Measures of qdiff at each of TIMES, named s0, s1, ..., appended to OUTFILE.
+proc sample_measures {times outfile} {
+    set s ""
+    set i 0
+    foreach t $times {
+        append s [format "meas tran s%d FIND qdiff AT=%.9e\n" $i $t]
+        incr i
+    }
+    for {set j 0} {$j < $i} {incr j} { append s "echo \"s$j \$&s$j\" >> $outfile\n" }
+    return $s
+}
+
+# The model's start state of the rate circuit at F ({net v ...}); the rate
+# deck starts every instance output there.
+proc toggle_init {ctx f dir} {
+    if {[catch {::wsd::sim::toggle_model [dict get $ctx cell] [dict get $ctx model] \
+            [dict get $ctx stim rate_instances] $f $dir} r]} {
+        die "model on the rate circuit at $f Hz: $r"
+    }
+    return $r
+}
+
+# The rate circuit at F: the stimulus's rate_instances, a sine clock at the
+# CML levels (ck = cm - a cos, ckn = cm + a cos: SIN with phase -90 and
+# +90 degrees), the rated load on q/qn, every instance output started at
+# the model's state, and V(q) - V(qn) measured at each sample instant.
+proc toggle_deck {ctx f mrun outfile} {
+    set ts [::wsd::sim::toggle_stimulus $f]
+    set hi [dict get $ctx vhi]; set lo [dict get $ctx vlo]
+    set cm [expr {0.5 * ($hi + $lo)}]
+    set a [expr {0.5 * ($hi - $lo)}]
+    set s [deck_head $ctx [format "maximum toggle rate at %.6g GHz" [expr {$f / 1e9}]]]
+    dict for {name conn} [dict get $ctx stim rate_instances] { append s [dut $ctx $name $conn] }
+    append s "CLQ q 0 [dict get $ctx load]\nCLQN qn 0 [dict get $ctx load]\n"
+    append s [format "VCK ck 0 SIN(%.6g %.6g %.9g 0 0 -90)\n" $cm $a $f]
+    append s [format "VCKN ckn 0 SIN(%.6g %.6g %.9g 0 0 90)\n" $cm $a $f]
+    set ic {}
+    dict for {net v} [dict get $mrun init] {
+        lappend ic "v($net)=[expr {$v ? [dict get $ctx ohi] : [dict get $ctx olo]}]"
+    }
+    append s "* The model's start state of every instance output.\n.ic [join $ic]\n"
+    append s ".control\n"
+    set step [expr {[dict get $ts period_s] / [dict get $::wsd::sim::toggle steps_per_period]}]
+    append s [format "tran %.6e %.6e 0 %.6e\n" $step [dict get $ts t_stop] $step]
+    append s "let qdiff = v(q) - v(qn)\n"
+    append s "echo \"* samples of V(q) - V(qn)\" > $outfile\n"
+    append s [sample_measures [dict get $ts sample_times] $outfile]
+    append s "quit\n.endc\n.end\n"
+    return $s
+}
+
+# One run of the toggle search at frequency F: the model on the rate
+# circuit, ngspice on its deck, the verdict. Returns the verdict dict with
+# the run's frequency, sample times, sampled bits and voltages.
+proc toggle_simulate {ctx dc_diff f} {
+    set dir [dict get $ctx dir]
+    set name [format toggle_%02d [incr ::toggle_run]]
+    set mrun [toggle_init $ctx $f [file join $dir model_$name]]
+    set ts [::wsd::sim::toggle_stimulus $f]
+    write_file [file join $dir $name.sp] [toggle_deck $ctx $f $mrun $name.out]
+    run_ngspice $dir $name
+    set names {}
+    for {set i 0} {$i < [llength [dict get $ts sample_times]]} {incr i} { lappend names s$i }
+    set vals [read_values [file join $dir $name.out] $names]
+    set samples {}
+    set vdiff {}
+    foreach k $names {
+        set v [dict get $vals $k]
+        lappend samples [expr {$v > 0 ? 1 : 0}]
+        lappend vdiff [format %.5f $v]
+    }
+    set r [::wsd::sim::toggle_verdict $samples [dict get $mrun samples] $vdiff $dc_diff]
+    puts [format "scl_bench: toggle %s %.4f GHz: %s (%s)" $name [expr {$f / 1e9}] \
+        [expr {[dict get $r pass] ? "pass" : "fail"}] [::wsd::sim::toggle_describe $r]]
+    return [dict merge $r [dict create f_Hz $f sample_times [dict get $ts sample_times] samples $samples \
+        sample_vdiff_V $vdiff]]
+}
+
+# The part of a toggle run the results keep.
+proc run_record {r} {
+    set out {}
+    foreach k {f_Hz sample_times samples sample_vdiff_V mismatches amplitude_V ratio} {
+        set v [dict get $r $k]
+        if {$k in {amplitude_V ratio}} { set v [format %.6g $v] }
+        dict set out $k $v
+    }
+    return $out
+}
+
+# Runs ngspice on DIR/NAME.sp in DIR; fails on a non-zero exit, a timeout,
+# or any error line in the log.
+proc run_ngspice {dir name} {
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec timeout 300 ngspice -b $name.sp > $log 2>@1} msg]
+    cd $here
+    if {$rc} { die "ngspice on $dir/$name.sp failed ($msg); see $log" }
+    set f [open $log r]; set text [read $f]; close $f
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|failed!|no such variable|singular|timestep too small} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    if {[llength $bad]} {
+        die "ngspice on $dir/$name.sp reported: [join [lrange $bad 0 5] {; }]; see $log"
+    }
+}
+
+# Reads "name value" lines written by the decks (a line starting with '*'
+# is a remark); every name must appear once with a finite number.
+proc read_values {path names} {
+    if {![file readable $path]} { die "ngspice wrote no $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    set vals {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set tok [regexp -all -inline {\S+} $line]
+        set k [lindex $tok 0]
+        if {[llength $tok] != 2} { die "$path: measure '$k' missing or unparsed: '$line'" }
+        if {[dict exists $vals $k]} { die "$path: measure '$k' written twice" }
+        dict set vals $k [lindex $tok 1]
+    }
+    foreach k $names {
+        if {![dict exists $vals $k]} { die "$path: measure '$k' missing" }
+        if {![::wsd::sim::is_number [dict get $vals $k]]} {
+            die "$path: measure '$k' = '[dict get $vals $k]' is not a number"
+        }
+    }
+    return $vals
+}
+
+if {[catch {main $opts} err]} {
+    die $err
+}
+exit 0

@@ -3,36 +3,70 @@
 A cell library and sizing loop for the IHP SG13G2 kit (ihp-sg13g2): source-
 coupled-logic (SCL) divider cells for a low-jitter 32/33 dual-modulus
 prescaler, and later a dense row library of 3.36 um rows. What to build and
-every limit are in the whetstone-div specification (version 1); the project
-keeps its own machine-readable copy of the limits it uses in
-`config/limits.tcl`, each value citing its section.
+every limit are in the whetstone-div specification (version 2); the project
+keeps its own copy of it in `tests/fixtures/` and a machine-readable copy of
+the limits it uses in `config/limits.tcl`, each value citing its section.
 
-Built so far: **wsd_scl_latch**, the SCL D-latch, from a Magic Tcl generator
-through DRC, both LVS decks, extraction with parasitics, simulation at typ and
-slow, LEF and an originality check. Everything else of the specification is on
-the unmet list, `UNMET.md`, which CI prints.
+Built so far: **wsd_scl_latch** (SCL D-latch) and **wsd_scl_div2** (SCL
+divide-by-2 of two latches, a hierarchical layout), each from its
+description and Magic Tcl generator through DRC, abutment DRC, both LVS
+decks, extraction with parasitics, simulation at typ and slow against its
+Verilog model, the table of §4 with an independent cross-check, LEF,
+originality and a layout picture. Everything else of the specification is
+on the unmet list, `UNMET.md`, which CI prints.
 
 ## Set-up on a fresh machine
 
 Two commands, from the top of a clone:
 
-    make          # build wsd_scl_latch at its default sizing, sign it off, write its table
-    make test     # run the tests; the run ends with "N passed, N failed"
+    make          # sign off every SCL cell at its default sizing and write its table
+    make test     # check the tools, run the tests; the run ends with "N passed, N failed"
 
-`make` writes `cells/wsd_scl_latch/table.md`; every output lands in a run
-folder under `build/` (ignored by git), one folder per step. Single steps:
-`make layout`, `make drc`, `make drc-abut`, `make lvs` (`lvs-klayout`,
-`lvs-netgen`), `make pex`, `make sim`, `make lef`, `make xor`;
-`make lef-update` writes the regenerated LEF over the committed one after a
-deliberate layout change. `.ci/run` installs the Debian packages it uses
-(make, tcl, patch, diffutils), checks every tool, runs `make test` and prints
-the unmet list.
+`make -j N` signs the cells off in parallel (N up to the core count; every
+tool runs one thread). `make help` lists the targets and the known cells
+with their parameters. One step of one cell:
 
+    make <step> CELL=<cell> [CELL_PARAMS='<key value ...>']
+
+with the steps `signoff` (all of the following), `layout`, `schematic`,
+`drc`, `drc-abut`, `lvs` (`lvs-klayout`, `lvs-netgen`), `pex`, `sim`,
+`lef`, `lef-update` (writes the regenerated LEF over the committed one
+after a deliberate layout change), `xor` and `png`. `CELL_PARAMS` sets the
+generator's parameters, whose names, defaults, ranges and grid each cell's
+description states (`make help` prints them); a bad key or value stops make
+naming the valid ones. For example
+
+    make lvs sim CELL=wsd_scl_div2 CELL_PARAMS='pair_w 6.0 tail_w 20.0'
+
+draws both latches of the divider at that sizing, writes its schematic from
+the description and runs both LVS and the benches.
+
+Where the outputs land: every step works in its own run folder,
+`build/<cell>/<sizing>/<step>/`, where `<sizing>` is `default` or the
+parameters that differ from it (`pair_w-6.0_tail_w-20.0` above); `build/`
+is ignored by git. The GDS is `layout/<cell>.gds`, the schematic
+`schematic/<cell>.cdl`, the extractions `extract/<cell>_lvs.spice` and
+`extract/<cell>_pex.spice`, the DRC reports `drc/` and `abut/drc/`, the LVS
+reports `lvs_klayout/` and `lvs_netgen/`, the benches `sim/<corner>/`
+(decks, logs, `results.tcl`) and `simx/<corner>/` (the cross-check), the
+table `sim/table.md`, the regenerated LEF `lef/<cell>.lef` and the layout
+picture `png/<cell>.png` (KLayout with the kit's layer colours). At the
+default sizing `make sim` also installs the table as `cells/<cell>/table.md`,
+only when something but its date differs, so a rerun that changes no
+figure leaves the file and the date of the run that made it alone, and two
+`make` runs in a row leave `git status` clean. Each step reruns when one of
+its inputs changed and only then: the layout on the descriptions and
+generators of the cell and its sub-cells and the drawing code; the
+simulation on the extraction, the benches, the limits, the description, the
+stimulus and the Verilog model.
+
+`.ci/run` installs the Debian packages it uses (make, tcl, patch,
+diffutils), checks every tool, runs `make test` and prints the unmet list.
 The environment must give `PDK_ROOT` (the folder that holds `ihp-sg13g2`)
 and `PYTHON_EXE` (a Python with the `klayout` module; `python3` is used when
-it is unset). The project sets
-`PDK=ihp-sg13g2` itself, whatever the machine's default. A missing tool or
-kit stops `make` with a message naming it (`flow/check_tools.sh`).
+it is unset). The project sets `PDK=ihp-sg13g2` itself, whatever the
+machine's default. A missing tool or kit stops `make` and `make test` with
+a message naming it (`flow/check_tools.sh`).
 
 Tools it expects, at the versions it was run with:
 
@@ -49,19 +83,29 @@ Tools it expects, at the versions it was run with:
 
 ## Folders
 
-- `cells/<cell>/`: one folder per cell: `layout.tcl` (Magic Tcl generator),
-  `<cell>.cdl` (schematic written by hand, the LVS reference), `<cell>.v`
-  (Verilog model), `<cell>.lef` (committed LEF), `table.md` (its figures).
-- `flow/`: shared flow steps. `magic/` (drawing helpers, rule values,
-  GDS, extraction, LEF), `klayout/` (EXTBLOCK over rppd, abutment array),
-  `drc/`, `lvs/`, `lef/`, `xor/` (the gates), `sim/` (benches, checks,
-  independent cross-check, table).
-- `config/limits.tcl`: corners of §2, swing and bench input limits of §4,
-  the DRC limit of §8.1 and the CI time of §8.
+- `cells/<cell>/`: one folder per cell. `cell.tcl` is its description, the
+  one place that states the cell's kind, ports (order, direction, use,
+  differential pairs), behaviour, generator parameters (defaults, ranges,
+  grid), rated load, bias and device list (instances of sub-cells for a
+  hierarchical cell); `layout.tcl` its Magic Tcl generator; `stimulus.tcl`
+  (SCL cells) the benches' stimulus in terms of its ports: the timed
+  sequence, the two static states, the single clock events of the
+  cross-check and the divider circuit of the toggle rate; `<cell>.cdl` the
+  schematic written by hand (tests/describe.test checks that the
+  description reproduces it); `<cell>.v` the Verilog model; `<cell>.lef` the
+  committed LEF; `table.md` its figures.
+- `flow/`: shared flow steps, none of which names a cell. `cell/` (the
+  description reader, the schematic writer, what make asks of a cell),
+  `magic/` (drawing helpers, rule values, GDS, extraction, LEF), `klayout/`
+  (EXTBLOCK over rppd, abutment array, layout picture), `drc/`, `lvs/`,
+  `lef/`, `xor/` (the gates), `sim/` (the SCL bench, its check, the
+  independent cross-check, the table).
+- `config/limits.tcl`: corners of §2, the swing, bench input and toggle-rate
+  definitions of §4, the DRC limit of §8.1, the CI time of §8 and the
+  specification's version.
 - `tests/`: tcltest files and their runner `tests/all.tcl`; `tests/cases/`
   holds self-made inputs (planted faults as patches), `tests/fixtures/` files
-  from elsewhere (the copy of the specification that `tests/limits.test`
-  reads).
+  from elsewhere (the copy of the specification that the tests read).
 
 ## Sign-off gates (whetstone-div specification, §8)
 
@@ -69,48 +113,62 @@ Each gate exits non-zero on a miss, and on anything it cannot run or read.
 
 - DRC (§8.1): the kit's `run_drc.py`, full deck with the extra rules,
   `--no_density`; violations counted from the report database, zero allowed;
-  on the cell and on a 2 x 2 abutment array (upper row mirrored).
+  on the cell and on a 2 x 2 abutment array (upper row mirrored), its size
+  from the regenerated LEF.
 - LVS (§8.2): the kit's KLayout deck on the GDS that DRC reads, and netgen on
-  Magic's extraction, both against the hand-written CDL. netgen runs through
-  a wrapper that instantiates the cell by position on both sides, so a port
-  swap fails; both pass only on their parsed match lines.
+  Magic's extraction, both against the schematic written from the cell's
+  description (never from the layout). netgen runs through a wrapper that
+  instantiates the cell by position on both sides, so a port swap fails;
+  both pass only on their parsed match lines.
 - Extraction and simulation (§8.3): Magic extraction with parasitic
-  capacitance; ngspice at typ and slow: the latch's sampled output equals the
-  Verilog model run in Icarus on the same stimulus, and the DC single-ended
-  swing meets §4 at each corner. An independent bench re-measures every
-  figure of the table.
+  capacitance (flat); ngspice at typ and slow: the cell's sampled output
+  equals the Verilog model run in Icarus on the same stimulus, and the DC
+  single-ended swing meets §4 at each corner. The maximum toggle rate is
+  that of §4 (version 2): a sine clock, the cell's divider circuit (a
+  latch: two copies wired as a divide-by-2), every sampled bit equal to the
+  model's and the least differential amplitude at least 50 % of the DC
+  value. An independent bench re-measures every figure of the table.
 - LEF (§8.5): regenerated from the layout and equal to the committed LEF;
-  every committed pin lies on the labelled shape of its net in the GDS.
+  every committed pin lies on the labelled shape of its net in the GDS;
+  each pin's DIRECTION and USE come from the description.
 - Originality (§8.6): a KLayout XOR of Activ, GatPoly and Metal1 against
   every cell of the kit's standard-cell GDS finds none equal.
 
-The planted faults of §9 that apply to this cell are patches in
-`tests/cases/faults/`, each applied to a copy of the project by
-`tests/faults.test` on every test run.
+The planted faults of §9 that apply to SCL cells reach every SCL cell
+(`tests/faults.test`, on every test run): a Metal1 box just inside M1.b
+added to a copy of the GDS; one device's W or l just past (and just
+inside) the LVS tolerance and two ports swapped on the schematic's .SUBCKT
+line, on a copy of the written schematic; a LEF pin moved off its shape on
+a copy of the committed LEF; and, as patches on copies of the generators
+in `tests/cases/faults/`, the tail node's only contact removed and two
+inputs swapped (wsd_scl_latch) or an inner node cut (wsd_scl_div2).
 
-## wsd_scl_latch
+## The cells
 
-Ports, in the fixed order of every view: `D DN CK CKN Q QN VBIAS VDD VSS`.
-Transparent while CK > CKN (Q follows D), holds while CK < CKN. VBIAS (tail
-bias) runs on its own Metal3 track across the cell; VDD and VSS are Metal1
-rails; the cell has its own substrate taps under the VSS rail.
+The ports, sizes and behaviour of each cell are in its description,
+`cells/<cell>/cell.tcl`; its figures, with the command and date of the run
+that made them, the bench conditions and the cross-check, in
+`cells/<cell>/table.md`; its picture in `build/<cell>/default/png/`.
 
-Default sizing (`cells/wsd_scl_latch/layout.tcl`): tail sg13_lv_nmos
-16 um / 0.5 um, clock pair 6 um, tracking pair 4 um, hold pair 6 um (all
-L = 0.13 um), loads rppd 0.5 x 2.3 um (about 1.32 kOhm at typ), I_B 300 uA,
-so I_B*R_L = 0.40 V. The cell is 7.93 x 17.71 um. The hold pair is 6 um:
-in schematic runs of the benches, a 2 um pair lost its state at typ and slow
-when D changed during hold (the clock pair's off side still conducts with
-0.4 V of differential clock), and a 4 um pair held but its differential
-output sagged to about 0.20 V at slow; 6 um kept about 0.33 V.
+- **wsd_scl_latch**: transparent while CK > CKN, holds while CK < CKN;
+  VBIAS on its own Metal3 track, VDD and VSS Metal1 rails, its own
+  substrate taps under VSS; 7.93 x 17.71 um at the default sizing. The
+  hold pair is 6 um: in schematic runs of the benches, a 2 um pair lost its
+  state at typ and slow when D changed during hold (the clock pair's off
+  side still conducts with 0.4 V of differential clock), and a 4 um pair
+  held but its differential output sagged to about 0.20 V at slow.
+- **wsd_scl_div2**: Q toggles at every rising edge of CK - CKN; master and
+  slave wsd_scl_latch instances side by side, the slave mirrored, routed on
+  Metal4 over them, one VBIAS track through both; 15.86 x 17.71 um at the
+  default sizing.
 
-Figures from `make` (run 2026-12-17, `make sim CELL=wsd_scl_latch` on the
-extraction with parasitics; the table with its bench conditions and the
-independent cross-check is `cells/wsd_scl_latch/table.md`): swing 0.362 V at
-typ and 0.348 V at slow (limits 0.35 and 0.30 V), supply current 281 uA and
-248 uA, clock-to-Q 59 ps and 64 ps, maximum toggle rate 10.1 GHz and
-9.36 GHz (the highest clock at which the latch follows D, alternating every
-period, over 16 sampled periods with at least 50 % of its DC differential
-output; bisection in 12 steps between 1 and 40 GHz). The benches bias VBIAS from a
-diode-connected replica of the tail fed with I_B; the bias cell is not built
-yet.
+Figures of `make` (run 2026-12-17, `make sim CELL=<cell>` on the
+extraction with parasitics; the tables hold the full conditions), typ /
+slow: swing 0.363 / 0.348 V (latch) and 0.359 / 0.338 V (div2, in its hold
+state), limits 0.35 / 0.30 V; supply current 281 / 248 uA and 566 / 505 uA;
+clock-to-output 59 / 64 ps and 70 / 76 ps; maximum toggle rate (sine clock)
+6.18 / 5.09 GHz for two latches wired as a divide-by-2 and 5.91 / 4.87 GHz
+for the divider cell. These miss the 5.8 GHz at slow that §7 asks of the
+prescalers (on the unmet list; the SCL speed issue redraws and resizes the
+latch). The benches bias VBIAS from a diode-connected replica of the tail
+the description names, fed with I_B; the bias cell is not built yet.
