@@ -87,4 +87,32 @@ foreach cell [::wsd::cell::known scl] {
     } -result 1
 }
 
+# OpenROAD, the block flow's reader, takes each committed LEF with the kit's
+# tech LEF without a warning and sees each pin's direction and use as the
+# description states them.
+foreach cell [::wsd::cell::known scl] {
+    test lef-openroad-reads-$cell "OpenROAD reads $cell's LEF with no warning, pin directions and uses as described" -body {
+        if {[auto_execok openroad] eq ""} { error "openroad not found on PATH" }
+        set dir [file join $::wsd::leftest::dir openroad_$cell]
+        file mkdir $dir
+        set script [file join $dir read.tcl]
+        set f [open $script w]
+        puts $f "read_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]"
+        puts $f "read_lef [file join $::wsd::root cells $cell $cell.lef]"
+        puts $f "foreach t \[\[\[ord::get_db\] findMaster $cell\] getMTerms\] { puts \"PIN \[\$t getName\] \[\$t getIoType\] \[\$t getSigType\]\" }"
+        puts $f "exit"
+        close $f
+        set out [exec timeout 120 openroad -no_init -exit $script 2>@1]
+        set pins {}
+        foreach line [split $out \n] {
+            if {[regexp {^PIN (\S+) (\S+) (\S+)$} $line -> n d u]} { lappend pins [list $n $d $u] }
+        }
+        set want [lmap p [::wsd::cell::ports $cell] {
+            set i [::wsd::cell::port_info $cell $p]
+            list $p [string toupper [dict get $i direction]] [string toupper [dict get $i use]]
+        }]
+        list [regexp -nocase {\[WARNING} $out] [expr {$pins eq $want ? "as described" : $pins}]
+    } -result {0 {as described}}
+}
+
 if {![info exists ::wsd::in_runner]} {cleanupTests}
