@@ -1,6 +1,6 @@
 # The cell descriptions (cells/<cell>/cell.tcl, read by flow/cell/describe.tcl)
 # are the one place that states a cell's ports, parameters and devices:
-# the schematic written from each reproduces the hand-written CDL at the
+# the schematic written from each reproduces the committed CDL (written directly from the circuit) at the
 # default sizing; bad parameters and bad descriptions are refused with a
 # message naming what is valid; the LEF, the Verilog model and the layout's
 # pins follow the description; no flow script names a cell.
@@ -89,14 +89,14 @@ device MN1 sg13_lv_nmos {Y A VSS VSS} {W $w L 0.13 ng 1}
 
 foreach cell [::wsd::cell::known] {
     if {![file exists [file join $::wsd::root cells $cell $cell.cdl]]} continue
-    test describe-reproduces-hand-cdl-$cell "the schematic written from $cell's description equals its hand-written CDL at the default sizing" -body {
+    test describe-reproduces-hand-cdl-$cell "the schematic written from $cell's description equals its committed CDL at the default sizing" -body {
         set a [::wsd::desc::parse_cdl [::wsd::desc::written_cdl $cell]]
         set b [::wsd::desc::parse_cdl [::wsd::desc::hand_cdl $cell]]
         list [dict keys $a] [expr {$a eq $b}]
     } -result [list [concat [::wsd::cell::subcells $cell] [list $cell]] 1]
 }
 
-test describe-comparison-catches-one-device {a hand CDL with one W changed by 1 % no longer equals the description's (the comparison has teeth)} -body {
+test describe-comparison-catches-one-device {a committed CDL with one W changed by 1 % no longer equals the description's (the comparison has teeth)} -body {
     set hand [::wsd::desc::hand_cdl wsd_scl_latch]
     set bad [regsub {(MMC1 [^\n]* W=)6u} $hand {\16.06u}]
     list [expr {$bad ne $hand}] \

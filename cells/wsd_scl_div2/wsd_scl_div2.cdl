@@ -1,6 +1,6 @@
 * wsd_scl_div2: source-coupled-logic divide-by-2 (whetstone-div
-* specification, §4). Written by hand from the circuit, not derived from
-* the layout; LVS compares the layout with the schematic that
+* specification, §4). Written directly from the circuit, not generated and
+* not derived from the layout; LVS compares the layout with the schematic that
 * flow/cell/write_cdl.tcl writes from cells/wsd_scl_div2/cell.tcl, and
 * tests/describe.test checks that it equals this file at the default sizing.
 * CDL form as the kit's KLayout LVS reads it (M- and R-prefixed devices, W

@@ -1,8 +1,9 @@
 * wsd_scl_latch: source-coupled-logic D-latch (whetstone-div specification, §4).
-* Written by hand from the circuit, not derived from the layout; LVS compares
-* the layout with the schematic that flow/cell/write_cdl.tcl writes from
-* cells/wsd_scl_latch/cell.tcl, and tests/describe.test checks that it equals
-* this file at the default sizing. CDL form as the kit's KLayout LVS reads it
+* Written directly from the circuit, not generated and not derived from the
+* layout; LVS compares the layout with the schematic that
+* flow/cell/write_cdl.tcl writes from cells/wsd_scl_latch/cell.tcl, and
+* tests/describe.test checks that it equals this file at the default sizing.
+* CDL form as the kit's KLayout LVS reads it
 * (M- and R-prefixed devices, W per device summed over its fingers).
 *
 * Ports, in the fixed order that every view uses:

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # KLayout LVS gate, whetstone-div specification, §8.2: the kit's run_lvs.py in
-# deep mode on the GDS that DRC reads, against a hand-written M/R-prefixed CDL.
+# deep mode on the GDS that DRC reads, against the M/R-prefixed CDL written from
+# the cell's description (flow/cell/write_cdl.tcl).
 # run_lvs.py exits 0 on a mismatch: check_klayout_lvs.py decides from the log
 # and the .lvsdb. This deck compares W and L exactly and does not check the
 # port order of the top cell (netgen_lvs.sh covers the order).

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # netgen LVS gate, whetstone-div specification, §8.2: Magic's extraction
-# (ext2spice lvs) against the hand-written schematic CDL, with the kit's
+# (ext2spice lvs) against the schematic CDL written from the cell's
+# description (flow/cell/write_cdl.tcl), with the kit's
 # netgen setup (W and L within 1 %). netgen_prepare.tcl converts the CDL
 # devices to netgen's X form and wraps TOPCELL by position on both sides so a
 # port-order swap fails; check_netgen.tcl reads the output file (netgen exits

@@ -187,7 +187,7 @@ proc ::wsd::xc::order_check {m_rise m_fall r_rise r_fall} {
 # ---------------------------------------------------------------- netlist
 
 # Text the kit's ngspice models read, from a netlist holding .subckt CELL
-# (hand CDL with M/R devices, or Magic's X-device extraction with C
+# (a schematic CDL with M/R devices, or Magic's X-device extraction with C
 # parasitics). Kit devices given as M or R become X calls; everything else
 # is kept. Returns {spice TEXT}.
 proc ::wsd::xc::netlist_for_ngspice {text cell ports} {

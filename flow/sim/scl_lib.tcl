@@ -398,7 +398,7 @@ proc ::wsd::sim::logical_lines {text} {
     return $out
 }
 
-# Converts a netlist holding .subckt CELL with PORTS (hand CDL with M/R
+# Converts a netlist holding .subckt CELL with PORTS (a schematic CDL with M/R
 # devices, or Magic ext2spice output with X devices and C parasitics) into
 # text the kit's ngspice models read: kit devices become X calls. GROUND
 # is the cell's ground port. Returns {spice TEXT notes {..} floating_nodes {..}}.

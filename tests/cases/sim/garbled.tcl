@@ -1,4 +1,4 @@
-note {self-made test input for tests/sim.test, made by hand: the first lines of a results file of flow/sim/scl_bench.tcl, cut off inside a braced value, so that it is not a Tcl dict}
+note {self-made test input for tests/sim.test, written directly (no script): the first lines of a results file of flow/sim/scl_bench.tcl, cut off inside a braced value, so that it is not a Tcl dict}
 cell wsd_scl_latch
 corner typ_1p20V_25C
 netlist tests/cases/sim/wsd_scl_latch_schematic.cdl

@@ -91,8 +91,8 @@ Tools it expects, at the versions it was run with:
   (SCL cells) the benches' stimulus in terms of its ports: the timed
   sequence, the two static states, the single clock events of the
   cross-check and the divider circuit of the toggle rate; `<cell>.cdl` the
-  schematic written by hand (tests/describe.test checks that the
-  description reproduces it); `<cell>.v` the Verilog model; `<cell>.lef` the
+  schematic written directly from the circuit, not generated
+  (tests/describe.test checks that the description reproduces it); `<cell>.v` the Verilog model; `<cell>.lef` the
   committed LEF; `table.md` its figures.
 - `flow/`: shared flow steps, none of which names a cell. `cell/` (the
   description reader, the schematic writer, what make asks of a cell),
