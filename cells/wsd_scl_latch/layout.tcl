@@ -2,171 +2,222 @@
 #
 # Source-coupled-logic D-latch: rppd loads, tracking pair, cross-coupled hold
 # pair, clock pair and tail, all sg13_lv_nmos, drawn by paint (no kit cell).
-# Floorplan, bottom to top:
+# The cell is mirror-symmetric about its vertical centre line, QN's side on
+# the left and Q's on the right, so that Q and QN see the same wiring:
 #   VSS rail (Metal1) over a substrate tap strip; VBIAS on its own Metal3
-#   track; the tail device on the left, its two gate fingers joined by a
-#   poly bar under it; the clock pair row with CK/CKN poly bars under it;
-#   the ntrk/nlat Metal2 buses; the tracking and hold pairs with their gate
-#   contacts above; the two load resistors; the VDD rail.
-#   Q on Metal2, QN crosses it on Metal3.
+#   track over the tail's gate bar;
+#   tail row, 4 fingers [VSS|ntail|VSS|ntail|VSS], drains up on Metal2 to
+#   the ntail bus;
+#   CK and CKN gate bars; clock row, common centroid, 8 fingers
+#   CK CK CKN CKN CKN CKN CK CK on shared ntail sources;
+#   ntrk bus (Metal2), nlat bus (Metal1);
+#   hold row [nlat|Q|QN|Q|nlat|QN|Q|QN|nlat] (gates|drains), its two gate
+#   bars joined to the far output by one Metal1 strap each;
+#   tracking row [ntrk|D|QN|D|ntrk|DN|Q|DN|ntrk], sources down on Metal3;
+#   D/DN gate contacts; the QN and Q loads over their Metal2 columns; VDD.
+# Q and QN each own one Metal2 column (hold drain, tracking drain, load),
+# mirror images of each other; only the two hold straps differ (heights).
+# Height and width are whole multiples of the row template's height and
+# SITE width (config/limits.tcl), so the cell can sit in the dense rows.
 #
 # The parameters, their defaults and ranges and the port order are the
 # description's (cells/wsd_scl_latch/cell.tcl). Used through
-# ::wsd::paint::draw_cell (flow/magic/paint.tcl), which loads the edit cell,
-# passes the validated parameter dict and checks the pins against the
-# description; finger counts (tracking pair 2, hold pair 1, clock pair 2,
-# tail 2) are fixed by the floorplan's routing.
+# ::wsd::paint::draw_cell (flow/magic/paint.tcl). Finger counts (tracking
+# and hold pairs 2 each, clock pair 4 each, tail 4) are the floorplan's.
 
 namespace eval wsd_scl_latch {}
 
 proc wsd_scl_latch::draw {p} {
     namespace import -force ::wsd::paint::*
     dict with p {}
+    source [file join $::wsd::root config limits.tcl]
+    set row_h [dict get $::wsd::limits row_height_um]
+    set site  [dict get $::wsd::limits row_site_width_um]
     set lmin $::wsd::rule::gat_width
-    set fw_pair  [expr {$pair_w / 2.0}]
-    set fw_latch $latch_w
-    set fw_clk   [expr {$clk_w / 2.0}]
-    set fw_tail  [expr {$tail_w / 2.0}]
-    set pitch    [expr {$lmin + 2*$::wsd::rule::cont_gat + $::wsd::rule::cont}]
-    # outer source/drain region of a row (as nmos_row draws it)
-    set end      [expr {$::wsd::rule::act_enc_cont + $::wsd::rule::cont + $::wsd::rule::cont_gat}]
-    set trk 0.30           ;# Metal2/Metal3 track width
-    set pad 0.30           ;# contact and via pad side
+    set end  [expr {$::wsd::rule::act_enc_cont + $::wsd::rule::cont + $::wsd::rule::cont_gat}]
+    set inner [expr {2*$::wsd::rule::cont_gat + $::wsd::rule::cont}]
+    set ecap $::wsd::rule::gat_endcap
+    set pad 0.30           ;# contact and via pad side, Metal2 track width
+    set fw_t [expr {$tail_w / 4.0}]
+    set fw_c [expr {$clk_w / 4.0}]
+    set fw_h [expr {$latch_w / 2.0}]
+    set fw_d [expr {$pair_w / 2.0}]
+    # row widths: 2 outer regions, the gates, the inner regions
+    set w_tail [expr {2*$end + 4*$tail_l + 3*$inner}]
+    set w_clk  [expr {2*$end + 8*$lmin + 7*$inner}]
+    set w_pair [expr {2*$end + 4*$lmin + 3*$inner}]
+    set margin 0.30        ;# Activ to the cell edge: half of Act.b and more
+    set width [expr {ceil((max($w_tail, $w_clk) + 2*$margin) / $site - 1e-9) * $site}]
+    set xc [expr {$width / 2.0}]
 
-    # ---- vertical plan (um) ----
-    set rail_h    0.50
-    set bar_lo    0.85     ;# VBIAS track, tail gate bar and CK bar
-    set bar_hi    [expr {$bar_lo + $pad + 0.30}]          ;# CKN bar
-    set y_tail    [expr {$bar_lo + $pad + 0.20}]
-    set y_clk     [expr {$bar_hi + $pad + 0.20}]
-    set y_clk1    [expr {$y_clk + $fw_clk}]
-    set bus_ntrk  [expr {$y_clk1 + 0.30 + $trk/2.0}]
-    set bus_nlat  [expr {$bus_ntrk + $trk + 0.30}]
-    set y_pair    [expr {$bus_nlat + $trk/2.0 + 0.30}]
-    # gate contacts 0.20 um above each pair's diffusion
-    set y_gate_d  [expr {$y_pair + $fw_pair + 0.20 + $pad/2.0}]   ;# tracking pair
-    set y_gate    [expr {$y_pair + $fw_latch + 0.20 + $pad/2.0}]  ;# hold pair
-    set y_res0    [expr {max(max($y_gate, $y_gate_d) + $pad/2.0 + 0.65 + 0.43, $y_tail + $fw_tail + 0.60 + 0.43)}]
-    set y_res1    [expr {$y_res0 + $rl_l}]
-    set y_vdd0    [expr {$y_res1 + 0.43 + 0.45}]
-    set height    [expr {$y_vdd0 + $rail_h}]
+    # ---- vertical plan (um), bottom to top ----
+    set rail_h 0.50
+    set y_tb   0.85                                   ;# tail gate bar, VBIAS track
+    set y_t    [expr {$y_tb + $pad + 0.20}]           ;# tail row
+    set y_nt   [expr {$y_t + $fw_t + $ecap + 0.20}]   ;# ntail bus (centre)
+    set y_ck   [expr {$y_nt + 0.50}]                  ;# CK bar (bottom)
+    set y_ckn  [expr {$y_ck + $pad + 0.30}]           ;# CKN bar (bottom)
+    set y_c    [expr {$y_ckn + $pad + 0.20}]          ;# clock row
+    set y_ntrk [expr {$y_c + $fw_c + 0.35}]           ;# ntrk bus (centre)
+    set y_nlat [expr {$y_ntrk + 0.55}]                ;# nlat bus (centre)
+    set y_h    [expr {$y_nlat + 0.35}]                ;# hold row
+    set y_hq   [expr {$y_h + $fw_h + 0.35}]           ;# hold gate bar to Q (centre)
+    set y_hqn  [expr {$y_hq + 0.50}]                  ;# hold gate bar to QN (centre)
+    set y_d    [expr {$y_hqn + 0.55}]                 ;# tracking row
+    set y_dg   [expr {$y_d + $fw_d + 0.35}]           ;# D/DN contacts (centre)
+    # load body bottom: its head's Via1 leaves the output columns a Via3
+    # landing a data track (wsd_scl_div2) above the D/DN contacts
+    set y_r0   [expr {$y_dg + 1.30}]
+    set y_r1   [expr {$y_r0 + $rl_l}]
+    set height [expr {ceil(($y_r1 + 0.43 + 0.45 + $rail_h) / $row_h - 1e-9) * $row_h}]
+    set y_vdd0 [expr {$height - $rail_h}]
 
-    # ---- horizontal plan ----
-    set x_tail 0.40
-    set x_clk  [expr {$x_tail + 2*$end + 2*$tail_l + $pitch - $lmin + 0.60}]
-    set x_pair [expr {$x_clk + $pitch}]
-    set x_latch [expr {$x_pair + 2*$end + 4*$lmin + 3*($pitch - $lmin) + 0.25}]
-
-    # ---- tail: [VSS | VBIAS | ntail | VBIAS | VSS] ----
-    set t [nmos_row $x_tail $y_tail $fw_tail $tail_l 2 $bar_lo [expr {$y_tail + $fw_tail + $::wsd::rule::gat_endcap}]]
-    lassign [dict get $t centres] t_s0 t_d t_s1
-    rect poly [lindex [dict get $t gx0] 0] $bar_lo [lindex [dict get $t gx1] 1] [expr {$bar_lo + $pad}]
-    set yb [expr {$bar_lo + $pad/2.0}]
-    poly_contact $t_d $yb
-    via_stack $t_d $yb $pad
+    # ---- tail [VSS | VBIAS | ntail | VBIAS | VSS | VBIAS | ntail | VBIAS | VSS] ----
+    set t [nmos_row [expr {$xc - $w_tail/2.0}] $y_t $fw_t $tail_l 4 $y_tb [expr {$y_t + $fw_t + $ecap}]]
+    set tc [dict get $t centres]
+    rect poly [lindex [dict get $t gx0] 0] $y_tb [lindex [dict get $t gx1] 3] [expr {$y_tb + $pad}]
+    set yb [expr {$y_tb + $pad/2.0}]
+    foreach x [list [lindex $tc 1] [lindex $tc 3]] {
+        poly_contact $x $yb
+        via_stack $x $yb $pad
+        # drain up to the ntail bus on Metal2
+        set yv [expr {$y_t + $fw_t - $pad}]
+        via v1 $x $yv $pad
+        rect m2 [expr {$x - $pad/2.0}] [expr {$yv - $pad/2.0}] [expr {$x + $pad/2.0}] [expr {$y_nt + $pad/2.0}]
+    }
     set mw [dict get $t mw]
-    foreach s [list $t_s0 $t_s1] {
-        rect m1 [expr {$s - $mw/2.0}] 0 [expr {$s + $mw/2.0}] [dict get $t my1]
+    foreach x [list [lindex $tc 0] [lindex $tc 2] [lindex $tc 4]] {
+        rect m1 [expr {$x - $mw/2.0}] 0 [expr {$x + $mw/2.0}] [dict get $t my1]
     }
 
-    # ---- clock pair: [ntrk | CK | ntail | CKN | nlat | CKN | ntail | CK | ntrk] ----
-    set c [nmos_row $x_clk $y_clk $fw_clk $lmin 4 $bar_lo [expr {$y_clk1 + $::wsd::rule::gat_endcap}]]
-    lassign [dict get $c centres] c_r0 c_r1 c_r2 c_r3 c_r4
+    # ---- clock row: CK CK CKN CKN CKN CKN CK CK over shared ntail sources ----
+    set c [nmos_row [expr {$xc - $w_clk/2.0}] $y_c $fw_c $lmin 8 $y_ck [expr {$y_c + $fw_c + $ecap}]]
+    set cc [dict get $c centres]
     set cgx0 [dict get $c gx0]; set cgx1 [dict get $c gx1]
-    # CKN fingers 1,2 stop at the upper bar; CK fingers 0,3 reach the lower bar
-    box [snap [lindex $cgx0 1]]um [snap $bar_lo]um [snap [lindex $cgx1 2]]um [snap [expr {$bar_hi - 0.001}]]um
+    # CKN fingers (2..5) stop at their own bar, above the CK bar
+    box [snap [lindex $cgx0 2]]um [snap $y_ck]um [snap [lindex $cgx1 5]]um [snap [expr {$y_ckn - 0.001}]]um
     erase poly
-    rect poly [lindex $cgx0 1] $bar_hi [lindex $cgx1 2] [expr {$bar_hi + $pad}]
-    rect poly [lindex $cgx0 0] $bar_lo [lindex $cgx1 3] [expr {$bar_lo + $pad}]
-    poly_contact $c_r2 [expr {$bar_hi + $pad/2.0}]
-    poly_contact $c_r1 $yb
-
-    # ---- tracking pair [ntrk | D | QN | D | ntrk | DN | Q | DN | ntrk] ----
-    set gtop [expr {$y_gate_d + $pad/2.0}]
-    set d [nmos_row $x_pair $y_pair $fw_pair $lmin 4 [expr {$y_pair - $::wsd::rule::gat_endcap}] $gtop]
-    lassign [dict get $d centres] d_r0 d_r1 d_r2 d_r3 d_r4
-    set dgx0 [dict get $d gx0]; set dgx1 [dict get $d gx1]
-    rect poly [lindex $dgx0 0] [expr {$y_gate_d - $pad/2.0}] [lindex $dgx1 1] $gtop
-    rect poly [lindex $dgx0 2] [expr {$y_gate_d - $pad/2.0}] [lindex $dgx1 3] $gtop
-    poly_contact $d_r1 $y_gate_d
-    poly_contact $d_r3 $y_gate_d
-
-    # ---- hold pair [QN | gate Q | nlat | gate QN | Q] ----
-    set h [nmos_row $x_latch $y_pair $fw_latch $lmin 2 [expr {$y_pair - $::wsd::rule::gat_endcap}] [expr {$y_gate + $pad/2.0}]]
-    lassign [dict get $h centres] h_r0 h_r1 h_r2
-    set hgx0 [dict get $h gx0]; set hgx1 [dict get $h gx1]
-    set h_gq  [expr {([lindex $hgx0 0] + [lindex $hgx1 0]) / 2.0 - 0.06}]
-    set h_gqn [expr {([lindex $hgx0 1] + [lindex $hgx1 1]) / 2.0 + 0.06}]
-    poly_contact $h_gq  $y_gate
-    poly_contact $h_gqn $y_gate
-
-    # ---- Metal1 columns into the bus gap ----
+    rect poly [lindex $cgx0 0] $y_ck [lindex $cgx1 7] [expr {$y_ck + $pad}]
+    rect poly [lindex $cgx0 2] $y_ckn [lindex $cgx1 5] [expr {$y_ckn + $pad}]
+    set y_ckp  [expr {$y_ck + $pad/2.0}]
+    set y_cknp [expr {$y_ckn + $pad/2.0}]
+    foreach i {1 7} { poly_contact [lindex $cc $i] $y_ckp }
+    foreach i {3 5} { poly_contact [lindex $cc $i] $y_cknp }
     set cmw [dict get $c mw]
-    set c_top [dict get $c my1]
-    set d_bot [dict get $d my0]
-    foreach x [list $c_r0 $c_r4] {
-        rect m1 [expr {$x - $cmw/2.0}] $c_top [expr {$x + $cmw/2.0}] [expr {$bus_ntrk + $pad/2.0}]
+    # sources down to the ntail bus
+    foreach i {0 2 4 6 8} {
+        set x [lindex $cc $i]
+        rect m1 [expr {$x - $cmw/2.0}] [expr {$y_nt - $pad/2.0}] [expr {$x + $cmw/2.0}] [dict get $c my0]
+        via v1 $x $y_nt $pad
     }
-    rect m1 [expr {$c_r2 - $cmw/2.0}] $c_top [expr {$c_r2 + $cmw/2.0}] [expr {$bus_nlat + $pad/2.0}]
-    foreach x [list $d_r0 $d_r2 $d_r4] {
-        rect m1 [expr {$x - $cmw/2.0}] [expr {$bus_ntrk - $pad/2.0}] [expr {$x + $cmw/2.0}] $d_bot
+    rect m2 [expr {min([lindex $cc 0], [lindex $tc 1]) - $pad/2.0}] [expr {$y_nt - $pad/2.0}] \
+        [expr {max([lindex $cc 8], [lindex $tc 3]) + $pad/2.0}] [expr {$y_nt + $pad/2.0}]
+    # CK drains (ntrk) up to the ntrk bus, CKN drains (nlat) up to the nlat bus
+    foreach i {1 7} {
+        set x [lindex $cc $i]
+        rect m1 [expr {$x - $cmw/2.0}] [dict get $c my1] [expr {$x + $cmw/2.0}] [expr {$y_ntrk + $pad/2.0}]
+        via v1 $x $y_ntrk $pad
     }
-    rect m1 [expr {$h_r1 - $cmw/2.0}] [expr {$bus_nlat - $pad/2.0}] [expr {$h_r1 + $cmw/2.0}] $d_bot
+    foreach i {3 5} {
+        set x [lindex $cc $i]
+        rect m1 [expr {$x - $cmw/2.0}] [dict get $c my1] [expr {$x + $cmw/2.0}] [expr {$y_nlat + $pad/2.0}]
+    }
+    rect m2 [expr {[lindex $cc 1] - $pad/2.0}] [expr {$y_ntrk - $pad/2.0}] [expr {[lindex $cc 7] + $pad/2.0}] [expr {$y_ntrk + $pad/2.0}]
 
-    # ---- Metal2: ntail track, ntrk and nlat buses, Q and QN tracks ----
-    set y_ntail [expr {$y_clk + $fw_clk / 2.0}]
-    rect m2 [expr {$t_d - $pad/2.0}] [expr {$y_ntail - $trk/2.0}] [expr {$c_r3 + $pad/2.0}] [expr {$y_ntail + $trk/2.0}]
-    foreach x [list $t_d $c_r1 $c_r3] { via v1 $x $y_ntail $pad }
-    rect m2 [expr {$c_r0 - $pad/2.0}] [expr {$bus_ntrk - $trk/2.0}] [expr {$d_r4 + $pad/2.0}] [expr {$bus_ntrk + $trk/2.0}]
-    foreach x [list $c_r0 $c_r4 $d_r0 $d_r2 $d_r4] { via v1 $x $bus_ntrk $pad }
-    rect m2 [expr {$c_r2 - $pad/2.0}] [expr {$bus_nlat - $trk/2.0}] [expr {$h_r1 + $pad/2.0}] [expr {$bus_nlat + $trk/2.0}]
-    foreach x [list $c_r2 $h_r1] { via v1 $x $bus_nlat $pad }
+    # ---- hold row [nlat | Q | QN | Q | nlat | QN | Q | QN | nlat] ----
+    set h [nmos_row [expr {$xc - $w_pair/2.0}] $y_h $fw_h $lmin 4 [expr {$y_h - $ecap}] [expr {$y_h + $fw_h + $ecap}]]
+    set hc [dict get $h centres]
+    set hgx0 [dict get $h gx0]; set hgx1 [dict get $h gx1]
+    lassign $hc h0 h1 h2 h3 h4
+    set x_qn $h1           ;# QN's Metal2 column
+    set x_q  $h3           ;# Q's Metal2 column
+    # sources down to the nlat bus (Metal1), which the CKN drains reach
+    foreach x [list $h0 $h2 $h4] {
+        rect m1 [expr {$x - $cmw/2.0}] [expr {$y_nlat - $pad/2.0}] [expr {$x + $cmw/2.0}] [dict get $h my0]
+    }
+    rect m1 [expr {min($h0, [lindex $cc 3]) - $cmw/2.0}] [expr {$y_nlat - $pad/2.0}] \
+        [expr {max($h4, [lindex $cc 5]) + $cmw/2.0}] [expr {$y_nlat + $pad/2.0}]
+    # gate bars: fingers 0,1 (MML1, gate Q) to the lower bar, 2,3 (MML2,
+    # gate QN) to the upper one; each bar's contact sits over its own drain
+    rect poly [lindex $hgx0 0] [expr {$y_hq - $pad/2.0}] [lindex $hgx1 1] [expr {$y_hq + $pad/2.0}]
+    rect poly [lindex $hgx0 0] [expr {$y_h + $fw_h}] [lindex $hgx1 0] [expr {$y_hq + $pad/2.0}]
+    rect poly [lindex $hgx0 1] [expr {$y_h + $fw_h}] [lindex $hgx1 1] [expr {$y_hq + $pad/2.0}]
+    rect poly [lindex $hgx0 2] [expr {$y_h + $fw_h}] [lindex $hgx1 2] [expr {$y_hqn + $pad/2.0}]
+    rect poly [lindex $hgx0 3] [expr {$y_h + $fw_h}] [lindex $hgx1 3] [expr {$y_hqn + $pad/2.0}]
+    rect poly [lindex $hgx0 2] [expr {$y_hqn - $pad/2.0}] [lindex $hgx1 3] [expr {$y_hqn + $pad/2.0}]
+    poly_contact $x_qn $y_hq
+    poly_contact $x_q  $y_hqn
+    # straps: the Q bar's contact to Q's column, the QN bar's to QN's
+    rect m1 [expr {$x_qn - $pad/2.0}] [expr {$y_hq - $pad/2.0}] [expr {$x_q + $pad/2.0}] [expr {$y_hq + $pad/2.0}]
+    via v1 $x_q $y_hq $pad
+    rect m1 [expr {$x_qn - $pad/2.0}] [expr {$y_hqn - $pad/2.0}] [expr {$x_q + $pad/2.0}] [expr {$y_hqn + $pad/2.0}]
+    via v1 $x_qn $y_hqn $pad
+    set yv_h [expr {$y_h + $fw_h / 2.0}]
+    foreach x [list $x_qn $x_q] { via v1 $x $yv_h $pad }
 
-    set y_qn [expr {$y_pair + 0.35 + $trk/2.0}]
-    set y_q  [expr {$y_qn + $trk + 0.40}]
-    rect m2 [expr {$d_r1 - $pad/2.0}] [expr {$y_qn - $trk/2.0}] [expr {$h_gqn + $pad/2.0}] [expr {$y_qn + $trk/2.0}]
-    foreach x [list $d_r1 $h_r0] { via v1 $x $y_qn $pad }
-    rect m2 [expr {$d_r3 - $pad/2.0}] [expr {$y_q - $trk/2.0}] [expr {$h_r2 + $pad/2.0}] [expr {$y_q + $trk/2.0}]
-    foreach x [list $d_r3 $h_r2] { via v1 $x $y_q $pad }
+    # ---- tracking row [ntrk | D | QN | D | ntrk | DN | Q | DN | ntrk] ----
+    set d [nmos_row [expr {$xc - $w_pair/2.0}] $y_d $fw_d $lmin 4 [expr {$y_d - $ecap}] [expr {$y_dg + $pad/2.0}]]
+    set dc [dict get $d centres]
+    set dgx0 [dict get $d gx0]; set dgx1 [dict get $d gx1]
+    lassign $dc d0 d1 d2 d3 d4
+    # D bar over fingers 0,1 with its contact left of them, DN's mirrored;
+    # the contacts sit far enough out that a minimum-area Metal2 island on
+    # them (a Via1 of wsd_scl_div2) clears the output columns by Mn.b
+    set x_d  [expr {$d0 - $pad/2.0}]
+    set x_dn [expr {$d4 + $pad/2.0}]
+    rect poly [expr {$x_d - $pad/2.0}] [expr {$y_dg - $pad/2.0}] [lindex $dgx1 1] [expr {$y_dg + $pad/2.0}]
+    rect poly [lindex $dgx0 2] [expr {$y_dg - $pad/2.0}] [expr {$x_dn + $pad/2.0}] [expr {$y_dg + $pad/2.0}]
+    poly_contact $x_d $y_dg
+    poly_contact $x_dn $y_dg
+    # sources down to the ntrk bus on Metal3 (a Metal2 column would run
+    # beside the Q/QN columns at Mn.b over two rows: 3.7 fF each in a
+    # trial extraction), drains onto the Q/QN columns
+    set yv_s [expr {$y_d + $pad}]
+    set yv_d [expr {$y_d + $fw_d - $pad}]
+    foreach x [list $d0 $d2 $d4] {
+        # a Via1/Via2 stack whose Metal2 island is a pad wide (Mn.d by
+        # its height), to clear the output columns by Mn.b
+        via v1 $x $yv_s $pad
+        via v2 $x $yv_s $pad
+        crect m2 $x $yv_s $pad [expr {ceil($::wsd::rule::mx_area / $pad / $::wsd::rule::grid - 1e-9) * $::wsd::rule::grid}]
+        rect m3 [expr {$x - $pad/2.0}] [expr {$y_ntrk - $pad/2.0}] [expr {$x + $pad/2.0}] [expr {$yv_s + $pad/2.0}]
+        via v2 $x $y_ntrk $pad
+    }
+    foreach x [list $x_qn $x_q] { via v1 $x $yv_d $pad }
 
-    # ---- loads: R1 (VDD-QN) and R2 (VDD-Q) ----
-    set x_r2 $h_gq
-    set x_r1 [expr {$x_r2 - 1.60}]
-    lassign [rppd $x_r1 $y_res0 $rl_w $rl_l] r1_bot r1_top
-    lassign [rppd $x_r2 $y_res0 $rl_w $rl_l] r2_bot r2_top
-    # Q: hold-pair gate and R2 head down to the Q track on Metal2
-    via v1 $h_gq $y_gate $pad
-    via v1 $x_r2 $r2_bot $pad
-    rect m2 [expr {$x_r2 - 0.115}] [expr {$y_q - $trk/2.0}] [expr {$x_r2 + 0.115}] [expr {$r2_bot + $pad/2.0}]
-    # QN: hold-pair gate and R1 head down to the QN track on Metal3
-    foreach {x y} [list $h_gqn $y_gate $x_r1 $r1_bot] {
-        via_stack $x $y $pad
-        rect m3 [expr {$x - $trk/2.0}] [expr {$y_qn - $pad/2.0}] [expr {$x + $trk/2.0}] [expr {$y + $pad/2.0}]
-        via v2 $x $y_qn $pad
+    # ---- loads: QN's on the left, Q's on the right, over their columns or
+    # just outside them, their EXTBlocks (Rppd.d) apart by EXTB.b ----
+    set r_off [expr {max($x_q - $xc, ($rl_w + 2*$::wsd::rule::extb_enc_rppd + $::wsd::rule::extb_space) / 2.0)}]
+    set r_off [expr {ceil($r_off / $::wsd::rule::grid - 1e-9) * $::wsd::rule::grid}]
+    foreach x [list $x_qn $x_q] xr [list [expr {$xc - $r_off}] [expr {$xc + $r_off}]] {
+        lassign [rppd $xr $y_r0 $rl_w $rl_l] rb rt
+        via v1 $xr $rb $pad
+        # the output's Metal2 column, hold drain to load head
+        rect m2 [expr {$x - $pad/2.0}] [expr {$yv_h - $pad/2.0}] [expr {$x + $pad/2.0}] [expr {$rb + $pad/2.0}]
+        rect m2 [expr {min($x, $xr) - $pad/2.0}] [expr {$rb - $pad/2.0}] [expr {max($x, $xr) + $pad/2.0}] [expr {$rb + $pad/2.0}]
+        rect m1 [expr {$xr - ($rl_w - 0.04)/2.0}] $rt [expr {$xr + ($rl_w - 0.04)/2.0}] $y_vdd0
     }
 
     # ---- rails, taps, VBIAS track ----
-    set width [expr {[dict get $h x1] + 0.45}]
     rect m1 0 0 $width $rail_h
     rect m1 0 $y_vdd0 $width $height
-    foreach x [list $x_r1 $x_r2] {
-        rect m1 [expr {$x - ($rl_w - 0.04)/2.0}] $r1_top [expr {$x + ($rl_w - 0.04)/2.0}] $y_vdd0
-    }
     rect psd 0.30 0.08 [expr {$width - 0.30}] 0.42
     rect psc 0.40 0.17 [expr {$width - 0.40}] 0.33
-    rect m3 0 $bar_lo $width [expr {$bar_lo + $pad}]
+    rect m3 0 $y_tb $width [expr {$y_tb + $pad}]
 
     # ---- pins; each label covers its pin shape ----
     set hp [expr {$pad / 2.0}]
-    set ht [expr {$trk / 2.0}]
+    # Q/QN pins: their columns between the hold and the tracking drains
+    set yq0 [expr {$yv_h + $hp}]
+    set yq1 [expr {$yv_d - $hp}]
     foreach {name layer x0 y0 x1 y1} [list \
-            D     m1 [expr {$d_r1 - $hp}] [expr {$y_gate_d - $hp}] [expr {$d_r1 + $hp}] [expr {$y_gate_d + $hp}] \
-            DN    m1 [expr {$d_r3 - $hp}] [expr {$y_gate_d - $hp}] [expr {$d_r3 + $hp}] [expr {$y_gate_d + $hp}] \
-            CK    m1 [expr {$c_r1 - $hp}] [expr {$yb - $hp}] [expr {$c_r1 + $hp}] [expr {$yb + $hp}] \
-            CKN   m1 [expr {$c_r2 - $hp}] $bar_hi [expr {$c_r2 + $hp}] [expr {$bar_hi + $pad}] \
-            Q     m2 [expr {$d_r3 - $hp}] [expr {$y_q - $ht}] [expr {$h_r2 + $hp}] [expr {$y_q + $ht}] \
-            QN    m2 [expr {$d_r1 - $hp}] [expr {$y_qn - $ht}] [expr {$h_gqn + $hp}] [expr {$y_qn + $ht}] \
-            VBIAS m3 0 $bar_lo $width [expr {$bar_lo + $pad}] \
+            D     m1 [expr {$x_d - $hp}] [expr {$y_dg - $hp}] [expr {$x_d + $hp}] [expr {$y_dg + $hp}] \
+            DN    m1 [expr {$x_dn - $hp}] [expr {$y_dg - $hp}] [expr {$x_dn + $hp}] [expr {$y_dg + $hp}] \
+            CK    m1 [expr {[lindex $cc 1] - $hp}] $y_ck [expr {[lindex $cc 1] + $hp}] [expr {$y_ck + $pad}] \
+            CKN   m1 [expr {[lindex $cc 3] - $hp}] $y_ckn [expr {[lindex $cc 3] + $hp}] [expr {$y_ckn + $pad}] \
+            Q     m2 [expr {$x_q - $hp}] $yq0 [expr {$x_q + $hp}] $yq1 \
+            QN    m2 [expr {$x_qn - $hp}] $yq0 [expr {$x_qn + $hp}] $yq1 \
+            VBIAS m3 0 $y_tb $width [expr {$y_tb + $pad}] \
             VDD   m1 0 $y_vdd0 $width $height \
             VSS   m1 0 0 $width $rail_h] {
         pin $name $layer $x0 $y0 $x1 $y1

@@ -28,5 +28,6 @@ namespace eval ::wsd::rule {
     variable via_endcap    0.05  ;# §5.19 V1.c1, §5.17 Mn.c1 endcap enclosure of a via
     variable psd_enc_rppd  0.18  ;# §6.3 Rppd.b pSD enclosure of the resistor's GatPoly
     variable extb_enc_rppd 0.18  ;# §6.3 Rppd.d EXTBlock enclosure of the resistor's GatPoly
+    variable extb_space    0.31  ;# EXTB.b EXTBlock space
     variable rppd_width    0.50  ;# §6.3 Rppd.a
 }
