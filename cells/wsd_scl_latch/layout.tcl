@@ -198,6 +198,28 @@ proc wsd_scl_latch::draw {p} {
         rect m1 [expr {$xr - ($rl_w - 0.04)/2.0}] $rt [expr {$xr + ($rl_w - 0.04)/2.0}] $y_vdd0
     }
 
+    # ---- substrate taps beside the hold and tracking rows (LU.b: no N+
+    # Activ farther than 20 um from a tie), tied to the VSS rail by a
+    # Metal2 column on each cell edge ----
+    set x_tap [expr {$xc - $w_pair/2.0 - 0.95}]
+    if {$x_tap < 0.30} { error "wsd_scl_latch: no room for the substrate taps beside the pair rows" }
+    set tap_y0 $y_h
+    set tap_y1 [expr {$y_d + $fw_d}]
+    set edge_w $::wsd::rule::mx_width
+    foreach {xt xe} [list $x_tap 0 [expr {$width - $x_tap - 0.44}] [expr {$width - $edge_w}]] {
+        rect psd $xt $tap_y0 [expr {$xt + 0.44}] $tap_y1
+        rect psc [expr {$xt + 0.14}] [expr {$tap_y0 + 0.14}] [expr {$xt + 0.30}] [expr {$tap_y1 - 0.14}]
+        rect m1 [expr {$xt + 0.09}] [expr {$tap_y0 + 0.09}] [expr {$xt + 0.35}] [expr {$tap_y1 - 0.09}]
+        set xm [expr {$xt + 0.22}]
+        set ym [expr {($tap_y0 + $tap_y1) / 2.0}]
+        via v1 $xm $ym $pad
+        rect m2 [expr {min($xe, $xm - $pad/2.0)}] [expr {$ym - $pad/2.0}] [expr {max($xe + $edge_w, $xm + $pad/2.0)}] [expr {$ym + $pad/2.0}]
+        rect m2 $xe 0 [expr {$xe + $edge_w}] $ym
+        # a Via1 cut V1.b/2 and more from the edge, where the mirrored
+        # neighbour of an abutment has its own
+        via v1 [expr {$xe == 0 ? 0.25 : $width - 0.25}] [expr {$rail_h / 2.0}] $pad
+    }
+
     # ---- rails, taps, VBIAS track ----
     rect m1 0 0 $width $rail_h
     rect m1 0 $y_vdd0 $width $height
