@@ -147,7 +147,8 @@ $(BUILD)/sim/%/results.tcl: $(PEX) $(SIM_FLOW) $(CELL_SIM)
 $(BUILD)/simx/%/crosscheck.tcl: $(BUILD)/sim/%/results.tcl
 	rm -rf $(BUILD)/simx/$*
 	$(TCLSH) $(ROOT)/flow/sim/crosscheck_scl.tcl --cell $(CELL) --params '$(CELL_PARAMS)' --netlist $(PEX) --corner $* --rundir $(BUILD)/simx/$* --results $<
-$(BUILD)/sim/check.txt: $(SIM_RESULTS)
+# check_scl also gates the tail current on the project's target (config/targets.tcl).
+$(BUILD)/sim/check.txt: $(SIM_RESULTS) $(ROOT)/config/targets.tcl
 	$(TCLSH) $(ROOT)/flow/sim/check_scl.tcl --cell $(CELL) $(SIM_RESULTS) > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@ && cat $@
 $(BUILD)/sim/table.md: $(BUILD)/sim/check.txt $(XC_RESULTS)

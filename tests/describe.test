@@ -152,10 +152,24 @@ test describe-subcell-params {a sub-cell gets its parent's parameters of the sam
     dict get $p clk_w
 } -result 8.0
 
-test describe-bias-through-instance {the div2's bias replica is its slave latch's tail at the div2's sizing} -body {
-    set b [::wsd::cell::bias wsd_scl_div2 [::wsd::cell::params wsd_scl_div2 {tail_w 20.0 ib 350}]]
-    list [dict get $b port] [format %.3g [dict get $b current_A]] [dict get $b replica]
-} -result {VBIAS 0.00035 {model sg13_lv_nmos params {W 20.0 L 0.5 ng 2}}}
+test describe-bias-through-instance {the div2's bias replica is its slave latch's path at the div2's sizing, its tails those of both latches} -body {
+    set p [::wsd::cell::params wsd_scl_div2 {tail_w 20.0 pair_w 5.0 ib 350}]
+    set b [::wsd::cell::bias wsd_scl_div2 $p]
+    set latch [::wsd::cell::devices wsd_scl_latch [::wsd::cell::subcell_params wsd_scl_latch $p]]
+    set want {}
+    foreach n {MMD2 MMC1 MMT} {
+        set dev [lsearch -inline -index 0 $latch $n]
+        lappend want [dict create name XSLAVE/$n model [lindex $dev 1] params [lindex $dev 3]]
+    }
+    list [dict get $b port] [format %.3g [dict get $b current_A]] [expr {[dict get $b replica] eq $want}] \
+        [dict get [lindex [dict get $b replica] 0] params W] [dict get [lindex [dict get $b replica] end] params W] [dict get $b tails]
+} -result {VBIAS 0.00035 1 5.0 20.0 {XMASTER/MMT XSLAVE/MMT}}
+
+test describe-bias-path-latch {the latch's bias replica is the list of its path, top to bottom, with each device's model and sizes; one tail} -body {
+    set b [::wsd::cell::bias wsd_scl_latch [::wsd::cell::params wsd_scl_latch {clk_w 8.0}]]
+    list [lmap d [dict get $b replica] {dict get $d name}] [dict get [lindex [dict get $b replica] 1] model] \
+        [dict get [lindex [dict get $b replica] 1] params W] [dict get $b tails]
+} -result {{MMD2 MMC1 MMT} sg13_lv_nmos 8.0 MMT}
 
 # ---- descriptions that are wrong
 test describe-good-minimal {a minimal description reads (control for the cases below)} -body {
@@ -182,6 +196,77 @@ foreach {name from to pattern} {
         list $rc [string match $pattern $msg]
     } -result {1 1}
 }
+
+# ---- the bias replica path (::wsd::cell::bias): a description with a
+# three-device path from Y to ground, the tail MN3 on the bias port VB.
+namespace eval ::wsd::desc {
+    variable biased {kind scl
+port A input signal
+port AN input signal
+port B input signal
+port Y output signal
+port YN output signal
+port VB input analog
+port VSS inout ground
+pair A AN data
+pair Y YN output
+param w 1.0 0.5 2.0 0.01 um "width"
+param ib 100 50 200 1 uA "tail current"
+bias VB -current {$ib} -replica {MN1 MN2 MN3}
+device MN1 sg13_lv_nmos {Y A N1 VSS} {W $w L 0.13 ng 1}
+device MN2 sg13_lv_nmos {N1 B N2 VSS} {W 2.0 L 0.13 ng 1}
+device MN3 sg13_lv_nmos {N2 VB VSS VSS} {W 4.0 L 0.5 ng 2}
+device MN4 sg13_lv_nmos {YN AN N1 VSS} {W $w L 0.13 ng 1}
+}
+    # ::wsd::cell::bias of the description TEXT at its defaults, read as
+    # read_text reads it: {rc bias-or-message}.
+    proc bias_text {name text {also {}}} {
+        variable work
+        set root [file join $work roots $name]
+        file delete -force $root
+        file mkdir [file join $root cells $name]
+        foreach c $also { file copy [file join $::wsd::root cells $c] [file join $root cells $c] }
+        set f [open [file join $root cells $name cell.tcl] w]; puts -nonewline $f $text; close $f
+        set i [interp create]
+        $i eval [list namespace eval ::wsd [list set root $root]]
+        $i eval [list source [file join $::wsd::root flow cell describe.tcl]]
+        set rc [catch {$i eval [list apply {{name} { ::wsd::cell::bias $name [::wsd::cell::params $name] }} $name]} msg]
+        interp delete $i
+        return [list $rc $msg]
+    }
+}
+
+test describe-bias-path-good {a replica path reads as its devices top to bottom at the sizing; a lone device (the diode-connected form) still reads} -body {
+    lassign [::wsd::desc::bias_text wsd_t_bias_good $::wsd::desc::biased] rc b
+    set one [string map [list "-replica {MN1 MN2 MN3}" "-replica MN3"] $::wsd::desc::biased]
+    lassign [::wsd::desc::bias_text wsd_t_bias_one $one] rc1 b1
+    list $rc [lmap d [dict get $b replica] {dict get $d name}] [dict get [lindex [dict get $b replica] 0] params W] \
+        [dict get [lindex [dict get $b replica] 2] params] [format %.3g [dict get $b current_A]] [dict get $b tails] \
+        $rc1 [lmap d [dict get $b1 replica] {dict get $d name}]
+} -result {0 {MN1 MN2 MN3} 1.0 {W 4.0 L 0.5 ng 2} 0.0001 MN3 0 MN3}
+
+foreach {name replica pattern} {
+    device    {MN1 MNX MN3}    {wsd_t_bias_device bias replica: no device MNX in wsd_t_bias_device (devices: MN1, MN2, MN3, MN4)}
+    broken    {MN2 MN1 MN3}    {wsd_t_bias_broken bias replica: MN2 and MN1 are not in series (MN2's source is N2, MN1's drain Y)}
+    gap       {MN1 MN3}        {wsd_t_bias_gap bias replica: MN1 and MN3 are not in series (MN1's source is N1, MN3's drain N2)}
+    gate      {MN1 MN2}        {wsd_t_bias_gate bias replica: the gate of MN2 is B, not the bias port VB}
+    lone-gate {MN4}            {wsd_t_bias_lone-gate bias replica: the gate of MN4 is AN, not the bias port VB}
+    empty     {}               {cell.tcl: bias VB: -replica is required}
+} {
+    test describe-bias-bad-$name "a bias replica path that is wrong ($name) is refused, naming the cell and the device" -body {
+        set text [string map [list "-replica {MN1 MN2 MN3}" "-replica [list $replica]"] $::wsd::desc::biased]
+        lassign [::wsd::desc::bias_text wsd_t_bias_$name $text] rc msg
+        list $rc [string match *$pattern $msg] $msg
+    } -match glob -result [list 1 1 *]
+}
+
+test describe-bias-bad-instance-device {a replica path through an instance names a device the sub-cell lacks: refused, naming it} -body {
+    set text "kind scl\nport CK input signal\nport CKN input signal\nport Q output signal\nport QN output signal\nport VBIAS input analog\nport VDD inout power\nport VSS inout ground\nparams_of wsd_scl_latch\n"
+    append text "bias VBIAS -replica {XS/MMD2 XS/MMX XS/MMT}\n"
+    append text "instance XS wsd_scl_latch {D Q DN QN CK CK CKN CKN Q Q QN QN VBIAS VBIAS VDD VDD VSS VSS}\n"
+    lassign [::wsd::desc::bias_text wsd_t_bias_inst $text wsd_scl_latch] rc msg
+    list $rc [string match {wsd_t_bias_inst bias replica: no device XS/MMX in wsd_t_bias_inst (devices: XS/RRL1,*XS/MMT)} $msg]
+} -result {1 1}
 
 test describe-bad-instance-ports {an instance that leaves a sub-cell port unconnected is refused} -body {
     set text "$::wsd::desc::good\ninstance X1 wsd_scl_latch {D A DN AN CK A CKN AN Q Y QN YN VBIAS A VDD A}\n"

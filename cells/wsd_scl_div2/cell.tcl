@@ -30,8 +30,9 @@ params_of wsd_scl_latch
 # Load on each of Q and QN that the benches drive (§4 "rated load").
 rated_load 10e-15
 
-# Each latch's tail carries I_B; the bias replica copies one of them.
-bias VBIAS -replica XSLAVE/MMT
+# Each latch's tail carries I_B; the bias replica copies the current path
+# of one of them (tracking, clock and tail device).
+bias VBIAS -replica {XSLAVE/MMD2 XSLAVE/MMC1 XSLAVE/MMT}
 
 # Master: transparent while CKN > CK (its CK pin on CKN), D from the
 # slave's QN (the inverted feedback). Slave: transparent while CK > CKN.

@@ -24,33 +24,36 @@ pair CK CKN clock
 pair Q  QN  output
 
 # Generator parameters: name, default, min, max, step, unit, meaning. W is
-# per device, summed over its fingers (tracking pair 2, hold pair 1, clock
-# pair 2, tail 2: fixed by the floorplan). The ranges are what the
+# per device, summed over its fingers (tracking pair 2, hold pair 2, clock
+# pair 4, tail 4: fixed by the floorplan). The ranges are what the
 # generator accepts; DRC and LVS run at the default and at the sizing of
 # tests/generator.test.
-param pair_w  4.0  1.0  16.0 0.01 um "tracking pair D/DN width"
-param latch_w 6.0  1.0  12.0 0.01 um "hold (cross-coupled) pair width"
-param clk_w   6.0  1.0  16.0 0.01 um "clock pair CK/CKN width"
-param tail_w  16.0 2.0  40.0 0.01 um "tail device width"
+param pair_w  8.0   1.0  24.0 0.01 um "tracking pair D/DN width"
+param latch_w 14.0  1.0  24.0 0.01 um "hold (cross-coupled) pair width"
+param clk_w   20.0  1.0  32.0 0.01 um "clock pair CK/CKN width"
+param tail_w  40.0 2.0  120.0 0.01 um "tail device width"
 param tail_l  0.5  0.13 2.0  0.01 um "tail device length"
 param rl_w    0.5  0.5  2.0  0.01 um "load resistor (rppd) width, Rppd.a minimum 0.5"
-param rl_l    2.3  0.5  10.0 0.01 um "load resistor (rppd) body length"
-param ib      300  50   2000 1    uA "tail current I_B the bias feeds (the layout does not depend on it)"
+param rl_l    0.74  0.5  10.0 0.01 um "load resistor (rppd) body length"
+param ib      750  50   2000 1    uA "tail current I_B the bias feeds (the layout does not depend on it)"
 
 # Load on each of Q and QN that the benches drive (§4 "rated load").
 rated_load 10e-15
 
-# VBIAS is set by I_B into a diode-connected replica of the tail device.
-# R_L = rppd 0.5 x 2.3 um, about 1.32 kOhm at typ, so I_B*R_L = 0.40 V.
-bias VBIAS -current {$ib} -replica MMT
+# VBIAS is set by I_B through a replica of the path Q -> tracking device ->
+# clock device -> tail, so the replica tail sees the real tail's drain
+# voltage (a diode-connected tail alone sits at its gate voltage).
+# R_L = rppd 0.5 x 0.74 um, about 0.53 kOhm at typ, so I_B*R_L = 0.40 V at
+# I_B = 750 uA (the sizing chosen by the sweep, cells/wsd_scl_latch/sweep.md).
+bias VBIAS -current {$ib} -replica {MMD2 MMC1 MMT}
 
 # Devices (CDL names; W and L in um).
 device RRL1 rppd         {VDD QN VSS}            {w $rl_w l $rl_l b 0}
 device RRL2 rppd         {VDD Q VSS}             {w $rl_w l $rl_l b 0}
 device MMD1 sg13_lv_nmos {QN D NTRK VSS}         {W $pair_w L 0.13 ng 2}
 device MMD2 sg13_lv_nmos {Q DN NTRK VSS}         {W $pair_w L 0.13 ng 2}
-device MML1 sg13_lv_nmos {QN Q NLAT VSS}         {W $latch_w L 0.13 ng 1}
-device MML2 sg13_lv_nmos {Q QN NLAT VSS}         {W $latch_w L 0.13 ng 1}
-device MMC1 sg13_lv_nmos {NTRK CK NTAIL VSS}     {W $clk_w L 0.13 ng 2}
-device MMC2 sg13_lv_nmos {NLAT CKN NTAIL VSS}    {W $clk_w L 0.13 ng 2}
-device MMT  sg13_lv_nmos {NTAIL VBIAS VSS VSS}   {W $tail_w L $tail_l ng 2}
+device MML1 sg13_lv_nmos {QN Q NLAT VSS}         {W $latch_w L 0.13 ng 2}
+device MML2 sg13_lv_nmos {Q QN NLAT VSS}         {W $latch_w L 0.13 ng 2}
+device MMC1 sg13_lv_nmos {NTRK CK NTAIL VSS}     {W $clk_w L 0.13 ng 4}
+device MMC2 sg13_lv_nmos {NLAT CKN NTAIL VSS}    {W $clk_w L 0.13 ng 4}
+device MMT  sg13_lv_nmos {NTAIL VBIAS VSS VSS}   {W $tail_w L $tail_l ng 4}

@@ -13,7 +13,8 @@
 #   param NAME DEFAULT MIN MAX STEP UNIT TEXT
 #   params_of CELL                       (take CELL's parameters, same defaults)
 #   rated_load FARAD                     (on each output, §4 "rated load")
-#   bias PORT -current EXPR -replica DEVICE   (or -replica INSTANCE/DEVICE)
+#   bias PORT -current EXPR -replica {DEVICE ...}   (a current path, top to
+#                                     bottom; INSTANCE/DEVICE inside an instance)
 #   device NAME MODEL {NODE ...} {KEY EXPR ...}
 #   instance NAME CELL {PORT NET ...}
 # A device's NAME starts with its SPICE letter (M, R) as the CDL writes it;
@@ -292,30 +293,86 @@ proc ::wsd::cell::eval_expr {expression params} {
     return [expr $expression]
 }
 
-# The bias of CELL at PARAMS: {port P current_A I replica {model M params {k v ...}}}.
+# The bias of CELL at PARAMS: {port P current_A I replica {DEVICE ...}
+# tails {PATH ...}}. The description's -replica names one current path from
+# an output to ground, top to bottom (e.g. tracking, clock and tail device),
+# each as DEVICE or INSTANCE/.../DEVICE; each DEVICE of the result is
+# {name PATH model M params {k v ...}} at PARAMS. One device alone is the
+# tail, copied diode-connected. The path must hold: every device exists
+# and is a transistor with its bulk on the ground port, each one's source
+# is the next one's drain, the last one's gate is the bias port and its
+# source the ground port. TAILS are the devices of the flattened cell whose
+# gate is on the bias port (each carries I_B).
 proc ::wsd::cell::bias {cell params} {
     set d [read $cell]
     set b [dict get $d bias]
     if {$b eq ""} { fail "$cell states no bias" }
-    set path [split [dict get $b replica] /]
+    set port [dict get $b port]
+    set names [dict get $b replica]
+    if {[catch {llength $names}] || ![llength $names]} { fail "$cell bias replica: '$names' is not a list of devices" }
+    set ground [lindex [ports_of_use $cell ground] 0]
+    if {$ground eq ""} { fail "$cell bias replica: $cell has no ground port" }
+    set flat [flat_devices $cell $params]
+    set devs {}
+    foreach name $names {
+        set i [lsearch -exact -index 0 $flat $name]
+        if {$i < 0} {
+            fail "$cell bias replica: no device $name in $cell (devices: [join [lmap f $flat {lindex $f 0}] {, }])"
+        }
+        lassign [lindex $flat $i] - model nodes vals
+        if {[llength $nodes] != 4} { fail "$cell bias replica: $name is a $model, not a transistor" }
+        if {[lindex $nodes 3] ne $ground} {
+            fail "$cell bias replica: $name has its bulk on [lindex $nodes 3], not on the ground port $ground"
+        }
+        lappend devs [list $name $model $nodes $vals]
+    }
+    for {set k 0} {$k + 1 < [llength $devs]} {incr k} {
+        lassign [lindex $devs $k] a - an
+        lassign [lindex $devs [expr {$k + 1}]] z - zn
+        if {[lindex $an 2] ne [lindex $zn 0]} {
+            fail "$cell bias replica: $a and $z are not in series ($a's source is [lindex $an 2], $z's drain [lindex $zn 0])"
+        }
+    }
+    lassign [lindex $devs end] last - ln
+    if {[lindex $ln 1] ne $port} { fail "$cell bias replica: the gate of $last is [lindex $ln 1], not the bias port $port" }
+    if {[lindex $ln 2] ne $ground} { fail "$cell bias replica: the source of $last is [lindex $ln 2], not the ground port $ground" }
+    # I_B: this cell's -current, else that of the sub-cell holding the tail.
     set current [dict get $b current]
     set c $cell
     set p $params
-    while {[llength $path] > 1} {
-        set iname [lindex $path 0]
+    foreach iname [lrange [split $last /] 0 end-1] {
         set inst [lsearch -inline -index 0 [dict get [read $c] instances] $iname]
-        if {$inst eq ""} { fail "$cell bias replica: no instance $iname in $c" }
         set c [lindex $inst 1]
         set p [subcell_params $c $p]
         if {$current eq ""} { set current [dict get [read $c] bias current] }
-        set path [lrange $path 1 end]
     }
-    set dev [lsearch -inline -index 0 [dict get [read $c] devices] [lindex $path 0]]
-    if {$dev eq ""} { fail "$cell bias replica: no device [lindex $path 0] in $c" }
-    lassign [evaluated_device $dev $p] name model nodes dparams
     if {$current eq ""} { fail "$cell bias states no -current" }
-    return [dict create port [dict get $b port] current_A [expr {[eval_expr $current $p] * 1e-6}] \
-        replica [dict create model $model params $dparams]]
+    set tails {}
+    foreach f $flat {
+        lassign $f name model nodes
+        if {[llength $nodes] == 4 && [lindex $nodes 1] eq $port} { lappend tails $name }
+    }
+    return [dict create port $port current_A [expr {[eval_expr $current $p] * 1e-6}] \
+        replica [lmap dv $devs { dict create name [lindex $dv 0] model [lindex $dv 1] params [lindex $dv 3] }] \
+        tails $tails]
+}
+
+# Devices of CELL at PARAMS, flattened through its instances:
+# {PATH model {NODE ...} {key value ...}}, PATH INSTANCE/.../DEVICE, each
+# node the cell's port or net it is on, or INSTANCE/.../NET inside.
+proc ::wsd::cell::flat_devices {cell params} {
+    set out {}
+    foreach dev [devices $cell $params] { lappend out $dev }
+    foreach inst [instances $cell] {
+        lassign $inst iname icell conn
+        set subports [ports $icell]
+        foreach dev [flat_devices $icell [subcell_params $icell $params]] {
+            lassign $dev name model nodes vals
+            set nodes [lmap n $nodes { expr {$n in $subports ? [dict get $conn $n] : "$iname/$n"} }]
+            lappend out [list $iname/$name $model $nodes $vals]
+        }
+    }
+    return $out
 }
 
 # The parameters a sub-cell instance gets: the parent's of the same name.

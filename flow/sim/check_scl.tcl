@@ -10,7 +10,11 @@
 # cells/CELL/CELL.v, run in Icarus Verilog on the sequence and sample times
 # stored in the file); its swing is at least the corner's limit in
 # limits.tcl; its clock-to-output delays lie between 0 and half a clock
-# period and its supply current is positive; its maximum toggle rate is
+# period and its supply current is positive; its tail current error (each
+# static state's supply current over the tails, against I_B, the larger in
+# magnitude) is within scl_tail_current_error_max of config/targets.tcl (a
+# project target of the SCL speed issue, not a limit of the specification);
+# its maximum toggle rate is
 # positive with a failing frequency one search step above it, the stored
 # run at fmax (the rate circuit of the cell's stimulus at that frequency)
 # passes again when judged here (its bits against the model run on that
@@ -153,6 +157,15 @@ if {[catch {::wsd::sim::load_limits} limits]} {
 }
 set corners [dict get $limits corners]
 set swing_min [dict get $limits scl_swing min_V]
+# The tail current's target; unreadable, every corner's tail check fails.
+if {[catch {
+    set targets [::wsd::sim::load_targets]
+    set tail_max [dict get $targets scl_tail_current_error_max]
+    set tail_source [dict get $targets scl_tail_current_error_max_source]
+    if {![::wsd::sim::is_number $tail_max] || $tail_max <= 0} { error "scl_tail_current_error_max '$tail_max' is not a positive number" }
+} tail_msg]} {
+    set tail_max ""
+}
 set seen {}
 
 foreach path $files {
@@ -213,6 +226,17 @@ foreach path $files {
     }
     set i [dict get $r supply_A]
     report [expr {$i > 0}] "supply $corner" "[format %.1f [expr {$i * 1e6}]] uA drawn from VDD"
+
+    # Tail current against the project's target (config/targets.tcl).
+    set e [dict get $r tail_current_error]
+    if {$tail_max eq ""} {
+        report 0 "tail current $corner" "config/targets.tcl: $tail_msg"
+    } else {
+        set ntails [expr {[dict exists $r tail_count] ? [dict get $r tail_count] : "?"}]
+        report [expr {abs($e) <= $tail_max}] "tail current $corner" [format \
+            "error %+.2f %% of I_B (the supply current of a static state over %s tail(s), the larger in magnitude of the two states) against |error| <= %g %% (config/targets.tcl: %s)" \
+            [expr {100.0 * $e}] $ntails [expr {100.0 * $tail_max}] $tail_source]
+    }
 
     # Maximum toggle rate (§4): re-judged from the stored runs.
     toggle_checks $cell $stim $r $corner $model

@@ -10,8 +10,14 @@
 # corner):
 #   swing         settled single-ended output levels of one copy per static
 #                 state of the stimulus in a transient (scl_bench: .op)
+#   bias          VBIAS by a DC sweep of the tail's gate over its own copy of
+#                 the description's replica path, interpolated where the
+#                 path carries I_B (scl_bench: a bounded amplifier closing
+#                 the loop in an .op); its decks use its own value
 #   supply        average current through a 0 V ammeter in each copy's
 #                 supply over the same windows, the greater of the two
+#   tail current  each static state's supply current over the devices on
+#   error         the bias port, against I_B, the larger in magnitude
 #   clock-to-     a single-event transient per edge (from the event's static
 #   output        state: the clock falls where it is high, the event's
 #                 inputs change, the clock rises once), from the 50 %
@@ -26,10 +32,11 @@
 #                 bracket is no wider than 1 % (tol_rel of
 #                 ::wsd::xc::toggle_check, with its reasons); the verdicts
 #                 at the reported pair itself are printed as INFO
-# Tolerances: crosscheck_scl_lib.tcl (::wsd::xc::tolerances, with reasons).
+# Tolerances: crosscheck_scl_lib.tcl (::wsd::xc::tolerances and, for the
+# bias and the tail current, ::wsd::xc::bias_check, with reasons).
 # Bench conditions (tail current, load, input edge) are those RESULTS.tcl
 # records, so the figures are checked under the conditions they claim.
-# Writes into DIR: .spiceinit, xc_cell.spice, levels.sp, event.sp,
+# Writes into DIR: .spiceinit, xc_cell.spice, bias.sp, levels.sp, event.sp,
 # toggle.sp, their logs and waveform text, and crosscheck.tcl (a dict:
 # status PASS/FAIL, corner, netlist, results, tolerances, measured, the
 # checked figures and the toggle bracket's points and verdicts).
@@ -113,7 +120,7 @@ set netlist [file normalize [dict get $opts netlist]]
 set respath [file normalize [dict get $opts results]]
 file mkdir $dir
 # A failed run must not leave an older run's outputs looking valid.
-foreach f {crosscheck.tcl levels.txt event.txt toggle.txt levels.log event.log toggle.log} {
+foreach f {crosscheck.tcl bias.txt bias.log levels.txt event.txt toggle.txt levels.log event.log toggle.log} {
     file delete -force [file join $dir $f]
 }
 
@@ -181,6 +188,17 @@ set ::env(PDK) ihp-sg13g2
 write_file [file join $dir .spiceinit] [::wsd::sim::spiceinit flow/sim/crosscheck_scl.tcl]
 write_file [file join $dir xc_cell.spice] \
     "* $cell for ngspice, by flow/sim/crosscheck_scl.tcl from $netlist\n[dict get $conv spice]"
+# The bias first: every deck below drives VBIAS at this bench's own value.
+if {[catch {::wsd::xc::bias_sweep_deck "$cell cross-check, bias sweep" $corner $c $bias $vhi $olo} deck]} {
+    stop $dir $corner "bias" $deck
+}
+write_file [file join $dir bias.sp] [lindex $deck 0]
+run_ngspice $dir $corner bias
+if {[catch {::wsd::xc::bias_from_sweep [::wsd::xc::read_sweep [file join $dir bias.txt] [lindex $deck 1]] \
+        [dict get $bias current_A]} vbias]} { stop $dir $corner "bias" $vbias }
+dict set bias vbias_V [format %.6g $vbias]
+puts [format "crosscheck_scl: %s %s: VBIAS %.4f V from a sweep of the replica path %s" $cell $corner $vbias \
+    [join [lmap d [dict get $bias replica] {dict get $d name}] { -> }]]
 if {[catch {
     lassign [::wsd::xc::levels_deck [::wsd::xc::deck_head "$cell cross-check, static levels" $corner $c $bias {vbiasH vbiasL}] \
         $cell $stim $c $vhi $vlo $ohi $olo $edge $load] deck levels_cols
@@ -292,6 +310,8 @@ proc measure {dir vhi vlo edge q qn levels_cols event_cols} {
     return $fig
 }
 if {[catch {measure $dir $vhi $vlo $edge $qname $qnname $levels_cols $event_cols} fig]} { stop $dir $corner "measure" $fig }
+dict set fig tail [::wsd::xc::tail_error_figure [dict get $fig levels i_high] [dict get $fig levels i_low] \
+    [llength [dict get $bias tails]] [dict get $bias current_A]]
 
 proc measure_toggle {dir levels points tags} {
     set cols {}
@@ -330,6 +350,11 @@ foreach line [::wsd::xc::toggle_compare $res $toggle_verdicts] {
     report $status "$what $corner" $detail
 }
 
+foreach line [::wsd::xc::bias_compare [dict get $bias vbias_V] [dict get $fig tail error] $res] {
+    lassign $line status what detail
+    report $status "$what $corner" $detail
+}
+
 set measured {}
 set checked {}
 foreach k {swing_V swing_q_V swing_qn_V supply_A delay_rise_s delay_fall_s} {
@@ -337,6 +362,11 @@ foreach k {swing_V swing_q_V swing_qn_V supply_A delay_rise_s delay_fall_s} {
     dict set checked $k [dict get $res $k]
 }
 foreach k {fmax_Hz fmax_fail_Hz} { dict set checked $k [dict get $res $k] }
+dict set measured vbias_V [dict get $bias vbias_V]
+dict set measured tail_current_error [format %.6g [dict get $fig tail error]]
+foreach k {vbias_V tail_current_error} {
+    dict set checked $k [expr {[dict exists $res $k] ? [dict get $res $k] : ""}]
+}
 set toggle_summary [dict create tol_rel [dict get $::wsd::xc::toggle_check tol_rel] \
     dc_diff_V [format %.6g $toggle_dc] points {} verdicts {}]
 foreach {point tag} $toggle_tags {
@@ -347,5 +377,6 @@ foreach {point tag} $toggle_tags {
 }
 finish $dir $corner [dict create cell $cell netlist $netlist results $respath \
     tolerances $::wsd::xc::tolerances measured $measured checked $checked order $order \
-    toggle $toggle_summary \
+    toggle $toggle_summary bias_check $::wsd::xc::bias_check \
+    tail_current_errors [dict map {k v} [dict remove [dict get $fig tail] error] {format %.6g $v}] \
     levels [dict get $fig levels] event_rise [dict get $fig event_rise] event_fall [dict get $fig event_fall]]

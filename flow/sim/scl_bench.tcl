@@ -11,8 +11,16 @@
 # corners in config/limits.tcl. PARAMS is the sizing (the bias current and
 # the bias replica's size come from it). Writes into DIR:
 #   cell.spice (kit devices as X calls), .spiceinit
-#   dc_high.sp, dc_low.sp   the two static states of the stimulus (.op with
-#                           .nodeset on the outputs): swing, supply current,
+#   bias.sp                 the corner's bias, run first: I_B through copies
+#                           of the description's replica path, its top drain
+#                           held at the design low output level by a bounded
+#                           amplifier on VBIAS (::wsd::sim::bias_solve; a lone
+#                           device: diode-connected); .op
+#   vbias.inc               the solved VBIAS, which every other deck includes
+#                           and drives the bias port with from an ideal source
+#   dc_high.sp, dc_low.sp   the two static states of the stimulus (a settling
+#                           transient from the state's outputs, read at its
+#                           end): swing, supply current, tail current
 #                           and the DC differential of the toggle rate
 #   tran.sp                 the timed sequence: output samples against the
 #                           Verilog model, clock-to-output delays at the first
@@ -23,13 +31,14 @@
 #                           ::wsd::sim::toggle): NN 01 the lower bound, 02 the
 #                           upper one, then the bisection steps
 #   their logs and outputs, and results.tcl.
-# --deck-only writes cell.spice, the DC decks, tran.sp and toggle_01.sp
-# (the lower bound) but runs nothing (it still runs the Verilog model,
-# which places the delay measures).
+# --deck-only writes cell.spice, bias.sp, the DC decks, tran.sp and
+# toggle_01.sp (the lower bound) but runs nothing (it still runs the
+# Verilog model, which places the delay measures), so no vbias.inc.
 # Exit 0 on success; 1 on any failure (a tool missing or failing, a
-# measure missing or not a number, an unrecognised netlist line, a static
-# state that does not hold, the search's lower bound failing or its upper
-# bound passing); 2 on bad arguments.
+# measure missing or not a number, an unrecognised netlist line, a bias
+# operating point that did not converge, lies at a bound or does not carry
+# I_B, a static state that does not hold, the search's lower bound failing
+# or its upper bound passing); 2 on bad arguments.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here scl_lib.tcl]
@@ -106,7 +115,7 @@ proc main {opts} {
     if {![file readable $netlist]} { die "netlist missing or unreadable: $netlist" }
     file mkdir $dir
     # A failed run must not leave an older run's outputs looking valid.
-    foreach f [glob -nocomplain -directory $dir -tails results.tcl dc_* tran.* toggle_* model_*] {
+    foreach f [glob -nocomplain -directory $dir -tails results.tcl bias.* vbias.inc dc_* tran.* toggle_* model_*] {
         file delete -force [file join $dir $f]
     }
     set f [open $netlist r]; set text [read $f]; close $f
@@ -120,6 +129,7 @@ proc main {opts} {
 
     set ctx [dict create cell $cell corner $corner c $c vhi $vhi vlo $vlo ohi $ohi olo $olo \
         bias $bias load $load q $q qn $qn stim $stim dir $dir model $model]
+    write_file [file join $dir bias.sp] [bias_deck $ctx]
     foreach state {high low} {
         write_file [file join $dir dc_$state.sp] [dc_deck $ctx $state]
     }
@@ -148,7 +158,22 @@ proc main {opts} {
     }
     set ::env(PDK) ihp-sg13g2
 
-    # a. The two static states: swing, supply current, DC differential.
+    # The corner's bias, before every other deck (they include vbias.inc);
+    # its convergence is judged before the log's error lines, so that a
+    # failed operating point is named as such.
+    ngspice_exec $dir bias
+    if {[catch {::wsd::sim::bias_solution [file join $dir bias.out] [file join $dir bias.log] \
+            [dict get $bias current_A] $vdd [bias_reference $ctx]} sol]} {
+        die "$sol; see [file join $dir bias.sp]"
+    }
+    log_errors $dir bias
+    set vbias [dict get $sol vbias_V]
+    write_file [file join $dir vbias.inc] [format "* VBIAS of corner %s solved by bias.sp (flow/sim/scl_bench.tcl): path current %.6g A, top drain %.6g V\n.param vbias_V=%s\n" \
+        $corner [dict get $sol current_A] [dict get $sol drain_V] $vbias]
+    puts [format "scl_bench: %s %s bias: VBIAS %.4f V (%s), path current %.2f uA, top drain %.4f V" $cell $corner $vbias \
+        [bias_form $bias] [expr {[dict get $sol current_A] * 1e6}] [dict get $sol drain_V]]
+
+    # a. The two static states: swing, supply current, tail current, DC differential.
     set dcv {}
     foreach state {high low} {
         run_ngspice $dir dc_$state
@@ -159,9 +184,10 @@ proc main {opts} {
             die "static state $state: V($q) - V($qn) = [format %.4g [expr {[dict get $v q] - [dict get $v qn]}]] V, the stimulus expects $q = $want"
         }
         foreach k {q qn i} { dict set dcv ${k}_$state [dict get $v $k] }
-        set vbias [dict get $v vbias]
     }
     set fig [::wsd::sim::dc_figures $dcv]
+    set tails [dict get $bias tails]
+    set tail [::wsd::sim::tail_error [dict get $dcv i_high] [dict get $dcv i_low] [llength $tails] [dict get $bias current_A]]
     set dc_levels [dict create]
     foreach k {q_high qn_high q_low qn_low} { dict set dc_levels $k [dict get $dcv $k] }
     set dc_diff [::wsd::sim::dc_differential $dc_levels]
@@ -202,7 +228,13 @@ proc main {opts} {
         vdd_V $vdd temp_C [dict get $c temp] mos [dict get $c mos] res [dict get $c res] \
         ib_A [dict get $bias current_A] vbias_V $vbias load_F $load \
         cml_high_V $vhi cml_low_V $vlo \
-        bias_replica [dict get $bias replica] \
+        bias_replica [dict create form [bias_form $bias] devices [dict get $bias replica] \
+            gates_V [dict get $ctx vhi] drain_V [bias_reference $ctx] \
+            solved_drain_V [dict get $sol drain_V] current_A [dict get $sol current_A]] \
+        tail_count [llength $tails] tails $tails \
+        tail_current_A [dict map {k x} [dict get $tail tail_A] {format %.6g $x}] \
+        tail_current_errors [dict map {k x} [dict get $tail errors] {format %.6g $x}] \
+        tail_current_error [format %.6g [dict get $tail error]] \
         floating_nodes [dict get $conv floating_nodes] \
         fmax_Hz [dict get $search pass_Hz] \
         fmax_fail_Hz [dict get $search fail_Hz] \
@@ -221,6 +253,9 @@ proc main {opts} {
         [expr {[dict get $fig supply] * 1e6}] \
         [expr {[dict get $trv delay_rise] * 1e12}] [expr {[dict get $trv delay_fall] * 1e12}] \
         [llength $samples]]
+    puts [format "scl_bench: %s %s tail current %.2f / %.2f uA (states high / low, supply over %d tail(s)), error %+.2f %% of I_B" \
+        $cell $corner [expr {[dict get $tail tail_A high] * 1e6}] [expr {[dict get $tail tail_A low] * 1e6}] \
+        [llength $tails] [expr {100 * [dict get $tail error]}]]
     puts [format "scl_bench: %s %s maximum toggle rate %.3f GHz (amplitude %.1f %% of DC there), fails at %.3f GHz (%s); %d runs, resolution %.3g MHz" \
         $cell $corner [expr {[dict get $search pass_Hz] / 1e9}] [expr {100 * [dict get $search pass_run ratio]}] \
         [expr {[dict get $search fail_Hz] / 1e9}] [::wsd::sim::toggle_describe [dict get $search fail_run]] \
@@ -228,29 +263,100 @@ proc main {opts} {
     puts "scl_bench: wrote [file join $dir results.tcl]"
 }
 
-# Corner, supplies and the bias: I_B into a diode-connected replica of the
-# description's tail device sets VBIAS. The cell's supply is VDD alone, so
-# I(VDD) is the cell's current.
+# Corner, supplies and the bias: VBIAS from an ideal source at the value
+# bias.sp solved (vbias.inc). The cell's supply is VDD alone, so I(VDD) is
+# the cell's current.
 proc deck_head {ctx title} {
     set c [dict get $ctx c]
     set b [dict get $ctx bias]
+    set s [corner_head $ctx $title]
+    append s ".param vdd_V=[dict get $c vdd] ib_A=[dict get $b current_A]\n"
+    append s "* CML levels: high [dict get $ctx vhi] V, low [dict get $ctx vlo] V\n"
+    append s ".include cell.spice\n"
+    append s "* VBIAS solved by bias.sp for I_B ib_A through the replica path ([bias_form $b]).\n"
+    append s ".include vbias.inc\n"
+    append s "VDD vdd 0 {vdd_V}\n"
+    append s "VBIAS [string tolower [dict get $b port]] 0 {vbias_V}\n"
+    return $s
+}
+
+proc corner_head {ctx title} {
+    set c [dict get $ctx c]
     set s "* [dict get $ctx cell] bench: $title, corner [dict get $ctx corner] (whetstone-div specification, sections 2 and 4)\n"
     append s "* generated by flow/sim/scl_bench.tcl from config/limits.tcl and cells/[dict get $ctx cell]\n"
     append s ".lib cornerMOSlv.lib [dict get $c mos]\n"
     append s ".lib cornerRES.lib [dict get $c res]\n"
     append s ".temp [dict get $c temp]\n"
-    append s ".param vdd_V=[dict get $c vdd] ib_A=[dict get $b current_A]\n"
-    append s "* CML levels: high [dict get $ctx vhi] V, low [dict get $ctx vlo] V\n"
-    append s ".include cell.spice\n"
-    append s "VDD vdd 0 {vdd_V}\n"
-    append s "VDDBIAS vddbias 0 {vdd_V}\n"
-    set bn [string tolower [dict get $b port]]
-    append s "IB vddbias $bn {ib_A}\n"
+    return $s
+}
+
+# "path MMD2 MMC1 MMT" or "diode-connected MMT": the replica as the
+# description names it.
+proc bias_form {b} {
+    set names [lmap d [dict get $b replica] {dict get $d name}]
+    return [expr {[llength $names] == 1 ? "diode-connected [lindex $names 0]" : "path [join $names]"}]
+}
+
+# The top drain's reference of the replica path: the design low output
+# level; "" for a lone, diode-connected device.
+proc bias_reference {ctx} {
+    if {[llength [dict get $ctx bias replica]] == 1} { return "" }
+    return [format %.6g [dict get $ctx olo]]
+}
+
+# Instance parameters of a kit device: W and L in um.
+proc device_params {vals} {
     set rp {}
-    dict for {k v} [dict get $b replica params] {
+    dict for {k v} $vals {
         lappend rp [expr {[string tolower $k] in {w l} ? "[string tolower $k]=[format %.6g $v]u" : "$k=[format %.6g $v]"}]
     }
-    append s "XMBIAS $bn $bn 0 0 [dict get $b replica model] [join $rp]\n"
+    return [join $rp]
+}
+
+# The corner's bias deck (::wsd::sim::bias_solve): copies XB1.. of the
+# replica path in series from the top drain rd down to the ammeter VAMM,
+# I_B into rd, every gate but the tail's at the CML high level; the bounded
+# amplifier BAMP drives the tail's gate, VBIAS, until rd sits at the design
+# low output level. A lone device is diode-connected and fed I_B.
+proc bias_deck {ctx} {
+    set b [dict get $ctx bias]
+    set cell [dict get $ctx cell]
+    set devs [dict get $b replica]
+    set bn [string tolower [dict get $b port]]
+    set s [corner_head $ctx "bias ([bias_form $b])"]
+    append s [format ".param vdd_V=%s ib_A=%s vhi_V=%s vref_V=%s gain=%s\n" [dict get $ctx c vdd] \
+        [dict get $b current_A] [format %.6g [dict get $ctx vhi]] [format %.6g [dict get $ctx olo]] [dict get $::wsd::sim::bias_solve gain]]
+    append s "VDD vdd 0 {vdd_V}\n"
+    set n [llength $devs]
+    if {$n == 1} {
+        append s "* I_B into a diode-connected copy of the tail (cells/$cell/cell.tcl, bias).\n"
+        append s "IB vdd $bn {ib_A}\n"
+        append s "* XB1: [dict get [lindex $devs 0] name]\n"
+        append s "XB1 $bn $bn bamm 0 [dict get [lindex $devs 0] model] [device_params [dict get [lindex $devs 0] params]]\n"
+        set drain $bn
+    } else {
+        append s "* I_B through copies of the path of cells/$cell/cell.tcl (bias), top to bottom; the gates\n"
+        append s "* but the tail's at the CML high level, the top drain held at VDD less the design swing.\n"
+        append s "VGH vgh 0 {vhi_V}\nVREF vref 0 {vref_V}\nIB vdd rd {ib_A}\n"
+        set d rd
+        for {set k 1} {$k <= $n} {incr k} {
+            set dev [lindex $devs [expr {$k - 1}]]
+            set g [expr {$k == $n ? $bn : "vgh"}]
+            set src [expr {$k == $n ? "bamm" : "n$k"}]
+            append s "* XB$k: [dict get $dev name]\n"
+            append s "XB$k $d $g $src 0 [dict get $dev model] [device_params [dict get $dev params]]\n"
+            set d $src
+        }
+        append s "BAMP $bn 0 V = max(0, min(vdd_V, gain*(v(rd)-v(vref))))\n"
+        append s ".nodeset v($bn)={vdd_V/2} v(rd)={vref_V}\n"
+        set drain rd
+    }
+    append s "VAMM bamm 0 0\n"
+    append s ".control\nop\n"
+    append s "echo \"vbias \$&v($bn)\" > bias.out\n"
+    append s "echo \"drain \$&v($drain)\" >> bias.out\n"
+    append s "echo \"i \$&i(vamm)\" >> bias.out\n"
+    append s "quit\n.endc\n.end\n"
     return $s
 }
 
@@ -299,15 +405,23 @@ proc dc_deck {ctx state} {
     append s [dut $ctx DUT] [loads $ctx]
     append s [static_inputs $ctx [dict get $st inputs] "dc_state $state"]
     set v [dict get $st outputs [dict get $ctx q]]
-    append s "* The state's output (cells/[dict get $ctx cell]/stimulus.tcl) as the start of the solution.\n"
-    append s ".nodeset [output_levels $ctx $v]\n"
+    # The state's output (stimulus.tcl) is held while the initial operating
+    # point is found, then released: the levels read at the end of a
+    # settling transient are a state that holds, never the balanced
+    # (metastable) solution that an .op can land on.
+    append s "* The state's output (cells/[dict get $ctx cell]/stimulus.tcl), held for the initial point.\n"
+    append s ".ic [output_levels $ctx $v]\n"
     set q [string tolower [dict get $ctx q]]
     set qn [string tolower [dict get $ctx qn]]
-    append s ".control\nop\n"
-    append s "echo \"q \$&v($q)\" > dc_$state.out\n"
-    append s "echo \"qn \$&v($qn)\" >> dc_$state.out\n"
-    append s "echo \"i \$&i(vdd)\" >> dc_$state.out\n"
-    append s "echo \"vbias \$&v([string tolower [dict get $ctx bias port]])\" >> dc_$state.out\n"
+    set settle [dict get $::wsd::sim::static_settle]
+    append s ".control\ntran [dict get $settle step_s] [dict get $settle stop_s]\n"
+    append s "let last = length(time) - 1\n"
+    append s "let q_end = v($q)\[last\]\nlet qn_end = v($qn)\[last\]\nlet i_end = i(vdd)\[last\]\n"
+    append s "let vbias_end = v([string tolower [dict get $ctx bias port]])\[last\]\n"
+    append s "echo \"q \$&q_end\" > dc_$state.out\n"
+    append s "echo \"qn \$&qn_end\" >> dc_$state.out\n"
+    append s "echo \"i \$&i_end\" >> dc_$state.out\n"
+    append s "echo \"vbias \$&vbias_end\" >> dc_$state.out\n"
     append s "quit\n.endc\n.end\n"
     return $s
 }
@@ -445,12 +559,21 @@ proc run_record {r} {
 # Runs ngspice on DIR/NAME.sp in DIR; fails on a non-zero exit, a timeout,
 # or any error line in the log.
 proc run_ngspice {dir name} {
+    ngspice_exec $dir $name
+    log_errors $dir $name
+}
+
+proc ngspice_exec {dir name} {
     set log [file join $dir $name.log]
     set here [pwd]
     cd $dir
     set rc [catch {exec timeout 300 ngspice -b $name.sp > $log 2>@1} msg]
     cd $here
     if {$rc} { die "ngspice on $dir/$name.sp failed ($msg); see $log" }
+}
+
+proc log_errors {dir name} {
+    set log [file join $dir $name.log]
     set f [open $log r]; set text [read $f]; close $f
     set bad {}
     foreach line [split $text \n] {

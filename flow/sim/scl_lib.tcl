@@ -24,9 +24,9 @@ namespace eval ::wsd::sim {
     variable required_keys {cell params corner netlist swing_V swing_q_V swing_qn_V supply_A
         delay_rise_s delay_fall_s samples sample_times stimulus
         fmax_Hz fmax_fail_Hz fmax_amplitude_ratio fmax_resolution_Hz fmax_search
-        dc_levels_V fmax_pass_run fmax_fail_run}
+        dc_levels_V fmax_pass_run fmax_fail_run vbias_V tail_current_error}
     variable number_keys {swing_V swing_q_V swing_qn_V supply_A delay_rise_s delay_fall_s
-        fmax_Hz fmax_fail_Hz fmax_amplitude_ratio fmax_resolution_Hz}
+        fmax_Hz fmax_fail_Hz fmax_amplitude_ratio fmax_resolution_Hz vbias_V tail_current_error}
 
     # Maximum toggle rate (whetstone-div specification, §4, version 2: "the
     # highest input frequency at which the cell divides correctly over a
@@ -58,6 +58,11 @@ namespace eval ::wsd::sim {
     #                       from config/limits.tcl.
     variable toggle [dict create lo_Hz 2e9 hi_Hz 40e9 steps 12 warmup_periods 12 count_periods 32 \
         steps_per_period 200]
+    # Static states (swing, supply current): a transient from the state's
+    # outputs, held for the initial operating point and then released, run
+    # to stop_s (some 40 output time constants) and read at its end; an
+    # .op alone can land on the balanced, metastable solution of a latch.
+    variable static_settle [dict create step_s 1e-12 stop_s 2e-9]
 }
 
 # Error with a message and no Tcl stack noise for the scripts' callers.
@@ -965,4 +970,104 @@ proc ::wsd::sim::spiceinit {writer} {
         append s "osdi '\$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$o.osdi'\n"
     }
     return $s
+}
+
+
+# ---------------------------------------------------------------- bias and tail current
+
+namespace eval ::wsd::sim {
+    # The bias deck of scl_bench (one per corner): copies of the
+    # description's replica path in series, I_B into the top drain, every
+    # gate but the tail's at the CML high level; a behavioural amplifier
+    # drives the tail's gate (VBIAS) until the top drain sits at the design
+    # low output level, VDD less the design swing of §4 (the tail's drain
+    # then sees what the real tail's does under the conducting pair).
+    #   gain            amplifier gain: the drain settles VBIAS/gain above
+    #                   its reference (under 1 mV).
+    #   current_rel     the path current must be I_B within this.
+    #   drain_V         the top drain must be its reference within this.
+    #   bound_V         VBIAS within this of the amplifier's bounds (0, VDD)
+    #                   is no solution.
+    # A lone device is the tail copied diode-connected, fed I_B, as before.
+    # The amplifier is bounded (0 .. VDD) and started from a .nodeset: a
+    # linear VCVS converged to a solution at -53 V in a trial.
+    variable bias_solve [dict create gain 1000 current_rel 1e-3 drain_V 2e-3 bound_V 1e-3]
+}
+
+proc ::wsd::sim::load_targets {} {
+    set path [file join $::wsd::root config targets.tcl]
+    if {![file readable $path]} { fail "targets file missing: $path" }
+    namespace eval ::wsd [list source $path]
+    if {![info exists ::wsd::targets]} { fail "$path did not set ::wsd::targets" }
+    return $::wsd::targets
+}
+
+# The bias deck's solution from its output OUT ("vbias", "drain", "i"
+# lines: VBIAS, the top drain, the path current) and its log LOG. VREF is
+# the top drain's reference ("" for the diode-connected form, whose drain
+# is VBIAS). Fails, naming what, when ngspice did not converge on the
+# operating point by itself (it fell back to a transient op, or aborted),
+# a value is missing or not a number, VBIAS lies at a bound of the
+# amplifier, the path current is not I_B or the drain not its reference.
+# Returns {vbias_V V drain_V V current_A I}.
+proc ::wsd::sim::bias_solution {out log ib vdd vref} {
+    variable bias_solve
+    if {![file readable $log]} { fail "bias: ngspice wrote no log $log" }
+    set f [open $log r]; set text [read $f]; close $f
+    foreach line [split $text \n] {
+        if {[regexp -nocase {transient op started|simulation\(s\) aborted|iteration limit} $line]} {
+            fail "bias: the operating point did not converge ('[string trim $line]' in $log)"
+        }
+    }
+    if {![file readable $out]} { fail "bias: ngspice wrote no $out" }
+    set f [open $out r]; set text [read $f]; close $f
+    set v {}
+    foreach line [split $text \n] {
+        set tok [regexp -all -inline {\S+} $line]
+        if {![llength $tok] || [string index [lindex $tok 0] 0] eq "*"} continue
+        if {[llength $tok] != 2 || [dict exists $v [lindex $tok 0]]} { fail "bias: $out: unparsed line '[string trim $line]'" }
+        dict set v {*}$tok
+    }
+    foreach k {vbias drain i} {
+        if {![dict exists $v $k]} { fail "bias: $out: no $k line" }
+        if {![is_number [dict get $v $k]]} { fail "bias: $out: $k '[dict get $v $k]' is not a number" }
+    }
+    set vb [dict get $v vbias]
+    set bound [dict get $bias_solve bound_V]
+    if {$vb <= $bound || $vb >= $vdd - $bound} {
+        fail [format "bias: VBIAS %.4g V lies at a bound of the amplifier (0 .. %g V): the path cannot carry I_B" $vb $vdd]
+    }
+    set i [dict get $v i]
+    if {abs($i - $ib) > [dict get $bias_solve current_rel] * $ib} {
+        fail [format "bias: the replica path carries %.6g A, not I_B %.6g A within %g %%" $i $ib [expr {100 * [dict get $bias_solve current_rel]}]]
+    }
+    set d [dict get $v drain]
+    if {$vref ne "" && abs($d - $vref) > [dict get $bias_solve drain_V]} {
+        fail [format "bias: the top drain sits at %.4f V, not at %.4f V within %g mV" $d $vref [expr {1e3 * [dict get $bias_solve drain_V]}]]
+    }
+    return [dict create vbias_V $vb drain_V $d current_A $i]
+}
+
+# Tail current of each static state: the supply current drawn (-I(VDD) of
+# I_HIGH and I_LOW, currents into the source's + node) over NTAILS, the
+# devices on the bias port; its error against IB (tail / I_B - 1). The
+# figure is the error of greatest magnitude, its sign kept.
+# Returns {tail_A {high I low I} errors {high E low E} error E}.
+proc ::wsd::sim::tail_error {i_high i_low ntails ib} {
+    foreach x [list $i_high $i_low $ib] {
+        if {![is_number $x]} { fail "tail current: '$x' is not a number" }
+    }
+    if {![string is integer -strict $ntails] || $ntails < 1} { fail "tail current: $ntails tails" }
+    if {$ib <= 0} { fail "tail current: I_B $ib is not positive" }
+    set out [dict create tail_A {} errors {}]
+    set worst ""
+    foreach {state i} [list high $i_high low $i_low] {
+        set t [expr {-$i / double($ntails)}]
+        set e [expr {$t / $ib - 1.0}]
+        dict set out tail_A $state $t
+        dict set out errors $state $e
+        if {$worst eq "" || abs($e) > abs($worst)} { set worst $e }
+    }
+    dict set out error $worst
+    return $out
 }

@@ -160,6 +160,28 @@ if {[llength $xfiles]} {
         if {![dict exists $xc $c]} { xc_fail "no cross-check file for corner $c" }
     }
 }
+# The bias and the tail current error: checked against this results file,
+# with the same tolerances at every corner.
+set xc_bias_tol ""
+dict for {c d} $xc {
+    foreach k {vbias_V tail_current_error} {
+        foreach part {checked measured} {
+            if {[catch {dict get $d $part $k} v] || ![::wsd::sim::is_number $v]} {
+                xc_fail "corner $c: $part $k missing or not a number"
+            }
+        }
+        if {[dict get $d checked $k] != [dict get $rows $c $k]} {
+            xc_fail "corner $c: checked $k [dict get $d checked $k], the results state [dict get $rows $c $k] (stale cross-check?)"
+        }
+    }
+    foreach k {vbias_abs_V tail_error_abs} {
+        if {[catch {dict get $d bias_check $k} v] || ![::wsd::sim::is_number $v]} {
+            xc_fail "corner $c: bias_check $k missing or not a number"
+        }
+    }
+    if {$xc_bias_tol ne "" && [dict get $d bias_check] ne $xc_bias_tol} { xc_fail "corner $c: bias tolerances differ between corners" }
+    set xc_bias_tol [dict get $d bias_check]
+}
 
 # Table corners first, in limits.tcl's order, then any others.
 set order {}
@@ -188,8 +210,35 @@ proc recorded {rows key scale unit} {
     }
     return [join [lmap v $vals {expr {$v eq "not recorded" ? $v : "$v $unit"}}] " / "]
 }
-puts [format "Bench: tail bias %s into a diode-connected replica of the tail; CML inputs (common mode VDD - %.2f V, %.2f V per side); rated load %s on each of %s and %s (whetstone-div specification, \u00a74; cells/%s/cell.tcl)." \
-    [recorded $rows ib_A 1e6 uA] \
+# The bias as the results record it (scl_bench's bias.sp), one text for
+# the whole table: the replica and the VBIAS solved at each corner.
+proc bias_text {rows order ib} {
+    set form ""
+    set vb {}
+    foreach c $order {
+        set r [dict get $rows $c]
+        if {[catch {dict get $r bias_replica form} f] || [catch {dict get $r bias_replica drain_V} d]} {
+            puts stderr "write_table: FAIL: $c: bias_replica lacks its form or drain_V"
+            exit 1
+        }
+        set below [format %.4f [expr {[dict get $r vdd_V] - $d}]]
+        if {$form ne "" && [list $f $below] ne $form} {
+            puts stderr "write_table: FAIL: the bias replicas of the corners differ ($form / $f $below)"
+            exit 1
+        }
+        set form [list $f $below]
+        lappend vb [format "%s %.4f V" $c [dict get $r vbias_V]]
+    }
+    lassign $form f below
+    set solved "solved by an operating point at each corner (VBIAS [join $vb {, }]) and driven from an ideal source in every other deck"
+    if {[string match "diode-connected *" $f]} {
+        return "VBIAS from I_B $ib into a $f, the tail, $solved"
+    }
+    return [format "VBIAS from a replica of the current path %s carrying I_B %s, its gates but the tail's at the CML high level and its top drain held at the design low output level (VDD - %.2f V at each corner) by a bounded amplifier on VBIAS, %s" \
+        [join [lrange $f 1 end] " -> "] $ib $below $solved]
+}
+puts [format "Bench: %s; CML inputs (common mode VDD - %.2f V, %.2f V per side); rated load %s on each of %s and %s (whetstone-div specification, \u00a74; cells/%s/cell.tcl)." \
+    [bias_text $rows $order [recorded $rows ib_A 1e6 uA]] \
     [dict get $limits scl_input cm_below_vdd_V] [dict get $limits scl_input amplitude_per_side_V] \
     [recorded $rows load_F 1e15 fF] $qname $qnname $cell]
 foreach c $order {
@@ -217,13 +266,13 @@ foreach c $order {
 }
 
 puts ""
-puts "| corner | single-ended DC swing (V) | swing limit (V) | supply current (uA) | clock-to-output, $qname rising (ps) | clock-to-output, $qname falling (ps) | maximum toggle rate (GHz) |"
-puts "|---|---|---|---|---|---|---|"
+puts "| corner | single-ended DC swing (V) | swing limit (V) | supply current (uA) | tail current error (%) | clock-to-output, $qname rising (ps) | clock-to-output, $qname falling (ps) | maximum toggle rate (GHz) |"
+puts "|---|---|---|---|---|---|---|---|"
 foreach c $order {
     set r [dict get $rows $c]
     set lim [expr {[dict exists $swing_min $c] ? ">= [dict get $swing_min $c]" : "none stated"}]
-    puts [format "| %s | %.3f | %s | %.1f | %.1f | %.1f | %.2f |" $c [dict get $r swing_V] $lim \
-        [expr {[dict get $r supply_A] * 1e6}] \
+    puts [format "| %s | %.3f | %s | %.1f | %+.1f | %.1f | %.1f | %.2f |" $c [dict get $r swing_V] $lim \
+        [expr {[dict get $r supply_A] * 1e6}] [expr {100.0 * [dict get $r tail_current_error]}] \
         [expr {[dict get $r delay_rise_s] * 1e12}] [expr {[dict get $r delay_fall_s] * 1e12}] \
         [expr {[dict get $r fmax_Hz] / 1e9}]]
 }
@@ -235,6 +284,13 @@ foreach c $order {
         [expr {[dict get $r fmax_fail_Hz] / 1e9}] [expr {100.0 * [dict get $fr ratio]}] \
         [expr {100.0 * [dict get $r fmax_amplitude_ratio]}]]
 }
+puts ""
+set ntails {}
+foreach c $order {
+    set n [expr {[dict exists $rows $c tail_count] ? [dict get $rows $c tail_count] : "?"}]
+    if {$n ni $ntails} { lappend ntails $n }
+}
+puts [format "Tail current error: each static state's supply current over the %s device(s) on the bias port, against I_B (tail / I_B - 1), the larger in magnitude of the two states." [join $ntails /]]
 puts ""
 set ninst [dict size [dict get $stim rate_instances]]
 set circuit [expr {$ninst == 1 ? "the cell itself" : "$ninst copies of the cell wired as a divide-by-2"}]
@@ -269,8 +325,16 @@ if {[llength $xfiles]} {
         [expr {100 * [dict get $xc_tol delay_rel]}] [expr {[dict get $xc_tol delay_abs_s] * 1e12}] \
         [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] \
         [join [lmap v $vals t $tvals {string cat $v ", toggle rate " $t}] "; "]]
-    puts [format "Its toggle bench has its own deck, sources (behavioural cosine sources), time step and waveform measure, one bias replica per point, expected bits from its own pattern rather than the model, and the output starting in the other state. At the table's bracket itself (information only, not gated): %s." \
+    puts [format "Its toggle bench has its own deck, sources (behavioural cosine sources), time step and waveform measure, a VBIAS source per point, expected bits from its own pattern rather than the model, and the output starting in the other state. At the table's bracket itself (information only, not gated): %s." \
         [join $strict "; "]]
+    set bvals {}
+    foreach c $order {
+        set m [dict get $xc $c measured]
+        lappend bvals [format "%s VBIAS %.4f V, tail current error %+.2f %%" $c [dict get $m vbias_V] [expr {100.0 * [dict get $m tail_current_error]}]]
+    }
+    set bc [dict get $xc [lindex $order 0] bias_check]
+    puts [format "Its bias is its own: VBIAS where a DC sweep of the tail's gate over its copy of the replica path (top drain on a source at the design low output level) carries I_B, interpolated, and agreed with the bench's within %g mV; the tail current error from its own supply currents agreed within %g percentage point(s). Its values: %s." \
+        [expr {1e3 * [dict get $bc vbias_abs_V]}] [expr {100 * [dict get $bc tail_error_abs]}] [join $bvals "; "]]
     # Say where the comparison cannot tell rise from fall.
     set blind {}
     foreach c $order {

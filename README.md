@@ -127,7 +127,10 @@ Each gate exits non-zero on a miss, and on anything it cannot run or read.
   that of §4 (version 2): a sine clock, the cell's divider circuit (a
   latch: two copies wired as a divide-by-2), every sampled bit equal to the
   model's and the least differential amplitude at least 50 % of the DC
-  value. An independent bench re-measures every figure of the table.
+  value. The tail current (each static state's supply current over the
+  devices on the bias port) lies within the project's target of
+  `config/targets.tcl` of I_B. An independent bench re-measures every
+  figure of the table.
 - LEF (§8.5): regenerated from the layout and equal to the committed LEF;
   every committed pin lies on the labelled shape of its net in the GDS;
   each pin's DIRECTION and USE come from the description.
@@ -170,5 +173,10 @@ clock-to-output 59 / 64 ps and 70 / 76 ps; maximum toggle rate (sine clock)
 6.18 / 5.09 GHz for two latches wired as a divide-by-2 and 5.91 / 4.87 GHz
 for the divider cell. These miss the 5.8 GHz at slow that §7 asks of the
 prescalers (on the unmet list; the SCL speed issue redraws and resizes the
-latch). The benches bias VBIAS from a diode-connected replica of the tail
-the description names, fed with I_B; the bias cell is not built yet.
+latch). The benches bias VBIAS from a replica of the current path the
+description names (tracking, clock and tail device, `bias ... -replica
+{...}`): I_B through copies of it, the gates but the tail's at the CML high
+level and the top drain held at the design low output level by a bounded
+amplifier on VBIAS, solved once per corner; every other deck drives VBIAS
+from an ideal source at that value. The cross-check finds its own VBIAS by a
+DC sweep of the same path. The bias cell is not built yet.
