@@ -26,7 +26,7 @@ SCL_CELLS := $(shell $(CELL_INFO) known scl)
 # Steps of one cell; naming one of them checks CELL and CELL_PARAMS against
 # the cell's description (an unknown cell lists the known ones, a bad
 # parameter names the valid keys and ranges).
-CELL_STEPS := signoff layout schematic drc drc-abut lvs lvs-klayout lvs-netgen pex sim lef lef-update xor png
+CELL_STEPS := signoff layout schematic drc drc-abut lvs lvs-klayout lvs-netgen pex sim lef lef-update xor png caps sens
 ifneq ($(filter $(CELL_STEPS),$(MAKECMDGOALS)),)
 ifeq ($(CELL),)
 $(error name the cell: make $(filter $(CELL_STEPS),$(MAKECMDGOALS)) CELL=<cell>, known cells: $(shell $(CELL_INFO) known))
@@ -79,7 +79,8 @@ help:
 	@echo "make test             check the tools, then run the tests"
 	@echo "make <step> CELL=<cell> CELL_PARAMS='<key value ...>'   one step of one cell, steps:"
 	@echo "  signoff (all below), layout, schematic, drc, drc-abut, lvs (lvs-klayout, lvs-netgen),"
-	@echo "  pex, sim, lef, lef-update (write the regenerated LEF over the committed one), xor, png"
+	@echo "  pex, sim, lef, lef-update (write the regenerated LEF over the committed one), xor, png,"
+	@echo "  sens (dividers: input sensitivity and self-oscillation, part of sim)"
 	@echo "Run folders: build/<cell>/<sizing>/<step>/; known cells and their parameters:"
 	@$(CELL_INFO) help
 
@@ -137,6 +138,47 @@ $(BUILD)/extract/$(CELL)_%.spice: $(MAG) $(ROOT)/flow/magic/extract.tcl
 	@test -s $(BUILD)/extract/$*/$(CELL)_$*.spice || { echo "extract: Magic wrote no $(CELL)_$*.spice"; exit 1; }
 	cp $(BUILD)/extract/$*/$(CELL)_$*.spice $@
 
+# ---- input sensitivity and self-oscillation of dividers (§4, version 2) ----
+# A cell whose stimulus has a `sensitivity` line (flow/sim/sensitivity_info.tcl)
+# gets, per corner after that corner's toggle rate, the bench (sens/<corner>/)
+# and its independent cross-check (sensx/<corner>/), and the plot
+# (sens/sensitivity.png); the table needs all of them. Other cells get none.
+# Run folders are made even under make -t and -n ('+'), as for caps.
+ifneq ($(filter $(CELL_STEPS),$(MAKECMDGOALS)),)
+SENS_CELL := $(shell $(TCLSH) $(ROOT)/flow/sim/sensitivity_info.tcl $(CELL) 2>&1 || echo FAILED)
+ifneq ($(filter FAILED,$(SENS_CELL)),)
+$(error $(filter-out FAILED,$(SENS_CELL)))
+endif
+endif
+SENS_FLOW  := $(addprefix $(ROOT)/flow/sim/,scl_lib.tcl sensitivity_lib.tcl sensitivity_bench.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+SENSX_FLOW := $(addprefix $(ROOT)/flow/sim/,scl_lib.tcl sensitivity_lib.tcl crosscheck_scl_lib.tcl crosscheck_sensitivity.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+SENS_PLOT_FLOW := $(addprefix $(ROOT)/flow/sim/,scl_lib.tcl sensitivity_lib.tcl sensitivity_plot.tcl) $(ROOT)/config/limits.tcl
+ifeq ($(SENS_CELL),yes)
+SENS_RESULTS  := $(foreach c,$(SIM_CORNERS),$(BUILD)/sens/$(c)/results.tcl)
+SENSX_RESULTS := $(foreach c,$(SIM_CORNERS),$(BUILD)/sensx/$(c)/crosscheck.tcl)
+SENS_PLOT     := $(BUILD)/sens/sensitivity.png
+endif
+SENS_DIRS := $(foreach c,$(SIM_CORNERS),$(BUILD)/sens/$(c) $(BUILD)/sensx/$(c))
+$(SENS_DIRS):
+	+mkdir -p $@
+$(BUILD)/sens/%/results.tcl: $(BUILD)/sim/%/results.tcl $(PEX) $(SENS_FLOW) $(CELL_SIM) | $(BUILD)/sens/%
+	rm -rf $(BUILD)/sens/$* && mkdir -p $(BUILD)/sens/$*
+	$(TCLSH) $(ROOT)/flow/sim/sensitivity_bench.tcl --cell $(CELL) --params '$(CELL_PARAMS)' --netlist $(PEX) --corner $* \
+	    --rundir $(BUILD)/sens/$* --sim-results $<
+$(BUILD)/sensx/%/crosscheck.tcl: $(BUILD)/sens/%/results.tcl $(BUILD)/sim/%/results.tcl $(SENSX_FLOW) $(CELL_SIM) | $(BUILD)/sensx/%
+	rm -rf $(BUILD)/sensx/$* && mkdir -p $(BUILD)/sensx/$*
+	$(TCLSH) $(ROOT)/flow/sim/crosscheck_sensitivity.tcl --cell $(CELL) --params '$(CELL_PARAMS)' --netlist $(PEX) --corner $* \
+	    --rundir $(BUILD)/sensx/$* --results $< --sim-results $(BUILD)/sim/$*/results.tcl
+$(BUILD)/sens/sensitivity.png: $(SENS_RESULTS) $(SENS_PLOT_FLOW)
+	$(TCLSH) $(ROOT)/flow/sim/sensitivity_plot.tcl --out $@ $(SENS_RESULTS)
+ifeq ($(SENS_CELL),yes)
+sens: $(SENS_PLOT) $(SENSX_RESULTS)
+	@echo "sens: $(CELL) ($(SIZING)): plot $(SENS_PLOT), run folders $(BUILD)/sens/ and $(BUILD)/sensx/"
+else
+sens:
+	@echo "sens: $(CELL) has no sensitivity step (its stimulus has no sensitivity line; dividers only)"; exit 1
+endif
+
 # ---- extraction with parasitics and simulation (§8.3, §4 table) ----
 pex: $(PEX)
 SIM_RESULTS := $(foreach c,$(SIM_CORNERS),$(BUILD)/sim/$(c)/results.tcl)
@@ -150,8 +192,9 @@ $(BUILD)/simx/%/crosscheck.tcl: $(BUILD)/sim/%/results.tcl
 $(BUILD)/sim/check.txt: $(SIM_RESULTS)
 	$(TCLSH) $(ROOT)/flow/sim/check_scl.tcl --cell $(CELL) $(SIM_RESULTS) > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@ && cat $@
-$(BUILD)/sim/table.md: $(BUILD)/sim/check.txt $(XC_RESULTS)
+$(BUILD)/sim/table.md: $(BUILD)/sim/check.txt $(XC_RESULTS) $(SENS_PLOT) $(SENSX_RESULTS)
 	$(TCLSH) $(ROOT)/flow/sim/write_scl_table.tcl --cell $(CELL) $(SIM_RESULTS) $(foreach x,$(XC_RESULTS),--crosscheck $(x)) \
+	    $(foreach r,$(SENS_RESULTS),--sens $(r)) $(foreach x,$(SENSX_RESULTS),--sens-crosscheck $(x)) $(if $(SENS_PLOT),--sens-plot $(SENS_PLOT)) \
 	    --command "make sim CELL=$(CELL)$(if $(CELL_PARAMS), CELL_PARAMS='$(CELL_PARAMS)')" > $@
 sim: $(BUILD)/sim/table.md
 ifeq ($(SIZING),default)
@@ -159,6 +202,24 @@ ifeq ($(SIZING),default)
 else
 	@echo "sim: table of sizing $(SIZING) in $<"
 endif
+
+# ---- extracted capacitance of the output pair (issue 6): an ngspice AC bench on
+# the extraction's capacitors, the mismatch gated against config/targets.tcl, and
+# an independent sum of the netlist's values; one netlist, so no corners. The
+# bench's gate fails after the check has run, so both verdicts show. The run
+# folder is made even under make -t and -n ('+'): make -t cannot touch a file
+# in a missing folder (tests/make.test marks every step up to date that way).
+caps: $(BUILD)/caps/verdict
+signoff: caps
+CAPS_FLOW := $(addprefix $(ROOT)/flow/sim/,output_caps.tcl check_output_caps.tcl scl_lib.tcl) $(ROOT)/config/targets.tcl $(DESCRIBE)
+$(BUILD)/caps:
+	+mkdir -p $@
+$(BUILD)/caps/verdict: $(PEX) $(CAPS_FLOW) $(DESCRIPTIONS) | $(BUILD)/caps
+	rm -rf $(BUILD)/caps && mkdir -p $(BUILD)/caps
+	$(TCLSH) $(ROOT)/flow/sim/output_caps.tcl --cell $(CELL) --params '$(CELL_PARAMS)' --netlist $(PEX) --rundir $(BUILD)/caps; \
+	    gate=$$?; $(TCLSH) $(ROOT)/flow/sim/check_output_caps.tcl --cell $(CELL) --netlist $(PEX) \
+	    --results $(BUILD)/caps/results.tcl --out $(BUILD)/caps/check.tcl && exit $$gate
+	echo PASS > $@
 
 # ---- LEF (§8.5): regenerated from the layout, equal to the committed one ----
 lef: $(BUILD)/lef/verdict

@@ -3,7 +3,7 @@
 # usage: flow/check_tools.sh [tool ...]   (default: every tool of the flow)
 set -u
 tools=("$@")
-[ ${#tools[@]} -gt 0 ] || tools=(magic netgen ngspice klayout iverilog vvp tclsh timeout)
+[ ${#tools[@]} -gt 0 ] || tools=(magic netgen ngspice klayout iverilog vvp tclsh timeout gnuplot)
 missing=0
 for t in "${tools[@]}"; do
     if ! command -v "$t" >/dev/null 2>&1; then

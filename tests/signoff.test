@@ -10,6 +10,7 @@ namespace eval ::wsd {}
 if {![info exists ::wsd::root]} {set ::wsd::root [file normalize [file dirname [info script]]/..]}
 source [file join $::wsd::root tests lib sandbox.tcl]
 source [file join $::wsd::root flow cell describe.tcl]
+source [file join $::wsd::root config limits.tcl]
 
 namespace eval ::wsd::signoff {
     variable dir [::wsd::sandbox::copy signoff]
@@ -20,7 +21,8 @@ namespace eval ::wsd::signoff {
     variable second [::wsd::sandbox::make $dir all -j$jobs]
     # Scripts whose names in make's output show that a step ran.
     variable tool_steps {draw_cell.tcl write_gds.tcl write_cdl.tcl drc.sh klayout_lvs.sh netgen_lvs.sh extract.tcl
-        scl_bench.tcl crosscheck_scl.tcl check_scl.tcl write_scl_table.tcl write_lef.tcl originality.py layout_png.py}
+        scl_bench.tcl crosscheck_scl.tcl check_scl.tcl write_scl_table.tcl write_lef.tcl originality.py layout_png.py
+        sensitivity_bench.tcl crosscheck_sensitivity.tcl sensitivity_plot.tcl}
     proc ran {out} {
         variable tool_steps
         lmap s $tool_steps { if {[string first $s $out] < 0} continue; set s }
@@ -61,6 +63,21 @@ foreach cell $::wsd::signoff::cells {
             ::wsd::signoff::same_file $f
         } -result 1
     }
+}
+
+# A divider's input-sensitivity step (its stimulus has a sensitivity line):
+# the bench, its cross-check at each corner and the plot ran in make.
+foreach cell $::wsd::signoff::cells {
+    if {[exec [info nameofexecutable] [file join $::wsd::root flow sim sensitivity_info.tcl] $cell] ne "yes"} continue
+    test signoff-gate-sensitivity-$cell "make's output shows $cell's sensitivity bench, its cross-check's pass lines and the plot" -body {
+        set out [lindex $::wsd::signoff::result 1]
+        set res {}
+        foreach c [dict get $::wsd::limits scl_table_corners] {
+            lappend res [string match "*sensitivity_bench: $cell $c: * frequencies, *wrote *" $out] \
+                [string match "*crosscheck_sensitivity: $c: * checks, 0 failed*" $out]
+        }
+        lappend res [string match "*sensitivity_plot: wrote */$cell/default/sens/sensitivity.png*" $out]
+    } -result {1 1 1 1 1}
 }
 
 test signoff-second-make-runs-nothing {a second make in a row runs no step and changes no committed file} -body {

@@ -10,7 +10,7 @@ test tools-all-present {the flow's tools are all found here} -body {
     exec bash [file join $::wsd::root flow check_tools.sh] 2>@1
 } -result {}
 
-foreach tool {magic netgen ngspice klayout iverilog vvp} {
+foreach tool {magic netgen ngspice klayout iverilog vvp gnuplot} {
     test tools-missing-$tool "make fails naming $tool when it is not on PATH" -body {
         set path [::wsd::sandbox::path_without $tool]
         set rc [catch {exec env PATH=$path bash [file join $::wsd::root flow check_tools.sh] 2>@1} out]

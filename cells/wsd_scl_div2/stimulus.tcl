@@ -21,3 +21,9 @@ event fall high {}
 # Maximum toggle rate (§4): the cell itself. Nets ck/ckn carry the sine
 # clock; q/qn are the measured outputs with the rated load.
 rate_instance dut {CK ck CKN ckn Q q QN qn}
+
+# Input sensitivity (§4, version 2: dividers): the least sine amplitude per
+# side at which the rate circuit divides correctly, at these clock
+# frequencies (GHz) up to each corner's maximum toggle rate and at that
+# rate, found by bisection in (0, 0.20 V] in this count of steps.
+sensitivity -frequencies_GHz {0.5 1 2 3 4 5 6 7 8 10 12 14 16 18 20} -steps 6

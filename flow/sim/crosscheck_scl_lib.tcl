@@ -683,3 +683,248 @@ proc ::wsd::xc::crossing {ts ys level dir from} {
     }
     return ""
 }
+
+# ---------------------------------------------------------------- input sensitivity and self-oscillation
+# The independent check of flow/sim/sensitivity_bench.tcl's figures
+# (flow/sim/crosscheck_sensitivity.tcl; whetstone-div specification, §4
+# version 2). Its own decks (the cosine clock as behavioural sources, each
+# check point a circuit of its own with its own bias replica, time step a
+# 100th of the period where the bench uses a 200th), its own measure (the
+# wrdata waveforms above, the output starting high, its own expected bits:
+# toggle_measure) and its own self-oscillation bench (CK and CKN on one
+# node of one source, the output starting high, single-ended crossings of
+# Q about its own middle level, another warm-up and count).
+#
+# Margins of the amplitude check, per frequency: it must pass at the
+# table's least amplitude plus m(a) and fail at the greatest failing
+# amplitude less m(a), m(a) = max(margin_rel * a, margin_abs_V). Why: the
+# two benches differ in start state, sources and time step: their
+# amplitude ratios at one point differ by about 1e-4 of DC (the toggle
+# rate's cross-check on the extracted divider cell), and near a threshold
+# the ratio moves by about 1 % of DC per mV (the same cell, typ, 4 GHz),
+# so the thresholds differ by well under 1 mV; 5 % or 2 mV covers that
+# several times, while a factor of 2 (a +100 % / -50 % error) misses by
+# far wherever the least amplitude is a few times the bisection's
+# resolution plus the margin (sens_claim_caught says where; the table
+# names the points where it is not). A frequency that does not divide at
+# the §4 amplitude must fail at that amplitude itself: no amplitude below
+# it follows from that claim, since at low frequencies the verdict is not
+# monotonic in the amplitude (the extracted divider cell at typ, 0.5 GHz:
+# least |V(Q) - V(QN)| 32 % of DC at 0.15 V, 42 % at 0.19 V, 22 % at
+# 0.20 V, 97 % at 0.25 V), and the line printed gives the amplitude ratio
+# there, so a verdict near 50 % shows.
+# Self-oscillation: the frequency within osc_tol_rel of the bench's (both
+# measure the same steady oscillation over many periods; 2 % is many times
+# the time-step and interpolation error), its amplitude within
+# osc_amp_tol_rel (there the least half peak-to-peak of V(Q) - V(QN) per
+# counted period, here half its peak-to-peak over the run's last half), and both
+# benches agree on whether it oscillates. The run is osc_stop_periods
+# periods of 1/fmax at osc_steps_per_period steps; warm-up and count in
+# output periods; below osc_settled_ratio of the DC differential (half
+# peak-to-peak of V(Q) - V(QN) over the run's last half) it does not
+# oscillate.
+namespace eval ::wsd::xc {
+    variable sens_check [dict create margin_rel 0.05 margin_abs_V 2e-3 steps_per_period 100 \
+        osc_tol_rel 0.02 osc_amp_tol_rel 0.10 osc_stop_periods 100 osc_steps_per_period 150 \
+        osc_warmup_periods 6 osc_count_periods 12 osc_settled_ratio 0.05]
+}
+
+# The margin of an amplitude A.
+proc ::wsd::xc::sens_margin {a} {
+    variable sens_check
+    return [expr {max([dict get $sens_check margin_rel] * abs($a), [dict get $sens_check margin_abs_V])}]
+}
+
+# The check points of one frequency of a sensitivity results dict (a point
+# with f_Hz divides pass_V fail_V) at the §4 amplitude HI:
+# {name amplitude want} with want 1 (must pass), 0 (must fail) or "" (information).
+#   divides:         above  pass_V + m   must pass
+#                    below  fail_V - m   must fail (left out when not above 0)
+#   does not divide: at     HI           must fail
+proc ::wsd::xc::sens_points {p hi} {
+    foreach k {f_Hz divides fail_V} {
+        if {![dict exists $p $k]} { fail "sensitivity point lacks $k" }
+    }
+    set out {}
+    if {[dict get $p divides]} {
+        set a [dict get $p pass_V]
+        set b [dict get $p fail_V]
+        foreach v [list $a $b] {
+            if {![::wsd::sim::is_number $v] || $v < 0 || $v > $hi} { fail "sensitivity point amplitude '$v' not in \[0, $hi\] V" }
+        }
+        if {!($b < $a)} { fail "sensitivity point: failing amplitude $b V not below the passing one $a V" }
+        lappend out above [expr {$a + [sens_margin $a]}] 1
+        set lo [expr {$b - [sens_margin $b]}]
+        if {$lo > 0} { lappend out below $lo 0 }
+    } else {
+        lappend out at [expr {double($hi)}] 0
+    }
+    return $out
+}
+
+# Would the check points of CLAIM (a point's divides pass_V fail_V) fail
+# against a circuit whose true threshold lies anywhere in TRUTH's bracket
+# (fail_V, pass_V] (above HI when it does not divide)? 1 when surely, 0 when
+# not surely: a claim's pass point below the truth's failing amplitude
+# fails, a claim's fail point at or above the truth's passing amplitude
+# passes, and a claimed amplitude above HI is refused before any run.
+proc ::wsd::xc::sens_claim_caught {claim truth hi} {
+    # An amplitude above the §4 one is refused by the results reader.
+    if {[dict get $claim divides] && [dict get $claim pass_V] > $hi} { return 1 }
+    set tf [dict get $truth fail_V]
+    set tp [expr {[dict get $truth divides] ? [dict get $truth pass_V] : ""}]
+    foreach {name a want} [sens_points $claim $hi] {
+        if {$want eq ""} continue
+        if {$want == 1 && $a <= $tf} { return 1 }
+        if {$want == 0 && $tp ne "" && $a >= $tp} { return 1 }
+    }
+    return 0
+}
+
+# A point scaled by FACTOR (a table off by that factor), for the table's
+# statement of where such an error would be caught.
+proc ::wsd::xc::sens_scaled {p factor} {
+    if {![dict get $p divides]} { return $p }
+    return [dict replace $p pass_V [expr {$factor * [dict get $p pass_V]}] fail_V [expr {$factor * [dict get $p fail_V]}]]
+}
+
+# One deck per frequency F: one rate circuit per check point ({tag
+# amplitude} ...), each with its own cosine clock of that amplitude about
+# the common mode CM, supply and bias node vbias<tag> (HEAD from deck_head
+# with those), the output starting high; time step a steps_per_period-th
+# of the period, toggle_stimulus's warm-up and count plus half a period;
+# the waveforms to OUTFILE.
+proc ::wsd::xc::sens_deck {head cell stim c f cm ohi olo load points outfile} {
+    variable sens_check
+    set def $::wsd::sim::toggle
+    set periods [expr {[dict get $def warmup_periods] + [dict get $def count_periods]}]
+    set s $head
+    append s "* Sensitivity check at [format %.6g [expr {$f / 1e9}]] GHz: the rate circuit of cells/$cell/stimulus.tcl per amplitude, output starting high.\n"
+    set ic {}
+    set cols {}
+    foreach {tag a} $points {
+        append s "* point $tag: [format %.6g [expr {$a * 1e3}]] mV per side\n"
+        append s [rate_circuit $tag $cell $stim $c $f [expr {$cm + $a}] [expr {$cm - $a}] $ohi $olo $load]
+        lappend ic "v(q$tag)=$ohi v(qn$tag)=$olo"
+        lappend cols v(q$tag) v(qn$tag)
+    }
+    append s ".ic [join $ic]\n"
+    set step [expr {1.0 / $f / [dict get $sens_check steps_per_period]}]
+    append s [transient $step [expr {($periods + 0.5) / $f}] $outfile $cols]
+    return [list $s $cols]
+}
+
+# The self-oscillation deck: the rate circuit with its clock nets (ck,
+# ckn of the stimulus) both on node cmO, held at CM by one source; output
+# starting high; osc_stop_periods periods of 1/FMAX.
+proc ::wsd::xc::osc_deck {head cell stim c fmax cm ohi olo load} {
+    variable sens_check
+    set tag O
+    set s $head
+    append s "* Self-oscillation: CK and CKN of the rate circuit of cells/$cell/stimulus.tcl on one node at the common mode.\n"
+    append s "VCM$tag cm$tag 0 $cm\n"
+    append s "VSUP$tag vdd$tag 0 [dict get $c vdd]\n"
+    dict for {name conn} [dict get $stim rate_instances] {
+        set nets {}
+        dict for {p n} $conn { lappend nets [list $p [expr {$n in {ck ckn} ? "cm$tag" : "$n$tag"}]] }
+        append s [instance X$name$tag $cell vdd$tag vbias$tag $nets $tag]
+    }
+    append s "CLQ$tag q$tag 0 $load\nCLQN$tag qn$tag 0 $load\n"
+    append s ".ic v(q$tag)=$ohi v(qn$tag)=$olo\n"
+    set step [expr {1.0 / $fmax / [dict get $sens_check osc_steps_per_period]}]
+    set cols [list v(q$tag) v(qn$tag)]
+    append s [transient $step [expr {[dict get $sens_check osc_stop_periods] / $fmax}] osc.txt $cols]
+    return [list $s $cols]
+}
+
+# Self-oscillation from the waveforms of Q and QN (TS, Q, QN) against the
+# DC differential DC_DIFF: over the run's last half, Q's middle level and
+# the half peak-to-peak of V(Q) - V(QN); below osc_settled_ratio of DC_DIFF
+# it does not oscillate. Else Q's rising crossings of its middle level
+# (each after the falling one before it), the first osc_warmup_periods
+# skipped, the frequency from the next osc_count_periods periods.
+# Returns {oscillates 0|1 f_Hz F amplitude_V A} or fails when there are
+# too few crossings.
+proc ::wsd::xc::osc_measure {ts q qn dc_diff} {
+    variable sens_check
+    set t0 [expr {0.5 * ([lindex $ts 0] + [lindex $ts end])}]
+    set qhi ""; set qlo ""; set dhi ""; set dlo ""
+    foreach t $ts a $q b $qn {
+        if {$t < $t0} continue
+        set d [expr {$a - $b}]
+        if {$qhi eq "" || $a > $qhi} { set qhi $a }
+        if {$qlo eq "" || $a < $qlo} { set qlo $a }
+        if {$dhi eq "" || $d > $dhi} { set dhi $d }
+        if {$dlo eq "" || $d < $dlo} { set dlo $d }
+    }
+    set amp [expr {0.5 * ($dhi - $dlo)}]
+    if {$amp < [dict get $sens_check osc_settled_ratio] * $dc_diff} {
+        return [dict create oscillates 0 amplitude_V $amp]
+    }
+    set mid [expr {0.5 * ($qhi + $qlo)}]
+    set xs {}
+    set from [lindex $ts 0]
+    while 1 {
+        set x [crossing $ts $q $mid rise $from]
+        if {$x eq ""} break
+        lappend xs $x
+        set y [crossing $ts $q $mid fall $x]
+        if {$y eq ""} break
+        set from $y
+    }
+    set w [dict get $sens_check osc_warmup_periods]
+    set k [dict get $sens_check osc_count_periods]
+    if {[llength $xs] < $w + $k + 1} {
+        fail "self-oscillation: [llength $xs] rising crossings of Q at [format %.4f $mid] V, [expr {$w + $k + 1}] needed"
+    }
+    set ta [lindex $xs $w]
+    set tb [lindex $xs [expr {$w + $k}]]
+    return [dict create oscillates 1 f_Hz [expr {$k / ($tb - $ta)}] amplitude_V $amp mid_V $mid crossings [llength $xs]]
+}
+
+# {STATUS label detail} lines of one frequency: the check points of the
+# results' point P at HI against this bench's VERDICTS (name -> verdict).
+proc ::wsd::xc::sens_compare {p hi verdicts} {
+    set f [format %.4g [expr {[dict get $p f_Hz] / 1e9}]]
+    set out {}
+    set claim [expr {[dict get $p divides] ? [format "least amplitude %.2f mV, fails at %.2f mV" \
+        [expr {1e3 * [dict get $p pass_V]}] [expr {1e3 * [dict get $p fail_V]}]] : "does not divide at [format %.3f $hi] V"}]
+    foreach {name a want} [sens_points $p $hi] {
+        if {![dict exists $verdicts $name]} { lappend out [list FAIL "sensitivity $f GHz $name" "no verdict"]; continue }
+        set v [dict get $verdicts $name]
+        set got [dict get $v pass]
+        set what [format "results: %s; this bench %s at %.2f mV per side (%d sample(s) wrong, amplitude %.1f %% of DC)" \
+            $claim [expr {$got ? "passes" : "fails"}] [expr {1e3 * $a}] [dict get $v mismatches] [expr {100.0 * [dict get $v ratio]}]]
+        if {$want eq ""} {
+            lappend out [list INFO "sensitivity $f GHz $name" "$what (information only)"]
+        } else {
+            lappend out [list [expr {$got == $want ? "PASS" : "FAIL"}] "sensitivity $f GHz $name" "$what, must [expr {$want ? "pass" : "fail"}]"]
+        }
+    }
+    if {[dict get $p divides] && [llength [sens_points $p $hi]] == 3} {
+        lappend out [list INFO "sensitivity $f GHz below" "results: $claim; the failing amplitude less its margin is not above 0 V: nothing below it to check"]
+    }
+    return $out
+}
+
+# {STATUS label detail} of the self-oscillation: the results' verdict O
+# (oscillates, f_Hz, amplitude_V) against this bench's M.
+proc ::wsd::xc::osc_compare {o m} {
+    variable sens_check
+    set out {}
+    if {[dict get $o oscillates] != [dict get $m oscillates]} {
+        return [list [list FAIL "self-oscillation" [format "results: %s; this bench: %s" \
+            [expr {[dict get $o oscillates] ? "oscillates" : "does not oscillate"}] \
+            [expr {[dict get $m oscillates] ? "oscillates" : "does not oscillate"}]]]]
+    }
+    if {![dict get $o oscillates]} {
+        return [list [list PASS "self-oscillation" "neither bench oscillates (this bench: [format %.2f [expr {1e3 * [dict get $m amplitude_V]}]] mV)"]]
+    }
+    foreach {key label unit scale tol} {f_Hz "self-oscillation frequency" GHz 1e-9 osc_tol_rel amplitude_V "self-oscillation amplitude" mV 1e3 osc_amp_tol_rel} {
+        lassign [compare_figure [dict get $m $key] [dict get $o $key] [dict get $sens_check $tol]] ok dev tl
+        lappend out [list [expr {$ok ? "PASS" : "FAIL"}] $label [format "this bench %.4g %s, results %.4g %s, off by %.2f %% (tolerance %g %%)" \
+            [expr {[dict get $m $key] * $scale}] $unit [expr {[dict get $o $key] * $scale}] $unit \
+            [expr {100.0 * $dev / abs([dict get $m $key])}] [expr {100 * [dict get $sens_check $tol]}]]]
+    }
+    return $out
+}

@@ -158,14 +158,16 @@ proc ::wsd::sim::complement {cell port} {
 #   dc_states {NAME {inputs {PORT 0|1 ...} outputs {PORT 0|1}} ...}
 #   events    {KIND {from STATE hold {PORT 0|1 ...}} ...}   KIND rise, fall
 #   rate_instances {NAME {PORT net ...} ...}
+#   sensitivity {} or {frequencies_Hz {F ...} steps N}   (dividers only: the
+#             input-sensitivity sweep of §4, flow/sim/sensitivity_bench.tcl)
 # Each port named must be a true input or output pin of a pair.
 proc ::wsd::sim::stimulus {cell} {
     set path [file join [::wsd::cell::folder $cell] stimulus.tcl]
     if {![file readable $path]} { fail "$cell has no stimulus file $path" }
     set f [open $path r]; set text [read $f]; close $f
-    variable reading [dict create cell $cell sequence {} dc_states {} events {} rate_instances {}]
+    variable reading [dict create cell $cell sequence {} dc_states {} events {} rate_instances {} sensitivity {}]
     set i [interp create -safe]
-    foreach cmd {sequence data dc_state event rate_instance} {
+    foreach cmd {sequence data dc_state event rate_instance sensitivity} {
         interp alias $i $cmd {} ::wsd::sim::stim_$cmd
     }
     set rc [catch {interp eval $i $text} msg]
@@ -245,6 +247,41 @@ proc ::wsd::sim::stim_rate_instance {name conn} {
         }
     }
     dict set reading rate_instances $name $conn
+}
+# Input sensitivity of a divider (whetstone-div specification, §4 version 2:
+# "the least sine amplitude at which they divide correctly, at a fixed list
+# of frequencies from 0.5 GHz to the maximum"):
+#   sensitivity -frequencies_GHz {F ...} -steps N
+# the fixed list (GHz, rising) and the count of bisection steps of the
+# least-amplitude search. Both options are required; a cell without the
+# line has no sensitivity step.
+proc ::wsd::sim::stim_sensitivity {args} {
+    variable reading
+    if {[dict size [dict get $reading sensitivity]]} { fail "sensitivity: given twice" }
+    if {[llength $args] % 2} { fail "sensitivity: option [lindex $args end] has no value" }
+    set got {}
+    foreach {k v} $args {
+        if {$k ni {-frequencies_GHz -steps}} { fail "sensitivity: unknown option $k (known: -frequencies_GHz -steps)" }
+        dict set got $k $v
+    }
+    foreach k {-frequencies_GHz -steps} {
+        if {![dict exists $got $k]} { fail "sensitivity: no $k" }
+    }
+    set list [dict get $got -frequencies_GHz]
+    if {[catch {llength $list} n] || $n == 0} { fail "sensitivity: -frequencies_GHz is not a list of frequencies" }
+    set hz {}
+    set last ""
+    foreach f $list {
+        if {![is_number $f] || $f <= 0} { fail "sensitivity: frequency '$f' GHz is not a positive number" }
+        if {$last ne "" && $f <= $last} { fail "sensitivity: frequencies must rise ('$f' GHz after '$last')" }
+        set last $f
+        lappend hz [expr {$f * 1e9}]
+    }
+    set steps [dict get $got -steps]
+    if {![string is integer -strict $steps] || $steps < 1 || $steps > 20} {
+        fail "sensitivity: -steps '$steps' is not an integer from 1 to 20"
+    }
+    dict set reading sensitivity [dict create frequencies_Hz $hz steps $steps]
 }
 
 # ---------------------------------------------------------------- sequence

@@ -3,7 +3,8 @@
 # supply current, delay and maximum toggle rate).
 #
 #   tclsh flow/sim/write_scl_table.tcl --cell CELL RESULTS.tcl [RESULTS.tcl ...] --command "make sim"
-#                                      [--crosscheck CROSSCHECK.tcl ...] > table.md
+#                                      [--crosscheck CROSSCHECK.tcl ...]
+#                                      [--sens SENS.tcl ... --sens-plot PNG [--sens-crosscheck SENSX.tcl ...]] > table.md
 #
 # States the command that produced the results, the date (UTC) and the
 # netlist(s) they were run on. With --crosscheck (the crosscheck.tcl files
@@ -13,12 +14,18 @@
 # must say PASS, be of the same netlist and have checked exactly the figures
 # of the results file of its corner (the toggle rate's bracket included),
 # else nothing is written. The toggle search's definition must be the same
-# in every results file. Exit 0 on success; 1 when a results or
+# in every results file. A divider (its stimulus has a `sensitivity`
+# line) gets the input-sensitivity section of sensitivity_table.tcl, and
+# then needs, per corner, --sens (sensitivity_bench.tcl's results.tcl),
+# --sens-plot (sensitivity_plot.tcl's picture) and, when --crosscheck is
+# given, --sens-crosscheck (crosscheck_sensitivity.tcl's summary); another
+# cell takes none of them. Exit 0 on success; 1 when a results or
 # cross-check file is missing, garbled, lacks a key or does not fit; 2 on
 # bad arguments.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here scl_lib.tcl]
+source [file join $here sensitivity_table.tcl]
 
 # Output is UTF-8 whatever the locale (the text cites the specification with \u00a7).
 fconfigure stdout -encoding utf-8
@@ -27,6 +34,9 @@ set files {}
 set command ""
 set xfiles {}
 set cell ""
+set sfiles {}
+set sxfiles {}
+set splot ""
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
     if {$a eq "--cell"} {
@@ -38,6 +48,17 @@ for {set i 0} {$i < $argc} {incr i} {
     } elseif {$a eq "--crosscheck"} {
         if {$i + 1 >= $argc} { puts stderr "write_table: --crosscheck needs a file"; exit 2 }
         lappend xfiles [lindex $argv [incr i]]
+    } elseif {$a in {--sens --sens-crosscheck --sens-plot}} {
+        if {$i + 1 >= $argc} { puts stderr "write_table: $a needs a file"; exit 2 }
+        set v [lindex $argv [incr i]]
+        switch -- $a {
+            --sens { lappend sfiles $v }
+            --sens-crosscheck { lappend sxfiles $v }
+            --sens-plot {
+                if {$splot ne ""} { puts stderr "write_table: --sens-plot given twice"; exit 2 }
+                set splot $v
+            }
+        }
     } elseif {[string match --* $a]} {
         puts stderr "write_table: unknown option '$a'"
         exit 2
@@ -170,6 +191,16 @@ foreach c [lsort [dict keys $rows]] {
     if {$c ni $order} { lappend order $c }
 }
 
+# The divider's sensitivity section: every input checked before any output.
+set senstext ""
+if {[catch {
+    set sensdata [::wsd::senstable::load $cell $stim $rows $sfiles $sxfiles $splot [llength $xfiles]]
+    if {[dict size $sensdata]} { set senstext [::wsd::senstable::section $cell $order $sensdata] }
+} msg]} {
+    puts stderr "write_table: FAIL: $msg"
+    exit 1
+}
+
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 puts "## $cell: ngspice bench results"
 puts ""
@@ -281,4 +312,5 @@ if {[llength $xfiles]} {
         puts "At [join $blind {, }] the cross-check's rise and fall delays differ by less than its tolerance, so it cannot tell the two columns apart if they were swapped."
     }
 }
+puts -nonewline $senstext
 exit 0
