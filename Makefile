@@ -52,7 +52,10 @@ DESCRIBE   := $(ROOT)/flow/cell/describe.tcl
 SOURCES     = $(if $(CELL),$(shell $(CELL_INFO) sources $(CELL)))
 DESCRIPTIONS = $(filter %/cell.tcl,$(SOURCES))
 DRAW_FLOW  := $(DESCRIBE) $(addprefix $(ROOT)/flow/magic/,draw_cell.tcl paint.tcl rules.tcl)
-SIM_FLOW   := $(wildcard $(ROOT)/flow/sim/*.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+# Each simulation step on the scripts it runs (and what they source).
+SIM_FLOW   := $(addprefix $(ROOT)/flow/sim/,scl_bench.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+XC_FLOW    := $(addprefix $(ROOT)/flow/sim/,crosscheck_scl.tcl crosscheck_scl_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+TABLE_FLOW := $(addprefix $(ROOT)/flow/sim/,write_scl_table.tcl sensitivity_table.tcl scl_lib.tcl write_caps_section.tcl)
 CELL_SIM   := $(CELL_DIR)/cell.tcl $(CELL_DIR)/stimulus.tcl $(CELL_DIR)/$(CELL).v
 
 MAG      := $(BUILD)/layout/$(CELL).mag
@@ -165,10 +168,10 @@ $(BUILD)/sens/%/results.tcl: $(BUILD)/sim/%/results.tcl $(PEX) $(SENS_FLOW) $(CE
 	rm -rf $(BUILD)/sens/$* && mkdir -p $(BUILD)/sens/$*
 	$(TCLSH) $(ROOT)/flow/sim/sensitivity_bench.tcl --cell $(CELL) --params '$(CELL_PARAMS)' --netlist $(PEX) --corner $* \
 	    --rundir $(BUILD)/sens/$* --sim-results $<
-$(BUILD)/sensx/%/crosscheck.tcl: $(BUILD)/sens/%/results.tcl $(BUILD)/sim/%/results.tcl $(SENSX_FLOW) $(CELL_SIM) | $(BUILD)/sensx/%
+$(BUILD)/sensx/%/crosscheck.tcl: $(BUILD)/sens/%/results.tcl $(BUILD)/sim/%/results.tcl $(BUILD)/simx/%/crosscheck.tcl $(SENSX_FLOW) $(CELL_SIM) | $(BUILD)/sensx/%
 	rm -rf $(BUILD)/sensx/$* && mkdir -p $(BUILD)/sensx/$*
 	$(TCLSH) $(ROOT)/flow/sim/crosscheck_sensitivity.tcl --cell $(CELL) --params '$(CELL_PARAMS)' --netlist $(PEX) --corner $* \
-	    --rundir $(BUILD)/sensx/$* --results $< --sim-results $(BUILD)/sim/$*/results.tcl
+	    --rundir $(BUILD)/sensx/$* --results $< --sim-results $(BUILD)/sim/$*/results.tcl --xc-results $(BUILD)/simx/$*/crosscheck.tcl
 $(BUILD)/sens/sensitivity.png: $(SENS_RESULTS) $(SENS_PLOT_FLOW)
 	$(TCLSH) $(ROOT)/flow/sim/sensitivity_plot.tcl --out $@ $(SENS_RESULTS)
 ifeq ($(SENS_CELL),yes)
@@ -186,17 +189,21 @@ XC_RESULTS  := $(foreach c,$(SIM_CORNERS),$(BUILD)/simx/$(c)/crosscheck.tcl)
 $(BUILD)/sim/%/results.tcl: $(PEX) $(SIM_FLOW) $(CELL_SIM)
 	rm -rf $(BUILD)/sim/$* && mkdir -p $(BUILD)/sim/$*
 	$(TCLSH) $(ROOT)/flow/sim/scl_bench.tcl --cell $(CELL) --params '$(CELL_PARAMS)' --netlist $(PEX) --corner $* --rundir $(BUILD)/sim/$*
-$(BUILD)/simx/%/crosscheck.tcl: $(BUILD)/sim/%/results.tcl
+$(BUILD)/simx/%/crosscheck.tcl: $(BUILD)/sim/%/results.tcl $(XC_FLOW) $(CELL_SIM)
 	rm -rf $(BUILD)/simx/$*
 	$(TCLSH) $(ROOT)/flow/sim/crosscheck_scl.tcl --cell $(CELL) --params '$(CELL_PARAMS)' --netlist $(PEX) --corner $* --rundir $(BUILD)/simx/$* --results $<
 # check_scl also gates the tail current on the project's target (config/targets.tcl).
-$(BUILD)/sim/check.txt: $(SIM_RESULTS) $(ROOT)/config/targets.tcl
+$(BUILD)/sim/check.txt: $(SIM_RESULTS) $(ROOT)/flow/sim/check_scl.tcl $(ROOT)/flow/sim/scl_lib.tcl $(ROOT)/config/targets.tcl
 	$(TCLSH) $(ROOT)/flow/sim/check_scl.tcl --cell $(CELL) $(SIM_RESULTS) > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@ && cat $@
-$(BUILD)/sim/table.md: $(BUILD)/sim/check.txt $(XC_RESULTS) $(SENS_PLOT) $(SENSX_RESULTS)
+# The table: the bench's figures, then the output-pair capacitance section.
+$(BUILD)/sim/table.md: $(BUILD)/sim/check.txt $(XC_RESULTS) $(SENS_PLOT) $(SENSX_RESULTS) $(BUILD)/caps/verdict $(TABLE_FLOW)
 	$(TCLSH) $(ROOT)/flow/sim/write_scl_table.tcl --cell $(CELL) $(SIM_RESULTS) $(foreach x,$(XC_RESULTS),--crosscheck $(x)) \
 	    $(foreach r,$(SENS_RESULTS),--sens $(r)) $(foreach x,$(SENSX_RESULTS),--sens-crosscheck $(x)) $(if $(SENS_PLOT),--sens-plot $(SENS_PLOT)) \
 	    --command "make sim CELL=$(CELL)$(if $(CELL_PARAMS), CELL_PARAMS='$(CELL_PARAMS)')" > $@
+	echo >> $@
+	$(TCLSH) $(ROOT)/flow/sim/write_caps_section.tcl --results $(BUILD)/caps/results.tcl --check $(BUILD)/caps/check.tcl \
+	    --command "make caps CELL=$(CELL)$(if $(CELL_PARAMS), CELL_PARAMS='$(CELL_PARAMS)')" >> $@
 sim: $(BUILD)/sim/table.md
 ifeq ($(SIZING),default)
 	$(TCLSH) $(ROOT)/flow/sim/install_table.tcl $< $(CELL_DIR)/table.md

@@ -98,7 +98,7 @@ foreach cell [::wsd::cell::known] {
 
 test describe-comparison-catches-one-device {a committed CDL with one W changed by 1 % no longer equals the description's (the comparison has teeth)} -body {
     set hand [::wsd::desc::hand_cdl wsd_scl_latch]
-    set bad [regsub {(MMC1 [^\n]* W=)6u} $hand {\16.06u}]
+    set bad [regsub {(MMC1 [^\n]* W=)25u} $hand {\125.25u}]
     list [expr {$bad ne $hand}] \
         [expr {[::wsd::desc::parse_cdl [::wsd::desc::written_cdl wsd_scl_latch]] eq [::wsd::desc::parse_cdl $bad]}]
 } -result {1 0}
@@ -111,24 +111,24 @@ test describe-nondefault-sizing-resizes-devices {a sizing changes exactly the de
         if {$da ne $db} { lappend changed [lindex $db 0] [lsearch -inline -index 0 [lrange $db 5 end] w] [lsearch -inline -index 0 [lrange $db 5 end] l] }
     }
     list $changed [expr {[dict get $a wsd_scl_div2] eq [dict get $b wsd_scl_div2]}]
-} -result {{MMD1 {w 6e-06} {l 1.3e-07} MMD2 {w 6e-06} {l 1.3e-07} MMT {w 1.6e-05} {l 6e-07}} 1}
+} -result {{MMD1 {w 6e-06} {l 1.3e-07} MMD2 {w 6e-06} {l 1.3e-07} MMT {w 6e-05} {l 6e-07}} 1}
 
 # ---- parameters
 test describe-params-defaults {the default sizing is "default", canonical numbers} -body {
     set p [::wsd::cell::params wsd_scl_latch]
     list [::wsd::cell::sizing_id wsd_scl_latch $p] [dict get $p tail_w] [dict get $p ib]
-} -result {default 16.0 300.0}
+} -result {default 60.0 750.0}
 
 test describe-params-sizing-id {a sizing's run folder names the changed keys, equal sizings the same folder} -body {
     list [::wsd::cell::sizing_id wsd_scl_latch [::wsd::cell::params wsd_scl_latch {tail_w 20 pair_w 6}]] \
         [::wsd::cell::sizing_id wsd_scl_latch [::wsd::cell::params wsd_scl_latch {pair_w 6.00 tail_w 20.0}]] \
-        [::wsd::cell::sizing_id wsd_scl_latch [::wsd::cell::params wsd_scl_latch {tail_w 16}]]
+        [::wsd::cell::sizing_id wsd_scl_latch [::wsd::cell::params wsd_scl_latch {tail_w 60}]]
 } -result {pair_w-6.0_tail_w-20.0 pair_w-6.0_tail_w-20.0 default}
 
 foreach {name over pattern} {
-    unknown-key    {pair_width 6}   {*has no parameter 'pair_width'; valid: pair_w 4.0 (1.0..16.0 um, step 0.01)*rl_l 2.3 (0.5..10.0 um*}
+    unknown-key    {pair_width 6}   {*has no parameter 'pair_width'; valid: pair_w 10.0 (1.0..24.0 um, step 0.01)*rl_l 0.74 (0.5..10.0 um*}
     below-range    {tail_l 0.12}    {*tail_l 0.12 is out of its range 0.13 .. 2.0 um*}
-    above-range    {tail_w 40.01}   {*tail_w 40.01 is out of its range 2.0 .. 40.0 um*}
+    above-range    {tail_w 120.01}  {*tail_w 120.01 is out of its range 2.0 .. 120.0 um*}
     off-step       {pair_w 4.005}   {*pair_w 4.005 is not a multiple of its step 0.01 um*}
     not-a-number   {pair_w abc}     {*pair_w 'abc' is not a number; valid:*}
     odd-list       {pair_w}         {*are not key value pairs*}

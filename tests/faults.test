@@ -7,8 +7,8 @@
 # limit has a control just inside it.
 #
 #   1 spacing cut below the rule: tests/lib/fault_gds.py adds, to a copy of
-#     the cell's GDS, one legal Metal1 box 0.175 um (M1.b is 0.18 um) above
-#     the top edge of the ground rail (the Metal1 under the label of the
+#     the cell's GDS, one legal Metal1 box 0.175 um (M1.b is 0.18 um) below
+#     the bottom edge of the ground rail (the Metal1 under the label of the
 #     port of use "ground"), at the first place from the left with no other
 #     Metal1 near; DRC fails on M1.b and nothing else. Control: 0.18 um passes.
 #   2 the only contact of the tail node removed: patch
@@ -250,7 +250,7 @@ foreach cell $scl_cells {
     } -result PASS
 
     # ---- 1: spacing cut below the rule, on a copy of the GDS
-    test fault-m1-spacing-$cell "$cell: Metal1 box 0.175 um above the ground rail fails DRC on M1.b alone" -body {
+    test fault-m1-spacing-$cell "$cell: Metal1 box 0.175 um below the ground rail fails DRC on M1.b alone" -body {
         lassign [::wsd::faults::m1_gap $cell m1_gap_0.175 0.175] v cats
         list [string match {FAIL: * violation(s) in 1 categories*} $v] $cats
     } -result {1 M1.b}

@@ -34,7 +34,7 @@ foreach cell [::wsd::cell::known scl] {
         set cdl [exec cat [file join $b schematic $cell.cdl]]
         list [file exists [file join $b layout $cell.gds]] [file exists [file join $::wsd::gen::dir build $cell default]] \
             [string match "*written by flow/cell/write_cdl.tcl*" $cdl] \
-            [regexp -line {^MMD1 .* W=6u L=0.13u ng=2$} $cdl] [regexp -line {^MMT .* W=20u L=0.6u ng=2$} $cdl] \
+            [regexp -line {^MMD1 .* W=6u L=0.13u ng=2$} $cdl] [regexp -line {^MMT .* W=20u L=0.6u ng=4$} $cdl] \
             [regexp -line {^RRL1 .* w=0.7u l=3u b=0$} $cdl]
     } -result {1 0 1 1 1 1}
 

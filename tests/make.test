@@ -47,7 +47,7 @@ namespace eval ::wsd::maketest {
         foreach {step pattern} {
             draw draw_cell.tcl schematic write_cdl.tcl gds write_gds.tcl drc /drc/verdict abut /abut/verdict
             klvs klayout_lvs.sh extract extract.tcl netgen netgen_lvs.sh bench scl_bench.tcl
-            check check_scl.tcl crosscheck crosscheck_scl.tcl table write_scl_table.tcl
+            check /check_scl.tcl crosscheck crosscheck_scl.tcl table write_scl_table.tcl
             lef write_lef.tcl lefcheck compare_lef.tcl xor originality.py png layout_png.py
         } {
             if {[string first $pattern $out] >= 0} { lappend s $step }
@@ -75,11 +75,11 @@ test make-unknown-cell {an unknown CELL lists the known ones} -body {
 } -result {1 1}
 
 test make-bad-parameter {a bad parameter names the valid keys and ranges, and nothing is drawn} -body {
-    lassign [::wsd::sandbox::make $::wsd::maketest::dir layout CELL=wsd_scl_latch {CELL_PARAMS=tail_w 99}] rc1 out1
+    lassign [::wsd::sandbox::make $::wsd::maketest::dir layout CELL=wsd_scl_latch {CELL_PARAMS=tail_w 130}] rc1 out1
     lassign [::wsd::sandbox::make $::wsd::maketest::dir layout CELL=wsd_scl_latch {CELL_PARAMS=pair_width 6}] rc2 out2
-    list [expr {$rc1 != 0}] [string match "*tail_w 99 is out of its range 2.0 .. 40.0 um*" $out1] \
-        [expr {$rc2 != 0}] [string match "*no parameter 'pair_width'; valid: pair_w 4.0 (1.0..16.0 um, step 0.01)*" $out2] \
-        [file exists [file join $::wsd::maketest::dir build wsd_scl_latch tail_w-99.0]]
+    list [expr {$rc1 != 0}] [string match "*tail_w 130 is out of its range 2.0 .. 120.0 um*" $out1] \
+        [expr {$rc2 != 0}] [string match "*no parameter 'pair_width'; valid: pair_w 10.0 (1.0..24.0 um, step 0.01)*" $out2] \
+        [file exists [file join $::wsd::maketest::dir build wsd_scl_latch tail_w-130.0]]
 } -result {1 1 1 1 0}
 
 test make-up-to-date {with every output marked up to date, a sign-off runs no step} -body {
@@ -102,7 +102,10 @@ foreach {name file cell want} {
     limits      config/limits.tcl               wsd_scl_latch {bench check crosscheck table}
     model       cells/wsd_scl_latch/wsd_scl_latch.v     wsd_scl_latch {bench check crosscheck table}
     stimulus    cells/wsd_scl_latch/stimulus.tcl        wsd_scl_latch {bench check crosscheck table}
-    crosscheck  flow/sim/crosscheck_scl_lib.tcl wsd_scl_latch {bench check crosscheck table}
+    crosscheck  flow/sim/crosscheck_scl_lib.tcl wsd_scl_latch {crosscheck table}
+    checker     flow/sim/check_scl.tcl          wsd_scl_latch {check table}
+    tablewriter flow/sim/write_scl_table.tcl    wsd_scl_latch {table}
+    capsbench   flow/sim/output_caps.tcl        wsd_scl_latch {table}
     description cells/wsd_scl_latch/cell.tcl    wsd_scl_latch {draw schematic gds drc abut klvs extract netgen bench check crosscheck table lef lefcheck xor png}
     generator   cells/wsd_scl_latch/layout.tcl  wsd_scl_latch {draw gds drc abut klvs extract netgen bench check crosscheck table lef lefcheck xor png}
     lefwriter   flow/magic/write_lef.tcl        wsd_scl_latch {abut lef lefcheck}

@@ -28,10 +28,10 @@ pair Q  QN  output
 # pair 4, tail 4: fixed by the floorplan). The ranges are what the
 # generator accepts; DRC and LVS run at the default and at the sizing of
 # tests/generator.test.
-param pair_w  8.0   1.0  24.0 0.01 um "tracking pair D/DN width"
-param latch_w 14.0  1.0  24.0 0.01 um "hold (cross-coupled) pair width"
-param clk_w   20.0  1.0  32.0 0.01 um "clock pair CK/CKN width"
-param tail_w  40.0 2.0  120.0 0.01 um "tail device width"
+param pair_w  10.0  1.0  24.0 0.01 um "tracking pair D/DN width"
+param latch_w 15.0  1.0  24.0 0.01 um "hold (cross-coupled) pair width"
+param clk_w   25.0  1.0  32.0 0.01 um "clock pair CK/CKN width"
+param tail_w  60.0 2.0  120.0 0.01 um "tail device width"
 param tail_l  0.5  0.13 2.0  0.01 um "tail device length"
 param rl_w    0.5  0.5  2.0  0.01 um "load resistor (rppd) width, Rppd.a minimum 0.5"
 param rl_l    0.74  0.5  10.0 0.01 um "load resistor (rppd) body length"

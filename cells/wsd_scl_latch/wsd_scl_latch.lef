@@ -5,70 +5,70 @@ MACRO wsd_scl_latch
   CLASS BLOCK ;
   FOREIGN wsd_scl_latch ;
   ORIGIN 0.000 0.000 ;
-  SIZE 7.930 BY 17.710 ;
+  SIZE 5.280 BY 43.680 ;
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.520000 ;
+    ANTENNAGATEAREA 1.300000 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.080 8.650 4.380 8.950 ;
+        RECT 1.320 39.930 1.620 40.230 ;
     END
   END D
   PIN DN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.520000 ;
+    ANTENNAGATEAREA 1.300000 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.100 8.650 5.400 8.950 ;
+        RECT 3.660 39.930 3.960 40.230 ;
     END
   END DN
   PIN CK
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.780000 ;
+    ANTENNAGATEAREA 3.250000 ;
     PORT
       LAYER Metal1 ;
-        RECT 3.570 0.850 3.870 1.150 ;
+        RECT 0.960 17.230 1.260 17.530 ;
     END
   END CK
   PIN CKN
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.780000 ;
+    ANTENNAGATEAREA 3.250000 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.080 1.450 4.380 1.750 ;
+        RECT 1.980 17.830 2.280 18.130 ;
     END
   END CKN
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.780000 ;
-    ANTENNADIFFAREA 2.800000 ;
+    ANTENNAGATEAREA 1.950000 ;
+    ANTENNADIFFAREA 4.750000 ;
     PORT
       LAYER Metal2 ;
-        RECT 5.100 7.500 7.480 7.800 ;
+        RECT 3.000 29.730 3.300 39.280 ;
     END
   END Q
   PIN QN
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.780000 ;
-    ANTENNADIFFAREA 2.800000 ;
+    ANTENNAGATEAREA 1.950000 ;
+    ANTENNADIFFAREA 4.750000 ;
     PORT
       LAYER Metal2 ;
-        RECT 4.080 6.800 7.285 7.100 ;
+        RECT 1.980 29.730 2.280 39.280 ;
     END
   END QN
   PIN VBIAS
     DIRECTION INPUT ;
     USE ANALOG ;
-    ANTENNAGATEAREA 8.000000 ;
+    ANTENNAGATEAREA 30.000000 ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 0.850 7.930 1.150 ;
+        RECT 0.000 0.850 5.280 1.150 ;
     END
   END VBIAS
   PIN VDD
@@ -76,7 +76,7 @@ MACRO wsd_scl_latch
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 17.210 7.930 17.710 ;
+        RECT 0.000 43.180 5.280 43.680 ;
     END
   END VDD
   PIN VSS
@@ -84,29 +84,32 @@ MACRO wsd_scl_latch
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 7.930 0.500 ;
+        RECT 0.000 0.000 5.280 0.500 ;
     END
   END VSS
   OBS
       LAYER GatPoly ;
-        RECT 0.300 0.080 7.630 16.760 ;
+        RECT 0.300 0.080 4.980 42.550 ;
       LAYER Metal1 ;
-        RECT 0.420 9.130 7.480 17.030 ;
-        RECT 0.420 8.470 3.900 9.130 ;
-        RECT 4.560 8.470 4.920 9.130 ;
-        RECT 5.580 8.470 7.480 9.130 ;
-        RECT 0.420 1.930 7.480 8.470 ;
-        RECT 0.420 1.330 3.900 1.930 ;
-        RECT 0.420 0.680 3.390 1.330 ;
-        RECT 4.560 1.270 7.480 1.930 ;
-        RECT 4.050 0.680 7.480 1.270 ;
+        RECT 0.450 40.410 4.830 43.000 ;
+        RECT 0.450 39.750 1.140 40.410 ;
+        RECT 1.800 39.750 3.480 40.410 ;
+        RECT 4.140 39.750 4.830 40.410 ;
+        RECT 0.450 18.310 4.830 39.750 ;
+        RECT 0.450 17.710 1.800 18.310 ;
+        RECT 0.450 17.050 0.780 17.710 ;
+        RECT 1.440 17.650 1.800 17.710 ;
+        RECT 2.460 17.650 4.830 18.310 ;
+        RECT 1.440 17.050 4.830 17.650 ;
+        RECT 0.450 0.680 4.830 17.050 ;
       LAYER Metal2 ;
-        RECT 1.240 8.010 7.325 13.940 ;
-        RECT 1.240 7.310 4.890 8.010 ;
-        RECT 1.240 6.590 3.870 7.310 ;
-        RECT 1.240 0.810 7.325 6.590 ;
+        RECT 0.000 39.490 5.280 41.250 ;
+        RECT 0.000 29.520 1.770 39.490 ;
+        RECT 2.490 29.520 2.790 39.490 ;
+        RECT 3.510 29.520 5.280 39.490 ;
+        RECT 0.000 0.000 5.280 29.520 ;
       LAYER Metal3 ;
-        RECT 4.755 6.800 7.285 13.900 ;
+        RECT 1.470 24.780 3.810 35.180 ;
   END
 END wsd_scl_latch
 END LIBRARY

@@ -10,12 +10,12 @@
 # cells/CELL/CELL.v, run in Icarus Verilog on the sequence and sample times
 # stored in the file); its swing is at least the corner's limit in
 # limits.tcl; its clock-to-output delays lie between 0 and half a clock
-# period and its supply current is positive; its tail current error (each
+# period and its supply current is positive; its swing clears that limit by
+# scl_swing_margin_V of config/targets.tcl and its tail current error (each
 # static state's supply current over the tails, against I_B, the larger in
-# magnitude) is within scl_tail_current_error_max of config/targets.tcl (a
-# project target of the SCL speed issue, not a limit of the specification);
-# its maximum toggle rate is
-# positive with a failing frequency one search step above it, the stored
+# magnitude) is within scl_tail_current_error_max of config/targets.tcl
+# (project targets of the SCL speed issue, not limits of the specification);
+# its maximum toggle rate is positive with a failing frequency one search step above it, the stored
 # run at fmax (the rate circuit of the cell's stimulus at that frequency)
 # passes again when judged here (its bits against the model run on that
 # circuit, its least amplitude against 50 % of the DC differential from
@@ -166,6 +166,15 @@ if {[catch {
 } tail_msg]} {
     set tail_max ""
 }
+# The swing margin's target (above §4's limit); unreadable, every corner's
+# margin check fails.
+if {[catch {
+    set margin [dict get [::wsd::sim::load_targets] scl_swing_margin_V]
+    set margin_source [dict get [::wsd::sim::load_targets] scl_swing_margin_V_source]
+    if {![::wsd::sim::is_number $margin] || $margin < 0} { error "scl_swing_margin_V '$margin' is not a number >= 0" }
+} margin_msg]} {
+    set margin ""
+}
 set seen {}
 
 foreach path $files {
@@ -214,6 +223,13 @@ foreach path $files {
         set lim [dict get $swing_min $corner]
         report [expr {$swing >= $lim}] "swing $corner" \
             "[format %.4f $swing] V ($qname [dict get $r swing_q_V], $qnname [dict get $r swing_qn_V]) against >= $lim V (whetstone-div specification, \u00a74)"
+        # and the project's margin above that limit (config/targets.tcl)
+        if {$margin eq ""} {
+            report 0 "swing margin $corner" "config/targets.tcl: $margin_msg"
+        } else {
+            report [expr {$swing >= $lim + $margin - 1e-12}] "swing margin $corner" \
+                "[format %.4f $swing] V against >= [format %.3f [expr {$lim + $margin}]] V, \u00a74's $lim V plus $margin V (config/targets.tcl: $margin_source)"
+        }
     }
 
     # Plausibility of the measures: a clock-to-output delay outside

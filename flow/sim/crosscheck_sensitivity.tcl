@@ -4,11 +4,14 @@
 #
 #   tclsh flow/sim/crosscheck_sensitivity.tcl --cell CELL [--params P] --netlist NETLIST
 #        --corner CORNER --rundir DIR --results SENS_RESULTS.tcl --sim-results RESULTS.tcl
+#        --xc-results CROSSCHECK.tcl
 #
 # SENS_RESULTS.tcl is sensitivity_bench's output for the cell, netlist and
 # corner; RESULTS.tcl scl_bench's (its maximum toggle rate must be the one
 # the sensitivity results were cut at, its tail current and load the bench
-# conditions). Runs its own benches (decks and measures in
+# conditions); CROSSCHECK.tcl crosscheck_scl.tcl's for the same corner,
+# whose own VBIAS (its sweep of the replica path, not the bench's solve)
+# biases every deck here. Runs its own benches (decks and measures in
 # crosscheck_scl_lib.tcl, none shared with sensitivity_bench.tcl or
 # scl_bench.tcl; margins and their reasons at ::wsd::xc::sens_check):
 #   levels        its own DC differential, from one copy per static state
@@ -36,7 +39,7 @@ source [file join $here sensitivity_lib.tcl]
 
 proc usage {msg} {
     puts stderr "crosscheck_sensitivity: $msg"
-    puts stderr "usage: tclsh flow/sim/crosscheck_sensitivity.tcl --cell CELL \[--params P\] --netlist NETLIST --corner CORNER --rundir DIR --results SENS_RESULTS.tcl --sim-results RESULTS.tcl"
+    puts stderr "usage: tclsh flow/sim/crosscheck_sensitivity.tcl --cell CELL \[--params P\] --netlist NETLIST --corner CORNER --rundir DIR --results SENS_RESULTS.tcl --sim-results RESULTS.tcl --xc-results CROSSCHECK.tcl"
     exit 2
 }
 
@@ -44,14 +47,14 @@ set opts {}
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
-        --cell - --params - --netlist - --corner - --rundir - --results - --sim-results {
+        --cell - --params - --netlist - --corner - --rundir - --results - --sim-results - --xc-results {
             if {$i + 1 >= $argc} { usage "$a needs a value" }
             dict set opts [string range $a 2 end] [lindex $argv [incr i]]
         }
         default { usage "unknown argument '$a'" }
     }
 }
-foreach k {cell netlist corner rundir results sim-results} {
+foreach k {cell netlist corner rundir results sim-results xc-results} {
     if {![dict exists $opts $k]} { usage "--$k is required" }
 }
 
@@ -147,6 +150,23 @@ if {[dict get $sres amplitude_max_V] != $hi} {
 set ohi $vdd
 set olo [expr {$vdd - [dict get $limits scl_swing design_V]}]
 dict set bias current_A [dict get $res ib_A]
+# VBIAS: the SCL cross-check's own, from its sweep of the replica path.
+set xc_path [file normalize [dict get $opts xc-results]]
+if {[catch {
+    set f [open $xc_path r]; set xres [read $f]; close $f
+    dict size $xres
+} msg]} { stop $dir $corner "read results" "$xc_path: missing, unreadable or not a Tcl dict ($msg)" }
+if {![dict exists $xres status] || [dict get $xres status] ne "PASS"} {
+    stop $dir $corner "bias" "$xc_path: the SCL cross-check did not pass, its VBIAS is not taken"
+}
+if {![dict exists $xres corner] || [dict get $xres corner] ne $corner} {
+    stop $dir $corner "same corner" "$xc_path is not a cross-check of corner $corner"
+}
+if {![dict exists $xres measured vbias_V] || ![::wsd::sim::is_number [dict get $xres measured vbias_V]]} {
+    stop $dir $corner "bias" "$xc_path states no measured vbias_V"
+}
+dict set bias vbias_V [dict get $xres measured vbias_V]
+report PASS "bias" "VBIAS [dict get $bias vbias_V] V, the SCL cross-check's own ([::wsd::sim::project_path $xc_path])"
 set load [dict get $res load_F]
 set edge [dict get $res stimulus edge_s]
 set fmax [dict get $res fmax_Hz]

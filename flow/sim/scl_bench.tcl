@@ -586,27 +586,9 @@ proc log_errors {dir name} {
     }
 }
 
-# Reads "name value" lines written by the decks (a line starting with '*'
-# is a remark); every name must appear once with a finite number.
+# The bench's measures (::wsd::sim::read_values); a bad file ends the bench.
 proc read_values {path names} {
-    if {![file readable $path]} { die "ngspice wrote no $path" }
-    set f [open $path r]; set text [read $f]; close $f
-    set vals {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        set tok [regexp -all -inline {\S+} $line]
-        set k [lindex $tok 0]
-        if {[llength $tok] != 2} { die "$path: measure '$k' missing or unparsed: '$line'" }
-        if {[dict exists $vals $k]} { die "$path: measure '$k' written twice" }
-        dict set vals $k [lindex $tok 1]
-    }
-    foreach k $names {
-        if {![dict exists $vals $k]} { die "$path: measure '$k' missing" }
-        if {![::wsd::sim::is_number [dict get $vals $k]]} {
-            die "$path: measure '$k' = '[dict get $vals $k]' is not a number"
-        }
-    }
+    if {[catch {::wsd::sim::read_values $path $names} vals]} { die $vals }
     return $vals
 }
 

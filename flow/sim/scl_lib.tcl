@@ -41,11 +41,11 @@ namespace eval ::wsd::sim {
     #                       of steps: resolution (hi - lo) / 2^steps, 9.28 MHz.
     #                       The lower bound must pass, the upper one fail.
     #                       2 GHz, not lower: with a slow sine the held
-    #                       amplitude of today's latch pair sags (at slow, 47 %
-    #                       of DC at 1 GHz on the schematic, 57 % extracted,
-    #                       72 % and more from 2 GHz up), so the pass region is
-    #                       not one interval from DC; the low end belongs to
-    #                       the input-sensitivity sweep of §4, not built yet.
+    #                       amplitude of the latch pair sags (the extracted
+    #                       divide-by-2 cell does not divide at 0.5 and 1 GHz
+    #                       at slow), so the pass region is not one interval
+    #                       from DC; the low end is the input-sensitivity
+    #                       step's (flow/sim/sensitivity_bench.tcl).
     #   warmup_periods      clock periods run before the first sample.
     #   count_periods       periods sampled after them, one sample each, at
     #                       the clock's minimum (t = mT): the middle of the
@@ -68,6 +68,28 @@ namespace eval ::wsd::sim {
 # Error with a message and no Tcl stack noise for the scripts' callers.
 proc ::wsd::sim::fail {msg} {
     return -code error -errorcode {WSD SIM} $msg
+}
+
+# Reads an ngspice bench's "name value" lines (a line starting with '*' is a remark); every
+# name of NAMES once, with a finite number.
+proc ::wsd::sim::read_values {path names} {
+    if {![file readable $path]} { fail "ngspice wrote no $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    set vals {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set tok [regexp -all -inline {\S+} $line]
+        set k [lindex $tok 0]
+        if {[llength $tok] != 2} { fail "$path: measure '$k' missing or unparsed: '$line'" }
+        if {[dict exists $vals $k]} { fail "$path: measure '$k' written twice" }
+        dict set vals $k [lindex $tok 1]
+    }
+    foreach k $names {
+        if {![dict exists $vals $k]} { fail "$path: measure '$k' missing" }
+        if {![::wsd::sim::is_number [dict get $vals $k]]} { fail "$path: measure '$k' = '[dict get $vals $k]' is not a number" }
+    }
+    return $vals
 }
 
 proc ::wsd::sim::load_limits {} {

@@ -115,7 +115,13 @@ proc main {opts} {
     set dc_diff [::wsd::sim::dc_differential [dict get $res dc_levels_V]]
     set freqs [::wsd::sens::frequencies $listed $fmax]
 
+    # VBIAS: the value the corner's bench solved for its replica path, so
+    # that every figure of the table runs on the same bias.
     set bias [::wsd::cell::bias $cell $params]
+    if {![dict exists $res vbias_V] || ![::wsd::sim::is_number [dict get $res vbias_V]]} {
+        fail_plain "$simres states no solved vbias_V"
+    }
+    dict set bias vbias_V [dict get $res vbias_V]
     set ctx [dict create cell $cell corner $corner c $c bias $bias load [::wsd::cell::rated_load $cell] \
         stim $stim cm $cm ohi $vdd olo [expr {$vdd - [dict get $limits scl_swing design_V]}] dir $dir model $model]
 
@@ -227,7 +233,7 @@ proc amp_simulate {ctx dc_diff f m tag a} {
     set n [llength [dict get [::wsd::sim::toggle_stimulus $f] sample_times]]
     set names {}
     for {set i 0} {$i < $n} {incr i} { lappend names s$i }
-    set vals [::wsd::sens::read_values [file join $dir $name.out] $names]
+    set vals [::wsd::sim::read_values [file join $dir $name.out] $names]
     set samples {}
     set vdiff {}
     foreach k $names {

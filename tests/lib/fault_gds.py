@@ -5,18 +5,20 @@ usage: $PYTHON_EXE fault_gds.py IN.gds OUT.gds TOPCELL GROUND_PORT GAP_UM
 
 Reads IN.gds, adds one Metal1 (8/0) rectangle to TOPCELL and writes OUT.gds
 (IN.gds is not changed). The rectangle is legal on its own and stands GAP_UM
-above the top edge of the ground rail, chosen by a fixed rule:
+below the bottom edge of the ground rail, chosen by a fixed rule:
   - the rail is the Metal1 shape (merged over the hierarchy) under the text
-    GROUND_PORT on Metal1's text layer 8/25 in TOPCELL itself; its top edge is
-    the first Metal1 edge straight above that text;
+    GROUND_PORT on Metal1's text layer 8/25 in TOPCELL itself; its bottom
+    edge is the first Metal1 edge straight below that text (below the rail,
+    at the cell's edge, no device wiring comes near, where above it the
+    source columns of a dense row rise from it);
   - the rectangle is BOX_W x BOX_H um: wider than M1.a (0.16 um), area above
     M1.d (0.09 um^2), and its run along the rail (BOX_W) under the 1.0 um
     parallel run of M1.e, so M1.b (0.18 um, SG13G2 Layout Rules §5.16) is the
     only Metal1 rule a gap below 0.18 um can break;
   - its x is the first, from the rail's left end in 0.005 um grid steps,
     where within NEAR um of it (NEAR = 0.60 um, M1.f, the largest Metal1
-    spacing rule) Metal1 is exactly the rail below its top edge and nothing
-    else.
+    spacing rule) Metal1 is exactly the rail above its bottom edge and
+    nothing else.
 Prints one line "fault_gds: ..." with the rectangle; exit 1 with
 "fault_gds FAIL: ..." when any step is impossible, 2 on a usage error.
 """
@@ -73,25 +75,25 @@ def main(argv):
     if rail.count() != 1:
         fail(f"{rail.count()} Metal1 shapes under the '{port}' text at ({px * dbu}, {py * dbu})")
     bbox = rail.bbox()
-    # top edge straight above the text: the piece of the rail on the vertical
-    # line through the text that contains the text
+    # bottom edge straight below the text: the piece of the rail on the
+    # vertical line through the text that contains the text
     column = (rail & db.Region(db.Box(px, bbox.bottom, px + 1, bbox.top))).merged().interacting(here)
-    y_top = column.bbox().top
+    y_bot = column.bbox().bottom
 
     w, h, near, step = to_dbu(BOX_W), to_dbu(BOX_H), to_dbu(NEAR), to_dbu(GRID)
-    y0 = y_top + to_dbu(gap)
-    strip = metal & db.Region(db.Box(bbox.left - near, y_top - near, bbox.right + near, y0 + h + near))
+    y1 = y_bot - to_dbu(gap)
+    strip = metal & db.Region(db.Box(bbox.left - near, y1 - h - near, bbox.right + near, y_bot + near))
     found = None
     for x in range(bbox.left, bbox.right - w + 1, step):
-        box = db.Box(x, y0, x + w, y0 + h)
+        box = db.Box(x, y1 - h, x + w, y1)
         probe = box.enlarged(near, near)
-        expected = db.Region(db.Box(probe.left, probe.bottom, probe.right, y_top))
+        expected = db.Region(db.Box(probe.left, y_bot, probe.right, probe.top))
         if ((strip & db.Region(probe)) ^ expected).is_empty():
             found = box
             break
     if found is None:
-        fail(f"no place on the '{port}' rail (top edge y = {y_top * dbu:.3f} um) with no other Metal1 "
-             f"within {NEAR} um of a {BOX_W} x {BOX_H} um box {gap} um above it")
+        fail(f"no place on the '{port}' rail (bottom edge y = {y_bot * dbu:.3f} um) with no other Metal1 "
+             f"within {NEAR} um of a {BOX_W} x {BOX_H} um box {gap} um below it")
     top.shapes(m1_layer).insert(found)
     try:
         layout.write(dst)
@@ -99,7 +101,7 @@ def main(argv):
         fail(f"cannot write {dst}: {exc}")
     d = found.to_dtype(dbu)
     print(f"fault_gds: {topname}: Metal1 box {d.left:.3f} {d.bottom:.3f} {d.right:.3f} {d.top:.3f} um, "
-          f"{gap:.3f} um above the top edge (y = {y_top * dbu:.3f} um) of the {port} rail, written to {dst}")
+          f"{gap:.3f} um below the bottom edge (y = {y_bot * dbu:.3f} um) of the {port} rail, written to {dst}")
 
 
 if __name__ == "__main__":

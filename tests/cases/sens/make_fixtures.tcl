@@ -7,7 +7,8 @@
 #                           at each corner of scl_table_corners (config/limits.tcl),
 #                           the stimulus's own frequency list and steps
 #   xc_<cell>_<corner>.tcl  summaries of flow/sim/crosscheck_sensitivity.tcl on
-#                           each of those results files
+#                           each of those results files, biased from the SCL
+#                           cross-check fixture tests/cases/sim/xc_<cell>_<corner>.tcl
 # Each file gets a "note" key saying how it was made; the only edit after
 # the run is that the paths (netlist, sim_results, results) are made
 # relative to the project root, so that the files read the same in any clone.
@@ -61,11 +62,12 @@ foreach cell [::wsd::cell::known scl] {
         set xrun [file join build sens fixtures $cell xc_$corner]
         file delete -force $xrun
         puts "make_fixtures: crosscheck_sensitivity $cell $corner ..."
+        set xcres [file join $simcases xc_${cell}_$corner.tcl]
         exec $tclsh flow/sim/crosscheck_sensitivity.tcl --cell $cell --netlist $cdl --corner $corner --rundir $xrun \
-            --results $out --sim-results $simres >@ stdout 2>@ stderr
+            --results $out --sim-results $simres --xc-results $xcres >@ stdout 2>@ stderr
         set x [read_dict [file join $xrun crosscheck.tcl]]
         foreach k {netlist results sim_results} { dict set x $k [relative [dict get $x $k]] }
-        set note "summary of flow/sim/crosscheck_sensitivity.tcl --cell $cell --netlist $cdl --corner $corner --results $out --sim-results $simres, run $date by tclsh tests/cases/sens/make_fixtures.tcl; the netlist, results and sim_results keys made relative to the project root by that script"
+        set note "summary of flow/sim/crosscheck_sensitivity.tcl --cell $cell --netlist $cdl --corner $corner --results $out --sim-results $simres --xc-results $xcres, run $date by tclsh tests/cases/sens/make_fixtures.tcl; the netlist, results and sim_results keys made relative to the project root by that script"
         set xout [file join $cases xc_${cell}_$corner.tcl]
         write_dict $xout [dict merge [dict create note $note] $x]
         puts "make_fixtures: wrote $xout"

@@ -26,8 +26,8 @@ set cases [file join tests cases sim]
 set tclsh [info nameofexecutable]
 # The default lower bound (1 GHz) fails on the schematic at slow (the
 # divider's output decays in the long hold phases of a slow sine clock), so
-# the search starts at 2 GHz; 10 steps give a bracket of 7.8 MHz.
-set search {--fmax-lo 2e9 --fmax-hi 10e9 --fmax-steps 10}
+# the search starts at 2 GHz; 10 steps give a bracket of 11.7 MHz.
+set search {--fmax-lo 2e9 --fmax-hi 14e9 --fmax-steps 10}
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set limits [::wsd::sim::load_limits]
 

@@ -3,14 +3,14 @@ cell wsd_scl_latch
 netlist tests/cases/sim/wsd_scl_latch_schematic.cdl
 results tests/cases/sim/wsd_scl_latch_typ_1p20V_25C.tcl
 tolerances {swing_rel 0.05 supply_rel 0.05 delay_rel 0.15 delay_abs_s 3e-12}
-measured {swing_V 0.379432 swing_q_V 0.379432 swing_qn_V 0.379432 supply_A 0.000754141 delay_rise_s 3.83257e-11 delay_fall_s 3.83257e-11 vbias_V 0.501342 tail_current_error 0.00552195}
-checked {swing_V 0.37943 swing_q_V 0.37943 swing_qn_V 0.37943 supply_A 0.000754131 delay_rise_s 3.87321e-11 delay_fall_s 3.87321e-11 fmax_Hz 9640625000.0 fmax_fail_Hz 9648437500.0 vbias_V 0.50134 tail_current_error 0.005508}
-order {INFO {cross-check rise 38.33 ps, fall 38.33 ps; results rise 38.73 ps, fall 38.73 ps: rise and fall differ by less than their tolerance, so this bench cannot tell a swap of rise and fall apart (a symmetric cell)}}
-toggle {tol_rel 0.01 dc_diff_V 0.379432 points {below 9544218750.0 above 9744921875.0 at_fmax 9640625000.0 at_fail 9648437500.0} verdicts {below {pass 1 mismatches 0 ratio 0.5171} above {pass 0 mismatches 0 ratio 0.4821} at_fmax {pass 1 mismatches 0 ratio 0.5006} at_fail {pass 0 mismatches 0 ratio 0.4993}}}
+measured {swing_V 0.382854 swing_q_V 0.382854 swing_qn_V 0.382854 supply_A 0.000752188 delay_rise_s 4.17643e-11 delay_fall_s 4.17643e-11 vbias_V 0.439828 tail_current_error 0.00291729}
+checked {swing_V 0.38285 swing_q_V 0.38285 swing_qn_V 0.38285 supply_A 0.000752181 delay_rise_s 4.19223e-11 delay_fall_s 4.19223e-11 fmax_Hz 9113281250.0 fmax_fail_Hz 9125000000.0 vbias_V 0.439827 tail_current_error 0.002908}
+order {INFO {cross-check rise 41.76 ps, fall 41.76 ps; results rise 41.92 ps, fall 41.92 ps: rise and fall differ by less than their tolerance, so this bench cannot tell a swap of rise and fall apart (a symmetric cell)}}
+toggle {tol_rel 0.01 dc_diff_V 0.382854 points {below 9022148437.5 above 9216250000.0 at_fmax 9113281250.0 at_fail 9125000000.0} verdicts {below {pass 1 mismatches 0 ratio 0.5152} above {pass 0 mismatches 0 ratio 0.4853} at_fmax {pass 1 mismatches 0 ratio 0.5014} at_fail {pass 0 mismatches 0 ratio 0.4996}}}
 bias_check {sweep_count 1200 vbias_abs_V 0.002 tail_error_abs 0.01}
-tail_current_errors {high 0.00552195 low 0.00552195}
-levels {q_high 1.195155900000001 qn_high 0.8157243699999993 i_high 0.0007541414598426004 q_low 0.8157243699999993 qn_low 1.195155900000001 i_low 0.0007541414598426004}
-event_rise {t_ck_s 1e-9 q_mid_V 1.0054401350000053 q_before_V 0.8102492326062495 q_delay_s 3.1259374163544584e-11 qn_mid_V 1.0054401350000053 qn_before_V 1.1917221619374994 qn_delay_s 4.539205795000435e-11}
-event_fall {t_ck_s 1e-9 q_mid_V 1.0054401350000053 q_before_V 1.1917221619374994 q_delay_s 4.539205795000435e-11 qn_mid_V 1.0054401350000053 qn_before_V 0.8102492326062495 qn_delay_s 3.1259374163544584e-11}
+tail_current_errors {high 0.00291729 low 0.00291729}
+levels {q_high 1.1973707999999998 qn_high 0.8145169799999997 i_high 0.0007521879687175997 q_low 0.8145169799999997 qn_low 1.1973707999999998 i_low 0.0007521879687175997}
+event_rise {t_ck_s 1e-9 q_mid_V 1.0059438531750056 q_before_V 0.8112813177500001 q_delay_s 3.42341879922623e-11 qn_mid_V 1.0059438531750056 qn_before_V 1.1934740316874997 qn_delay_s 4.9294483402427997e-11}
+event_fall {t_ck_s 1e-9 q_mid_V 1.0059438531750056 q_before_V 1.1934740316874997 q_delay_s 4.9294483402427997e-11 qn_mid_V 1.0059438531750056 qn_before_V 0.8112813177500001 qn_delay_s 3.42341879922623e-11}
 status PASS
 corner typ_1p20V_25C

@@ -11,8 +11,10 @@ Built so far: **wsd_scl_latch** (SCL D-latch) and **wsd_scl_div2** (SCL
 divide-by-2 of two latches, a hierarchical layout), each from its
 description and Magic Tcl generator through DRC, abutment DRC, both LVS
 decks, extraction with parasitics, simulation at typ and slow against its
-Verilog model, the table of §4 with an independent cross-check, LEF,
-originality and a layout picture. Everything else of the specification is
+Verilog model, the table of §4 with an independent cross-check (the
+divider also with its input sensitivity and self-oscillation), the
+extracted capacitance of its output pair, LEF, originality and a layout
+picture. Everything else of the specification is
 on the unmet list, `UNMET.md`, which CI prints.
 
 ## Set-up on a fresh machine
@@ -31,7 +33,9 @@ with their parameters. One step of one cell:
 with the steps `signoff` (all of the following), `layout`, `schematic`,
 `drc`, `drc-abut`, `lvs` (`lvs-klayout`, `lvs-netgen`), `pex`, `sim`,
 `lef`, `lef-update` (writes the regenerated LEF over the committed one
-after a deliberate layout change), `xor` and `png`. `CELL_PARAMS` sets the
+after a deliberate layout change), `xor`, `png`, `caps` (the extracted
+capacitance of Q and QN and their mismatch) and `sens` (dividers: input
+sensitivity and self-oscillation, part of `sim`). `CELL_PARAMS` sets the
 generator's parameters, whose names, defaults, ranges and grid each cell's
 description states (`make help` prints them); a bad key or value stops make
 naming the valid ones. For example
@@ -48,8 +52,10 @@ is ignored by git. The GDS is `layout/<cell>.gds`, the schematic
 `schematic/<cell>.cdl`, the extractions `extract/<cell>_lvs.spice` and
 `extract/<cell>_pex.spice`, the DRC reports `drc/` and `abut/drc/`, the LVS
 reports `lvs_klayout/` and `lvs_netgen/`, the benches `sim/<corner>/`
-(decks, logs, `results.tcl`) and `simx/<corner>/` (the cross-check), the
-table `sim/table.md`, the regenerated LEF `lef/<cell>.lef` and the layout
+(decks, logs, `results.tcl`; `bias.sp` solves VBIAS first) and
+`simx/<corner>/` (the cross-check), for dividers `sens/<corner>/`,
+`sensx/<corner>/` and the plot `sens/sensitivity.png`, the capacitance
+bench and its check `caps/`, the table `sim/table.md`, the regenerated LEF `lef/<cell>.lef` and the layout
 picture `png/<cell>.png` (KLayout with the kit's layer colours). At the
 default sizing `make sim` also installs the table as `cells/<cell>/table.md`,
 only when something but its date differs, so a rerun that changes no
@@ -61,7 +67,7 @@ simulation on the extraction, the benches, the limits, the description, the
 stimulus and the Verilog model.
 
 `.ci/run` installs the Debian packages it uses (make, tcl, patch,
-diffutils), checks every tool, runs `make test` and prints the unmet list.
+diffutils, gnuplot-nox), checks every tool, runs `make test` and prints the unmet list.
 The environment must give `PDK_ROOT` (the folder that holds `ihp-sg13g2`)
 and `PYTHON_EXE` (a Python with the `klayout` module; `python3` is used when
 it is unset). The project sets `PDK=ihp-sg13g2` itself, whatever the
@@ -79,6 +85,7 @@ Tools it expects, at the versions it was run with:
 | Icarus Verilog (iverilog, vvp) | 13.0 |
 | Tcl (tclsh, tcltest) | 8.6.16 |
 | GNU Make | 4.4.1 |
+| gnuplot (Debian gnuplot-nox) | 6.0 patchlevel 2 |
 | kit ihp-sg13g2 | 0.3.0 under `$PDK_ROOT` |
 
 ## Folders
@@ -90,19 +97,26 @@ Tools it expects, at the versions it was run with:
   hierarchical cell); `layout.tcl` its Magic Tcl generator; `stimulus.tcl`
   (SCL cells) the benches' stimulus in terms of its ports: the timed
   sequence, the two static states, the single clock events of the
-  cross-check and the divider circuit of the toggle rate; `<cell>.cdl` the
+  cross-check, the divider circuit of the toggle rate and, for dividers,
+  the frequency list of the input sensitivity; `<cell>.cdl` the
   schematic written directly from the circuit, not generated
   (tests/describe.test checks that the description reproduces it); `<cell>.v` the Verilog model; `<cell>.lef` the
-  committed LEF; `table.md` its figures.
+  committed LEF; `table.md` its figures. wsd_scl_latch also keeps its
+  sizing sweep: `sweep_points.txt` and the report `sweep.md`.
 - `flow/`: shared flow steps, none of which names a cell. `cell/` (the
   description reader, the schematic writer, what make asks of a cell),
   `magic/` (drawing helpers, rule values, GDS, extraction, LEF), `klayout/`
   (EXTBLOCK over rppd, abutment array, layout picture), `drc/`, `lvs/`,
   `lef/`, `xor/` (the gates), `sim/` (the SCL bench, its check, the
-  independent cross-check, the table).
-- `config/limits.tcl`: corners of §2, the swing, bench input and toggle-rate
-  definitions of §4, the DRC limit of §8.1, the CI time of §8 and the
-  specification's version.
+  independent cross-check, the table, the dividers' sensitivity bench and
+  its cross-check and plot, the output-capacitance bench and its check),
+  `sweep/` (a sizing sweep through the flow).
+- `config/limits.tcl`: corners of §2, the row height and SITE width of §3,
+  the swing, bench input and toggle-rate definitions of §4, the DRC limit
+  of §8.1, the CI time of §8 and the specification's version.
+  `config/targets.tcl`: the project's own design targets of the SCL speed
+  issue (toggle rates, swing margin, tail-current error, output-capacitance
+  mismatch), kept apart because they are not the specification's limits.
 - `tests/`: tcltest files and their runner `tests/all.tcl`; `tests/cases/`
   holds self-made inputs (planted faults as patches), `tests/fixtures/` files
   from elsewhere (the copy of the specification that the tests read).
@@ -127,10 +141,20 @@ Each gate exits non-zero on a miss, and on anything it cannot run or read.
   that of §4 (version 2): a sine clock, the cell's divider circuit (a
   latch: two copies wired as a divide-by-2), every sampled bit equal to the
   model's and the least differential amplitude at least 50 % of the DC
-  value. The tail current (each static state's supply current over the
-  devices on the bias port) lies within the project's target of
-  `config/targets.tcl` of I_B. An independent bench re-measures every
-  figure of the table.
+  value. The swing clears §4's limit by the project's margin and the tail
+  current (each static state's supply current over the devices on the bias
+  port) lies within the project's target of I_B (both in
+  `config/targets.tcl`). Dividers also get their input sensitivity (the
+  least sine amplitude that divides, by bisection, at the frequencies of
+  their stimulus up to the maximum rate) and their self-oscillation
+  frequency. An independent bench re-measures every figure of the table,
+  the sensitivity and self-oscillation too.
+- Output pair (issue 6 target, not a specification limit): the extracted
+  capacitance of each of Q and QN (every capacitor of Magic's extraction
+  on the net, coupling counted in full; device capacitance excluded),
+  measured by an ngspice AC bench on the capacitor network, within
+  `scl_output_cap_mismatch_max` (3 %) of each other; an independent sum of
+  the netlist's values agrees within 0.5 %. One netlist, no corners.
 - LEF (§8.5): regenerated from the layout and equal to the committed LEF;
   every committed pin lies on the labelled shape of its net in the GDS;
   each pin's DIRECTION and USE come from the description.
@@ -155,28 +179,42 @@ that made them, the bench conditions and the cross-check, in
 
 - **wsd_scl_latch**: transparent while CK > CKN, holds while CK < CKN;
   VBIAS on its own Metal3 track, VDD and VSS Metal1 rails, its own
-  substrate taps under VSS; 7.93 x 17.71 um at the default sizing. The
-  hold pair is 6 um: in schematic runs of the benches, a 2 um pair lost its
-  state at typ and slow when D changed during hold (the clock pair's off
-  side still conducts with 0.4 V of differential clock), and a 4 um pair
-  held but its differential output sagged to about 0.20 V at slow.
+  substrate taps (under VSS and beside the pair rows). The layout is
+  mirror-symmetric about its centre line, QN's side on the left and Q's on
+  the right, each output one Metal2 column; rows bottom to top: tail (4
+  fingers), clock pair (common centroid, 8 fingers), hold pair and tracking
+  pair (two fingers each round a shared drain), loads. 5.28 x 43.68 um at
+  the default sizing (11 SITEs of 0.48 um by 13 rows of 3.36 um). The
+  default (I_B 750 uA, tracking pair 10 um, hold pair 15 um, clock pair
+  25 um, tail 60/0.5 um, loads rppd 0.5 x 0.74 um) was chosen by a sweep
+  through the flow, `cells/wsd_scl_latch/sweep.md`
+  (`bash flow/sweep/scl_sweep.sh wsd_scl_div2 cells/wsd_scl_latch/sweep_points.txt DIR 4`):
+  the fastest point whose swing and tail current meet their targets. The
+  hold pair is 1.5 times the tracking pair: at 1.0 and 1.3 the two-latch
+  ring decays to the balanced state at slow.
 - **wsd_scl_div2**: Q toggles at every rising edge of CK - CKN; master and
   slave wsd_scl_latch instances side by side, the slave mirrored, routed on
-  Metal4 over them, one VBIAS track through both; 15.86 x 17.71 um at the
+  Metal4 over them, one VBIAS track through both; 10.56 x 43.68 um at the
   default sizing.
 
 Figures of `make` (run 2026-12-17, `make sim CELL=<cell>` on the
 extraction with parasitics; the tables hold the full conditions), typ /
-slow: swing 0.363 / 0.348 V (latch) and 0.359 / 0.338 V (div2, in its hold
-state), limits 0.35 / 0.30 V; supply current 281 / 248 uA and 566 / 505 uA;
-clock-to-output 59 / 64 ps and 70 / 76 ps; maximum toggle rate (sine clock)
-6.18 / 5.09 GHz for two latches wired as a divide-by-2 and 5.91 / 4.87 GHz
-for the divider cell. These miss the 5.8 GHz at slow that §7 asks of the
-prescalers (on the unmet list; the SCL speed issue redraws and resizes the
-latch). The benches bias VBIAS from a replica of the current path the
-description names (tracking, clock and tail device, `bias ... -replica
-{...}`): I_B through copies of it, the gates but the tail's at the CML high
-level and the top drain held at the design low output level by a bounded
-amplifier on VBIAS, solved once per corner; every other deck drives VBIAS
-from an ideal source at that value. The cross-check finds its own VBIAS by a
-DC sweep of the same path. The bias cell is not built yet.
+slow: swing 0.383 / 0.403 V (latch) and 0.383 / 0.387 V (div2, in its hold
+state), limits 0.35 / 0.30 V; supply current 752 / 763 uA and 1516 / 1539
+uA, tail current error +0.3 / +1.7 % and +1.1 / +2.6 %; clock-to-output
+54 / 54 ps and 64 / 64 ps; maximum toggle rate (sine clock) 7.24 / 6.58 GHz
+for two latches wired as a divide-by-2 and 6.99 / 6.39 GHz for the divider
+cell (5.91 / 4.87 GHz before issue 6), short of the issue's 10 / 8 GHz
+(on the unmet list). Extracted capacitance of Q / QN: 6.93 / 7.01 fF
+(latch) and 8.67 / 8.75 fF (div2), 1.1 % and 1.0 % apart. The divider's
+input sensitivity runs from 169 mV per side at 0.5 GHz down to 38 mV at
+5 GHz at typ; at slow it does not divide at 0.5 and 1 GHz at the §4
+amplitude (on the unmet list); it self-oscillates at 2.82 GHz (typ) and
+2.66 GHz (slow) with no input. The benches bias VBIAS from a replica of the
+current path the description names (tracking, clock and tail device,
+`bias ... -replica {...}`): I_B through copies of it, the gates but the
+tail's at the CML high level and the top drain held at the design low
+output level by a bounded amplifier on VBIAS, solved once per corner;
+every other deck drives VBIAS from an ideal source at that value. The
+cross-check finds its own VBIAS by a DC sweep of the same path. The bias
+cell is not built yet.

@@ -4,7 +4,7 @@ Every cell, row, gate, figure and fault of the whetstone-div specification
 (version 2) that is not built or not met yet, each with its reason. CI prints
 this file. It is empty only when all are built and met; no release is cut
 while it holds a row. One line per item: `- [ID] what — why`.
-Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5).
+Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5; redrawn and resized in issue 6).
 
 ## Cells not built
 - [cell wsd_scl_dff] §4 retiming flip-flop — not built yet
@@ -32,9 +32,10 @@ Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5).
 
 ## Figures and views not built or not met
 - [figure SCL clock-to-output edge order] the independent bench (flow/sim/crosscheck_scl.tcl) re-measures every figure of the tables, but the rising and falling clock-to-output delays of wsd_scl_latch and wsd_scl_div2 (symmetric cells) differ by less than the bench's tolerance, so a swap of those two columns would not be caught — listed until a bench can tell them apart
-- [figure SCL input sensitivity and self-oscillation] §4 (version 2): the dividers' least sine amplitude that divides correctly at a fixed list of frequencies from 0.5 GHz to the maximum, and the self-oscillation frequency with no input, at typ and slow — not built yet (SCL speed issue)
-- [figure SCL low-frequency sine drive] with a slow sine clock the held amplitude of two latches wired as a divide-by-2 sags: at slow 47 % of DC at 1 GHz on the schematic (fails the 50 % of §4) and 57 % on the extraction, 27 % at 0.5 GHz on the schematic; the toggle-rate search therefore starts at 2 GHz (flow/sim/scl_lib.tcl), so the tables' rates are the top of the passing range above 2 GHz, not a claim that every lower frequency divides — not met yet (SCL speed issue: redraw and resize)
-- [figure SCL toggle rate margin] §7 asks each prescaler to divide at >= 5.8 GHz at slow; the extracted wsd_scl_latch wired as a divide-by-2 toggles to 5.09 GHz and wsd_scl_div2 to 4.87 GHz at slow (cells/<cell>/table.md) — not met yet (SCL speed issue: redraw and resize)
+- [figure SCL low-frequency sine drive] with a slow sine clock the divide-by-2 fails: the extracted wsd_scl_div2 does not divide at the §4 amplitude (0.20 V per side) at 0.5 and 1 GHz at slow (it does at typ from 168.75 mV; its table's input-sensitivity section, make sim, 2026-12-17), and the toggle-rate search starts at 2 GHz (flow/sim/scl_lib.tcl), so the tables' rates are the top of the passing range above 2 GHz, not a claim that every lower frequency divides — not met (a latch that holds through a slow sine's long zero crossing needs a stronger hold pair, which costs speed: issue 6 sweep, cells/wsd_scl_latch/sweep.md)
+- [target SCL toggle rate] issue 6 (config/targets.tcl): the extracted wsd_scl_div2 dividing a sine at >= 10 GHz at typ and >= 8 GHz at slow into its rated load; reached 6.99 / 6.39 GHz (wsd_scl_latch as a divide-by-2 7.24 / 6.58 GHz; cells/<cell>/table.md, make, 2026-12-17), up from 5.91 / 4.87 GHz; no point of the sizing sweep (cells/wsd_scl_latch/sweep.md) reaches the targets while its swing and tail current meet theirs — not met: with I_B*R_L fixed at 0.40 V (§4) the pairs need gm/I_D near 10 /V for gain, so device capacitance per unit of current is fixed, and the stacked CML levels (clock and data high at VDD) leave the slow corner 1.08 V for three devices
+- [target SCL clock pair steering] issue 6: a clock pair that steers the whole tail current at the §4 clock amplitude; in the static states of the default wsd_scl_latch (schematic, op) the off side of the clock pair carries 3.2 % of the tail at typ and 7.4 % at slow (it was 9 % at typ before) — not met: its gate sits at VDD - 0.4 V and the tail node at 0.2-0.35 V, so the off device keeps about 0.45 V of V_GS; a lower clock common mode or a level shift is outside §4's bench levels
+- [target SCL interdigitated pairs] issue 6: the pairs drawn interdigitated or common-centroid; the clock pair is common centroid (CK CK CKN CKN CKN CKN CK CK), the tracking and hold pairs are mirror images about the cell's centre line (each device two fingers round a shared drain), not interdigitated — not built: in one row an interdigitated or common-centroid tracking pair puts Q's and QN's drains in outer and inner regions of different size, which breaks the Q/QN capacitance match (1.1 % now); a two-row cross-quad is not drawn yet
 - [view Liberty] §3, §8.5 Liberty at all three corners for row cells, figures within 1 % / 0.5 ps of regenerated, one arc per cell re-simulated within 5 % / 2 ps — not built yet (no row cells)
 - [view Verilog from Liberty] §3, §8.5 Verilog models with delays from Liberty — not built yet
 - [gate routed block] §8.4 OpenSTA reads Liberty; OpenROAD places and routes a block of every row cell; merged GDS DRC and LVS; routed netlist simulated against a reference model — not built yet
