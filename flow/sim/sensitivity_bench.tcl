@@ -8,8 +8,9 @@
 #        [--frequencies-GHz 'F ...'] [--steps N] [--deck-only]
 #
 # RESULTS.tcl is scl_bench's results of the same cell, netlist and corner:
-# its maximum toggle rate cuts the frequency list and is measured too, and
-# its DC differential is the 50 % reference. For each frequency, up to
+# its maximum toggle rate cuts the frequency list and is measured too, its
+# DC differential is the 50 % reference and its solved VBIAS biases every
+# deck here. For each frequency, up to
 # that rate, sensitivity_lib.tcl's least_amplitude: one run at the §4
 # amplitude (0.20 V per side, config/limits.tcl), then, when it divides, a
 # bisection of the stimulus's count of steps in (0, 0.20 V]; a run divides

@@ -28,9 +28,8 @@ namespace eval ::wsd::sens {
     # then reaches +h, so solver noise about an equilibrium counts none);
     # the first warmup_periods crossings skipped, the frequency from the
     # next count_periods periods. 120 periods of 1/fmax hold about 48
-    # output periods at typ on the extracted divider cell (it oscillates
-    # at 0.40 fmax; at slow it does not oscillate), twice the 25
-    # crossings needed.
+    # output periods on the extracted divider cell (it oscillates at about
+    # 0.40 fmax at typ and at slow), twice the 25 crossings needed.
     # With fewer crossings the run either settled (its last quarter moves
     # by less than 2h peak to peak: "does not oscillate") or it did not
     # (too slow or irregular for this run: a failure, never a result).
