@@ -42,7 +42,6 @@ namespace eval ::wsd::caps {
     variable frequency_Hz 1e9
     # Re(I) / Im(I) above this means the network was not capacitors alone.
     variable real_part_max 1e-6
-    variable timeout_s 60
     variable definition {the extracted capacitance of an output net is the total of the capacitors in the extracted netlist with a terminal on that net (to ground and coupling to every other net, each counted in full); device junction and gate capacitance are the kit models' and not included}
     variable corner_note {Magic's extraction is one netlist with one set of capacitances: the figure has no corner dependence}
 }
@@ -200,23 +199,6 @@ proc ::wsd::caps::write_file {path text} {
     close $f
 }
 
-# Runs ngspice on DIR/NAME.sp in DIR; fails on a non-zero exit, a
-# time-out or an error line in the log.
-proc ::wsd::caps::run_ngspice {dir name} {
-    variable timeout_s
-    set log [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec timeout $timeout_s ngspice -b $name.sp > $log 2>@1} msg]
-    cd $here
-    if {$rc} { fail "ngspice on $dir/$name.sp failed ($msg); see $log" }
-    set f [open $log r]; set text [read $f]; close $f
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|failed!|no such vector|singular} $line]} {
-            fail "ngspice on $dir/$name.sp reported: [string trim $line]; see $log"
-        }
-    }
-}
 
 # "name = value" lines of print; each of NAMES once, a finite number.
 proc ::wsd::caps::read_print {path names} {
@@ -246,7 +228,7 @@ proc ::wsd::caps::measure {cell pair caps nodes dir} {
         if {![dict exists $nodes $net]} { fail "no capacitor of the netlist has a terminal on the output $port" }
         set name ac_$net
         write_file [file join $dir $name.sp] [deck $cell $net $nodes $name.out]
-        run_ngspice $dir $name
+        ::wsd::sim::run_ngspice $dir $name
         set v [read_print [file join $dir $name.out] {cap cond}]
         set c [dict get $v cap]
         if {$c <= 0} { fail "$port: measured capacitance [format %.6g $c] F is not positive" }

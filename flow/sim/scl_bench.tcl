@@ -556,34 +556,16 @@ proc run_record {r} {
     return $out
 }
 
-# Runs ngspice on DIR/NAME.sp in DIR; fails on a non-zero exit, a timeout,
-# or any error line in the log.
+# ngspice through scl_lib.tcl's runner (::wsd::sim::run_ngspice and its
+# two halves); a failure ends the bench.
 proc run_ngspice {dir name} {
-    ngspice_exec $dir $name
-    log_errors $dir $name
+    if {[catch {::wsd::sim::run_ngspice $dir $name} msg]} { die $msg }
 }
-
 proc ngspice_exec {dir name} {
-    set log [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec timeout 300 ngspice -b $name.sp > $log 2>@1} msg]
-    cd $here
-    if {$rc} { die "ngspice on $dir/$name.sp failed ($msg); see $log" }
+    if {[catch {::wsd::sim::ngspice_exec $dir $name} msg]} { die $msg }
 }
-
 proc log_errors {dir name} {
-    set log [file join $dir $name.log]
-    set f [open $log r]; set text [read $f]; close $f
-    set bad {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|failed!|no such variable|singular|timestep too small} $line]} {
-            lappend bad [string trim $line]
-        }
-    }
-    if {[llength $bad]} {
-        die "ngspice on $dir/$name.sp reported: [join [lrange $bad 0 5] {; }]; see $log"
-    }
+    if {[catch {::wsd::sim::ngspice_log_errors $dir $name} msg]} { die $msg }
 }
 
 # The bench's measures (::wsd::sim::read_values); a bad file ends the bench.

@@ -92,6 +92,37 @@ proc ::wsd::sim::read_values {path names} {
     return $vals
 }
 
+# ngspice on DIR/NAME.sp, run in DIR, its output in DIR/NAME.log. Fails on
+# a non-zero exit or a hang (300 s: a guard, not a measure).
+proc ::wsd::sim::ngspice_exec {dir name} {
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec timeout 300 ngspice -b $name.sp > $log 2>@1} msg]
+    cd $here
+    if {$rc} { fail "ngspice on $dir/$name.sp failed ($msg); see $log" }
+}
+
+# Fails on an error line of DIR/NAME.log: ngspice reports some errors, a
+# missing vector or a singular matrix among them, with exit status 0.
+proc ::wsd::sim::ngspice_log_errors {dir name} {
+    set log [file join $dir $name.log]
+    set f [open $log r]; set text [read $f]; close $f
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|failed!|no such (variable|vector)|singular|timestep too small} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    if {[llength $bad]} { fail "ngspice on $dir/$name.sp reported: [join [lrange $bad 0 5] {; }]; see $log" }
+}
+
+# The benches' ngspice run: both of the above.
+proc ::wsd::sim::run_ngspice {dir name} {
+    ngspice_exec $dir $name
+    ngspice_log_errors $dir $name
+}
+
 proc ::wsd::sim::load_limits {} {
     set path [file join $::wsd::root config limits.tcl]
     if {![file readable $path]} { fail "limits file missing: $path" }

@@ -187,7 +187,7 @@ proc main {opts} {
 
     # Self-oscillation: no input.
     write_file [file join $dir osc.sp] [::wsd::sens::osc_deck $ctx $fmax $osc_init osc.txt]
-    ::wsd::sens::run_ngspice $dir osc
+    ::wsd::sim::run_ngspice $dir osc
     lassign [::wsd::sens::read_wave [file join $dir osc.txt]] ts vs
     set o [::wsd::sens::osc_measure $ts $vs $dc_diff]
     set orec {}
@@ -230,7 +230,7 @@ proc amp_simulate {ctx dc_diff f m tag a} {
     set dir [dict get $ctx dir]
     set name [format amp_%s_%02d $tag [incr ::run]]
     write_file [file join $dir $name.sp] [::wsd::sens::amplitude_deck $ctx $f $a [dict get $m init] $name.out]
-    ::wsd::sens::run_ngspice $dir $name
+    ::wsd::sim::run_ngspice $dir $name
     set n [llength [dict get [::wsd::sim::toggle_stimulus $f] sample_times]]
     set names {}
     for {set i 0} {$i < $n} {incr i} { lappend names s$i }

@@ -463,25 +463,3 @@ proc ::wsd::sens::osc_deck {ctx fmax init outfile} {
     append s "quit\n.endc\n.end\n"
     return $s
 }
-
-# ---------------------------------------------------------------- ngspice
-
-# Runs ngspice on DIR/NAME.sp in DIR; fails on a non-zero exit, a hang
-# (300 s: a guard, not a measure) or any error line in the log.
-proc ::wsd::sens::run_ngspice {dir name} {
-    set log [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec timeout 300 ngspice -b $name.sp > $log 2>@1} msg]
-    cd $here
-    if {$rc} { fail "ngspice on $dir/$name.sp failed ($msg); see $log" }
-    set f [open $log r]; set text [read $f]; close $f
-    set bad {}
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|failed!|no such variable|singular|timestep too small} $line]} {
-            lappend bad [string trim $line]
-        }
-    }
-    if {[llength $bad]} { fail "ngspice on $dir/$name.sp reported: [join [lrange $bad 0 5] {; }]; see $log" }
-}
-
