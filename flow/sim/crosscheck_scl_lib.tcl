@@ -1057,3 +1057,60 @@ proc ::wsd::xc::osc_compare {o m} {
     }
     return $out
 }
+
+# ---------------------------------------------------------------- a cross-check run's verdicts
+# The scripts crosscheck_scl.tcl and crosscheck_sensitivity.tcl import
+# these (namespace import ::wsd::xc::run::*) after setting `script` to
+# their name: one PASS/FAIL/INFO line per check, a closing count, and the
+# summary file crosscheck.tcl that states PASS only when something was
+# checked and nothing failed.
+namespace eval ::wsd::xc::run {
+    variable script crosscheck
+    variable checks 0
+    variable failed 0
+    namespace export report finish stop write_file run_ngspice
+}
+proc ::wsd::xc::run::report {status what detail} {
+    variable checks
+    variable failed
+    if {$status ne "INFO"} { incr checks }
+    if {$status eq "FAIL"} { incr failed }
+    puts "$status $what: $detail"
+}
+# Ends the run (a DIR of "" writes no summary).
+proc ::wsd::xc::run::finish {dir corner summary} {
+    variable script
+    variable checks
+    variable failed
+    set status [expr {$failed || !$checks ? "FAIL" : "PASS"}]
+    if {$dir ne ""} {
+        dict set summary status $status
+        dict set summary corner $corner
+        ::wsd::sim::write_results [file join $dir crosscheck.tcl] $summary
+    }
+    puts "$script: $corner: $checks checks, $failed failed"
+    exit [expr {$status eq "PASS" ? 0 : 1}]
+}
+proc ::wsd::xc::run::stop {dir corner what msg} {
+    report FAIL $what $msg
+    finish $dir $corner {}
+}
+proc ::wsd::xc::run::write_file {path text} {
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+# Runs ngspice on DIR/NAME.sp; a failure or an error line in the log stops
+# the run (the cross-check's own runner, apart from the benches').
+proc ::wsd::xc::run::run_ngspice {dir corner name} {
+    set log [file join $dir $name.log]
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec timeout 300 ngspice -b $name.sp > $log 2>@1} msg]
+    cd $here
+    if {$rc} { stop $dir $corner "ngspice $name" "ngspice on $dir/$name.sp failed ($msg); see $log" }
+    set f [open $log r]; set text [read $f]; close $f
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|failed!|singular|timestep too small} $line]} {
+            stop $dir $corner "ngspice $name" "ngspice on $dir/$name.sp reported '[string trim $line]'; see $log"
+        }
+    }
+}

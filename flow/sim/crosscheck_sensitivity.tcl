@@ -58,44 +58,9 @@ foreach k {cell netlist corner rundir results sim-results xc-results} {
     if {![dict exists $opts $k]} { usage "--$k is required" }
 }
 
-set ::checks 0
-set ::failed 0
-proc report {status what detail} {
-    if {$status ne "INFO"} { incr ::checks }
-    if {$status eq "FAIL"} { incr ::failed }
-    puts "$status $what: $detail"
-}
-# Ends the run: the summary states PASS only when something was checked
-# and nothing failed.
-proc finish {dir corner summary} {
-    set status [expr {$::failed || !$::checks ? "FAIL" : "PASS"}]
-    dict set summary status $status
-    dict set summary corner $corner
-    ::wsd::sim::write_results [file join $dir crosscheck.tcl] $summary
-    puts "crosscheck_sensitivity: $corner: $::checks checks, $::failed failed"
-    exit [expr {$status eq "PASS" ? 0 : 1}]
-}
-proc stop {dir corner what msg} {
-    report FAIL $what $msg
-    finish $dir $corner {}
-}
-proc write_file {path text} {
-    set f [open $path w]; puts -nonewline $f $text; close $f
-}
-proc run_ngspice {dir corner name} {
-    set log [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec timeout 300 ngspice -b $name.sp > $log 2>@1} msg]
-    cd $here
-    if {$rc} { stop $dir $corner "ngspice $name" "ngspice on $dir/$name.sp failed ($msg); see $log" }
-    set f [open $log r]; set text [read $f]; close $f
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|failed!|singular|timestep too small} $line]} {
-            stop $dir $corner "ngspice $name" "ngspice on $dir/$name.sp reported '[string trim $line]'; see $log"
-        }
-    }
-}
+# Verdict lines, the summary and ngspice runs (crosscheck_scl_lib.tcl).
+set ::wsd::xc::run::script crosscheck_sensitivity
+namespace import ::wsd::xc::run::*
 
 set cell [dict get $opts cell]
 set corner [dict get $opts corner]

@@ -288,8 +288,7 @@ proc ::wsd::caps::run {opts} {
             fail "netlist $netlist: no capacitor has a terminal on the output $port"
         }
     }
-    if {[auto_execok ngspice] eq ""} { fail "ngspice not found on PATH" }
-    if {[auto_execok timeout] eq ""} { fail "timeout (coreutils) not found on PATH" }
+    ::wsd::sim::ngspice_on_path
     write_file [file join $dir capnet.spice] $net_text
     # ngspice reads .spiceinit from its folder (CI's HOME is empty); the
     # network needs no kit model, so only the one-thread setting.

@@ -151,12 +151,7 @@ proc main {opts} {
     }
 
     # Tools: ngspice first, so a missing simulator is what the message names.
-    if {[auto_execok ngspice] eq ""} { die "ngspice not found on PATH" }
-    if {[auto_execok timeout] eq ""} { die "timeout (coreutils) not found on PATH" }
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2]} {
-        die "PDK_ROOT is unset or has no ihp-sg13g2 kit"
-    }
-    set ::env(PDK) ihp-sg13g2
+    if {[catch {::wsd::sim::ngspice_ready} msg]} { die $msg }
 
     # The corner's bias, before every other deck (they include vbias.inc);
     # its convergence is judged before the log's error lines, so that a

@@ -117,6 +117,23 @@ proc ::wsd::sim::ngspice_log_errors {dir name} {
     if {[llength $bad]} { fail "ngspice on $dir/$name.sp reported: [join [lrange $bad 0 5] {; }]; see $log" }
 }
 
+# What run_ngspice needs on PATH: ngspice and timeout.
+proc ::wsd::sim::ngspice_on_path {} {
+    if {[auto_execok ngspice] eq ""} { fail "ngspice not found on PATH" }
+    if {[auto_execok timeout] eq ""} { fail "timeout (coreutils) not found on PATH" }
+}
+
+# What the benches' runs on the kit's models need: the above and the kit
+# under PDK_ROOT; sets PDK to the project's kit (toolchain facts: the
+# machine's default is another kit).
+proc ::wsd::sim::ngspice_ready {} {
+    ngspice_on_path
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2]} {
+        fail "PDK_ROOT is unset or has no ihp-sg13g2 kit"
+    }
+    set ::env(PDK) ihp-sg13g2
+}
+
 # The benches' ngspice run: both of the above.
 proc ::wsd::sim::run_ngspice {dir name} {
     ngspice_exec $dir $name

@@ -149,12 +149,7 @@ proc main {opts} {
         puts "sensitivity_bench: decks written to $dir (--deck-only, nothing simulated)"
         return
     }
-    if {[auto_execok ngspice] eq ""} { fail_plain "ngspice not found on PATH" }
-    if {[auto_execok timeout] eq ""} { fail_plain "timeout (coreutils) not found on PATH" }
-    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2]} {
-        fail_plain "PDK_ROOT is unset or has no ihp-sg13g2 kit"
-    }
-    set ::env(PDK) ihp-sg13g2
+    if {[catch {::wsd::sim::ngspice_ready} msg]} { fail_plain $msg }
 
     set points {}
     set nodiv {}
