@@ -136,12 +136,7 @@ if {[catch {::wsd::xc::netlist_for_ngspice $text $cell [::wsd::cell::ports $cell
 }
 
 # ---- tools
-if {[auto_execok ngspice] eq ""} { stop $dir $corner "tools" "ngspice not found on PATH" }
-if {[auto_execok timeout] eq ""} { stop $dir $corner "tools" "timeout (coreutils) not found on PATH" }
-if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) ihp-sg13g2]]} {
-    stop $dir $corner "tools" "PDK_ROOT is unset or has no ihp-sg13g2 kit"
-}
-set ::env(PDK) ihp-sg13g2
+if {[catch {::wsd::sim::ngspice_ready} msg]} { stop $dir $corner "tools" $msg }
 
 # ---- benches
 write_file [file join $dir .spiceinit] [::wsd::sim::spiceinit flow/sim/crosscheck_scl.tcl]
