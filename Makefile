@@ -1,7 +1,9 @@
 # whetstone-div: build and sign off cells, one target per step.
-#   make            sign off every SCL cell at its default sizing (DRC, both
+#   make            sign off every cell at its default sizing (DRC, both
 #                   LVS, extraction + simulation, LEF, originality, picture)
-#                   and write each table, cells/<cell>/table.md
+#                   and write each table, cells/<cell>/table.md; then the
+#                   row library: the abutment array's DRC, the SITE LEF and
+#                   the area table beside the kit's cells
 #   make test       check the tools, run the tests (ends "N passed, N failed")
 #   make help       the targets and the known cells with their parameters
 # One cell at one sizing:  make <step> CELL=<cell> CELL_PARAMS='<key value ...>'
@@ -22,11 +24,12 @@ CELL_INFO := $(TCLSH) $(ROOT)/flow/cell/cell_info.tcl
 CELL      ?=
 CELL_PARAMS ?=
 SCL_CELLS := $(shell $(CELL_INFO) known scl)
+ROW_CELLS := $(sort $(shell $(CELL_INFO) known row_logic) $(shell $(CELL_INFO) known row_physical))
 
 # Steps of one cell; naming one of them checks CELL and CELL_PARAMS against
 # the cell's description (an unknown cell lists the known ones, a bad
 # parameter names the valid keys and ranges).
-CELL_STEPS := signoff layout schematic drc drc-abut lvs lvs-klayout lvs-netgen pex sim lef lef-update xor png caps sens
+CELL_STEPS := signoff layout schematic frame drc drc-abut lvs lvs-klayout lvs-netgen physical pex sim lef lef-update xor png caps sens
 ifneq ($(filter $(CELL_STEPS),$(MAKECMDGOALS)),)
 ifeq ($(CELL),)
 $(error name the cell: make $(filter $(CELL_STEPS),$(MAKECMDGOALS)) CELL=<cell>, known cells: $(shell $(CELL_INFO) known))
@@ -35,6 +38,8 @@ SIZING := $(shell $(CELL_INFO) sizing $(CELL) '$(CELL_PARAMS)' 2>&1 || echo FAIL
 ifneq ($(filter FAILED,$(SIZING)),)
 $(error $(filter-out FAILED,$(SIZING)))
 endif
+KIND := $(shell $(CELL_INFO) kind $(CELL))
+DEVICES := $(shell $(CELL_INFO) devices $(CELL))
 else
 SIZING := default
 endif
@@ -68,20 +73,32 @@ PEX      := $(BUILD)/extract/$(CELL)_pex.spice
 .DELETE_ON_ERROR:
 
 all:
-	@for c in $(SCL_CELLS); do echo "make: $$c"; done
-	$(MAKE) --no-print-directory $(addprefix signoff-,$(SCL_CELLS))
-	@echo "make: signed off $(SCL_CELLS); tables in cells/<cell>/table.md"
+	@for c in $(SCL_CELLS) $(ROW_CELLS); do echo "make: $$c"; done
+	$(MAKE) --no-print-directory $(addprefix signoff-,$(SCL_CELLS) $(ROW_CELLS))
+	$(MAKE) --no-print-directory row-library
+	@echo "make: signed off $(SCL_CELLS) $(ROW_CELLS); tables in cells/<cell>/table.md"
 signoff-%:
 	$(MAKE) --no-print-directory signoff CELL=$*
 
+ifneq ($(filter row_%,$(KIND)),)
+# A row cell (§3): DRC in its frame, both LVS on the frame (a cell without a
+# device gets the stated physical check instead), its simulation, LEF,
+# originality and picture; the abutment array is the row library's.
+signoff: drc $(if $(filter 0,$(DEVICES)),physical,lvs) sim lef xor png
+else
 signoff: drc drc-abut lvs sim lef xor png
+endif
 	@echo "make: $(CELL) ($(SIZING)) signed off; run folders in $(BUILD)"
 
 help:
-	@echo "make                  sign off every SCL cell ($(SCL_CELLS)) at its default sizing"
+	@echo "make                  sign off every cell at its default sizing, then the row library"
+	@echo "                      SCL: $(SCL_CELLS)"
+	@echo "                      rows: $(ROW_CELLS)"
+	@echo "make row-library      the row library: row-site (SITE LEF), row-abut (abutment array DRC), row-area"
 	@echo "make test             check the tools, then run the tests"
 	@echo "make <step> CELL=<cell> CELL_PARAMS='<key value ...>'   one step of one cell, steps:"
-	@echo "  signoff (all below), layout, schematic, drc, drc-abut, lvs (lvs-klayout, lvs-netgen),"
+	@echo "  signoff (all below), layout, schematic, frame (row cells), drc, drc-abut (SCL), lvs (lvs-klayout,"
+	@echo "  lvs-netgen), physical (row cells without a device),"
 	@echo "  pex, sim, lef, lef-update (write the regenerated LEF over the committed one), xor, png,"
 	@echo "  sens (dividers: input sensitivity and self-oscillation, part of sim)"
 	@echo "Run folders: build/<cell>/<sizing>/<step>/; known cells and their parameters:"
@@ -97,10 +114,12 @@ $(MAG): $(SOURCES) $(DRAW_FLOW) | tools
 	cd $(BUILD)/layout && WSD_ROOT=$(ROOT) WSD_CELL=$(CELL) WSD_PARAMS='$(CELL_PARAMS)' \
 	    $(MAGIC) $(ROOT)/flow/magic/draw_cell.tcl > draw.log 2>&1 || { tail -5 draw.log; exit 1; }
 	@test -s $@ || { grep -h 'draw_cell:' $(BUILD)/layout/draw.log; echo "layout: Magic wrote no $(CELL).mag (see $(BUILD)/layout/draw.log)"; exit 1; }
-$(GDS): $(MAG) $(ROOT)/flow/magic/write_gds.tcl $(ROOT)/flow/klayout/add_extblock.py
+# Row cells get DigiBnd over their frame instead (they hold no rppd).
+GDS_FINISH := $(if $(filter row_%,$(KIND)),add_digibnd.py,add_extblock.py)
+$(GDS): $(MAG) $(ROOT)/flow/magic/write_gds.tcl $(ROOT)/flow/klayout/$(GDS_FINISH)
 	cd $(BUILD)/layout && WSD_CELL=$(CELL) $(MAGIC) $(ROOT)/flow/magic/write_gds.tcl > gds.log 2>&1
 	@test -s $(BUILD)/layout/$(CELL)_magic.gds || { echo "layout: Magic wrote no GDS"; exit 1; }
-	$(PYTHON_EXE) $(ROOT)/flow/klayout/add_extblock.py $(BUILD)/layout/$(CELL)_magic.gds $@
+	$(PYTHON_EXE) $(ROOT)/flow/klayout/$(GDS_FINISH) $(BUILD)/layout/$(CELL)_magic.gds $@ $(if $(filter row_%,$(KIND)),$(CELL))
 
 # ---- schematic: written from the description's device list, never the layout ----
 schematic: $(CDL)
@@ -108,10 +127,53 @@ $(CDL): $(DESCRIPTIONS) $(DESCRIBE) $(ROOT)/flow/cell/write_cdl.tcl
 	mkdir -p $(dir $@)
 	$(TCLSH) $(ROOT)/flow/cell/write_cdl.tcl $(CELL) '$(CELL_PARAMS)' > $@
 
+# ---- the frame of a row cell: wsd_tap | CELL | wsd_tap, flat (§3, §8.1) ----
+# A tapless row cell is legal only between taps: DRC, both LVS and the
+# extractions read this one GDS. The tap is checked alone. Its layout is
+# made by a sub-make under a lock, since frames of several cells may ask
+# for it at once (make -j).
+TAP_CELL  := wsd_tap
+TAP_GDS   := $(ROOT)/build/$(TAP_CELL)/default/layout/$(TAP_CELL).gds
+FRAME     := $(BUILD)/frame/$(CELL)_frame.gds
+FRAME_CDL := $(BUILD)/frame/$(CELL)_frame.cdl
+.PHONY: FORCE
+FORCE:
+# Another cell's GDS comes from a sub-make, under a lock per cell: the
+# frames of several cells ask for the tap at once under make -j.
+ROW_GDS := $(foreach c,$(ROW_CELLS),$(ROOT)/build/$(c)/default/layout/$(c).gds)
+ifeq ($(CELL),)
+OTHER_GDS := $(ROW_GDS)
+else ifneq ($(CELL),$(TAP_CELL))
+OTHER_GDS := $(TAP_GDS)
+endif
+$(OTHER_GDS): FORCE
+	+@mkdir -p $(ROOT)/build && flock $(ROOT)/build/.$(notdir $@).lock \
+	    $(MAKE) --no-print-directory layout CELL=$(basename $(notdir $@)) >/dev/null
+frame: $(FRAME) $(FRAME_CDL)
+$(FRAME): $(GDS) $(TAP_GDS) $(ROOT)/flow/klayout/row_frame.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) $(ROOT)/flow/klayout/row_frame.py $@ $(CELL)_frame $(TAP_GDS):$(TAP_CELL) $(GDS):$(CELL) $(TAP_GDS):$(TAP_CELL)
+$(FRAME_CDL): $(CDL) $(ROOT)/flow/row/frame_cdl.tcl $(DESCRIBE)
+	mkdir -p $(dir $@)
+	$(TCLSH) $(ROOT)/flow/row/frame_cdl.tcl $(CELL) $(CDL) > $@
+
+# What DRC, LVS and extraction read: the cell's GDS, or for a tapless row
+# cell its frame.
+ifneq ($(filter row_%,$(KIND)),)
+ifneq ($(CELL),$(TAP_CELL))
+CHECK_GDS := $(FRAME)
+CHECK_TOP := $(CELL)_frame
+CHECK_CDL := $(FRAME_CDL)
+endif
+endif
+CHECK_GDS ?= $(GDS)
+CHECK_TOP ?= $(CELL)
+CHECK_CDL ?= $(CDL)
+
 # ---- DRC (§8.1): the kit's run_drc.py, full deck, counted from its report ----
 drc: $(BUILD)/drc/verdict
-$(BUILD)/drc/verdict: $(GDS) $(wildcard $(ROOT)/flow/drc/*)
-	bash $(ROOT)/flow/drc/drc.sh $(GDS) $(CELL) $(BUILD)/drc
+$(BUILD)/drc/verdict: $(CHECK_GDS) $(wildcard $(ROOT)/flow/drc/*)
+	bash $(ROOT)/flow/drc/drc.sh $(CHECK_GDS) $(CHECK_TOP) $(BUILD)/drc
 	echo PASS > $@
 
 # An abutment array of the cell (2 x 2, upper row mirrored), its size from
@@ -126,21 +188,68 @@ $(BUILD)/abut/verdict: $(GDS) $(LEF) $(ROOT)/flow/klayout/abut_array.py $(wildca
 # ---- LVS (§8.2): KLayout deck on the DRC'd GDS; netgen on Magic's extraction ----
 lvs: lvs-klayout lvs-netgen
 lvs-klayout: $(BUILD)/lvs_klayout/verdict
-$(BUILD)/lvs_klayout/verdict: $(GDS) $(CDL) $(ROOT)/flow/lvs/klayout_lvs.sh $(ROOT)/flow/lvs/check_klayout_lvs.py
-	bash $(ROOT)/flow/lvs/klayout_lvs.sh $(GDS) $(CDL) $(CELL) $(BUILD)/lvs_klayout
+$(BUILD)/lvs_klayout/verdict: $(CHECK_GDS) $(CHECK_CDL) $(ROOT)/flow/lvs/klayout_lvs.sh $(ROOT)/flow/lvs/check_klayout_lvs.py
+	bash $(ROOT)/flow/lvs/klayout_lvs.sh $(CHECK_GDS) $(CHECK_CDL) $(CHECK_TOP) $(BUILD)/lvs_klayout
 	echo PASS > $@
 lvs-netgen: $(BUILD)/lvs_netgen/verdict
-$(BUILD)/lvs_netgen/verdict: $(BUILD)/extract/$(CELL)_lvs.spice $(CDL) $(wildcard $(ROOT)/flow/lvs/*netgen*)
-	bash $(ROOT)/flow/lvs/netgen_lvs.sh $< $(CDL) $(CELL) $(BUILD)/lvs_netgen
+$(BUILD)/lvs_netgen/verdict: $(BUILD)/extract/$(CELL)_lvs.spice $(CHECK_CDL) $(wildcard $(ROOT)/flow/lvs/*netgen*)
+	bash $(ROOT)/flow/lvs/netgen_lvs.sh $< $(CHECK_CDL) $(CHECK_TOP) $(BUILD)/lvs_netgen
 	echo PASS > $@
 
+ifneq ($(filter row_%,$(KIND)),)
+# A row cell is extracted from its frame's GDS, the one DRC and the KLayout
+# deck read (Magic reads it back; the ports get the description's order).
+$(BUILD)/extract/$(CELL)_%.spice: $(CHECK_GDS) $(ROOT)/flow/magic/extract_gds.tcl $(DESCRIBE)
+	rm -rf $(BUILD)/extract/$* && mkdir -p $(BUILD)/extract/$*
+	cd $(BUILD)/extract/$* && WSD_GDS=$(CHECK_GDS) WSD_TOP=$(CHECK_TOP) WSD_PORTS='$(shell $(CELL_INFO) ports $(CELL))' \
+	    WSD_EXTRACT=$* $(MAGIC) $(ROOT)/flow/magic/extract_gds.tcl > extract.log 2>&1
+	@test -s $(BUILD)/extract/$*/$(CHECK_TOP)_$*.spice || { echo "extract: Magic wrote no $(CHECK_TOP)_$*.spice"; exit 1; }
+	cp $(BUILD)/extract/$*/$(CHECK_TOP)_$*.spice $@
+else
 $(BUILD)/extract/$(CELL)_%.spice: $(MAG) $(ROOT)/flow/magic/extract.tcl
 	rm -rf $(BUILD)/extract/$* && mkdir -p $(BUILD)/extract/$*
 	cp $(BUILD)/layout/*.mag $(BUILD)/extract/$*/
 	cd $(BUILD)/extract/$* && WSD_CELL=$(CELL) WSD_EXTRACT=$* $(MAGIC) $(ROOT)/flow/magic/extract.tcl > extract.log 2>&1
 	@test -s $(BUILD)/extract/$*/$(CELL)_$*.spice || { echo "extract: Magic wrote no $(CELL)_$*.spice"; exit 1; }
 	cp $(BUILD)/extract/$*/$(CELL)_$*.spice $@
+endif
 
+# ---- a row cell without a device (tap, fill): the stated physical check
+# instead of LVS (no shape on a device layer but the tap's ties, both rails
+# continuous edge to edge, each pin on its rail): flow/row/check_physical.py.
+physical: $(BUILD)/physical/verdict
+$(BUILD)/physical/verdict: $(GDS) $(ROOT)/flow/row/check_physical.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) $(ROOT)/flow/row/check_physical.py $(GDS) $(CELL) > $(BUILD)/physical/report.txt || { cat $(BUILD)/physical/report.txt; exit 1; }
+	cat $(BUILD)/physical/report.txt
+	echo PASS > $@
+
+ifneq ($(filter row_%,$(KIND)),)
+# ---- row cells: extraction with parasitics and simulation (§8.3) ----
+# flow/sim/row_bench.tcl on the frame's extraction with parasitics at each
+# corner of row_sim_corners (config/limits.tcl): a logic cell against its
+# Verilog model over every input combination, sample by sample;
+# wsd_tspc_div2 divides by 2 at 2 GHz and its maximum toggle rate; tie
+# cells their output level, decaps no DC path and their capacitance. A
+# cell without a device has no bench: its table holds its area only.
+pex: $(PEX)
+ROW_CORNERS := $(shell echo 'source $(ROOT)/config/limits.tcl; puts [dict get $$::wsd::limits row_sim_corners]' | $(TCLSH))
+ROW_SIM_FLOW := $(addprefix $(ROOT)/flow/sim/,row_bench.tcl row_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+ifneq ($(DEVICES),0)
+ROW_SIM_RESULTS := $(foreach c,$(ROW_CORNERS),$(BUILD)/sim/$(c)/results.tcl)
+endif
+$(BUILD)/sim/%/results.tcl: $(PEX) $(ROW_SIM_FLOW) $(CELL_DIR)/cell.tcl $(CELL_DIR)/$(CELL).v
+	rm -rf $(BUILD)/sim/$* && mkdir -p $(BUILD)/sim/$*
+	$(TCLSH) $(ROOT)/flow/sim/row_bench.tcl --cell $(CELL) --netlist $(PEX) --subckt $(CHECK_TOP) --corner $* --rundir $(BUILD)/sim/$*
+$(BUILD)/sim/table.md: $(ROW_SIM_RESULTS) $(CELL_DIR)/$(CELL).lef $(addprefix $(ROOT)/flow/sim/,write_row_table.tcl row_lib.tcl)
+	mkdir -p $(dir $@)
+	$(TCLSH) $(ROOT)/flow/sim/write_row_table.tcl --cell $(CELL) --lef $(CELL_DIR)/$(CELL).lef $(ROW_SIM_RESULTS) \
+	    --command "make sim CELL=$(CELL)" > $@.tmp && mv $@.tmp $@
+sim: $(BUILD)/sim/table.md
+	$(TCLSH) $(ROOT)/flow/sim/install_table.tcl $< $(CELL_DIR)/table.md
+caps sens:
+	@echo "$@: $(CELL) is a row cell; the $@ step is the SCL cells' (§4)"; exit 1
+else
 # ---- input sensitivity and self-oscillation of dividers (§4, version 2) ----
 # A cell whose stimulus has a `sensitivity` line (flow/sim/sensitivity_info.tcl)
 # gets, per corner after that corner's toggle rate, the bench (sens/<corner>/)
@@ -229,6 +338,8 @@ $(BUILD)/caps/verdict: $(PEX) $(CAPS_FLOW) $(DESCRIPTIONS) | $(BUILD)/caps
 	    --results $(BUILD)/caps/results.tcl --out $(BUILD)/caps/check.tcl && exit $$gate
 	echo PASS > $@
 
+endif
+
 # ---- LEF (§8.5): regenerated from the layout, equal to the committed one ----
 lef: $(BUILD)/lef/verdict
 $(BUILD)/lef/verdict: $(LEF) $(CELL_DIR)/$(CELL).lef $(GDS) $(wildcard $(ROOT)/flow/lef/*)
@@ -258,6 +369,38 @@ png: $(BUILD)/png/$(CELL).png
 $(BUILD)/png/$(CELL).png: $(GDS) $(ROOT)/flow/klayout/layout_png.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) $(ROOT)/flow/klayout/layout_png.py $(GDS) $(CELL) $@
+
+# ---- the row library (§3): SITE LEF, abutment array, area beside the kit ----
+# Run by `make` after every cell's sign-off; each also alone.
+ROWLIB := $(ROOT)/build/rows
+.PHONY: row-library row-site row-abut row-area
+row-library: row-site row-abut row-area
+# The SITE LEF written from the row template equals the committed one.
+row-site: $(ROWLIB)/site/verdict
+$(ROWLIB)/site/verdict: $(ROOT)/lib/wsd_site.lef $(ROOT)/flow/row/write_site_lef.tcl $(ROOT)/config/row_template.tcl $(ROOT)/flow/magic/rules.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) $(ROOT)/flow/row/write_site_lef.tcl > $(ROWLIB)/site/wsd_site.lef
+	cmp $(ROWLIB)/site/wsd_site.lef $(ROOT)/lib/wsd_site.lef || { echo "row-site: FAIL: lib/wsd_site.lef differs from the row template's (flow/row/write_site_lef.tcl)"; exit 1; }
+	echo "row-site: PASS: lib/wsd_site.lef equals the row template's SITE"
+	echo PASS > $@
+# Every ordered pair of row cells side by side between two taps, each row
+# of pairs flipped against the one below and sharing its rail; the kit's DRC.
+row-abut: $(ROWLIB)/abut/verdict
+$(ROWLIB)/abut/verdict: $(ROW_GDS) $(ROOT)/flow/klayout/row_abut_array.py $(wildcard $(ROOT)/flow/drc/*)
+	rm -rf $(ROWLIB)/abut && mkdir -p $(ROWLIB)/abut
+	$(PYTHON_EXE) $(ROOT)/flow/klayout/row_abut_array.py $(ROWLIB)/abut/wsd_rows_abut.gds wsd_rows_abut $(TAP_CELL) \
+	    $(foreach c,$(ROW_CELLS),$(ROOT)/build/$(c)/default/layout/$(c).gds:$(c))
+	bash $(ROOT)/flow/drc/drc.sh $(ROWLIB)/abut/wsd_rows_abut.gds wsd_rows_abut $(ROWLIB)/abut/drc
+	echo PASS > $@
+# Each row cell's area and width in sites beside the kit's cell of the same
+# function and drive, from the LEFs (lib/area.md, installed when a figure
+# changes).
+ROW_LEFS := $(foreach c,$(ROW_CELLS),$(ROOT)/cells/$(c)/$(c).lef)
+row-area: $(ROWLIB)/area/area.md
+$(ROWLIB)/area/area.md: $(ROW_LEFS) $(ROOT)/flow/row/area_table.tcl $(ROOT)/flow/row/kit_equivalents.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) $(ROOT)/flow/row/area_table.tcl --command "make row-area" $(ROW_LEFS) > $@.tmp && mv $@.tmp $@
+	$(TCLSH) $(ROOT)/flow/sim/install_table.tcl $@ $(ROOT)/lib/area.md
 
 test: tools
 	$(TCLSH) $(ROOT)/tests/all.tcl

@@ -27,6 +27,8 @@ set ::wsd::limits [dict create \
     scl_toggle_clock_source {whetstone-div specification, §4 (version 2: the clock is a sine; a latch's rate is that of two copies wired as a divide-by-2)} \
     scl_table_corners {typ_1p20V_25C slow_1p08V_125C} \
     scl_table_corners_source {whetstone-div specification, §4 (table at typ and slow) and §8.3} \
+    row_sim_corners {typ_1p20V_25C slow_1p08V_125C} \
+    row_sim_corners_source {whetstone-div specification, §8.3 (extraction matches the Verilog model at typ and slow)} \
     row_height_um 3.36 \
     row_site_width_um 0.48 \
     row_source {whetstone-div specification, §3 (rows 3.36 um high, SITE wsd_site 0.48 x 3.36 um)} \

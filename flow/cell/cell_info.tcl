@@ -11,13 +11,14 @@
 #   tclsh flow/cell/cell_info.tcl models CELL      Verilog model files of the cell
 #   tclsh flow/cell/cell_info.tcl ports CELL       ports in order
 #   tclsh flow/cell/cell_info.tcl kind CELL
+#   tclsh flow/cell/cell_info.tcl devices CELL     how many devices its schematic holds
 #   tclsh flow/cell/cell_info.tcl help             cells with their kind and parameters
 # Exit 1 with a message on stderr on an unknown cell or a bad parameter.
 
 source [file join [file dirname [file normalize [info script]]] describe.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh flow/cell/cell_info.tcl known|sizing|params|sources|models|ports|kind|help ..."
+    puts stderr "usage: tclsh flow/cell/cell_info.tcl known|sizing|params|sources|models|ports|kind|devices|help ..."
     exit 2
 }
 
@@ -52,6 +53,10 @@ set rc [catch {
         }
         ports { join [::wsd::cell::ports [lindex $rest 0]] " " }
         kind { ::wsd::cell::kind [lindex $rest 0] }
+        devices {
+            set cell [lindex $rest 0]
+            llength [::wsd::cell::flat_devices $cell [::wsd::cell::params $cell {}]]
+        }
         help {
             set out {}
             foreach c [::wsd::cell::known] {

@@ -181,7 +181,10 @@ proc ::wsd::cell::check {d} {
         }
     }
     set reading $saved
-    if {![llength [dict get $d devices]] && ![llength [dict get $d instances]]} { fail "$name: no device or instance" }
+    # Only a row cell of kind row_physical (tap, fill) may hold no device.
+    if {![llength [dict get $d devices]] && ![llength [dict get $d instances]] && [dict get $d kind] ne "row_physical"} {
+        fail "$name: no device or instance"
+    }
 }
 
 # ---- reading a cell

@@ -8,6 +8,7 @@ set cell $::env(WSD_CELL)
 source $root/flow/cell/describe.tcl
 source $root/flow/magic/rules.tcl
 source $root/flow/magic/paint.tcl
+source $root/flow/magic/row.tcl
 set over [expr {[info exists ::env(WSD_PARAMS)] ? $::env(WSD_PARAMS) : {}}]
 if {[catch {
     set params [::wsd::cell::params $cell $over]

@@ -1,0 +1,16 @@
+# wsd_inv_1: inverter, drive 1 (whetstone-div specification, §3). The
+# devices below are the cell's schematic, written by hand; the CDL is
+# written from them (flow/cell/write_cdl.tcl), never from the layout.
+
+kind row_logic
+behaviour {
+    Y = not A.
+}
+
+port A   input  signal
+port Y   output signal
+port VDD inout  power
+port VSS inout  ground
+
+device MMN sg13_lv_nmos {Y A VSS VSS} {W 0.74 L 0.13 ng 1}
+device MMP sg13_lv_pmos {Y A VDD VDD} {W 1.12 L 0.13 ng 1}

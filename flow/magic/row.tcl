@@ -1,0 +1,165 @@
+# Row-drawing procs for the dense row cells (whetstone-div specification,
+# §3), on top of flow/magic/paint.tcl. Every height, band and edge margin is
+# the row template's (config/row_template.tcl); a generator states only its
+# own x positions and device widths. Sourced inside Magic after paint.tcl.
+#
+# A cell's frame: x = 0 .. width (whole sites), y = 0 (VSS rail centre) ..
+# height (VDD rail centre). NMOS fingers stand in the band nmos_bottom ..
+# nmos_top, PMOS fingers in pmos_bottom .. pmos_top; gate contacts sit on
+# the gate track (gate_y). Metal1 pins hold a Via1 landing centred on a
+# Metal1 track (y) and a Metal2 track (x, the site centres).
+
+source [file join $::wsd::root config row_template.tcl]
+
+namespace eval ::wsd::rowdraw {
+    namespace export *
+    namespace import ::wsd::paint::*
+}
+
+proc ::wsd::rowdraw::v {name} { return [::wsd::row::value $name] }
+
+# The rectangle (x0,y0)-(x1,y1) in um as Magic's internal units (via the
+# box, so the kit's scale is never assumed).
+proc ::wsd::rowdraw::internal {x0 y0 x1 y1} {
+    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    set saved [units]
+    units internal
+    set v [box values]
+    units {*}$saved
+    return $v
+}
+
+# The frame of a row cell SITES sites wide: both rails (VSS at y = 0, VDD at
+# y = height, each half inside the cell) with their pins, the NWell over
+# the PMOS half, the pSD band over it (PSD "band", edge to edge; "stubs"
+# for the tap: only the band's pSD.a-wide stubs at both edges) and the LEF
+# properties (CORE, SITE, symmetry, size). Returns the width in um.
+proc ::wsd::rowdraw::frame {sites {psd band}} {
+    if {$sites != int($sites) || $sites < 1} { error "frame: $sites is not a whole number of sites" }
+    set w [expr {$sites * [v site_width]}]
+    set h [v height]
+    set r [expr {[v rail_width] / 2.0}]
+    rect m1 0 [expr {-$r}] $w $r
+    rect m1 0 [expr {$h - $r}] $w [expr {$h + $r}]
+    pin VSS m1 0 [expr {-$r}] $w $r
+    pin VDD m1 0 [expr {$h - $r}] $w [expr {$h + $r}]
+    rect nwell 0 [v nwell_bottom] $w [v nwell_top]
+    # The kit's GDS output makes pSD from mask hints too: one band edge to
+    # edge, so abutting cells' bands join without a notch. Magic keeps no
+    # MASKHINTS_ property in a saved .mag, so the hints are stored as
+    # wsd_maskhints_PSD and flow/magic/write_gds.tcl sets them at writing.
+    switch -- $psd {
+        band { property wsd_maskhints_PSD [internal 0 [v psd_bottom] $w [v psd_top]] }
+        stubs {
+            set s [v tap_psd_stub]
+            property wsd_maskhints_PSD [concat [internal 0 [v psd_bottom] $s [v psd_top]] \
+                [internal [expr {$w - $s}] [v psd_bottom] $w [v psd_top]]]
+        }
+        default { error "frame: pSD '$psd' is not band or stubs" }
+    }
+    property FIXED_BBOX "0 0 [snap $w] [snap $h]" ;# in um, the units the generators draw in
+    property LEFclass CORE
+    property LEFsite wsd_site
+    property LEFsymmetry "X Y"
+    return $w
+}
+
+# An NMOS or PMOS diffusion strip from x0 to x1 with finger width W, its
+# top (NMOS) or bottom (PMOS) on the band edge next to the gate track.
+# Returns {y0 y1}.
+proc ::wsd::rowdraw::diffusion {type x0 x1 w} {
+    if {$type eq "n"} {
+        if {$w > [v nmos_w_max] + 1e-9} { error "NMOS finger $w um is wider than the band ([v nmos_w_max])" }
+        set y1 [v nmos_top]; set y0 [expr {$y1 - $w}]
+        rect ndiff $x0 $y0 $x1 $y1
+    } else {
+        if {$w > [v pmos_w_max] + 1e-9} { error "PMOS finger $w um is wider than the band ([v pmos_w_max])" }
+        set y0 [v pmos_bottom]; set y1 [expr {$y0 + $w}]
+        rect pdiff $x0 $y0 $x1 $y1
+    }
+    return [list $y0 $y1]
+}
+
+# A vertical gate of length L at x (left edge) from y0 to y1 (the ends
+# extend past the diffusion by Gat.c).
+proc ::wsd::rowdraw::gate {x y0 y1 {l 0.13}} {
+    rect poly $x [expr {$y0 - $::wsd::rule::gat_endcap}] [expr {$x + $l}] [expr {$y1 + $::wsd::rule::gat_endcap}]
+}
+
+# A contact column of TYPE (ndc, pdc, psc, nsc) centred on cx from y0 to y1
+# (the cut region; enclosure is the caller's), under a Metal1 strip with
+# endcaps. Returns the Metal1 {x0 y0 x1 y1}.
+proc ::wsd::rowdraw::contacts {type cx y0 y1} {
+    set c $::wsd::rule::cont
+    rect $type [expr {$cx - $c/2.0}] $y0 [expr {$cx + $c/2.0}] $y1
+    set e $::wsd::rule::m1_endcap
+    set m [list [expr {$cx - $c/2.0}] [expr {$y0 - $e}] [expr {$cx + $c/2.0}] [expr {$y1 + $e}]]
+    rect m1 {*}$m
+    return $m
+}
+
+# The contact column of a source/drain region of a diffusion strip from y0
+# to y1: the cuts keep Cnt.c (inside DigiBnd) from the strip's ends.
+proc ::wsd::rowdraw::sd_contacts {type cx y0 y1} {
+    set e $::wsd::rule::act_enc_cont
+    return [contacts [dict get {n ndc p pdc} $type] $cx [expr {$y0 + $e}] [expr {$y1 - $e}]]
+}
+
+# Metal1 from (x0..x1) at y up or down to the VSS (0) or VDD (height) rail.
+proc ::wsd::rowdraw::to_rail {rail x0 x1 y} {
+    if {$rail eq "VSS"} { rect m1 $x0 0 $x1 $y } else { rect m1 $x0 $y $x1 [v height] }
+}
+
+# A gate contact centred on (cx, cy): GatPoly pad, the cut, and Metal1
+# with its endcaps along x. Returns the Metal1 {x0 y0 x1 y1}.
+proc ::wsd::rowdraw::gate_contact {cx cy} {
+    set c $::wsd::rule::cont
+    set pad [v gate_pad]
+    crect poly $cx $cy $pad $pad
+    crect pc $cx $cy $c $c
+    set e $::wsd::rule::m1_endcap
+    set m [list [expr {$cx - $c/2.0 - $e}] [expr {$cy - $c/2.0}] [expr {$cx + $c/2.0 + $e}] [expr {$cy + $c/2.0}]]
+    rect m1 {*}$m
+    return $m
+}
+
+# The Metal1 of a Via1 landing centred on (cx, cy) (the tech LEF's Via1_XX
+# Metal1, endcaps along x). Returns {x0 y0 x1 y1}.
+proc ::wsd::rowdraw::landing {cx cy} {
+    set w [v via1_landing_w]; set h [v via1_landing_h]
+    set m [list [expr {$cx - $w/2.0}] [expr {$cy - $h/2.0}] [expr {$cx + $w/2.0}] [expr {$cy + $h/2.0}]]
+    rect m1 {*}$m
+    return $m
+}
+
+# A signal pin NAME at a Via1 landing on Metal2 track x = site centre of
+# site I and Metal1 track K (y = K x track_pitch). The label covers the
+# landing; the caller joins the landing to the net's Metal1.
+proc ::wsd::rowdraw::signal_pin {name site k} {
+    set x [expr {([v site_width]) * ($site + 0.5)}]
+    set y [expr {$k * [v track_pitch]}]
+    if {$k < 1 || $k >= [v tracks]} { error "pin $name: track $k is a rail or outside the row" }
+    set m [landing $x $y]
+    pin $name m1 {*}$m
+    return $m
+}
+
+# The bounding box of two Metal1 rectangles, painted (a join on one layer).
+proc ::wsd::rowdraw::join_m1 {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    rect m1 [expr {min($ax0,$bx0)}] [expr {min($ay0,$by0)}] [expr {max($ax1,$bx1)}] [expr {max($ay1,$by1)}]
+}
+
+# RECT {x0 y0 x1 y1} of Metal1 grown up or down (DIR) until it holds the
+# minimum Metal1 area (M1.d), painted. Returns the grown rectangle.
+proc ::wsd::rowdraw::grow_m1 {r dir} {
+    lassign $r x0 y0 x1 y1
+    set need [expr {$::wsd::rule::m1_area / ($x1 - $x0)}]
+    if {$y1 - $y0 < $need} {
+        set grow [expr {ceil(($need - ($y1 - $y0)) / $::wsd::rule::grid - 1e-6) * $::wsd::rule::grid}]
+        if {$dir eq "up"} { set y1 [expr {$y1 + $grow}] } else { set y0 [expr {$y0 - $grow}] }
+    }
+    rect m1 $x0 $y0 $x1 $y1
+    return [list $x0 $y0 $x1 $y1]
+}
