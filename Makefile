@@ -56,7 +56,7 @@ SIM_CORNERS := $(shell echo 'source $(ROOT)/config/limits.tcl; puts [dict get $$
 DESCRIBE   := $(ROOT)/flow/cell/describe.tcl
 SOURCES     = $(if $(CELL),$(shell $(CELL_INFO) sources $(CELL)))
 DESCRIPTIONS = $(filter %/cell.tcl,$(SOURCES))
-DRAW_FLOW  := $(DESCRIBE) $(addprefix $(ROOT)/flow/magic/,draw_cell.tcl paint.tcl rules.tcl)
+DRAW_FLOW  := $(DESCRIBE) $(addprefix $(ROOT)/flow/magic/,draw_cell.tcl paint.tcl rules.tcl row.tcl) $(ROOT)/config/row_template.tcl
 # Each simulation step on the scripts it runs (and what they source).
 SIM_FLOW   := $(addprefix $(ROOT)/flow/sim/,scl_bench.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
 XC_FLOW    := $(addprefix $(ROOT)/flow/sim/,crosscheck_scl.tcl crosscheck_scl_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
@@ -132,7 +132,7 @@ $(CDL): $(DESCRIPTIONS) $(DESCRIBE) $(ROOT)/flow/cell/write_cdl.tcl
 # extractions read this one GDS. The tap is checked alone. Its layout is
 # made by a sub-make under a lock, since frames of several cells may ask
 # for it at once (make -j).
-TAP_CELL  := wsd_tap
+TAP_CELL  := $(shell echo 'source $(ROOT)/config/row_template.tcl; puts $$::wsd::row::tap_cell' | $(TCLSH))
 TAP_GDS   := $(ROOT)/build/$(TAP_CELL)/default/layout/$(TAP_CELL).gds
 FRAME     := $(BUILD)/frame/$(CELL)_frame.gds
 FRAME_CDL := $(BUILD)/frame/$(CELL)_frame.cdl
@@ -218,9 +218,9 @@ endif
 # instead of LVS (no shape on a device layer but the tap's ties, both rails
 # continuous edge to edge, each pin on its rail): flow/row/check_physical.py.
 physical: $(BUILD)/physical/verdict
-$(BUILD)/physical/verdict: $(GDS) $(ROOT)/flow/row/check_physical.py
+$(BUILD)/physical/verdict: $(GDS) $(ROOT)/flow/row/check_physical.py $(ROOT)/config/row_template.tcl $(ROOT)/flow/magic/rules.tcl $(DESCRIPTIONS) $(DESCRIBE)
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) $(ROOT)/flow/row/check_physical.py $(GDS) $(CELL) > $(BUILD)/physical/report.txt || { cat $(BUILD)/physical/report.txt; exit 1; }
+	TCLSH=$(TCLSH) $(PYTHON_EXE) $(ROOT)/flow/row/check_physical.py $(GDS) $(CELL) > $(BUILD)/physical/report.txt || { cat $(BUILD)/physical/report.txt; exit 1; }
 	cat $(BUILD)/physical/report.txt
 	echo PASS > $@
 

@@ -16,6 +16,8 @@
 #   ::wsd::row::names             every name, in the order derived
 #   ::wsd::row::m1_tracks         y of the signal tracks (the rails are 0 and height)
 #   ::wsd::row::m2_tracks WIDTH   x of the Metal2 tracks over a cell of WIDTH
+#   $::wsd::row::tap_cell         the row's tie cell
+#   $::wsd::row::site_name        the SITE's name
 # Needs nothing but Tcl 8.6 (sourced by tclsh and by Magic).
 
 namespace eval ::wsd {}
@@ -29,6 +31,11 @@ if {![namespace exists ::wsd::rule]} {
 namespace eval ::wsd::row {
     variable values [dict create]
     variable why [dict create]
+    # The row's tie cell: every other row cell is tapless, checked between
+    # two of these and placed at most tap_pitch_max apart (§3).
+    variable tap_cell wsd_tap
+    # The SITE's name (§3), in every row cell's LEF and lib/wsd_site.lef.
+    variable site_name wsd_site
     # From the kit's tech LEF (tests/row_template.test compares them with it).
     variable techlef {
         m1_pitch   {0.42 "LAYER Metal1 PITCH (horizontal)"}

@@ -316,8 +316,10 @@ test describe-no-cell-in-flow {no flow script, the Makefile or the CI names a ce
         set t [exec cat $f]
         foreach cell [::wsd::cell::known] {
             if {[string first $cell $t] >= 0} { lappend hits "[file tail $f]: $cell" }
-            set ports [join [::wsd::cell::ports $cell] " "]
-            if {[string first $ports $t] >= 0} { lappend hits "[file tail $f]: ports of $cell" }
+            # A list of supply ports only (a tap's or a fill's VDD VSS) is no cell's own.
+            set ports [::wsd::cell::ports $cell]
+            if {[llength [concat [::wsd::cell::ports_of_use $cell signal] [::wsd::cell::ports_of_use $cell analog]]]
+                    && [string first [join $ports " "] $t] >= 0} { lappend hits "[file tail $f]: ports of $cell" }
         }
         if {[regexp {300e-6|16e-6|w=16u} $t]} { lappend hits "[file tail $f]: a default size" }
     }

@@ -12,5 +12,8 @@ port Y   output signal
 port VDD inout  power
 port VSS inout  ground
 
+# Load on the output that the benches drive: the §10 output load.
+rated_load 5e-15
+
 device MMN sg13_lv_nmos {Y A VSS VSS} {W 0.74 L 0.13 ng 1}
 device MMP sg13_lv_pmos {Y A VDD VDD} {W 1.12 L 0.13 ng 1}

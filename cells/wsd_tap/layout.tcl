@@ -11,6 +11,7 @@ proc wsd_tap::draw {p} {
     namespace import -force ::wsd::paint::* ::wsd::rowdraw::*
     set sites [::wsd::row::value tap_sites]
     set w [frame $sites stubs]
+    property LEFclass "CORE WELLTAP"  ;# the LEF class OpenROAD's tapcell places
     set xc [expr {$w / 2.0}]
     set enc $::wsd::rule::act_enc_cont_digital
     # substrate tie

@@ -5,7 +5,9 @@
 # Parses every MACRO and every PIN in it. Fails (exit 1) when the file is
 # missing or unparsable, holds no MACRO, a MACRO has no SIZE or no PIN, a PIN
 # has no PORT, a PORT has no RECT, a RECT is empty, or a pin RECT lies (even
-# partly) outside the macro's SIZE. Exit 0 otherwise; 2 on a usage error.
+# partly) outside the macro's SIZE; a POWER or GROUND RECT centred on the
+# bottom or top edge (a row cell's rail, shared with the next row) may
+# stand out beyond it in y. Exit 0 otherwise; 2 on a usage error.
 #
 # Coordinates: LEF geometry is given in the macro's own frame and ORIGIN ox oy
 # shifts it onto the placement point, so the cell spans
@@ -101,8 +103,10 @@ while {$pos < $ntok} {
                     set xhi [expr {$sx - $ox}]
                     set yhi [expr {$sy - $oy}]
                     set ports 0
+                    set use ""
                     while 1 {
                         set t [take]
+                        if {$t eq "USE"} { set use [take]; skip_statement; continue }
                         if {$t eq "END"} {
                             set name [take]
                             if {$name ne $pin} { fail "$macro: PIN $pin closed by 'END $name'" }
@@ -130,7 +134,12 @@ while {$pos < $ntok} {
                                     if {$rx2 - $rx1 <= $eps || $ry2 - $ry1 <= $eps} {
                                         fail "$macro: PIN $pin RECT $x1 $y1 $x2 $y2 on $layer is empty"
                                     }
-                                    if {$rx1 < $xlo - $eps || $ry1 < $ylo - $eps || $rx2 > $xhi + $eps || $ry2 > $yhi + $eps} {
+                                    # A row cell's supply rail is centred on its bottom or top
+                                    # edge, shared with the flipped row beside it (§3).
+                                    set ymid [expr {($ry1 + $ry2) / 2.0}]
+                                    set rail [expr {$use in {POWER GROUND} && (abs($ymid - $ylo) <= $eps || abs($ymid - $yhi) <= $eps)}]
+                                    if {$rx1 < $xlo - $eps || $rx2 > $xhi + $eps
+                                            || (!$rail && ($ry1 < $ylo - $eps || $ry2 > $yhi + $eps))} {
                                         fail "$macro: PIN $pin RECT $x1 $y1 $x2 $y2 on $layer lies outside the cell $xlo $ylo $xhi $yhi (SIZE $sx BY $sy, ORIGIN $ox $oy)"
                                     }
                                     incr rects

@@ -59,7 +59,7 @@ proc ::wsd::rowdraw::frame {sites {psd band}} {
     }
     property FIXED_BBOX "0 0 [snap $w] [snap $h]" ;# in um, the units the generators draw in
     property LEFclass CORE
-    property LEFsite wsd_site
+    property LEFsite $::wsd::row::site_name
     property LEFsymmetry "X Y"
     return $w
 }
@@ -162,4 +162,124 @@ proc ::wsd::rowdraw::grow_m1 {r dir} {
     }
     rect m1 $x0 $y0 $x1 $y1
     return [list $x0 $y0 $x1 $y1]
+}
+
+# ---- multi-finger cells: strips of shared source/drain columns ----
+
+# X of N contact columns from X0 at the contacted gate pitch (Gat.a +
+# 2 x Cnt.f + Cnt.a): neighbouring columns share one gate between them.
+proc ::wsd::rowdraw::columns {x0 n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [snap [expr {$x0 + $i * [v contacted_pitch]}]] }
+    return $out
+}
+
+# The NMOS and PMOS strips under the contact columns COLS (x of each
+# column's centre, left to right; each end column keeps Cnt.c from the
+# strip's end) and one gate of length L centred between each two
+# neighbouring columns, across both bands. Finger widths WN and WP.
+# Returns {n {y0 y1} p {y0 y1} gates {x_left ...}}.
+proc ::wsd::rowdraw::mos_strips {cols wn wp {l ""}} {
+    if {$l eq ""} { set l $::wsd::rule::gat_width }
+    set half [expr {$::wsd::rule::cont / 2.0 + $::wsd::rule::act_enc_cont}]
+    set x0 [expr {[lindex $cols 0] - $half}]
+    set x1 [expr {[lindex $cols end] + $half}]
+    if {$x0 < [v edge_activ] - 1e-9} { error "strip starts at $x0, closer than edge_activ to the cell edge" }
+    set n [diffusion n $x0 $x1 $wn]
+    set p [diffusion p $x0 $x1 $wp]
+    set gates {}
+    foreach a [lrange $cols 0 end-1] b [lrange $cols 1 end] {
+        set xg [snap [expr {($a + $b) / 2.0 - $l / 2.0}]]
+        if {$xg - ($a + $::wsd::rule::cont / 2.0) < $::wsd::rule::cont_gat - 1e-9 ||
+            ($b - $::wsd::rule::cont / 2.0) - ($xg + $l) < $::wsd::rule::cont_gat - 1e-9} {
+            error "columns $a and $b are too close for a gate between them (Cnt.f)"
+        }
+        gate $xg [lindex $n 0] [lindex $p 1] $l
+        lappend gates $xg
+    }
+    return [list n $n p $p gates $gates]
+}
+
+# A GatPoly bar on the gate track from x0 to x1 (as tall as a gate pad):
+# joins gates and gate pads between the bands, under any Metal1.
+proc ::wsd::rowdraw::gate_bar {x0 x1} {
+    set pad [v gate_pad]
+    rect poly $x0 [expr {[v gate_y] - $pad/2.0}] $x1 [expr {[v gate_y] + $pad/2.0}]
+}
+
+# A gate contact as gate_contact, but with its Metal1 endcaps along y:
+# for a contact whose neighbours along x are too close for the endcaps.
+proc ::wsd::rowdraw::gate_contact_v {cx cy} {
+    set c $::wsd::rule::cont
+    set pad [v gate_pad]
+    crect poly $cx $cy $pad $pad
+    crect pc $cx $cy $c $c
+    set e $::wsd::rule::m1_endcap
+    set m [list [expr {$cx - $c/2.0}] [expr {$cy - $c/2.0 - $e}] [expr {$cx + $c/2.0}] [expr {$cy + $c/2.0 + $e}]]
+    rect m1 {*}$m
+    return $m
+}
+
+# A source column of TYPE (n or p) at cx to its rail (n: VSS, p: VDD),
+# its cuts from the strip {y0 y1} less Cnt.c, and its Metal1 kept at or
+# below (n) / above (p) LIMIT (a neighbour's Metal1 less M1.b) when given.
+proc ::wsd::rowdraw::rail_column {type cx strip {limit ""}} {
+    lassign $strip y0 y1
+    set enc $::wsd::rule::act_enc_cont
+    set e $::wsd::rule::m1_endcap
+    set c0 [expr {$y0 + $enc}]; set c1 [expr {$y1 - $enc}]
+    if {$limit ne ""} {
+        if {$type eq "n"} { set c1 [expr {min($c1, $limit - $e)}] } else { set c0 [expr {max($c0, $limit + $e)}] }
+    }
+    if {$c1 - $c0 < $::wsd::rule::cont - 1e-9} { error "source column at $cx: no room for a cut below/above $limit" }
+    set m [contacts [dict get {n ndc p pdc} $type] $cx $c0 $c1]
+    if {$type eq "n"} { to_rail VSS [lindex $m 0] [lindex $m 2] [lindex $m 3] } else { to_rail VDD [lindex $m 0] [lindex $m 2] [lindex $m 1] }
+    return $m
+}
+
+# A drain column at cx: cuts over both strips {y0 y1} (NMOS, PMOS), one
+# Metal1 column joining them across the gate track. Returns its Metal1.
+proc ::wsd::rowdraw::drain_column {cx nstrip pstrip} {
+    set dn [sd_contacts n $cx {*}$nstrip]
+    set dp [sd_contacts p $cx {*}$pstrip]
+    join_m1 $dn $dp
+    return [list [lindex $dn 0] [lindex $dn 1] [lindex $dp 2] [lindex $dp 3]]
+}
+
+# A whole inverter of NF fingers (1, or even) in SITES sites: source
+# columns (even) to the rails, drain columns (odd) joined into Y; every
+# gate on one poly bar from A's gate contact on the gate track at the
+# first site centre (over the first source column, whose NMOS cuts stop
+# M1.b below A's landing); more than one drain column joined by a Metal1
+# strap between the bands, M1.b above the NMOS source columns' Metal1.
+# Y's Via1 landing on track 5 at site 1 (over the first drain column).
+proc ::wsd::rowdraw::inverter {sites nf wn wp} {
+    if {$nf != 1 && $nf % 2} { error "inverter: $nf fingers (1 or an even number: sources at both ends)" }
+    set w [frame $sites]
+    set c $::wsd::rule::cont
+    set x0 [expr {[v edge_activ] + $::wsd::rule::act_enc_cont + $c/2.0}]
+    set cols [columns $x0 [expr {$nf + 1}]]
+    set s [mos_strips $cols $wn $wp]
+    set gates [dict get $s gates]
+    set a [grow_m1 [signal_pin A 0 [v gate_track]] up]
+    set xa [expr {[v site_width] / 2.0}]
+    gate_contact $xa [v gate_y]
+    gate_bar $xa [expr {[lindex $gates end] + $::wsd::rule::gat_width}]
+    set strap_y0 [expr {[v nmos_top] - $::wsd::rule::act_enc_cont + $::wsd::rule::m1_endcap + $::wsd::rule::m1_space}]
+    set strap_y1 [expr {$strap_y0 + $::wsd::rule::m1_width}]
+    set drains {}
+    foreach x $cols i [lsearch -all $cols *] {
+        if {$i % 2} {
+            lappend drains [drain_column $x [dict get $s n] [dict get $s p]]
+        } else {
+            set limit [expr {$i == 0 ? [lindex $a 1] - $::wsd::rule::m1_space : ""}]
+            rail_column n $x [dict get $s n] $limit
+            rail_column p $x [dict get $s p]
+        }
+    }
+    if {[llength $drains] > 1} {
+        rect m1 [lindex $drains 0 0] $strap_y0 [lindex $drains end 2] $strap_y1
+    }
+    signal_pin Y 1 5
+    return [list width $w height [v height]]
 }

@@ -7,7 +7,8 @@ set cell $::env(WSD_CELL)
 load $cell -silent
 select top cell
 units internal
-foreach name [property] {
+foreach item [property] {
+    set name [lindex $item 0]  ;# [property] lists {name value} pairs
     if {[regexp {^wsd_maskhints_(.+)$} $name -> layer]} {
         property MASKHINTS_$layer [property $name]
     }

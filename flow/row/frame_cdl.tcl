@@ -1,5 +1,5 @@
-# The schematic of a row cell's frame (wsd_tap | CELL | wsd_tap, built by
-# flow/klayout/row_frame.py), for both LVS decks (whetstone-div
+# The schematic of a row cell's frame (TAP | CELL | TAP, the row template's
+# tap cell on both sides, built by flow/klayout/row_frame.py), for both LVS decks (whetstone-div
 # specification, §8.2): the cell's CDL as it is, then the frame's
 # subcircuit, which instantiates the cell by position with the ports in the
 # description's order. A port swapped on the cell's .SUBCKT line then
@@ -18,7 +18,7 @@ proc frame_cdl {cell cdl_path} {
     }
     set ports [::wsd::cell::ports $cell]
     set s [string trimright $text]\n\n
-    append s "* The frame of $cell between two wsd_tap cells (flow/row/frame_cdl.tcl).\n"
+    append s "* The frame of $cell between two tap cells (flow/row/frame_cdl.tcl).\n"
     append s ".SUBCKT ${cell}_frame [join $ports]\n"
     append s "XCELL [join $ports] $cell\n"
     append s ".ENDS ${cell}_frame\n"

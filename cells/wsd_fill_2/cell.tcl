@@ -1,0 +1,13 @@
+# wsd_fill_2: fill, 2 sites wide (whetstone-div specification, §3). Keeps the
+# rails, the NWell and the pSD band continuous across a gap in a row. No
+# device: the stated physical check stands in for LVS
+# (flow/row/check_physical.py).
+
+kind row_physical
+behaviour {
+    Fills 2 sites of a row: both rails, the NWell and the pSD band edge to
+    edge. No device.
+}
+
+port VDD inout power
+port VSS inout ground

@@ -1,0 +1,29 @@
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+MACRO wsd_fill_4
+  CLASS CORE SPACER ;
+  FOREIGN wsd_fill_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 3.360 ;
+  SYMMETRY X Y ;
+  SITE wsd_site ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.225 1.920 3.495 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.135 1.920 0.135 ;
+    END
+  END VSS
+END wsd_fill_4
+END LIBRARY
+
