@@ -79,7 +79,7 @@ proc ::wsd::row::derive {} {
     set values [dict create]
     set why [dict create]
     namespace upvar ::wsd::rule \
-        grid grid act_space act_space gat_space gat_space gat_endcap gat_endcap gat_act_space gat_act_space \
+        grid grid act_space act_space gat_width gat_width gat_space gat_space gat_endcap gat_endcap gat_act_space gat_act_space \
         cont cont act_enc_cont act_enc_cont gat_enc_cont gat_enc_cont pcont_act pcont_act cont_gat cont_gat \
         m1_width m1_width m1_space m1_space m1_wide m1_wide via via1 via1_enc via1_enc via1_endcap via1_endcap \
         nw_enc_pact nw_enc_pact nw_space_nact nw_space_nact nw_enc_ntie nw_enc_ntie nw_space_ptie nw_space_ptie \
@@ -131,7 +131,7 @@ proc ::wsd::row::derive {} {
     set_value nmos_w_max [expr {[value nmos_top] - [value nmos_bottom]}] "nmos_top - nmos_bottom: widest NMOS finger"
     set_value pmos_w_max [expr {[value pmos_top] - [value pmos_bottom]}] "pmos_top - pmos_bottom: widest PMOS finger"
     require {[value nmos_w_max] >= 0.15 && [value pmos_w_max] >= 0.15} "both bands hold a device (W >= 0.15 um)"
-    set_value contacted_pitch [expr {0.13 + 2*$cont_gat + $cont}] \
+    set_value contacted_pitch [expr {$gat_width + 2*$cont_gat + $cont}] \
         "Gat.a + 2 x Cnt.f + Cnt.a (§5.8, §5.14): gate to gate with a contact between"
 
     # ---- ties (wsd_tap): a substrate tie under VSS, an NWell tie under VDD.

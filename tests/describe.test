@@ -275,7 +275,7 @@ test describe-bad-instance-ports {an instance that leaves a sub-cell port unconn
 } -result {1 1}
 
 # ---- views follow the description
-foreach cell [::wsd::cell::known scl] {
+foreach cell [::wsd::cell::known] {
     test describe-lef-pins-$cell "$cell's committed LEF has its pins in the description's order with DIRECTION and USE from it" -body {
         set lef [exec cat [file join $::wsd::root cells $cell $cell.lef]]
         set got {}

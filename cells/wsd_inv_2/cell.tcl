@@ -1,0 +1,21 @@
+# wsd_inv_2: inverter, drive 2 (whetstone-div specification, §3): two
+# fingers of wsd_inv_1's NMOS and PMOS sharing their drain. The devices
+# below are the cell's schematic, written by hand; the CDL is written from
+# them (flow/cell/write_cdl.tcl), never from the layout.
+
+kind row_logic
+behaviour {
+    Y = not A.
+}
+
+port A   input  signal
+port Y   output signal
+port VDD inout  power
+port VSS inout  ground
+
+# Load on the output that the benches drive: the §10 output load.
+rated_load 5e-15
+
+# W is the total over the fingers (ng).
+device MMN sg13_lv_nmos {Y A VSS VSS} {W 1.48 L 0.13 ng 2}
+device MMP sg13_lv_pmos {Y A VDD VDD} {W 2.24 L 0.13 ng 2}

@@ -1,0 +1,21 @@
+# wsd_inv_4: inverter, drive 4 (whetstone-div specification, §3): four
+# fingers of wsd_inv_1's NMOS and PMOS, neighbours sharing a source or a
+# drain. The devices below are the cell's schematic, written by hand; the
+# CDL is written from them (flow/cell/write_cdl.tcl), never from the layout.
+
+kind row_logic
+behaviour {
+    Y = not A.
+}
+
+port A   input  signal
+port Y   output signal
+port VDD inout  power
+port VSS inout  ground
+
+# Load on the output that the benches drive: the §10 output load.
+rated_load 5e-15
+
+# W is the total over the fingers (ng).
+device MMN sg13_lv_nmos {Y A VSS VSS} {W 2.96 L 0.13 ng 4}
+device MMP sg13_lv_pmos {Y A VDD VDD} {W 4.48 L 0.13 ng 4}
