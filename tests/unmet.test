@@ -57,12 +57,21 @@ test unmet-no-built-cell-listed {no built cell stands on the unmet list as a cel
     set wrong
 } -result {}
 
-test unmet-check-catches-a-dropped-row {a list without the wsd_inv_2 row fails the check} -body {
+# The row dropped is the first cell of the specification not built yet
+# (fixed rule; wsd_backend once every cell is built).
+namespace eval ::wsd::unmet {
+    variable dropped wsd_backend
+    foreach c [spec_cells $spec] {
+        if {![built $c]} { set dropped $c; break }
+    }
+}
+test unmet-check-catches-a-dropped-row "a list without the $::wsd::unmet::dropped row fails the check" -body {
     set saved $::wsd::unmet::list
-    regsub {\n- \[cell wsd_inv_2\][^\n]*} $saved {} ::wsd::unmet::list
-    set r [expr {[::wsd::unmet::built wsd_inv_2] || [::wsd::unmet::listed wsd_inv_2]}]
+    set c $::wsd::unmet::dropped
+    regsub "\n- \\\[(cell|block) $c\\\]\[^\n\]*" $saved {} ::wsd::unmet::list
+    set r [list [::wsd::unmet::listed $c] [expr {[::wsd::unmet::built $c] || [::wsd::unmet::listed $c]}]]
     set ::wsd::unmet::list $saved
     set r
-} -result 0
+} -result {0 0}
 
 if {![info exists ::wsd::in_runner]} {cleanupTests}

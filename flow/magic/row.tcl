@@ -283,3 +283,127 @@ proc ::wsd::rowdraw::inverter {sites nf wn wp} {
     signal_pin Y 1 5
     return [list width $w height [v height]]
 }
+
+# ---- decoupling capacitors (wsd_decap_4, wsd_decap_8): the cross-coupled
+# MOS capacitor, described in cells/wsd_decap_4/layout.tcl.
+
+# Centres of as many cuts at Cnt.a + Cnt.b pitch as fit with their edges
+# in x0 .. x1, the row centred there.
+proc ::wsd::rowdraw::decap_cuts {x0 x1} {
+    set c $::wsd::rule::cont
+    set pitch [expr {$c + $::wsd::rule::cont_space}]
+    set n [expr {int(floor(($x1 - $x0 - $c) / $pitch + 1e-9)) + 1}]
+    if {$n < 1} { error "decap: no room for a gate contact in $x0 .. $x1" }
+    set first [expr {($x0 + $x1) / 2.0 - ($n - 1) * $pitch / 2.0}]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [snap [expr {$first + $i * $pitch}]] }
+    return $out
+}
+
+# SITES sites, NF fingers per device (NF + 1 contact columns, each
+# finger between two). Returns {width W height H wn WN wp WP l L} (um):
+# the finger widths and the gate length of each finger.
+proc ::wsd::rowdraw::decap {sites nf} {
+    set w [frame $sites]
+    property LEFclass "CORE SPACER"  ;# the LEF class of filler cells, decaps among them
+    set c $::wsd::rule::cont
+    set e $::wsd::rule::act_enc_cont_digital   ;# Cnt.c inside DigiBnd (§8.1)
+    set me $::wsd::rule::m1_endcap
+    set ms $::wsd::rule::m1_space
+    set pa $::wsd::rule::pcont_act
+    set ge $::wsd::rule::gat_enc_cont
+    set cg $::wsd::rule::cont_gat
+    # columns along x, the same for both strips: the gate length of the
+    # fingers as long as the width allows, the rest split between the ends
+    set xl [expr {[v edge_activ] + $e + $c/2.0}]
+    set span [expr {$w - 2 * $xl}]
+    set l [::wsd::row::grid_down [expr {($span - $nf * (2*$cg + $c)) / $nf}]]
+    set pitch [expr {$l + 2*$cg + $c}]
+    set xl [snap [expr {$xl + ($span - $nf * $pitch) / 2.0}]]
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend cols [snap [expr {$xl + $i * $pitch}]] }
+    set a0 [expr {[lindex $cols 0] - $c/2.0 - $e}]
+    set a1 [expr {[lindex $cols end] + $c/2.0 + $e}]
+    # along y: the gap between the strips holds both gate-contact rows
+    set gap [expr {2 * ($pa + $c + $ge) + $::wsd::rule::gat_space}]
+    set lose [expr {$gap - ([v pmos_bottom] - [v nmos_top])}]
+    set yn [::wsd::row::grid_down [expr {[v nmos_top] - max($lose, 0) / 2.0}]]
+    set yp [expr {$yn + $gap}]
+    set n0 [v nmos_bottom]
+    set p1 [v pmos_top]
+    rect ndiff $a0 $n0 $a1 $yn
+    rect pdiff $a0 $yp $a1 $p1
+    set nc0 [expr {$yn + $pa}];  set nc1 [expr {$nc0 + $c}]    ;# NA row's cuts
+    set pc1 [expr {$yp - $pa}];  set pc0 [expr {$pc1 - $c}]    ;# NB row's cuts
+    # The rows' Metal1 has its endcaps above and below the cuts, so a
+    # row may end flush with its last cut (M1.c1 note 1, §5.16) and keep
+    # M1.b from the other net's column beside it.
+    set na_y0 [expr {$nc0 - $me}]; set na_y1 [expr {$nc1 + $me}]
+    set nb_y0 [expr {$pc0 - $me}]; set nb_y1 [expr {$pc1 + $me}]
+    if {$nb_y0 - $na_y1 < $ms - 1e-9} { error "decap: the gate rows are closer than M1.b" }
+    set rail [expr {[v rail_width] / 2.0}]
+    # contact columns: even NB (NMOS) / VDD (PMOS), odd VSS (NMOS) / NA (PMOS)
+    foreach x $cols i [lsearch -all $cols *] {
+        if {$i % 2 == 0} {
+            set m [contacts ndc $x [expr {max($n0 + $e, $rail + $ms + $me)}] [expr {$yn - $e}]]
+            rect m1 [lindex $m 0] [lindex $m 1] [lindex $m 2] $nb_y1
+            set m [contacts pdc $x [expr {max($yp + $e, $nb_y1 + $ms + $me)}] [expr {$p1 - $e}]]
+            to_rail VDD [lindex $m 0] [lindex $m 2] [lindex $m 1]
+        } else {
+            set m [contacts ndc $x [expr {$n0 + $e}] [expr {min($yn - $e, $na_y0 - $ms - $me)}]]
+            to_rail VSS [lindex $m 0] [lindex $m 2] [lindex $m 3]
+            set m [contacts pdc $x [expr {$yp + $e}] [expr {$p1 - $e}]]
+            rect m1 [lindex $m 0] $na_y0 [lindex $m 2] [lindex $m 3]
+        }
+    }
+    # fingers: each gate reaches over its contact row; the NA cuts keep
+    # M1.b from the finger's NB column, the NB cuts from its NA column
+    set clear [expr {$c/2.0 + $ms}]
+    set rows [dict create]
+    for {set k 0} {$k < $nf} {incr k} {
+        set ca [lindex $cols $k]; set cb [lindex $cols $k+1]
+        set g0 [expr {$ca + $c/2.0 + $cg}]
+        set g1 [expr {$cb - $c/2.0 - $cg}]
+        rect poly $g0 [expr {$n0 - $::wsd::rule::gat_endcap}] $g1 [expr {$nc1 + $ge}]
+        rect poly $g0 [expr {$pc0 - $ge}] $g1 [expr {$p1 + $::wsd::rule::gat_endcap}]
+        set lo [expr {$g0 + $ge}]; set hi [expr {$g1 - $ge}]
+        # the finger's even column is its left one when k is even
+        set even [expr {$k % 2 == 0 ? $ca : $cb}]
+        set odd  [expr {$k % 2 == 0 ? $cb : $ca}]
+        set ieven [expr {$k % 2 == 0 ? $k : $k + 1}]
+        set iodd  [expr {$k % 2 == 0 ? $k + 1 : $k}]
+        if {$even < $odd} {
+            set na [decap_cuts [expr {max($lo, $even + $clear)}] $hi]
+            set nb [decap_cuts $lo [expr {min($hi, $odd - $clear)}]]
+        } else {
+            set na [decap_cuts $lo [expr {min($hi, $even - $clear)}]]
+            set nb [decap_cuts [expr {max($lo, $odd + $clear)}] $hi]
+        }
+        foreach x $na { rect pc [expr {$x - $c/2.0}] $nc0 [expr {$x + $c/2.0}] $nc1 }
+        foreach x $nb { rect pc [expr {$x - $c/2.0}] $pc0 [expr {$x + $c/2.0}] $pc1 }
+        dict lappend rows na$iodd [expr {[lindex $na 0] - $c/2.0}] [expr {[lindex $na end] + $c/2.0}]
+        dict lappend rows nb$ieven [expr {[lindex $nb 0] - $c/2.0}] [expr {[lindex $nb end] + $c/2.0}]
+    }
+    # Each net's row is cut where the other net's columns cross it, so the
+    # gates of each device are joined in GatPoly along their contact row
+    # (Gat.d, §5.8, from the strip; Cnt.f, §5.14, from its cuts): every
+    # NB segment reaches every PMOS gate and every NA segment every NMOS
+    # gate through it. Each column's row segment: its own column and the
+    # cuts of the fingers on both sides of it.
+    set gx0 [expr {[lindex $cols 0] + $c/2.0 + $cg}]
+    set gx1 [expr {[lindex $cols end] - $c/2.0 - $cg}]
+    rect poly $gx0 [expr {$nc0 - $ge}] $gx1 [expr {$nc1 + $ge}]
+    rect poly $gx0 [expr {$pc0 - $ge}] $gx1 [expr {$pc1 + $ge}]
+    foreach x $cols i [lsearch -all $cols *] {
+        set key [expr {$i % 2 ? "na$i" : "nb$i"}]
+        set xs [concat [dict get $rows $key] [expr {$x - $c/2.0}] [expr {$x + $c/2.0}]]
+        set xs [lsort -real $xs]
+        if {$i % 2} {
+            rect m1 [lindex $xs 0] $na_y0 [lindex $xs end] $na_y1
+        } else {
+            rect m1 [lindex $xs 0] $nb_y0 [lindex $xs end] $nb_y1
+        }
+    }
+    return [list width $w height [v height] wn [format %.3f [expr {$yn - $n0}]] \
+        wp [format %.3f [expr {$p1 - $yp}]] l [format %.3f $l]]
+}
