@@ -234,14 +234,14 @@ ifneq ($(filter row_%,$(KIND)),)
 # cell without a device has no bench: its table holds its area only.
 pex: $(PEX)
 ROW_CORNERS := $(shell echo 'source $(ROOT)/config/limits.tcl; puts [dict get $$::wsd::limits row_sim_corners]' | $(TCLSH))
-ROW_SIM_FLOW := $(addprefix $(ROOT)/flow/sim/,row_bench.tcl row_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+ROW_SIM_FLOW := $(addprefix $(ROOT)/flow/sim/,row_bench.tcl row_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(ROOT)/config/targets.tcl $(DESCRIBE)
 ifneq ($(DEVICES),0)
 ROW_SIM_RESULTS := $(foreach c,$(ROW_CORNERS),$(BUILD)/sim/$(c)/results.tcl)
 endif
 $(BUILD)/sim/%/results.tcl: $(PEX) $(ROW_SIM_FLOW) $(CELL_DIR)/cell.tcl $(CELL_DIR)/$(CELL).v
 	rm -rf $(BUILD)/sim/$* && mkdir -p $(BUILD)/sim/$*
 	$(TCLSH) $(ROOT)/flow/sim/row_bench.tcl --cell $(CELL) --netlist $(PEX) --subckt $(CHECK_TOP) --corner $* --rundir $(BUILD)/sim/$*
-$(BUILD)/sim/table.md: $(ROW_SIM_RESULTS) $(CELL_DIR)/$(CELL).lef $(addprefix $(ROOT)/flow/sim/,write_row_table.tcl row_lib.tcl)
+$(BUILD)/sim/table.md: $(ROW_SIM_RESULTS) $(CELL_DIR)/$(CELL).lef $(CELL_DIR)/cell.tcl $(addprefix $(ROOT)/flow/sim/,write_row_table.tcl row_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
 	mkdir -p $(dir $@)
 	$(TCLSH) $(ROOT)/flow/sim/write_row_table.tcl --cell $(CELL) --lef $(CELL_DIR)/$(CELL).lef $(ROW_SIM_RESULTS) \
 	    --command "make sim CELL=$(CELL)" > $@.tmp && mv $@.tmp $@

@@ -1,0 +1,503 @@
+# Shared pieces of the row cells' benches (whetstone-div specification, §3
+# row cells, §8.3 "ngspice on a netlist with Magic parasitics matches the
+# Verilog model at typ and slow"): flow/sim/row_bench.tcl and
+# flow/sim/write_row_table.tcl. The bench a cell gets follows from its
+# description's ports and devices (cells/<cell>/cell.tcl), never from its
+# name:
+#   logic    signal inputs and outputs, no input CLK: every input state
+#            against the Verilog model, delays and output transitions
+#   divider  one signal input CLK and signal outputs: divides by 2 at the
+#            check frequency, and its maximum toggle rate
+#   tie      devices, one signal output, no input: its DC level
+#   decap    devices, no signal port: no DC path, and its capacitance
+# A cell without a device has no bench. Each least/greatest pick is a proc
+# of its own here, so that tests/row_sim.test can feed it made-up values.
+# Reuses flow/sim/scl_lib.tcl (ngspice runs, limits, corners, netlist
+# conversion, toggle-rate search, results files) without changing it.
+
+namespace eval ::wsd {}
+if {![info exists ::wsd::root]} {
+    set ::wsd::root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+source [file join $::wsd::root flow sim scl_lib.tcl]
+
+namespace eval ::wsd::row {
+    # Logic bench. Inputs swing 0 / VDD of the corner with linear edges whose
+    # 20-80 % time is edge_2080_s, the first input-transition index of §3
+    # (0.0186 ns), so the 0-100 % ramp is edge_2080_s / 0.6. Each input
+    # state is held hold_s (some ten times the slow corner's delay at the
+    # rated load) and sampled sample_lead_s before the next change, when the
+    # output has settled. step_s is the transient's largest time step.
+    variable logic [dict create edge_2080_s 18.6e-12 hold_s 500e-12 sample_lead_s 20e-12 step_s 1e-12]
+    # Divider bench. A full-swing CMOS clock (0 / VDD, edges as above but
+    # never longer than a quarter period) starts low and rises at (m + 1/2) T;
+    # warmup_periods are run before the first sample (the initial state in
+    # silicon is unknown), then count_periods samples, one a period, an edge
+    # time before each rising edge (the end of the output's hold). The
+    # maximum toggle rate (§4's definition with full-swing CMOS levels) is
+    # scl_lib's fmax_search between lo_Hz (the check frequency of
+    # config/targets.tcl, which must pass) and hi_Hz (which must fail) in
+    # steps bisections: resolution (hi - lo) / 2^steps, 74 MHz.
+    # steps_per_period is the transient's step.
+    variable divider [dict create warmup_periods 8 count_periods 16 hi_Hz 40e9 steps 9 steps_per_period 100]
+    # Decap bench: the small-signal capacitance VDD-VSS from AC runs,
+    # C = -Im(I(VDD)) / (2 pi f) with a 1 V AC source: at ac_Hz, below the
+    # frequency where the series resistance of the devices' channels cuts
+    # it (the row's cross-coupled decaps: about 100 MHz), and at ac_hf_Hz,
+    # the order of the clocks it decouples, reported beside it.
+    variable decap [dict create ac_Hz 10e6 ac_hf_Hz 1e9]
+    # Keys every results file holds; the rest depend on the bench.
+    variable common_keys {cell corner netlist subckt bench vdd_V temp_C model verdict reason}
+    variable bench_keys [dict create \
+        logic {inputs outputs load_F input_edge_2080_s hold_s tolerance_V samples states sample_times_s
+            model_samples sample_V worst_error_V worst_sample arcs} \
+        divider {outputs load_F clock_edge_s check_Hz check_run amplitude_ratio_min fmax_Hz fmax_fail_Hz
+            fmax_resolution_Hz fmax_search fmax_runs} \
+        tie {outputs expected level_V expected_V error_V tolerance_V} \
+        decap {supply_current_A leakage_max_A capacitance_F ac_Hz capacitance_hf_F ac_hf_Hz}]
+}
+
+proc ::wsd::row::fail {msg} { ::wsd::sim::fail $msg }
+
+# ---------------------------------------------------------------- the cell
+
+# The cell's devices, flattened (its default sizing: row cells have no
+# parameters).
+proc ::wsd::row::device_count {cell} {
+    return [llength [::wsd::cell::flat_devices $cell [::wsd::cell::params $cell {}]]]
+}
+
+# Signal ports of CELL of DIRECTION (input, output), in description order.
+proc ::wsd::row::signal_ports {cell direction} {
+    set out {}
+    foreach p [::wsd::cell::ports $cell] {
+        set i [::wsd::cell::port_info $cell $p]
+        if {[dict get $i use] eq "signal" && [dict get $i direction] eq $direction} { lappend out $p }
+    }
+    return $out
+}
+
+# The one port of USE (power, ground) of CELL.
+proc ::wsd::row::supply_port {cell use} {
+    set p [::wsd::cell::ports_of_use $cell $use]
+    if {[llength $p] != 1} { fail "$cell has [llength $p] $use ports; the row bench needs one" }
+    return [lindex $p 0]
+}
+
+# The bench of CELL from its ports and devices: logic, divider, tie or
+# decap; an error naming why for a cell no bench fits.
+proc ::wsd::row::bench_kind {cell} {
+    if {[::wsd::cell::kind $cell] ni {row_logic row_physical}} {
+        fail "$cell is of kind [::wsd::cell::kind $cell], not a row cell"
+    }
+    if {[device_count $cell] == 0} { fail "$cell holds no device: it has no bench (its table gives its area only)" }
+    supply_port $cell power
+    supply_port $cell ground
+    foreach p [::wsd::cell::ports $cell] {
+        set i [::wsd::cell::port_info $cell $p]
+        if {[dict get $i use] in {power ground}} continue
+        if {[dict get $i use] ne "signal" || [dict get $i direction] eq "inout"} {
+            fail "$cell port $p ([dict get $i direction] [dict get $i use]): no row bench drives it"
+        }
+    }
+    set ins [signal_ports $cell input]
+    set outs [signal_ports $cell output]
+    if {"CLK" in $ins} {
+        if {[llength $ins] != 1} { fail "$cell has a clock and data inputs ($ins): no row bench for it" }
+        if {![llength $outs]} { fail "$cell has a clock and no output" }
+        return divider
+    }
+    if {[llength $ins] && [llength $outs]} { return logic }
+    if {[llength $ins]} { fail "$cell has inputs ($ins) and no output" }
+    if {[llength $outs] == 1} { return tie }
+    if {[llength $outs]} { fail "$cell has outputs $outs and no input: a tie cell has one" }
+    return decap
+}
+
+# Net of the bench a port of CELL sits on: power vdd, ground 0, a signal
+# its lower-case name.
+proc ::wsd::row::net {cell port} {
+    switch -- [dict get [::wsd::cell::port_info $cell $port] use] {
+        power { return vdd }
+        ground { return 0 }
+        default { return [string tolower $port] }
+    }
+}
+
+# ---------------------------------------------------------------- netlist
+
+# The extraction for the kit's models: .subckt SUBCKT with the cell's
+# ports. Magic names the substrate node `sub` (capacitors only); in silicon
+# the frame's taps tie the substrate to VSS, so each `sub` node token
+# becomes the ground port before the conversion (no 1 TOhm float for it).
+# Returns convert_netlist's dict plus substrate_tied 0|1.
+proc ::wsd::row::convert {text cell subckt} {
+    set ground [supply_port $cell ground]
+    set lines {}
+    set tied 0
+    foreach line [split [string map [list \r ""] $text] \n] {
+        set t [string trim $line]
+        if {$t ne "" && [string index $t 0] ni {. *}} {
+            set n [regsub -all -nocase {(^|\s)sub(?=\s|$)} $line "\\1$ground" line]
+            if {$n} { set tied 1 }
+        }
+        lappend lines $line
+    }
+    set conv [::wsd::sim::convert_netlist [join $lines \n] $subckt [::wsd::cell::ports $cell] $ground]
+    dict set conv substrate_tied $tied
+    return $conv
+}
+
+# ---------------------------------------------------------------- logic stimulus
+
+# Input states of a logic bench over INPUTS (each state a list of bits in
+# input order): from all zero, for each input in turn and each state of the
+# others (counting up), the input low, high, low. Every combination occurs
+# and every single-input change occurs in both directions with the others
+# at every state, so each arc's delay can be measured.
+proc ::wsd::row::logic_states {inputs} {
+    set n [llength $inputs]
+    if {$n < 1 || $n > 6} { fail "logic bench: $n inputs (1 to 6 handled)" }
+    set states [list [lrepeat $n 0]]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set c 0} {$c < (1 << ($n - 1))} {incr c} {
+            set base {}
+            set bit 0
+            for {set j 0} {$j < $n} {incr j} {
+                if {$j == $i} { lappend base 0; continue }
+                lappend base [expr {($c >> $bit) & 1}]
+                incr bit
+            }
+            foreach v {0 1 0} { lappend states [lreplace $base $i $i $v] }
+        }
+    }
+    # Drop repeats of the same state (no change, nothing to see).
+    set out {}
+    foreach s $states {
+        if {![llength $out] || [lindex $out end] ne $s} { lappend out $s }
+    }
+    return $out
+}
+
+# Times of the logic bench: state k starts at k*hold (its inputs' 50 %
+# point) and is sampled at (k+1)*hold - lead. Returns {changes_s samples_s t_stop_s}.
+proc ::wsd::row::logic_times {nstates} {
+    variable logic
+    set hold [dict get $logic hold_s]
+    set lead [dict get $logic sample_lead_s]
+    set changes {}
+    set samples {}
+    for {set k 0} {$k < $nstates} {incr k} {
+        lappend changes [format %.6g [expr {$k * $hold}]]
+        lappend samples [format %.6g [expr {($k + 1) * $hold - $lead}]]
+    }
+    return [dict create changes_s $changes samples_s $samples t_stop_s [expr {$nstates * $hold}]]
+}
+
+# The 0-100 % ramp of an edge whose 20-80 % time is T2080.
+proc ::wsd::row::full_edge {t2080} { return [expr {$t2080 / 0.6}] }
+
+# Events where one input alone changes and the model's output changes:
+# {state K input NAME in_edge rise|fall output NAME out_edge rise|fall t_s T}.
+proc ::wsd::row::arc_events {inputs outputs states model_samples changes} {
+    set ev {}
+    for {set k 1} {$k < [llength $states]} {incr k} {
+        set prev [lindex $states [expr {$k - 1}]]
+        set cur [lindex $states $k]
+        set diff {}
+        foreach a $prev b $cur i $inputs { if {$a != $b} { lappend diff $i } }
+        if {[llength $diff] != 1} continue
+        set in [lindex $diff 0]
+        set ii [lsearch -exact $inputs $in]
+        set in_edge [expr {[lindex $cur $ii] ? "rise" : "fall"}]
+        foreach o $outputs oa [lindex $model_samples [expr {$k - 1}]] ob [lindex $model_samples $k] {
+            if {$oa == $ob} continue
+            lappend ev [dict create state $k input $in in_edge $in_edge output $o \
+                out_edge [expr {$ob ? "rise" : "fall"}] t_s [lindex $changes $k]]
+        }
+    }
+    return $ev
+}
+
+# ---------------------------------------------------------------- Verilog model
+
+# Testbench of the row model CELL, instantiated by position in the
+# description's port order: INPUTS as regs starting at INIT ({port v}),
+# EVENTS {{t_s statement} ...}, "SAMPLE i b ..." of OUTPUTS at each of
+# SAMPLE_TIMES, then "TB_DONE". Times go to whole femtoseconds.
+proc ::wsd::row::model_tb {cell inputs init events sample_times outputs} {
+    set nets {}
+    foreach p [::wsd::cell::ports $cell] {
+        switch -- [dict get [::wsd::cell::port_info $cell $p] use] {
+            power { lappend nets vdd }
+            ground { lappend nets vss }
+            default { lappend nets [string tolower $p] }
+        }
+    }
+    set i 0
+    set fmt [join [lrepeat [llength $outputs] %b] " "]
+    set args [join [lmap o $outputs {string tolower $o}] ", "]
+    foreach t $sample_times {
+        if {![::wsd::sim::is_number $t]} { fail "sample time '$t' is not a number" }
+        lappend events [list $t "\$display(\"SAMPLE $i $fmt\", $args);"]
+        incr i
+    }
+    set timed {}
+    foreach e $events {
+        lappend timed [list [expr {wide(round([lindex $e 0] * 1e15))}] [lindex $e 1]]
+    }
+    set timed [lsort -integer -index 0 $timed]
+    set v "// Generated by flow/sim/row_lib.tcl from the row bench's stimulus.\n"
+    append v "`timescale 1ps/1fs\nmodule tb;\n"
+    if {[llength $inputs]} { append v "  reg [join [lmap p $inputs {string tolower $p}] {, }];\n" }
+    if {[llength $outputs]} { append v "  wire [join [lmap o $outputs {string tolower $o}] {, }];\n" }
+    append v "  supply1 vdd;\n  supply0 vss;\n"
+    append v "  $cell dut ([join $nets {, }]);\n"
+    append v "  initial begin\n"
+    foreach {p b} $init { append v "    [string tolower $p] = 1'b$b;\n" }
+    set now 0
+    foreach e $timed {
+        lassign $e fs stmt
+        if {$fs < 0} { fail "model event at negative time" }
+        if {$fs > $now} { append v [format "    #%.3f;\n" [expr {($fs - $now) / 1000.0}]] }
+        set now $fs
+        append v "    $stmt\n"
+    }
+    append v "    \$display(\"TB_DONE\");\n    \$finish;\n  end\nendmodule\n"
+    return $v
+}
+
+# Compiles and runs TB with the model file MODEL in folder DIR (kept, for
+# reading). Returns the samples, each a list of NOUT bits; an error names
+# a missing tool or model, a model that does not compile, an unknown ('x'
+# or 'z') output.
+proc ::wsd::row::run_model {model tb nsamples nout dir} {
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
+    }
+    if {![file readable $model]} { fail "Verilog model missing: $model" }
+    file delete -force $dir
+    file mkdir $dir
+    set f [open [file join $dir tb.v] w]; puts -nonewline $f $tb; close $f
+    if {[catch {exec iverilog -g2012 -o [file join $dir tb.vvp] [file join $dir tb.v] [file normalize $model] 2>@1} out]} {
+        fail "the Verilog model $model does not compile with the bench (iverilog: [string trim $out])"
+    }
+    if {[catch {exec vvp -n [file join $dir tb.vvp] 2>@1} out]} { fail "vvp failed on the model: [string trim $out]" }
+    set f [open [file join $dir vvp.log] w]; puts -nonewline $f $out; close $f
+    set got {}
+    set done 0
+    foreach line [split $out \n] {
+        set tok [regexp -all -inline {\S+} $line]
+        if {[lindex $tok 0] eq "SAMPLE"} {
+            set i [lindex $tok 1]
+            set bits [lrange $tok 2 end]
+            if {$i != [llength $got]} { fail "model sample $i out of order" }
+            if {[llength $bits] != $nout} { fail "model sample $i has [llength $bits] outputs, not $nout" }
+            foreach b $bits {
+                if {$b ni {0 1}} { fail "the model's output is '$b' (not 0 or 1) at sample $i: [string trim $line]" }
+            }
+            lappend got $bits
+        } elseif {$line eq "TB_DONE"} {
+            set done 1
+        }
+    }
+    if {!$done} { fail "the model's testbench did not finish: [string range $out 0 300]" }
+    if {[llength $got] != $nsamples} { fail "the model gave [llength $got] samples for $nsamples sample times" }
+    return $got
+}
+
+# ---------------------------------------------------------------- picks and verdicts
+
+# Worst sample error of a logic run: VOLTS and EXPECTED are lists (one per
+# sample) of lists (one per output) of volts and model bits; the error is
+# |V - bit * VDD|. Returns {error_V E sample K output_index J} of the
+# greatest error (the first one on a tie).
+proc ::wsd::row::worst_error {volts expected vdd} {
+    if {[llength $volts] != [llength $expected] || ![llength $volts]} {
+        fail "[llength $volts] sampled states for [llength $expected] model states"
+    }
+    set worst ""
+    set k 0
+    foreach vs $volts es $expected {
+        if {[llength $vs] != [llength $es]} { fail "sample $k: [llength $vs] voltages for [llength $es] outputs" }
+        set j 0
+        foreach v $vs e $es {
+            if {![::wsd::sim::is_number $v]} { fail "sample $k: '$v' is not a number" }
+            if {$e ni {0 1}} { fail "sample $k: model bit '$e' is not 0 or 1" }
+            set err [expr {abs($v - $e * $vdd)}]
+            if {$worst eq "" || $err > [dict get $worst error_V]} {
+                set worst [dict create error_V $err sample $k output_index $j]
+            }
+            incr j
+        }
+        incr k
+    }
+    return $worst
+}
+
+# Verdict of a logic run: worst_error's dict with pass 1 when that error is
+# at most TOL_V.
+proc ::wsd::row::logic_verdict {volts expected vdd tol} {
+    set w [worst_error $volts $expected $vdd]
+    dict set w pass [expr {[dict get $w error_V] <= $tol}]
+    return $w
+}
+
+# Least and greatest of a list of numbers: {min X max Y}.
+proc ::wsd::row::span {values} {
+    if {![llength $values]} { fail "no values to pick from" }
+    set lo ""
+    set hi ""
+    foreach v $values {
+        if {![::wsd::sim::is_number $v]} { fail "'$v' is not a number" }
+        if {$lo eq "" || $v < $lo} { set lo $v }
+        if {$hi eq "" || $v > $hi} { set hi $v }
+    }
+    return [dict create min $lo max $hi]
+}
+
+# Arcs of a logic run from its measured events (arc_events' dicts with
+# delay_s and transition_s): one per input, output and output edge, with the
+# least and greatest delay and transition over the events (the others'
+# states), in the order first met.
+proc ::wsd::row::arcs {events} {
+    set groups {}
+    foreach e $events {
+        set key [list [dict get $e input] [dict get $e output] [dict get $e out_edge]]
+        dict lappend groups $key $e
+    }
+    set out {}
+    dict for {key evs} $groups {
+        lassign $key in o edge
+        set d [span [lmap e $evs {dict get $e delay_s}]]
+        set t [span [lmap e $evs {dict get $e transition_s}]]
+        lappend out [dict create input $in output $o out_edge $edge events [llength $evs] \
+            delay_min_s [dict get $d min] delay_max_s [dict get $d max] \
+            transition_min_s [dict get $t min] transition_max_s [dict get $t max]]
+    }
+    return $out
+}
+
+# Output amplitude of a divider run: for each output, the least difference
+# between consecutive samples (a sampled high against the following low or
+# the reverse), and the least over the outputs. VOLTS: one list of sample
+# voltages per output.
+proc ::wsd::row::divider_amplitude {volts} {
+    set amp ""
+    foreach vs $volts {
+        if {[llength $vs] < 2} { fail "divider run with [llength $vs] samples of an output" }
+        for {set k 1} {$k < [llength $vs]} {incr k} {
+            set a [lindex $vs [expr {$k - 1}]]
+            set b [lindex $vs $k]
+            foreach x [list $a $b] { if {![::wsd::sim::is_number $x]} { fail "output sample '$x' is not a number" } }
+            set d [expr {abs($b - $a)}]
+            if {$amp eq "" || $d < $amp} { set amp $d }
+        }
+    }
+    if {$amp eq ""} { fail "divider run without outputs" }
+    return $amp
+}
+
+# Verdict of one divider run: every sampled bit (per output, one list each)
+# equals the model's and the amplitude is at least RATIO_MIN of VDD.
+# Returns {pass 0|1 mismatches N amplitude_V A ratio R}.
+proc ::wsd::row::divider_verdict {bits expected volts vdd ratio_min} {
+    if {[llength $bits] != [llength $expected] || [llength $bits] != [llength $volts]} {
+        fail "divider verdict: [llength $bits] outputs sampled, [llength $expected] modelled, [llength $volts] measured"
+    }
+    set mism 0
+    foreach bs $bits es $expected {
+        if {[llength $bs] != [llength $es]} { fail "divider verdict: [llength $bs] samples for [llength $es] model bits" }
+        foreach b $bs e $es { if {$b != $e} { incr mism } }
+    }
+    set amp [divider_amplitude $volts]
+    set ratio [expr {$amp / double($vdd)}]
+    return [dict create pass [expr {$mism == 0 && $ratio >= $ratio_min}] mismatches $mism amplitude_V $amp ratio $ratio]
+}
+
+# Divider timing at F: {period_s edge_s clock_td_s clock_pw_s sample_times t_stop_s}.
+# The clock's 50 % crossings: rising at (m + 1/2) T, falling at (m + 1) T.
+proc ::wsd::row::divider_times {f} {
+    variable logic
+    variable divider
+    if {![::wsd::sim::is_number $f] || $f <= 0} { fail "divider frequency '$f' is not a positive number" }
+    set T [expr {1.0 / $f}]
+    set e [expr {min([full_edge [dict get $logic edge_2080_s]], $T / 4.0)}]
+    set warm [dict get $divider warmup_periods]
+    set n [dict get $divider count_periods]
+    set times {}
+    for {set m $warm} {$m < $warm + $n} {incr m} {
+        lappend times [format %.10g [expr {($m + 0.5) * $T - $e}]]
+    }
+    return [dict create period_s $T edge_s $e clock_td_s [expr {0.5 * $T - $e / 2.0}] \
+        clock_pw_s [expr {0.5 * $T - $e}] sample_times $times t_stop_s [expr {($warm + $n) * $T}]]
+}
+
+# Model events of the divider's clock at F until T_STOP: {{t stmt} ...}.
+proc ::wsd::row::divider_clock_events {clk f t_stop} {
+    set T [expr {1.0 / $f}]
+    set out {}
+    set c [string tolower $clk]
+    for {set m 0} {($m + 0.5) * $T < $t_stop} {incr m} {
+        lappend out [list [expr {($m + 0.5) * $T}] "$c = 1'b1;"]
+        if {($m + 1) * $T < $t_stop} { lappend out [list [expr {($m + 1) * $T}] "$c = 1'b0;"] }
+    }
+    return $out
+}
+
+# Level of a tie cell: {level_V V expected_V E error_V |V - E| pass 0|1}
+# against TOL_V.
+proc ::wsd::row::tie_verdict {level expected vdd tol} {
+    if {![::wsd::sim::is_number $level]} { fail "tie level '$level' is not a number" }
+    if {$expected ni {0 1}} { fail "tie model level '$expected' is not 0 or 1" }
+    set ev [expr {$expected * $vdd}]
+    set err [expr {abs($level - $ev)}]
+    return [dict create level_V $level expected_V $ev error_V $err pass [expr {$err <= $tol}]]
+}
+
+# Verdict of a decap's DC run: {pass 0|1 why TEXT}; the supply current I
+# must not exceed IMAX (no DC path) and the capacitance C must be positive.
+proc ::wsd::row::decap_verdict {i c imax} {
+    foreach x [list $i $c $imax] { if {![::wsd::sim::is_number $x]} { fail "decap figure '$x' is not a number" } }
+    if {$i > $imax} { return [dict create pass 0 why dc_path] }
+    if {$c <= 0} { return [dict create pass 0 why capacitance] }
+    return [dict create pass 1 why ""]
+}
+
+# ---------------------------------------------------------------- targets
+
+# A project target of config/targets.tcl (read fresh), with its source.
+proc ::wsd::row::target {key} {
+    set t [::wsd::sim::load_targets]
+    if {![dict exists $t $key]} { fail "config/targets.tcl has no $key" }
+    set v [dict get $t $key]
+    if {![::wsd::sim::is_number $v]} { fail "config/targets.tcl: $key '$v' is not a number" }
+    return $v
+}
+
+# ---------------------------------------------------------------- results
+
+# Reads a row results file as data (never sourced) and checks its form.
+proc ::wsd::row::read_results {path} {
+    variable common_keys
+    variable bench_keys
+    if {![file readable $path]} { fail "results file missing or unreadable: $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    if {[catch {dict size $text}]} { fail "$path: not a Tcl dict (garbled)" }
+    set missing {}
+    foreach k $common_keys { if {![dict exists $text $k]} { lappend missing $k } }
+    if {[llength $missing]} { fail "$path: missing key(s): $missing" }
+    set b [dict get $text bench]
+    if {![dict exists $bench_keys $b]} { fail "$path: unknown bench '$b'" }
+    if {[dict get $text verdict] ni {pass fail}} { fail "$path: verdict '[dict get $text verdict]' is not pass or fail" }
+    # A failed run may end before its figures; a pass holds them all.
+    if {[dict get $text verdict] eq "fail"} { return $text }
+    foreach k [dict get $bench_keys $b] { if {![dict exists $text $k]} { lappend missing $k } }
+    if {[llength $missing]} { fail "$path: missing key(s) of a $b bench: $missing" }
+    foreach k [concat [dict keys $text *_V] [dict keys $text *_s] [dict keys $text *_Hz] \
+            [dict keys $text *_F] [dict keys $text *_A] [dict keys $text *_C]] {
+        if {$k in {sample_V sample_times_s}} continue
+        if {![::wsd::sim::is_number [dict get $text $k]]} { fail "$path: $k '[dict get $text $k]' is not a number" }
+    }
+    return $text
+}

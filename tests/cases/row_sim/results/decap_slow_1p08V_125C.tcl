@@ -1,0 +1,19 @@
+note {results of flow/sim/row_bench.tcl --cell rsx_decap --netlist tests/cases/row_sim/netlists/decap_frame.spice --subckt rsx_decap_frame --corner slow_1p08V_125C --rundir /work/main/build/tests/row_sim_fixtures/runs/decap/slow_1p08V_125C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
+cell rsx_decap
+corner slow_1p08V_125C
+netlist tests/cases/row_sim/netlists/decap_frame.spice
+subckt rsx_decap_frame
+bench decap
+vdd_V 1.08
+temp_C 125
+model tests/cases/row_sim/cells/rsx_decap/rsx_decap.v
+verdict pass
+reason {}
+notes {}
+substrate_tied 1
+supply_current_A 3.02124e-10
+leakage_max_A 100e-9
+capacitance_F 4.91235e-14
+ac_Hz 10e6
+capacitance_hf_F 4.91235e-14
+ac_hf_Hz 1e9

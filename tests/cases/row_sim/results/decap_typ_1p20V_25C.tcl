@@ -1,0 +1,19 @@
+note {results of flow/sim/row_bench.tcl --cell rsx_decap --netlist tests/cases/row_sim/netlists/decap_frame.spice --subckt rsx_decap_frame --corner typ_1p20V_25C --rundir /work/main/build/tests/row_sim_fixtures/runs/decap/typ_1p20V_25C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
+cell rsx_decap
+corner typ_1p20V_25C
+netlist tests/cases/row_sim/netlists/decap_frame.spice
+subckt rsx_decap_frame
+bench decap
+vdd_V 1.20
+temp_C 25
+model tests/cases/row_sim/cells/rsx_decap/rsx_decap.v
+verdict pass
+reason {}
+notes {}
+substrate_tied 1
+supply_current_A 1.12576e-09
+leakage_max_A 100e-9
+capacitance_F 5.16905e-14
+ac_Hz 10e6
+capacitance_hf_F 5.16904e-14
+ac_hf_Hz 1e9

@@ -1,0 +1,19 @@
+note {results of flow/sim/row_bench.tcl --cell rsx_tiehi --netlist tests/cases/row_sim/netlists/tiehi_frame.spice --subckt rsx_tiehi_frame --corner slow_1p08V_125C --rundir /work/main/build/tests/row_sim_fixtures/runs/tie/slow_1p08V_125C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
+cell rsx_tiehi
+corner slow_1p08V_125C
+netlist tests/cases/row_sim/netlists/tiehi_frame.spice
+subckt rsx_tiehi_frame
+bench tie
+vdd_V 1.08
+temp_C 125
+model tests/cases/row_sim/cells/rsx_tiehi/rsx_tiehi.v
+verdict pass
+reason {}
+notes {}
+substrate_tied 1
+outputs HI
+expected 1
+level_V 1.08
+expected_V 1.08
+error_V 0
+tolerance_V 0.0108

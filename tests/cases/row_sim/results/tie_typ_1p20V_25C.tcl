@@ -1,0 +1,19 @@
+note {results of flow/sim/row_bench.tcl --cell rsx_tiehi --netlist tests/cases/row_sim/netlists/tiehi_frame.spice --subckt rsx_tiehi_frame --corner typ_1p20V_25C --rundir /work/main/build/tests/row_sim_fixtures/runs/tie/typ_1p20V_25C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
+cell rsx_tiehi
+corner typ_1p20V_25C
+netlist tests/cases/row_sim/netlists/tiehi_frame.spice
+subckt rsx_tiehi_frame
+bench tie
+vdd_V 1.20
+temp_C 25
+model tests/cases/row_sim/cells/rsx_tiehi/rsx_tiehi.v
+verdict pass
+reason {}
+notes {}
+substrate_tied 1
+outputs HI
+expected 1
+level_V 1.2
+expected_V 1.2
+error_V 0
+tolerance_V 0.012
