@@ -127,7 +127,7 @@ $(CDL): $(DESCRIPTIONS) $(DESCRIBE) $(ROOT)/flow/cell/write_cdl.tcl
 	mkdir -p $(dir $@)
 	$(TCLSH) $(ROOT)/flow/cell/write_cdl.tcl $(CELL) '$(CELL_PARAMS)' > $@
 
-# ---- the frame of a row cell: wsd_tap | CELL | wsd_tap, flat (§3, §8.1) ----
+# ---- the frame of a row cell: TAP | CELL | TAP, flat (§3, §8.1) ----
 # A tapless row cell is legal only between taps: DRC, both LVS and the
 # extractions read this one GDS. The tap is checked alone. Its layout is
 # made by a sub-make under a lock, since frames of several cells may ask
@@ -229,7 +229,7 @@ ifneq ($(filter row_%,$(KIND)),)
 # flow/sim/row_bench.tcl on the frame's extraction with parasitics at each
 # corner of row_sim_corners (config/limits.tcl): a logic cell against its
 # Verilog model over every input combination, sample by sample;
-# wsd_tspc_div2 divides by 2 at 2 GHz and its maximum toggle rate; tie
+# a divider (one CLK input) divides by 2 at 2 GHz and its maximum toggle rate; tie
 # cells their output level, decaps no DC path and their capacitance. A
 # cell without a device has no bench: its table holds its area only.
 pex: $(PEX)
@@ -342,8 +342,9 @@ endif
 
 # ---- LEF (§8.5): regenerated from the layout, equal to the committed one ----
 lef: $(BUILD)/lef/verdict
-$(BUILD)/lef/verdict: $(LEF) $(CELL_DIR)/$(CELL).lef $(GDS) $(wildcard $(ROOT)/flow/lef/*)
+$(BUILD)/lef/verdict: $(LEF) $(CELL_DIR)/$(CELL).lef $(GDS) $(wildcard $(ROOT)/flow/lef/*) $(ROOT)/config/row_template.tcl $(DESCRIPTIONS)
 	$(TCLSH) $(ROOT)/flow/lef/check_lef_pins.tcl $(LEF)
+	$(if $(filter row_%,$(KIND)),$(TCLSH) $(ROOT)/flow/lef/check_row_lef.tcl $(CELL_DIR)/$(CELL).lef $(CELL))
 	$(PYTHON_EXE) $(ROOT)/flow/lef/lef_on_layout.py $(CELL_DIR)/$(CELL).lef $(GDS) $(CELL)
 	$(TCLSH) $(ROOT)/flow/lef/compare_lef.tcl $(CELL_DIR)/$(CELL).lef $(LEF)
 	echo PASS > $@
@@ -386,7 +387,7 @@ $(ROWLIB)/site/verdict: $(ROOT)/lib/wsd_site.lef $(ROOT)/flow/row/write_site_lef
 # Every ordered pair of row cells side by side between two taps, each row
 # of pairs flipped against the one below and sharing its rail; the kit's DRC.
 row-abut: $(ROWLIB)/abut/verdict
-$(ROWLIB)/abut/verdict: $(ROW_GDS) $(ROOT)/flow/klayout/row_abut_array.py $(wildcard $(ROOT)/flow/drc/*)
+$(ROWLIB)/abut/verdict: $(ROW_GDS) $(ROOT)/flow/klayout/row_abut_array.py $(ROOT)/config/row_template.tcl $(ROOT)/flow/magic/rules.tcl $(wildcard $(ROOT)/flow/drc/*)
 	rm -rf $(ROWLIB)/abut && mkdir -p $(ROWLIB)/abut
 	$(PYTHON_EXE) $(ROOT)/flow/klayout/row_abut_array.py $(ROWLIB)/abut/wsd_rows_abut.gds wsd_rows_abut $(TAP_CELL) \
 	    $(foreach c,$(ROW_CELLS),$(ROOT)/build/$(c)/default/layout/$(c).gds:$(c))
@@ -397,7 +398,7 @@ $(ROWLIB)/abut/verdict: $(ROW_GDS) $(ROOT)/flow/klayout/row_abut_array.py $(wild
 # changes).
 ROW_LEFS := $(foreach c,$(ROW_CELLS),$(ROOT)/cells/$(c)/$(c).lef)
 row-area: $(ROWLIB)/area/area.md
-$(ROWLIB)/area/area.md: $(ROW_LEFS) $(ROOT)/flow/row/area_table.tcl $(ROOT)/flow/row/kit_equivalents.tcl
+$(ROWLIB)/area/area.md: $(ROW_LEFS) $(foreach c,$(ROW_CELLS),$(ROOT)/cells/$(c)/cell.tcl) $(DESCRIBE) $(ROOT)/flow/row/area_table.tcl $(ROOT)/flow/row/kit_equivalents.tcl $(ROOT)/lib/wsd_site.lef $(ROOT)/config/row_template.tcl $(ROOT)/flow/magic/rules.tcl
 	mkdir -p $(dir $@)
 	$(TCLSH) $(ROOT)/flow/row/area_table.tcl --command "make row-area" $(ROW_LEFS) > $@.tmp && mv $@.tmp $@
 	$(TCLSH) $(ROOT)/flow/sim/install_table.tcl $@ $(ROOT)/lib/area.md

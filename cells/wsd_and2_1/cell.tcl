@@ -24,3 +24,6 @@ device MMPA sg13_lv_pmos {N1 A VDD VDD} {W 1.12 L 0.13 ng 1}
 device MMPB sg13_lv_pmos {N1 B VDD VDD} {W 1.12 L 0.13 ng 1}
 device MMNX sg13_lv_nmos {X N1 VSS VSS} {W 0.74 L 0.13 ng 1}
 device MMPX sg13_lv_pmos {X N1 VDD VDD} {W 1.12 L 0.13 ng 1}
+
+# The kit's cell of the same function and drive (§3, the comparison).
+kit_cell sg13g2_and2_1

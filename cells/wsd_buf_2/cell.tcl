@@ -21,3 +21,6 @@ device MMN0 sg13_lv_nmos {AN A VSS VSS} {W 0.74 L 0.13 ng 1}
 device MMP0 sg13_lv_pmos {AN A VDD VDD} {W 1.12 L 0.13 ng 1}
 device MMN1 sg13_lv_nmos {X AN VSS VSS} {W 1.48 L 0.13 ng 2}
 device MMP1 sg13_lv_pmos {X AN VDD VDD} {W 2.24 L 0.13 ng 2}
+
+# The kit's cell of the same function and drive (§3, the comparison).
+kit_cell sg13g2_buf_2

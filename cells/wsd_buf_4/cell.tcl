@@ -22,3 +22,6 @@ device MMN0 sg13_lv_nmos {AN A VSS VSS} {W 1.48 L 0.13 ng 2}
 device MMP0 sg13_lv_pmos {AN A VDD VDD} {W 2.24 L 0.13 ng 2}
 device MMN1 sg13_lv_nmos {X AN VSS VSS} {W 2.96 L 0.13 ng 4}
 device MMP1 sg13_lv_pmos {X AN VDD VDD} {W 4.48 L 0.13 ng 4}
+
+# The kit's cell of the same function and drive (§3, the comparison).
+kit_cell sg13g2_buf_4

@@ -26,3 +26,6 @@ port VSS inout ground
 # W is the total over the fingers (ng); L each finger's.
 device MMN sg13_lv_nmos {NB NA VSS VSS} {W 2.48 L 0.34 ng 4}
 device MMP sg13_lv_pmos {NA NB VDD VDD} {W 4.38 L 0.34 ng 4}
+
+# The kit's cell of the same function and drive (§3, the comparison).
+kit_cell sg13g2_decap_8

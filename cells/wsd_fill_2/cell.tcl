@@ -11,3 +11,6 @@ behaviour {
 
 port VDD inout power
 port VSS inout ground
+
+# The kit's cell of the same function and drive (§3, the comparison).
+kit_cell sg13g2_fill_2

@@ -17,3 +17,6 @@ rated_load 5e-15
 
 device MMN sg13_lv_nmos {Y A VSS VSS} {W 0.74 L 0.13 ng 1}
 device MMP sg13_lv_pmos {Y A VDD VDD} {W 1.12 L 0.13 ng 1}
+
+# The kit's cell of the same function and drive (§3, the comparison).
+kit_cell sg13g2_inv_1

@@ -19,3 +19,6 @@ rated_load 5e-15
 # W is the total over the fingers (ng).
 device MMN sg13_lv_nmos {Y A VSS VSS} {W 2.96 L 0.13 ng 4}
 device MMP sg13_lv_pmos {Y A VDD VDD} {W 4.48 L 0.13 ng 4}
+
+# The kit's cell of the same function and drive (§3, the comparison).
+kit_cell sg13g2_inv_4

@@ -10,3 +10,6 @@ behaviour {
 
 port VDD inout power
 port VSS inout ground
+
+# The kit's cell of the same function and drive (§3, the comparison).
+kit_cell {} "the kit has no tap cell: its cells tie the wells inside"

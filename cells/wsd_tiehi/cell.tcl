@@ -22,3 +22,6 @@ rated_load 5e-15
 # The pull-up fills the PMOS band, the strongest hold on HI.
 device MMN sg13_lv_nmos {G G VSS VSS} {W 0.42 L 0.13 ng 1}
 device MMP sg13_lv_pmos {HI G VDD VDD} {W 1.245 L 0.13 ng 1}
+
+# The kit's cell of the same function and drive (§3, the comparison).
+kit_cell sg13g2_tiehi

@@ -22,3 +22,6 @@ rated_load 5e-15
 # The pull-down fills the NMOS band, the strongest hold on LO.
 device MMN sg13_lv_nmos {LO G VSS VSS} {W 0.77 L 0.13 ng 1}
 device MMP sg13_lv_pmos {G G VDD VDD} {W 0.42 L 0.13 ng 1}
+
+# The kit's cell of the same function and drive (§3, the comparison).
+kit_cell sg13g2_tielo

@@ -17,6 +17,8 @@
 #                                     bottom; INSTANCE/DEVICE inside an instance)
 #   device NAME MODEL {NODE ...} {KEY EXPR ...}
 #   instance NAME CELL {PORT NET ...}
+#   kit_cell NAME ?NOTE?                 (row cells: the kit's cell of the same
+#                                     function and drive, "" for none, §3)
 # A device's NAME starts with its SPICE letter (M, R) as the CDL writes it;
 # its values are expr expressions of the parameters (sizes in um, ib in uA).
 # Sourced by tclsh and by Magic; needs nothing but Tcl 8.6.
@@ -62,8 +64,8 @@ proc ::wsd::cell::read {cell} {
     set f [open $path r]; set text [::read $f]; close $f
     set i [interp create -safe]
     set d [dict create name $cell file $path kind "" behaviour "" ports {} pairs {} params {} \
-        rated_load_F "" bias "" devices {} instances {} params_of ""]
-    foreach cmd {kind behaviour port pair param params_of rated_load bias device instance} {
+        rated_load_F "" bias "" devices {} instances {} params_of "" kit_cell ""]
+    foreach cmd {kind behaviour port pair param params_of rated_load bias device instance kit_cell} {
         interp alias $i $cmd {} ::wsd::cell::dsl_$cmd
     }
     variable reading $d
@@ -158,6 +160,10 @@ proc ::wsd::cell::dsl_device {name model nodes params} {
     }
     dict lappend reading devices [list $name $model $nodes $params]
 }
+proc ::wsd::cell::dsl_kit_cell {name {note ""}} {
+    variable reading
+    dict set reading kit_cell [dict create name $name note $note]
+}
 proc ::wsd::cell::dsl_instance {name cell conn} {
     variable reading
     if {[string index $name 0] ne "X"} { fail "instance $name: name starts with X" }
@@ -190,6 +196,13 @@ proc ::wsd::cell::check {d} {
 # ---- reading a cell
 
 proc ::wsd::cell::kind {cell} { return [dict get [read $cell] kind] }
+# The kit cell a row cell stands beside (§3): {name NAME note NOTE}; an
+# error when the description states none.
+proc ::wsd::cell::kit_cell {cell} {
+    set k [dict get [read $cell] kit_cell]
+    if {$k eq ""} { fail "$cell: its description states no kit_cell" }
+    return $k
+}
 proc ::wsd::cell::ports {cell} { return [dict keys [dict get [read $cell] ports]] }
 proc ::wsd::cell::port_info {cell port} {
     set d [read $cell]

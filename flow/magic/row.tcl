@@ -284,8 +284,8 @@ proc ::wsd::rowdraw::inverter {sites nf wn wp} {
     return [list width $w height [v height]]
 }
 
-# ---- decoupling capacitors (wsd_decap_4, wsd_decap_8): the cross-coupled
-# MOS capacitor, described in cells/wsd_decap_4/layout.tcl.
+# ---- decoupling capacitors: the cross-coupled MOS capacitor, described in
+# the decap cells' generators (cells/<cell>/layout.tcl).
 
 # Centres of as many cuts at Cnt.a + Cnt.b pitch as fit with their edges
 # in x0 .. x1, the row centred there.

@@ -11,7 +11,7 @@ Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5; redr
 - [cell wsd_cml2cmos] §4 CML-to-CMOS converter (>= 90 % / <= 10 % of VDD at rated frequency) — not built yet
 - [cell wsd_scl_div23] §4 2/3 cell with modulus gating — not built yet
 - [cell wsd_scl_bias] §4 bias cell and its stated DC test — not built yet; the benches bias VBIAS with a diode-connected replica of the tail the description names instead
-- [cell wsd_tspc_div2] §3 true-single-phase-clock divide-by-2 (ports CLK, Q, VDD, VSS), and its comparison with the kit's sg13g2_dfrbp_1 wired as a toggle (§3, §7) — not built yet
+- [figure wsd_tspc_div2 beside sg13g2_dfrbp_1] §3, §7: the kit's reset flip-flop wired as a toggle, extracted by the same flow and simulated on the same bench (area, delay, transition, input capacitance, leakage, switching energy, maximum toggle rate) — not built; only the areas stand side by side (lib/area.md: 20.97 against 52.62 um^2)
 - [block wsd_backend] §7 CMOS back end, a routed block of every row cell — not built yet (routed-block issue)
 
 ## Figures and views not built or not met
