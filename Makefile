@@ -74,6 +74,9 @@ PEX      := $(BUILD)/extract/$(CELL)_pex.spice
 
 all:
 	@for c in $(SCL_CELLS) $(ROW_CELLS); do echo "make: $$c"; done
+	@# The tap's layout first: every row cell's frame reads it, and its own
+	@# sign-off would otherwise draw it while the frames' sub-makes do.
+	$(MAKE) --no-print-directory layout CELL=$(TAP_CELL)
 	$(MAKE) --no-print-directory $(addprefix signoff-,$(SCL_CELLS) $(ROW_CELLS))
 	$(MAKE) --no-print-directory row-library
 	@echo "make: signed off $(SCL_CELLS) $(ROW_CELLS); tables in cells/<cell>/table.md"

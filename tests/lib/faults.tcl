@@ -94,3 +94,20 @@ proc ::wsd::faults::lef_move_rect {text macro pin dx} {
     set new [format "RECT %.3f %.3f %.3f %.3f ;" [expr {$x0 + $dx}] $y0 [expr {$x1 + $dx}] $y1]
     return [list [string replace $text {*}$r $new] $old $new]
 }
+
+# The first RECT of PIN PIN in MACRO MACRO moved by DX um in x and DY um in
+# y (tests/row_faults.test: a pin without a signal pin to move, the power
+# rail's, is moved off its rail in y).
+proc ::wsd::faults::lef_move_rect_xy {text macro pin dx dy} {
+    if {![regexp -indices "\\mMACRO\\s+$macro\\s" $text m]} { error "lef_move_rect_xy: no MACRO $macro" }
+    if {![regexp -indices -start [lindex $m 0] "\\n\\s*PIN\\s+$pin\\s*\\n" $text p]} { error "lef_move_rect_xy: no PIN $pin in MACRO $macro" }
+    if {![regexp -indices -start [lindex $p 1] "\\n\\s*END\\s+$pin\\s*\\n" $text e]} { error "lef_move_rect_xy: PIN $pin has no END" }
+    set re {RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;}
+    if {![regexp -indices -start [lindex $p 1] $re $text r] || [lindex $r 0] > [lindex $e 0]} {
+        error "lef_move_rect_xy: PIN $pin has no RECT"
+    }
+    set old [string range $text {*}$r]
+    regexp $re $old -> x0 y0 x1 y1
+    set new [format "RECT %.3f %.3f %.3f %.3f ;" [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    return [list [string replace $text {*}$r $new] $old $new]
+}

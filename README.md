@@ -2,7 +2,7 @@
 
 A cell library and sizing loop for the IHP SG13G2 kit (ihp-sg13g2): source-
 coupled-logic (SCL) divider cells for a low-jitter 32/33 dual-modulus
-prescaler, and later a dense row library of 3.36 um rows. What to build and
+prescaler, and a dense row library of 3.36 um rows. What to build and
 every limit are in the whetstone-div specification (version 2); the project
 keeps its own copy of it in `tests/fixtures/` and a machine-readable copy of
 the limits it uses in `config/limits.tcl`, each value citing its section.
@@ -14,28 +14,43 @@ decks, extraction with parasitics, simulation at typ and slow against its
 Verilog model, the table of §4 with an independent cross-check (the
 divider also with its input sensitivity and self-oscillation), the
 extracted capacitance of its output pair, LEF, originality and a layout
-picture. Everything else of the specification is
-on the unmet list, `UNMET.md`, which CI prints.
+picture. And the dense rows (§3): the row template
+(`config/row_template.tcl`, every row value derived from the kit's rules,
+the SITE in `lib/wsd_site.lef`) and its 16 row cells, **wsd_tap**,
+**wsd_tiehi**, **wsd_tielo**, **wsd_fill_1/2/4/8**, **wsd_decap_4/8**,
+**wsd_inv_1/2/4**, **wsd_buf_2/4**, **wsd_and2_1** and **wsd_tspc_div2**,
+each through DRC between two taps, both LVS decks (or, without a device,
+a stated physical check), extraction with parasitics and simulation at typ
+and slow, LEF, originality and a picture; the abutment array of every
+ordered pair of them, and their area beside the kit's cells
+(`lib/area.md`). Everything else of the specification (Liberty, the routed
+block, the jitter model, ...) is on the unmet list, `UNMET.md`, which CI
+prints.
 
 ## Set-up on a fresh machine
 
 Two commands, from the top of a clone:
 
-    make          # sign off every SCL cell at its default sizing and write its table
+    make          # sign off every cell at its default sizing, write its table, check the row library
     make test     # check the tools, run the tests; the run ends with "N passed, N failed"
 
-`make -j N` signs the cells off in parallel (N up to the core count; every
-tool runs one thread). `make help` lists the targets and the known cells
+`make -j N` signs the cells off in parallel (N the core count,
+`make -j$(nproc)`; every tool runs one thread). `make row-library` checks
+the row library alone: `row-site` (the SITE LEF equals the template's),
+`row-abut` (the abutment array's DRC) and `row-area` (`lib/area.md`). `make help` lists the targets and the known cells
 with their parameters. One step of one cell:
 
     make <step> CELL=<cell> [CELL_PARAMS='<key value ...>']
 
-with the steps `signoff` (all of the following), `layout`, `schematic`,
-`drc`, `drc-abut`, `lvs` (`lvs-klayout`, `lvs-netgen`), `pex`, `sim`,
+with the steps `signoff` (all of the following that apply to the cell),
+`layout`, `schematic`, `frame` (row cells: the cell between two taps),
+`drc`, `drc-abut` (SCL cells), `lvs` (`lvs-klayout`, `lvs-netgen`),
+`physical` (row cells without a device), `pex`, `sim`,
 `lef`, `lef-update` (writes the regenerated LEF over the committed one
-after a deliberate layout change), `xor`, `png`, `caps` (the extracted
-capacitance of Q and QN and their mismatch) and `sens` (dividers: input
-sensitivity and self-oscillation, part of `sim`). `CELL_PARAMS` sets the
+after a deliberate layout change), `xor`, `png`, `caps` (SCL cells: the
+extracted capacitance of Q and QN and their mismatch) and `sens`
+(dividers: input sensitivity and self-oscillation, part of `sim`). Row
+cells have no parameters. `CELL_PARAMS` sets the
 generator's parameters, whose names, defaults, ranges and grid each cell's
 description states (`make help` prints them); a bad key or value stops make
 naming the valid ones. For example
@@ -56,7 +71,12 @@ reports `lvs_klayout/` and `lvs_netgen/`, the benches `sim/<corner>/`
 `simx/<corner>/` (the cross-check), for dividers `sens/<corner>/`,
 `sensx/<corner>/` and the plot `sens/sensitivity.png`, the capacitance
 bench and its check `caps/`, the table `sim/table.md`, the regenerated LEF `lef/<cell>.lef` and the layout
-picture `png/<cell>.png` (KLayout with the kit's layer colours). At the
+picture `png/<cell>.png` (KLayout with the kit's layer colours). A row
+cell's frame (the cell between two taps, flat; the one GDS that its DRC,
+both LVS decks and its extractions read) and the frame's schematic are in
+`frame/`, the physical check's report in `physical/`; the row library's
+run folders are `build/rows/site/`, `build/rows/abut/` (the array
+`wsd_rows_abut.gds` and its DRC) and `build/rows/area/`. At the
 default sizing `make sim` also installs the table as `cells/<cell>/table.md`,
 only when something but its date differs, so a rerun that changes no
 figure leaves the file and the date of the run that made it alone, and two
@@ -99,24 +119,39 @@ Tools it expects, at the versions it was run with:
   sequence, the two static states, the single clock events of the
   cross-check, the divider circuit of the toggle rate and, for dividers,
   the frequency list of the input sensitivity; `<cell>.cdl` the
-  schematic written directly from the circuit, not generated
-  (tests/describe.test checks that the description reproduces it); `<cell>.v` the Verilog model; `<cell>.lef` the
-  committed LEF; `table.md` its figures. wsd_scl_latch also keeps its
-  sizing sweep: `sweep_points.txt` and the report `sweep.md`.
+  schematic: for the SCL cells written directly from the circuit, for the
+  row cells written by `flow/cell/write_cdl.tcl` from the device list of
+  the description, which is itself written by hand from the circuit (never
+  from the layout); tests/describe.test checks that each description
+  reproduces its CDL; `<cell>.v` the Verilog model; `<cell>.lef` the
+  committed LEF; `table.md` its figures. A row cell's description also
+  names the kit cell of the same function and drive (`kit_cell`).
+  wsd_scl_latch also keeps its sizing sweep: `sweep_points.txt` and the
+  report `sweep.md`.
 - `flow/`: shared flow steps, none of which names a cell. `cell/` (the
   description reader, the schematic writer, what make asks of a cell),
-  `magic/` (drawing helpers, rule values, GDS, extraction, LEF), `klayout/`
-  (EXTBLOCK over rppd, abutment array, layout picture), `drc/`, `lvs/`,
-  `lef/`, `xor/` (the gates), `sim/` (the SCL bench, its check, the
+  `magic/` (drawing helpers, the row-drawing procs `row.tcl`, rule values,
+  GDS, extraction, extraction of a frame's GDS, LEF), `klayout/` (EXTBLOCK
+  over rppd, DigiBnd over row cells, a row cell's frame, the SCL and the
+  row abutment arrays, layout picture), `drc/`, `lvs/`, `lef/` (with the
+  row-cell LEF check), `xor/` (the gates), `row/` (the SITE LEF writer,
+  the frame's schematic, the physical check of cells without devices, the
+  area table beside the kit), `sim/` (the SCL bench, its check, the
   independent cross-check, the table, the dividers' sensitivity bench and
-  its cross-check and plot, the output-capacitance bench and its check),
-  `sweep/` (a sizing sweep through the flow).
+  its cross-check and plot, the output-capacitance bench and its check,
+  the row cells' bench and table), `sweep/` (a sizing sweep through the
+  flow).
+- `config/row_template.tcl`: the row template of §3, every row value with
+  its derivation from the kit's rules (`flow/magic/rules.tcl`, "SG13G2
+  Layout Rules" section and rule name) and tech LEF; `lib/`: the SITE LEF
+  `wsd_site.lef` and the area table `area.md`.
 - `config/limits.tcl`: corners of §2, the row height and SITE width of §3,
   the swing, bench input and toggle-rate definitions of §4, the DRC limit
   of §8.1, the CI time of §8 and the specification's version.
   `config/targets.tcl`: the project's own design targets of the SCL speed
   issue (toggle rates, swing margin, tail-current error, output-capacitance
-  mismatch), kept apart because they are not the specification's limits.
+  mismatch) and the row bench's pass levels, kept apart because they are
+  not the specification's limits.
 - `tests/`: tcltest files and their runner `tests/all.tcl`; `tests/cases/`
   holds self-made inputs (planted faults as patches), `tests/fixtures/` files
   from elsewhere (the copy of the specification that the tests read).
@@ -161,6 +196,47 @@ Each gate exits non-zero on a miss, and on anything it cannot run or read.
 - Originality (§8.6): a KLayout XOR of Activ, GatPoly and Metal1 against
   every cell of the kit's standard-cell GDS finds none equal.
 
+Row cells (§3) pass the same gates in their own form:
+
+- The row template states every row value with its derivation
+  (`tclsh` sourcing `config/row_template.tcl`, `::wsd::row::why NAME`);
+  `tests/row_template.test` recomputes each one from the rule values it
+  cites and follows a changed rule; `make row-site` checks that
+  `lib/wsd_site.lef` equals the template's SITE.
+- DRC: each tapless cell in its frame, flat between two wsd_tap cells; the
+  tap alone; and the abutment array (`make row-abut`): for each row cell A
+  one row TAP A B TAP A B' TAP ... over every row cell B, every row flipped
+  against the one below and sharing its rail. DigiBnd covers every row cell
+  (§8.1 of "SG13G2 Layout Rules"), so the deck checks Cnt.c.digibnd there.
+- LVS: both decks on the frame's GDS, the one DRC reads (Magic extracts it
+  by reading that GDS back), against the frame's schematic: the cell's CDL
+  instantiated by position with the description's port order, so a port
+  swapped on the cell's .SUBCKT line fails both decks. A cell without a
+  device (the tap, the fills) has no schematic to compare; it gets the
+  stated physical check instead (`flow/row/check_physical.py`): the frame
+  one row high and whole sites wide, no layer but Activ and Cont on ties,
+  Metal1, pSD, NWell, DigiBnd and the boundary; ties strapped to their
+  rails; both rails continuous edge to edge and apart; the wells and pSD
+  band as the template draws them; each pin on its rail.
+- Extraction and simulation (`flow/sim/row_bench.tcl`, typ and slow, on
+  the frame's extraction with parasitics): a logic cell's outputs against
+  its Verilog model in Icarus for every input combination, sample by
+  sample, within 10 % of VDD (a project level, `config/targets.tcl`), with
+  delays and transitions at the §10 output load of 5 fF; wsd_tspc_div2
+  divides a full-swing clock by 2 over 16 sampled periods at 2 GHz, and its
+  maximum toggle rate (the §4 definition with CMOS levels: every sample as
+  the model's, amplitude at least 50 % of VDD) by bisection; tie cells
+  their DC output level (within 1 % of VDD); decaps no DC path (supply
+  current below 100 nA) and their capacitance at 10 MHz and 1 GHz.
+- LEF: as for the SCL cells, and `flow/lef/check_row_lef.tcl`: CLASS CORE
+  (a subclass only where it fits: SPACER, WELLTAP, TIEHIGH, TIELOW),
+  SITE wsd_site, SYMMETRY X Y, SIZE whole sites by one row, each pin's
+  DIRECTION and USE from the description, the supply pins exactly the
+  rails, each signal pin holding a Via1 landing on a Metal1 track and a
+  site centre. `tests/row_lib.test` has OpenROAD read every row LEF after
+  the kit's tech LEF with no warning and read back each pin's direction
+  and use.
+
 The planted faults of §9 that apply to SCL cells reach every SCL cell
 (`tests/faults.test`, on every test run): a Metal1 box just inside M1.b
 added to a copy of the GDS; one device's W or l just past (and just
@@ -168,7 +244,8 @@ inside) the LVS tolerance and two ports swapped on the schematic's .SUBCKT
 line, on a copy of the written schematic; a LEF pin moved off its shape on
 a copy of the committed LEF; and, as patches on copies of the generators
 in `tests/cases/faults/`, the tail node's only contact removed and two
-inputs swapped (wsd_scl_latch) or an inner node cut (wsd_scl_div2).
+inputs swapped (wsd_scl_latch) or an inner node cut (wsd_scl_div2). The
+faults of the row cells are in `tests/row_faults.test` (ROWFAULTS).
 
 ## The cells
 
