@@ -354,7 +354,14 @@ $(BUILD)/lef/verdict: $(LEF) $(CELL_DIR)/$(CELL).lef $(GDS) $(wildcard $(ROOT)/f
 $(LEF): $(MAG) $(ROOT)/flow/magic/write_lef.tcl
 	rm -rf $(BUILD)/lef && mkdir -p $(BUILD)/lef
 	cp $(BUILD)/layout/*.mag $(BUILD)/lef/
-	cd $(BUILD)/lef && WSD_CELL=$(CELL) $(MAGIC) $(ROOT)/flow/magic/write_lef.tcl > lef.log 2>&1
+	@# Magic 8.3.629 crashed (SIGSEGV) in 6 of 44 runs writing the one-site
+	@# fill's LEF (2026-12-17; the same .mag, a file of no size left): a run
+	@# killed by a signal is tried again, five tries in all; any other
+	@# failure stops at once.
+	cd $(BUILD)/lef && for try in 1 2 3 4 5; do \
+	    WSD_CELL=$(CELL) $(MAGIC) $(ROOT)/flow/magic/write_lef.tcl > lef.log 2>&1; rc=$$?; \
+	    [ $$rc -lt 128 ] && break; echo "lef: Magic was killed (exit $$rc) writing $(CELL).lef, try $$try of 5"; \
+	done; exit $$rc
 	@test -s $@ || { echo "lef: Magic wrote no $(CELL).lef"; exit 1; }
 
 # Write the regenerated LEF over the committed one (after a deliberate change).

@@ -79,6 +79,30 @@ test limits-ci-minutes-match-spec {the §8 CI time limit} -body {
     expr {[dict get $::wsd::limits ci_minutes_max] == $m}
 } -result 1
 
+test limits-row-match-spec {the §3 row height (8 Metal1 tracks of 0.42 um) and SITE width} -body {
+    regexp {height ([0-9.]+) um \(8 Metal1 tracks of ([0-9.]+) um\), SITE `wsd_site`\s+([0-9.]+) x ([0-9.]+) um} \
+        [::wsd::spec::prose 3] -> h pitch w h2
+    list [expr {[dict get $::wsd::limits row_height_um] == $h && $h == $h2 && abs(8 * $pitch - $h) < 1e-9}] \
+        [expr {[dict get $::wsd::limits row_site_width_um] == $w}]
+} -result {1 1}
+
+test limits-row-sim-corners-match-spec {§8.3: the row cells' extraction matches the model at typ and slow, the §2 corners of those names} -body {
+    regexp {matches the\s+Verilog model at (\w+) and (\w+)} [::wsd::spec::prose 8] -> a b
+    set want [lmap w [list $a $b] { lsearch -inline -glob [dict keys [dict get $::wsd::limits corners]] ${w}_* }]
+    expr {[dict get $::wsd::limits row_sim_corners] eq $want}
+} -result 1
+
+test limits-row-rated-load-is-spec-output-load {every row cell with an output drives the §10 output load in its bench (its description's rated_load)} -body {
+    source [file join $::wsd::root flow cell describe.tcl]
+    regexp {\| output load \| ([0-9.]+) fF \|} [::wsd::spec::prose 10] -> ff
+    set off {}
+    foreach c [concat [::wsd::cell::known row_logic] [::wsd::cell::known row_physical]] {
+        if {![llength [::wsd::cell::ports_of_direction $c output]]} continue
+        if {abs([::wsd::cell::rated_load $c] - $ff * 1e-15) > 1e-21} { lappend off $c }
+    }
+    set off
+} -result {}
+
 test limits-garbled-spec-fails {a specification without §2 makes the comparison fail, not pass} -body {
     set saved $::wsd::spec::text
     set ::wsd::spec::text [string map {"## §2 " "## x2 "} $saved]

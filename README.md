@@ -245,7 +245,18 @@ line, on a copy of the written schematic; a LEF pin moved off its shape on
 a copy of the committed LEF; and, as patches on copies of the generators
 in `tests/cases/faults/`, the tail node's only contact removed and two
 inputs swapped (wsd_scl_latch) or an inner node cut (wsd_scl_div2). The
-faults of the row cells are in `tests/row_faults.test` (ROWFAULTS).
+faults of the row cells are in `tests/row_faults.test`, on every row
+cell: a Metal1 box 0.175 um from the VSS rail (one DRC run holds every
+damaged cell beside a clean one, each item placed in its cell); for a cell
+with devices the only contact of a node removed (an input's gate contact,
+or a tie's or decap's first gate), the first stage's output cut (both LVS
+decks and the bench), the two inputs' labels swapped (the two-input cell),
+the first MOS W times 1.0125 and two ports swapped on the .SUBCKT line (LVS
+alone), and wsd_tspc_div2's D and clock swapped by a patch of its
+generator (both LVS decks and the bench); a LEF pin moved off its shape;
+for the tap and the fills, which hold no device, a GatPoly box, a gap in
+the VSS rail and the tap's tie contacts removed, each caught by the
+physical check. The cases run in parallel through one generated Makefile.
 
 ## The cells
 

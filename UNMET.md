@@ -11,7 +11,7 @@ Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5; redr
 - [cell wsd_cml2cmos] §4 CML-to-CMOS converter (>= 90 % / <= 10 % of VDD at rated frequency) — not built yet
 - [cell wsd_scl_div23] §4 2/3 cell with modulus gating — not built yet
 - [cell wsd_scl_bias] §4 bias cell and its stated DC test — not built yet; the benches bias VBIAS with a diode-connected replica of the tail the description names instead
-- [figure wsd_tspc_div2 beside sg13g2_dfrbp_1] §3, §7: the kit's reset flip-flop wired as a toggle, extracted by the same flow and simulated on the same bench (area, delay, transition, input capacitance, leakage, switching energy, maximum toggle rate) — not built; only the areas stand side by side (lib/area.md: 20.97 against 52.62 um^2)
+- [figure row cells beside the kit's cells] §3 comparison: each row cell and the kit cell of the same function and drive (its description's kit_cell; wsd_tspc_div2 beside sg13g2_dfrbp_1 wired as a toggle, §3 and §7) extracted by the same flow from their GDS and simulated on the same bench at the same corner, load and input transition, with delay, transition, input capacitance, leakage, switching energy and maximum toggle rate side by side with the ratio and the kit's own Liberty figure — not built; only the areas stand side by side (lib/area.md, make row-area, 2026-12-17: every cell at or below the kit cell's area, wsd_tspc_div2 20.97 against 52.62 um^2)
 - [block wsd_backend] §7 CMOS back end, a routed block of every row cell — not built yet (routed-block issue)
 
 ## Figures and views not built or not met
@@ -20,9 +20,9 @@ Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5; redr
 - [target SCL toggle rate] issue 6 (config/targets.tcl): the extracted wsd_scl_div2 dividing a sine at >= 10 GHz at typ and >= 8 GHz at slow into its rated load; reached 6.99 / 6.39 GHz (wsd_scl_latch as a divide-by-2 7.24 / 6.58 GHz; cells/<cell>/table.md, make, 2026-12-17), up from 5.91 / 4.87 GHz; no point of the sizing sweep (cells/wsd_scl_latch/sweep.md) reaches the targets while its swing and tail current meet theirs — not met: with I_B*R_L fixed at 0.40 V (§4) the pairs need gm/I_D near 10 /V for gain, so device capacitance per unit of current is fixed, and the stacked CML levels (clock and data high at VDD) leave the slow corner 1.08 V for three devices
 - [target SCL clock pair steering] issue 6: a clock pair that steers the whole tail current at the §4 clock amplitude; in the static states of the default wsd_scl_latch (schematic, op) the off side of the clock pair carries 3.2 % of the tail at typ and 7.4 % at slow (it was 9 % at typ before) — not met: its gate sits at VDD - 0.4 V and the tail node at 0.2-0.35 V, so the off device keeps about 0.45 V of V_GS; a lower clock common mode or a level shift is outside §4's bench levels
 - [target SCL interdigitated pairs] issue 6: the pairs drawn interdigitated or common-centroid; the clock pair is common centroid (CK CK CKN CKN CKN CKN CK CK), the tracking and hold pairs are mirror images about the cell's centre line (each device two fingers round a shared drain), not interdigitated — not built: in one row an interdigitated or common-centroid tracking pair puts Q's and QN's drains in outer and inner regions of different size, which breaks the Q/QN capacitance match (1.1 % now); a two-row cross-quad is not drawn yet
-- [view Liberty] §3, §8.5 Liberty at all three corners for row cells, figures within 1 % / 0.5 ps of regenerated, one arc per cell re-simulated within 5 % / 2 ps — not built yet (no row cells)
+- [view Liberty] §3, §8.5 Liberty at all three corners for the row logic cells (NLDM delay, transition, internal power, leakage, pin capacitance; the clock-to-output arcs and minimum_period of wsd_tspc_div2), figures within 1 % / 0.5 ps of regenerated, one arc per cell re-simulated within 5 % / 2 ps — not built yet (Liberty issue; the row cells are built)
 - [view Verilog from Liberty] §3, §8.5 Verilog models with delays from Liberty — not built yet
-- [gate routed block] §8.4 OpenSTA reads Liberty; OpenROAD places and routes a block of every row cell; merged GDS DRC and LVS; routed netlist simulated against a reference model — not built yet
+- [gate routed block] §8.4 OpenSTA reads Liberty; OpenROAD places and routes a block of every row cell (taps at the template's tap_pitch_max, Metal2 tracks on the site centres as config/row_template.tcl states); merged GDS DRC and LVS; routed netlist simulated against a reference model — not built yet (routed-block issue)
 - [constraints §10] back-end SDC (0.60 ns clock, 0.05 ns input transition, 5 fF load, 0.10 ns I/O delay, derates 0.95/1.05, max transition 0.15 ns, max capacitance 50 fF, max fanout 8, corner-RC pairs) and its test against the specification — not built yet
 - [corner fast_1p32V_m40C] §2 fast corner — in config/limits.tcl, not simulated for the SCL cells (§4 asks their tables at typ and slow only); needed by Liberty later
 - [model jitter §5] Levantino eq. (4), (7), (9), (10), quadratic stage sum, jitter-to-phase-noise relation, and its acceptance tests (paper totals within 1 dB, transient-noise agreement within 3 dB on >= 80 % of at least six sizing points with >= 400 events each, tail step vs input offset, synchroniser gain) — not built yet (jitter issue)
@@ -32,7 +32,5 @@ Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5; redr
 
 ## Faults of §9 not built
 - [fault Liberty delay halved] — no Liberty yet
-- [fault tspc D/clock swapped] — no wsd_tspc_div2 yet
 - [fault loop min/max swapped] — no sizing loop yet
 - [fault quadratic sum in dB] — no jitter model yet
-- [fault row-cell layout and view faults] §9 (version 2): the layout and view faults reach every cell; they reach both SCL cells (tests/faults.test), not the row cells, which are not built

@@ -1,0 +1,31 @@
+# wsd_and2_1
+
+Row cell (whetstone-div specification, §3). Its extraction and simulation gate (§8.3): flow/sim/row_bench.tcl on Magic's extraction with parasitics of its frame (the cell between two tap cells), the substrate node joined to VSS as the taps tie it, against the Verilog model cells/wsd_and2_1/wsd_and2_1.v, at the corners of row_sim_corners (config/limits.tcl).
+
+| area | width |
+|---|---|
+| 8.0640 um^2 (2.400 x 3.360 um, LEF SIZE) | 5 sites of 0.48 um |
+
+## Logic bench: every input state against the model
+
+Inputs A, B at 0 / VDD with 18.60 ps edges (20-80 %), each state held 500.00 ps and sampled 20.00 ps before the next change; the rated load 5 fF on each output (X). Pass: every sample within row_level_tolerance_vdd (config/targets.tcl, the project's) of VDD of the model's level.
+
+| corner | VDD | temperature | states sampled | worst sample error | allowed | verdict |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.20 V | 25 C | 12 | 0.0 mV | 120 mV | pass |
+| slow_1p08V_125C | 1.08 V | 125 C | 12 | 0.0 mV | 108 mV | pass |
+
+Delays (input 50 % to output 50 %) and output transitions (20-80 %) at the rated load; a range gives the least and greatest over the other inputs' states.
+
+| corner | arc | delay | output transition |
+|---|---|---|---|
+| typ_1p20V_25C | A -> X rise | 85.18 ps | 35.46 ps |
+| typ_1p20V_25C | A -> X fall | 67.56 ps | 26.61 ps |
+| typ_1p20V_25C | B -> X rise | 88.92 ps | 35.46 ps |
+| typ_1p20V_25C | B -> X fall | 72.16 ps | 27.14 ps |
+| slow_1p08V_125C | A -> X rise | 134.43 ps | 55.50 ps |
+| slow_1p08V_125C | A -> X fall | 103.45 ps | 43.35 ps |
+| slow_1p08V_125C | B -> X rise | 139.63 ps | 55.50 ps |
+| slow_1p08V_125C | B -> X fall | 110.13 ps | 44.13 ps |
+
+Command: `make sim CELL=wsd_and2_1`; table written 2026-12-17 (UTC).

@@ -1,0 +1,9 @@
+# wsd_fill_1
+
+Row cell (whetstone-div specification, §3). Its extraction and simulation gate (§8.3): none; the cell holds no device, so there is no circuit to simulate and no bench.
+
+| area | width |
+|---|---|
+| 1.6128 um^2 (0.480 x 3.360 um, LEF SIZE) | 1 site of 0.48 um |
+
+Command: `make sim CELL=wsd_fill_1`; table written 2026-12-17 (UTC).

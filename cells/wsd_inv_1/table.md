@@ -1,0 +1,27 @@
+# wsd_inv_1
+
+Row cell (whetstone-div specification, §3). Its extraction and simulation gate (§8.3): flow/sim/row_bench.tcl on Magic's extraction with parasitics of its frame (the cell between two tap cells), the substrate node joined to VSS as the taps tie it, against the Verilog model cells/wsd_inv_1/wsd_inv_1.v, at the corners of row_sim_corners (config/limits.tcl).
+
+| area | width |
+|---|---|
+| 4.8384 um^2 (1.440 x 3.360 um, LEF SIZE) | 3 sites of 0.48 um |
+
+## Logic bench: every input state against the model
+
+Inputs A at 0 / VDD with 18.60 ps edges (20-80 %), each state held 500.00 ps and sampled 20.00 ps before the next change; the rated load 5 fF on each output (Y). Pass: every sample within row_level_tolerance_vdd (config/targets.tcl, the project's) of VDD of the model's level.
+
+| corner | VDD | temperature | states sampled | worst sample error | allowed | verdict |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.20 V | 25 C | 3 | 0.0 mV | 120 mV | pass |
+| slow_1p08V_125C | 1.08 V | 125 C | 3 | 0.0 mV | 108 mV | pass |
+
+Delays (input 50 % to output 50 %) and output transitions (20-80 %) at the rated load; a range gives the least and greatest over the other inputs' states.
+
+| corner | arc | delay | output transition |
+|---|---|---|---|
+| typ_1p20V_25C | A -> Y fall | 28.74 ps | 21.04 ps |
+| typ_1p20V_25C | A -> Y rise | 32.66 ps | 28.46 ps |
+| slow_1p08V_125C | A -> Y fall | 42.60 ps | 35.07 ps |
+| slow_1p08V_125C | A -> Y rise | 47.35 ps | 44.24 ps |
+
+Command: `make sim CELL=wsd_inv_1`; table written 2026-12-17 (UTC).

@@ -1,0 +1,27 @@
+# wsd_inv_4
+
+Row cell (whetstone-div specification, §3). Its extraction and simulation gate (§8.3): flow/sim/row_bench.tcl on Magic's extraction with parasitics of its frame (the cell between two tap cells), the substrate node joined to VSS as the taps tie it, against the Verilog model cells/wsd_inv_4/wsd_inv_4.v, at the corners of row_sim_corners (config/limits.tcl).
+
+| area | width |
+|---|---|
+| 9.6768 um^2 (2.880 x 3.360 um, LEF SIZE) | 6 sites of 0.48 um |
+
+## Logic bench: every input state against the model
+
+Inputs A at 0 / VDD with 18.60 ps edges (20-80 %), each state held 500.00 ps and sampled 20.00 ps before the next change; the rated load 5 fF on each output (Y). Pass: every sample within row_level_tolerance_vdd (config/targets.tcl, the project's) of VDD of the model's level.
+
+| corner | VDD | temperature | states sampled | worst sample error | allowed | verdict |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 1.20 V | 25 C | 3 | 0.0 mV | 120 mV | pass |
+| slow_1p08V_125C | 1.08 V | 125 C | 3 | 0.0 mV | 108 mV | pass |
+
+Delays (input 50 % to output 50 %) and output transitions (20-80 %) at the rated load; a range gives the least and greatest over the other inputs' states.
+
+| corner | arc | delay | output transition |
+|---|---|---|---|
+| typ_1p20V_25C | A -> Y fall | 18.81 ps | 8.89 ps |
+| typ_1p20V_25C | A -> Y rise | 20.35 ps | 11.86 ps |
+| slow_1p08V_125C | A -> Y fall | 25.94 ps | 14.36 ps |
+| slow_1p08V_125C | A -> Y rise | 27.87 ps | 18.25 ps |
+
+Command: `make sim CELL=wsd_inv_4`; table written 2026-12-17 (UTC).
