@@ -306,3 +306,37 @@ output level by a bounded amplifier on VBIAS, solved once per corner;
 every other deck drives VBIAS from an ideal source at that value. The
 cross-check finds its own VBIAS by a DC sweep of the same path. The bias
 cell is not built yet.
+
+### Row cells (§3)
+
+Rows of 3.36 um (8 Metal1 tracks of 0.42 um) on SITE wsd_site, 0.48 x
+3.36 um; the VSS rail (0.27 um) on the bottom edge and VDD on the top,
+each shared with the flipped row beside it; NMOS band at the bottom, the
+NWell and an edge-to-edge pSD band over the PMOS band; gate contacts on
+Metal1 track 3; every signal pin a Via1 landing on a Metal1 track at a
+site centre. Every value and its rule are in `config/row_template.tcl`.
+All cells use sg13_lv devices of L 0.13 um (the decaps longer); each
+is tapless but the tap, legal between wsd_tap cells at most
+tap_pitch_max (39.84 um, from LU.a/LU.b) apart.
+
+| cell | sites | what |
+|---|---|---|
+| wsd_tap | 2 | substrate tie under VSS, NWell tie under VDD between the pSD band's stubs |
+| wsd_tiehi, wsd_tielo | 3 | output held by one device whose gate a diode-connected device holds |
+| wsd_fill_1/2/4/8 | 1/2/4/8 | rails, NWell and pSD band only |
+| wsd_decap_4, wsd_decap_8 | 4, 7 | cross-coupled MOS capacitors (no gate on a rail), fingers of 0.34 um |
+| wsd_inv_1/2/4 | 3/4/6 | 1, 2, 4 fingers of NMOS 0.74 / PMOS 1.12 um |
+| wsd_buf_2, wsd_buf_4 | 5, 8 | inverter into an inverter of 2 (4) fingers |
+| wsd_and2_1 | 5 | NAND2 into an inverter |
+| wsd_tspc_div2 | 13 | two-inverter clock buffer, three-stage TSPC flip-flop with its inverted output fed back as data, output inverter (Q; no QN) |
+
+Each takes no more sites than the kit cell of the same function and drive
+(`lib/area.md`, `make row-area`, 2026-12-17): 0.889 of its area (the
+rows' height ratio) for most, 0.667 for the tie cells and 0.398 for
+wsd_tspc_div2 beside sg13g2_dfrbp_1. Figures of `make` on a clean clone
+(2026-12-17, the cells' tables), typ, 5 fF load, 18.6 ps input edges:
+delay rise / fall 32.7 / 28.7 ps (wsd_inv_1), 24.1 / 21.8 (wsd_inv_2),
+20.4 / 18.8 (wsd_inv_4), 62.5 / 70.9 (wsd_buf_2), 54.1 / 61.6
+(wsd_buf_4), 85.2 / 67.6 ps from A (wsd_and2_1); tie outputs at the rail;
+decap 16.4 fF (wsd_decap_4) and 32.1 fF (wsd_decap_8) at 1 GHz with under
+1 nA of leakage.
