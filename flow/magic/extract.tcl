@@ -6,14 +6,6 @@ set cell $::env(WSD_CELL)
 set mode $::env(WSD_EXTRACT)
 load $cell -silent
 select top cell
-extract do local
-extract all
-ext2spice hierarchy off
-ext2spice subcircuit top on
-switch -- $mode {
-    lvs { ext2spice lvs }
-    pex { ext2spice cthresh 0 }
-    default { puts stderr "extract.tcl: unknown WSD_EXTRACT '$mode'"; quit -noprompt; exit 1 }
-}
-ext2spice -p . -o ${cell}_${mode}.spice
+source [file join [file dirname [info script]] write_spice.tcl]
+wsd_write_spice $cell $mode
 quit -noprompt

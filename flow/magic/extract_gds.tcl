@@ -25,14 +25,6 @@ foreach p $ports {
 }
 set i 0
 foreach p $ports { incr i; port $p index $i }
-extract do local
-extract all
-ext2spice hierarchy off
-ext2spice subcircuit top on
-switch -- $mode {
-    lvs { ext2spice lvs }
-    pex { ext2spice cthresh 0 }
-    default { puts stderr "extract_gds.tcl: unknown WSD_EXTRACT '$mode'"; quit -noprompt; exit 1 }
-}
-ext2spice -p . -o ${top}_${mode}.spice
+source [file join [file dirname [info script]] write_spice.tcl]
+wsd_write_spice $top $mode
 quit -noprompt
