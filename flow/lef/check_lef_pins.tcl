@@ -28,24 +28,9 @@ if {[catch {open $path r} fh]} { fail "cannot read $path: $fh" }
 set text [read $fh]
 close $fh
 
-# Tokens: comments dropped, ';' made a token of its own.
-set toks {}
-foreach line [split $text \n] {
-    regsub {#.*$} $line {} line
-    regsub -all {;} $line { ; } line
-    foreach t [regexp -all -inline {\S+} $line] { lappend toks $t }
-}
-set ntok [llength $toks]
-set pos 0
+source [file join [file dirname [file normalize [info script]]] lef_tokens.tcl]
+lef_tokens $text
 
-proc peek {} { global toks pos; return [lindex $toks $pos] }
-proc take {} {
-    global toks pos ntok path
-    if {$pos >= $ntok} { fail "unexpected end of file in $path" }
-    set t [lindex $toks $pos]
-    incr pos
-    return $t
-}
 # Skip to and past the next ';'.
 proc skip_statement {} { while {[take] ne ";"} {} }
 proc number {what} {

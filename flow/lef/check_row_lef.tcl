@@ -40,23 +40,9 @@ if {[catch {open $path r} fh]} { fail "cannot read $path: $fh" }
 set text [read $fh]
 close $fh
 
-# ---- tokens: comments dropped, ';' a token of its own
-set toks {}
-foreach line [split $text \n] {
-    regsub {#.*$} $line {} line
-    regsub -all {;} $line { ; } line
-    lappend toks {*}[regexp -all -inline {\S+} $line]
-}
-set ntok [llength $toks]
-set pos 0
-proc peek {} { global toks pos; return [lindex $toks $pos] }
-proc take {} {
-    global toks pos ntok path
-    if {$pos >= $ntok} { fail "unexpected end of file in $path" }
-    set t [lindex $toks $pos]
-    incr pos
-    return $t
-}
+# ---- tokens
+source [file join $here lef_tokens.tcl]
+lef_tokens $text
 # The tokens of one statement up to its ';' (the ';' dropped).
 proc statement {} {
     set out {}
