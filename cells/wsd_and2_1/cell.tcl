@@ -1,6 +1,6 @@
 # wsd_and2_1: two-input AND, drive 1 (whetstone-div specification, §3): a
 # NAND2 (series NMOS, parallel PMOS) into an inverter of wsd_inv_1's size.
-# The devices below are the cell's schematic, written by hand; the CDL is
+# The devices below are the cell's schematic, written from the circuit; the CDL is
 # written from them (flow/cell/write_cdl.tcl), never from the layout.
 
 kind row_logic

@@ -1,6 +1,6 @@
 # wsd_buf_2: buffer, drive 2 (whetstone-div specification, §3): an
 # inverter of wsd_inv_1's size into a two-finger inverter (wsd_inv_2's).
-# The devices below are the cell's schematic, written by hand; the CDL is
+# The devices below are the cell's schematic, written from the circuit; the CDL is
 # written from them (flow/cell/write_cdl.tcl), never from the layout.
 
 kind row_logic

@@ -1,7 +1,7 @@
 # wsd_buf_4: buffer, drive 4 (whetstone-div specification, §3): a
 # two-finger inverter (wsd_inv_2's size) into a four-finger inverter
 # (wsd_inv_4's), a stage ratio of 2. The devices below are the cell's
-# schematic, written by hand; the CDL is written from them
+# schematic, written from the circuit; the CDL is written from them
 # (flow/cell/write_cdl.tcl), never from the layout.
 
 kind row_logic

@@ -10,7 +10,7 @@
 # L, so the corner frequency falls as 1/L^2. Fingers trade some gate area
 # for capacitance that holds at the GHz clocks it decouples
 # (cells/wsd_decap_4/layout.tcl).
-# The devices below are the cell's schematic, written by hand; the CDL is
+# The devices below are the cell's schematic, written from the circuit; the CDL is
 # written from them (flow/cell/write_cdl.tcl), never from the layout.
 
 kind row_physical

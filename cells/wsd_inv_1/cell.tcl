@@ -1,5 +1,5 @@
 # wsd_inv_1: inverter, drive 1 (whetstone-div specification, §3). The
-# devices below are the cell's schematic, written by hand; the CDL is
+# devices below are the cell's schematic, written from the circuit; the CDL is
 # written from them (flow/cell/write_cdl.tcl), never from the layout.
 
 kind row_logic

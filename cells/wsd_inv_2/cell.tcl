@@ -1,6 +1,6 @@
 # wsd_inv_2: inverter, drive 2 (whetstone-div specification, §3): two
 # fingers of wsd_inv_1's NMOS and PMOS sharing their drain. The devices
-# below are the cell's schematic, written by hand; the CDL is written from
+# below are the cell's schematic, written from the circuit; the CDL is written from
 # them (flow/cell/write_cdl.tcl), never from the layout.
 
 kind row_logic

@@ -1,6 +1,6 @@
 # wsd_inv_4: inverter, drive 4 (whetstone-div specification, §3): four
 # fingers of wsd_inv_1's NMOS and PMOS, neighbours sharing a source or a
-# drain. The devices below are the cell's schematic, written by hand; the
+# drain. The devices below are the cell's schematic, written from the circuit; the
 # CDL is written from them (flow/cell/write_cdl.tcl), never from the layout.
 
 kind row_logic

@@ -2,7 +2,7 @@
 # to VDD by a PMOS whose gate is held low by a diode-connected NMOS, so no
 # gate of the cell sees a supply directly (a gate oxide on a rail is what
 # ESD practice keeps out of tie cells). The devices below are the cell's
-# schematic, written by hand; the CDL is written from them
+# schematic, written from the circuit; the CDL is written from them
 # (flow/cell/write_cdl.tcl), never from the layout.
 
 kind row_physical

@@ -1,6 +1,6 @@
 # wsd_tspc_div2: true-single-phase-clock divide-by-2 (whetstone-div
 # specification, §3). The devices below are the cell's schematic, written
-# by hand; the CDL is written from them (flow/cell/write_cdl.tcl), never
+# from the circuit; the CDL is written from them (flow/cell/write_cdl.tcl), never
 # from the layout.
 #
 # CLK is buffered by two inverters (CLK -> CKB -> CK): clocked straight

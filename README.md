@@ -121,7 +121,7 @@ Tools it expects, at the versions it was run with:
   the frequency list of the input sensitivity; `<cell>.cdl` the
   schematic: for the SCL cells written directly from the circuit, for the
   row cells written by `flow/cell/write_cdl.tcl` from the device list of
-  the description, which is itself written by hand from the circuit (never
+  the description, which is itself written from the circuit (never
   from the layout); tests/describe.test checks that each description
   reproduces its CDL; `<cell>.v` the Verilog model; `<cell>.lef` the
   committed LEF; `table.md` its figures. A row cell's description also
