@@ -350,6 +350,174 @@ test row-pick-1.7 {decap: a supply current just under the bound passes, just ove
         [dict get [::wsd::row::decap_verdict 1e-9 0 $imax] why]
 } -result {100e-9 1 {pass 0 why dc_path} capacitance}
 
+# ---------------------------------------------------------------- divider phase
+
+namespace eval ::wsd::rowtest {
+    # Made-up crossings of a divide-by-2 on a clock of period T rising at
+    # EDGE + m T: in periods FIRST .. LAST - 1 one toggle each, a rise RISE_D
+    # after the period's edge in odd periods and a fall FALL_D after it in
+    # even ones (either delay may exceed T).
+    proc toggles {T edge first last rise_d fall_d} {
+        set out {}
+        for {set m $first} {$m < $last} {incr m} {
+            if {$m % 2} {
+                lappend out [list [expr {$edge + $m * $T + $rise_d}] rise]
+            } else {
+                lappend out [list [expr {$edge + $m * $T + $fall_d}] fall]
+            }
+        }
+        return [lsort -real -index 0 $out]
+    }
+    # The crossings of TOGGLES that fall within FROM .. TO.
+    proc within {crossings from to} {
+        lmap c $crossings { if {[lindex $c 0] < $from || [lindex $c 0] > $to} continue; set c }
+    }
+    # For each sample time: its distance to the crossing before it less its
+    # distance to the one after (0 when midway); the greatest magnitude.
+    proc off_middle {crossings samples} {
+        set worst 0.0
+        foreach t $samples {
+            set before ""
+            set after ""
+            foreach c $crossings {
+                set x [lindex $c 0]
+                if {$x <= $t} { set before $x } elseif {$after eq ""} { set after $x }
+            }
+            if {$before eq "" || $after eq ""} { return "sample $t not between crossings" }
+            set worst [expr {max($worst, abs(($t - $before) - ($after - $t)))}]
+        }
+        return $worst
+    }
+    # Figures of a phase dict in ps, 3 decimals.
+    proc ps3 {ph keys} {
+        lmap k $keys { format %.3f [expr {[dict get $ph $k] * 1e12}] }
+    }
+}
+
+test row-phase-1.0 {divider phase: the offsets after the rising clock edge, modulo the period, and samples midway between the transitions; equal delays, rise and fall apart, and delays past a period} -body {
+    set T 100e-12
+    set edge 50e-12
+    set from [expr {16 * $T}]
+    set to [expr {33 * $T}]
+    set res {}
+    # rise delay, fall delay (ps): equal; unequal; both past a period
+    # (130, 150: the phase is 30, 50 after an edge); one each side of a
+    # period (96, 106: the offsets 96 and 6 wrap; their plain mean, 51,
+    # would put the samples on the transitions, 1 ps after the edge).
+    foreach {rd fd} {40 40 30 70 130 150 96 106} {
+        set all [::wsd::rowtest::toggles $T $edge 10 40 [expr {$rd * 1e-12}] [expr {$fd * 1e-12}]]
+        set cr [::wsd::rowtest::within $all $from $to]
+        set ph [::wsd::row::divider_phase $cr $T $edge $from $to 0.1]
+        set st [::wsd::row::divider_sample_times $T $edge 16 16 [dict get $ph sample_offset_s]]
+        lappend res [dict get $ph divides] {*}[::wsd::rowtest::ps3 $ph {rise_offset_s fall_offset_s offset_s sample_offset_s}] \
+            [expr {[::wsd::rowtest::off_middle $all $st] < 1e-16}] [expr {[lindex $st 0] >= $from && [lindex $st end] <= $to}]
+    }
+    set res
+} -result {1 40.000 40.000 40.000 90.000 1 1 1 30.000 70.000 50.000 0.000 1 1 1 30.000 50.000 40.000 90.000 1 1 1 96.000 6.000 1.000 51.000 1 1}
+
+test row-phase-1.1 {divider phase: the measured case of wsd_tspc_div2 at 5 GHz (Q rising 170.3 ps, falling 203.9 ps after the edge, T = 200 ps) is sampled 87.1 ps after the edge, in the middle of the low and the high stretch} -body {
+    set T 200e-12
+    set edge 100e-12
+    set all [::wsd::rowtest::toggles $T $edge 10 40 170.3e-12 203.9e-12]
+    set cr [::wsd::rowtest::within $all [expr {16 * $T}] [expr {33 * $T}]]
+    set ph [::wsd::row::divider_phase $cr $T $edge [expr {16 * $T}] [expr {33 * $T}] 0.1]
+    set st [::wsd::row::divider_sample_times $T $edge 16 16 [dict get $ph sample_offset_s]]
+    list {*}[::wsd::rowtest::ps3 $ph {rise_offset_s fall_offset_s offset_s sample_offset_s}] \
+        [expr {[::wsd::rowtest::off_middle $all $st] < 1e-16}] [dict get $ph crossings] [dict get $ph rises] [dict get $ph falls]
+} -result {170.300 3.900 187.100 87.100 1 17 9 8}
+
+test row-phase-1.2 {divider phase: crossings of a wrong spacing do not divide, named: every half period (an inverter), every 1.5 periods (divide by 3), one toggle late by 0.11 period, toggling that stops; 0.09 period late still divides} -body {
+    set T 100e-12
+    set edge 50e-12
+    set from [expr {16 * $T}]
+    set to [expr {33 * $T}]
+    set res {}
+    # An inverter: a fall at each rising edge, a rise at each falling one.
+    set inv {}
+    for {set m 10} {$m < 40} {incr m} {
+        lappend inv [list [expr {$edge + $m * $T + 10e-12}] fall] [list [expr {$edge + ($m + 0.5) * $T + 10e-12}] rise]
+    }
+    # Divide by 3: a toggle every 1.5 periods.
+    set div3 {}
+    for {set k 0} {$k < 30} {incr k} {
+        lappend div3 [list [expr {$edge + 10 * $T + 1.5 * $k * $T + 20e-12}] [expr {$k % 2 ? "rise" : "fall"}]]
+    }
+    set good [::wsd::rowtest::toggles $T $edge 10 40 40e-12 40e-12]
+    # One crossing in the middle of the window moved late by D periods.
+    set late [list {crossings d T} {
+        set k [expr {[llength $crossings] / 2}]
+        lset crossings $k 0 [expr {[lindex $crossings $k 0] + $d * $T}]
+        return $crossings
+    }]
+    foreach {name cr} [list inverter $inv div3 $div3 late_0.11 [apply $late $good 0.11 $T] late_0.09 [apply $late $good 0.09 $T] \
+            stops [::wsd::rowtest::toggles $T $edge 10 26 40e-12 40e-12]] {
+        set ph [::wsd::row::divider_phase [::wsd::rowtest::within $cr $from $to] $T $edge $from $to 0.1]
+        lappend res $name [dict get $ph divides]
+        if {![dict get $ph divides]} { lappend res [regexp {periods apart, not 2|stops toggling} [dict get $ph why] hit] $hit }
+    }
+    set res
+} -result {inverter 0 1 {periods apart, not 2} div3 0 1 {periods apart, not 2} late_0.11 0 1 {periods apart, not 2} late_0.09 1 stops 0 1 {stops toggling}}
+
+test row-phase-1.3 {divider phase: no crossing, or crossings of one direction only, do not divide; crossings out of the window or of no direction are refused} -body {
+    set T 100e-12
+    set a [::wsd::row::divider_phase {} $T 50e-12 1.6e-9 3.3e-9 0.1]
+    set b [::wsd::row::divider_phase {{2e-9 rise}} $T 50e-12 1.6e-9 3.3e-9 0.1]
+    list [dict get $a divides] [dict get $a why] [dict get $a crossings] [dict get $a spacing_min_s] \
+        [dict get $b divides] [string match "*only as a rise*" [dict get $b why]] \
+        [catch {::wsd::row::divider_phase {{1e-9 rise}} $T 50e-12 1.6e-9 3.3e-9 0.1} m1] [string match "*outside the window*" $m1] \
+        [catch {::wsd::row::divider_phase {{2e-9 up}} $T 50e-12 1.6e-9 3.3e-9 0.1} m2] [string match "*is not {t rise|fall}*" $m2] \
+        [catch {::wsd::row::divider_phase {{2.1e-9 rise} {2e-9 fall}} $T 50e-12 1.6e-9 3.3e-9 0.1} m3] [string match "*out of time order*" $m3]
+} -result {0 {the output does not cross VDD/2 after settling} 0 {} 0 1 1 1 1 1 1 1}
+
+test row-phase-1.4 {divider phase: the least and greatest spacing of same-direction crossings, with the short and the long spacing in either order} -body {
+    set T 100e-12
+    set res {}
+    foreach order {{1.95 2.05} {2.05 1.95}} {
+        # rise, fall, then rises spaced by ORDER's periods (falls 2 T apart).
+        lassign $order g1 g2
+        set r0 1.65e-9
+        set cr [list [list $r0 rise] [list [expr {$r0 + $T}] fall] [list [expr {$r0 + $g1 * $T}] rise] \
+            [list [expr {$r0 + 3 * $T}] fall] [list [expr {$r0 + ($g1 + $g2) * $T}] rise] [list [expr {$r0 + 5 * $T}] fall]]
+        set ph [::wsd::row::divider_phase $cr $T 50e-12 1.6e-9 2.2e-9 0.1]
+        lappend res [dict get $ph divides] [format %.2f [expr {[dict get $ph spacing_min_s] / $T}]] [format %.2f [expr {[dict get $ph spacing_max_s] / $T}]]
+    }
+    set res
+} -result {1 1.95 2.05 1 1.95 2.05}
+
+test row-phase-1.5 {waveform: crossings of a level in time order with their direction, within the window; values between points; a point at the level counts below it} -body {
+    set t {0 1 2 3 4 5 6}
+    set v {0 1 0 0.5 1 0.5 0}
+    set all [::wsd::row::crossings $t $v 0.5 0 6]
+    set part [::wsd::row::crossings $t $v 0.5 1 6]
+    list $all $part [::wsd::row::wave_at $t $v 0.25] [::wsd::row::wave_at $t $v 6] \
+        [catch {::wsd::row::wave_at $t $v 6.5} m] [string match "*outside the waveform*" $m] \
+        [::wsd::row::wrap -0.25 1.0] [::wsd::row::wrap 2.25 1.0]
+} -result {{{0.5 rise} {1.5 fall} {3.0 rise} {5.0 fall}} {{1.5 fall} {3.0 rise} {5.0 fall}} 0.25 0.0 1 1 0.75 0.25}
+
+test row-phase-1.6 {waveform file: wrdata's header and rows are read; a missing, empty, header-only or garbled file, another header or time going back is refused} -body {
+    set dir [file join $::wsd::rowtest::work wave]
+    file mkdir $dir
+    set res {}
+    foreach {name text} {
+        good "time v(q)\n0 0.0\n1e-12 0.6\n2e-12 1.2\n"
+        empty ""
+        header_only "time v(q)\n"
+        garbled "time v(q)\n0 0.0\n1e-12 nan\n"
+        short_row "time v(q)\n0 0.0\n1e-12\n"
+        other_header "time v(qb)\n0 0.0\n1e-12 0.6\n"
+        backwards "time v(q)\n0 0.0\n2e-12 0.6\n1e-12 1.2\n"} {
+        set path [file join $dir $name.wave]
+        ::wsd::rowtest::write_file $path $text
+        if {[catch {::wsd::row::read_wave $path {v(q)}} w]} {
+            set w [string map [list $path ""] $w]
+            lappend res $name [lindex [regexp -inline {empty waveform|no waveform|is not a number|values, not|header|goes back} $w] 0]
+        } else {
+            lappend res $name [dict get $w time] [dict get $w v(q)]
+        }
+    }
+    lappend res [catch {::wsd::row::read_wave [file join $dir none.wave] {v(q)}} m] [string match "*ngspice wrote no*" $m]
+} -result {good {0 1e-12 2e-12} {0.0 0.6 1.2} empty {empty waveform} header_only {no waveform} garbled {is not a number} short_row {values, not} other_header header backwards {goes back} 1 1}
+
 # ---------------------------------------------------------------- divider, tie and decap benches
 
 test row-divider-1.0 {the hand-written TSPC divide-by-2 divides at the check frequency at typ; its maximum toggle rate lies between the search bounds, one resolution below the first failing step} -body {
@@ -358,18 +526,61 @@ test row-divider-1.0 {the hand-written TSPC divide-by-2 divides at the check fre
     lassign [::wsd::rowtest::boxbench --cell rsx_div2 --netlist [file join $::wsd::rowtest::nets div2_frame.spice] \
         --subckt rsx_div2_frame --corner $::wsd::rowtest::typ --rundir $dir] rc out
     set r [::wsd::row::read_results [file join $dir results.tcl]]
+    set T [expr {1.0 / [dict get $r check_Hz]}]
+    set d [lindex [dict get $r clock_to_output] 0]
+    set ph [lindex [dict get $r check_run phases] 0]
+    # Samples midway between the transitions: each sample a mean
+    # transition's offset plus half a period after a rising edge.
+    set mid 1
+    foreach t [lindex [dict get $r check_run sample_times_s] 0] {
+        set x [::wsd::row::wrap [expr {$t - 0.5 * $T - [dict get $ph offset_s] - 0.5 * $T}] $T]
+        if {min($x, $T - $x) > 1e-15} { set mid 0 }
+    }
     list $rc [dict get $r verdict] [dict get $r bench] [dict get $r check_Hz] [dict get $r check_run pass] \
         [expr {[dict get $r fmax_Hz] > [dict get $r check_Hz] && [dict get $r fmax_Hz] < 40e9}] \
-        [expr {abs([dict get $r fmax_fail_Hz] - [dict get $r fmax_Hz] - [dict get $r fmax_resolution_Hz]) < 1e-4 * [dict get $r fmax_resolution_Hz]}]
-} -result {0 pass divider 2e9 1 1 1}
+        [expr {abs([dict get $r fmax_fail_Hz] - [dict get $r fmax_Hz] - [dict get $r fmax_resolution_Hz]) < 1e-4 * [dict get $r fmax_resolution_Hz]}] \
+        [dict get $d output] [expr {[dict get $d rise_s] > 1e-12 && [dict get $d rise_s] < $T}] \
+        [expr {[dict get $d fall_s] > 1e-12 && [dict get $d fall_s] < $T}] \
+        [expr {[dict get $d rise_s] == [dict get $ph rise_offset_s] && [dict get $d fall_s] == [dict get $ph fall_offset_s]}] \
+        [dict get $ph divides] [dict get $ph crossings] $mid [llength [lindex [dict get $r check_run sample_times_s] 0]] \
+        [string match "*clock-to-output at 2 GHz: CLK rising to Q rising * ps, to Q falling * ps*" $out] \
+        [lsort -unique [lmap run [dict get $r fmax_runs] {expr {[dict get $run pass] <= [dict get $run divides]}}]]
+} -result {0 pass divider 2e9 1 1 1 Q 1 1 1 1 17 1 16 1 1}
 
 test row-divider-1.1 {an inverter driven by CLK, wired as the divider, fails: it does not divide at the check frequency} -body {
     set dir [::wsd::rowtest::rundir div2_inverter]
     lassign [::wsd::rowtest::boxbench --cell rsx_div2 --netlist [file join $::wsd::rowtest::nets div2_inverter.spice] \
         --subckt rsx_div2_frame --corner $::wsd::rowtest::typ --rundir $dir] rc out
     set r [::wsd::row::read_results [file join $dir results.tcl]]
-    list $rc [::wsd::rowtest::failed_with $out "does not divide at 2 GHz"] [dict get $r verdict]
-} -result {1 1 fail}
+    list $rc [::wsd::rowtest::failed_with $out "does not divide at 2 GHz"] [dict get $r verdict] \
+        [string match "*Q: * crossings * are 1.000 periods apart, not 2 +- 0.1*" [dict get $r reason]] \
+        [dict get $r check_run divides] [dict exists $r check_run mismatches]
+} -result {1 1 fail 1 0 0}
+
+test row-divider-1.2 {a divider run never passes on a waveform that is missing, empty, header-only, unparsed or flat: the bench fails, naming why} -body {
+    set res {}
+    foreach {name body text} {
+        silent {exit 0} "ngspice wrote no"
+        empty {n=$(basename "$2" .sp); : > "$n.wave"; exit 0} "empty waveform"
+        header {n=$(basename "$2" .sp); printf 'time v(q)\n' > "$n.wave"; exit 0} "no waveform"
+        garbled {n=$(basename "$2" .sp); printf 'time v(q)\n0 0\n1e-9 0.6 extra\n' > "$n.wave"; exit 0} "values, not 2"
+        flat {n=$(basename "$2" .sp); printf 'time v(q)\n0 0\n1e-7 0\n' > "$n.wave"; exit 0} "does not divide at 2 GHz (row_div_check_Hz of config/targets.tcl): Q: the output does not cross VDD/2 after settling"} {
+        set bin [file join $::wsd::rowtest::work fake_div_$name]
+        file mkdir $bin
+        ::wsd::rowtest::write_file [file join $bin ngspice] "#!/bin/sh\n$body\n"
+        file attributes [file join $bin ngspice] -permissions 0755
+        set saved $::env(PATH)
+        set ::env(PATH) $bin:$saved
+        try {
+            lassign [::wsd::rowtest::boxbench --cell rsx_div2 --netlist [file join $::wsd::rowtest::nets div2_frame.spice] \
+                --subckt rsx_div2_frame --corner $::wsd::rowtest::typ --rundir [::wsd::rowtest::rundir div2_fake_$name]] rc out
+        } finally {
+            set ::env(PATH) $saved
+        }
+        lappend res $name $rc [::wsd::rowtest::failed_with $out $text]
+    }
+    set res
+} -result {silent 1 1 empty 1 1 header 1 1 garbled 1 1 flat 1 1}
 
 test row-tie-1.0 {tie cells: a tie-high and a tie-low pass at their model's level; a tie-high whose output sits at 0.85 x VDD fails, naming its level} -body {
     set res {}
@@ -436,7 +647,7 @@ test row-table-1.0 {the logic table: area and sites from the LEF, each corner's 
 test row-table-1.1 {divider, tie and decap tables give their figures at both corners} -body {
     set res {}
     foreach {bench cell pattern} {
-        divider rsx_div2 {*maximum toggle rate*| typ_1p20V_25C | 1.20 V | 25 C | * % of VDD | *.* GHz | *.* GHz | pass |*| slow_1p08V_125C |*}
+        divider rsx_div2 {*| CLK rise -> Q rise | CLK rise -> Q fall | maximum toggle rate |*| typ_1p20V_25C | 1.20 V | 25 C | * % of VDD | *.?? ps | *.?? ps | *.* GHz | *.* GHz | pass |*| slow_1p08V_125C |*}
         tie rsx_tiehi {*| typ_1p20V_25C | 1.20 V | 25 C | HI | 1 | 1.2000 V | 0.00 mV | 12.0 mV | pass |*| slow_1p08V_125C |*}
         decap rsx_decap {*| typ_1p20V_25C | 1.20 V | 25 C | * nA | 100 nA | *.* fF | *.* fF | pass |*| slow_1p08V_125C |*}} {
         lassign [::wsd::rowtest::boxtable --cell $cell --lef [::wsd::rowtest::lef $cell 0.960] {*}[::wsd::rowtest::results $bench] \
@@ -476,6 +687,15 @@ test row-table-1.3 {the table refuses: a corner missing, a failed run, results o
     lassign [::wsd::rowtest::boxtable --cell rsx_tiehi --lef [::wsd::rowtest::lef rsx_tiehi 0.960] {*}[::wsd::rowtest::results logic] --command x] rc out
     lappend res $rc [expr {[string first "not rsx_tiehi" $out] >= 0}]
 } -result {1 1 1 1 1 1 1 1 1 1 1 1}
+
+test row-table-1.4 {divider results without the clock-to-output delays (of the bench before it read the output's phase) are refused, naming the key} -body {
+    lassign [::wsd::rowtest::results divider] t sl
+    set old [file join $::wsd::rowtest::work results_divider_old.tcl]
+    set r [::wsd::rowtest::read_file $sl]
+    ::wsd::rowtest::write_file $old [dict remove $r clock_to_output]
+    lassign [::wsd::rowtest::boxtable --cell rsx_div2 --lef [::wsd::rowtest::lef rsx_div2 0.960] $t $old --command x] rc out
+    list $rc [string match "*missing key(s) of a divider bench: clock_to_output*" $out]
+} -result {1 1}
 
 test row-results-1.0 {results fixtures: every key of their bench, each figure's unit in its key name, and a note saying how they were made} -body {
     set res {}

@@ -16,9 +16,13 @@
 #            Icarus on the same stimulus (logic.sp); then the delays (50 %
 #            to 50 %) and output transitions (20-80 %) of every arc
 #            (delays.sp)
-#   divider  a full-swing clock at the check frequency, the output sampled
-#            once a period and compared with the model (divider_NN.sp);
-#            then the maximum toggle rate by scl_lib's fmax_search
+#   divider  a full-swing clock at the check frequency; the output's
+#            waveform (divider_NN.wave) gives its crossings of VDD/2, which
+#            must come once a period, and from them its phase; the output
+#            is sampled once a period midway between its transitions and
+#            compared with the model (divider_NN.sp); the clock-to-output
+#            delays at the check; then the maximum toggle rate by
+#            scl_lib's fmax_search on the same runs
 #   tie      the DC output level (tie.sp)
 #   decap    the DC supply current and the capacitance VDD-VSS at two
 #            frequencies (decap.sp)
@@ -267,17 +271,20 @@ proc bench_logic {ctx} {
 
 # ---------------------------------------------------------------- divider
 
-# One divider run at F: the model aligned to the first sample, the circuit,
-# the verdict. Returns the verdict with the run's figures.
+# One divider run at F: the circuit's output waveform, its phase from its
+# crossings of VDD/2 (row_lib's divider_phase), the samples midway between
+# its transitions, the model aligned to the first sample, the verdict.
+# Returns the verdict (pass 0|1, divides 0|1, why, and when it divides
+# mismatches, amplitude_V, ratio) with the run's figures.
 proc divider_run {ctx f} {
     set cell [dict get $ctx cell]
     set dir [dict get $ctx dir]
     set vdd [dict get $ctx vdd]
     set clk [::wsd::row::signal_ports $cell input]
     set outs [dict get $ctx outputs]
+    set dv $::wsd::row::divider
     set name [format divider_%02d [incr ::divider_run]]
     set dt [::wsd::row::divider_times $f]
-    set times [dict get $dt sample_times]
     set T [dict get $dt period_s]
     set e [dict get $dt edge_s]
     set s [deck_head $ctx [format "divides a full-swing clock at %.6g GHz" [expr {$f / 1e9}]]]
@@ -285,62 +292,119 @@ proc divider_run {ctx f} {
     append s [format "V_%s %s 0 PULSE(0 %.6g %.9e %.9e %.9e %.9e %.9e)\n" [string tolower $clk] [string tolower $clk] \
         $vdd [dict get $dt clock_td_s] $e $e [dict get $dt clock_pw_s] $T]
     append s ".control\n"
-    set step [expr {$T / [dict get $::wsd::row::divider steps_per_period]}]
-    append s [format "tran %.6e %.6e 0 %.6e\n" $step [dict get $dt t_stop_s] $step]
-    set names {}
-    set k 0
-    foreach t $times {
-        foreach o $outs {
-            set n s${k}_[string tolower $o]
-            lappend names $n
-            append s [format "meas tran %s FIND v(%s) AT=%.9e\n" $n [string tolower $o] $t]
-        }
-        incr k
-    }
-    append s [echo_lines $names $name.out]
+    set step [expr {$T / [dict get $dv steps_per_period]}]
+    append s [format "tran %.12e %.12e 0 %.12e\n" $step [dict get $dt t_stop_s] $step]
+    # Every time point of the outputs, time once, named in a header.
+    set vecs [lmap o $outs {format v(%s) [string tolower $o]}]
+    append s "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append s "wrdata $name.wave [join $vecs]\n"
     append s "quit\n.endc\n.end\n"
     write_file [file join $dir $name.sp] $s
-    set vals [ngspice_values $ctx $name $names]
+    ::wsd::sim::run_ngspice $dir $name
+    set wave [::wsd::row::read_wave [file join $dir $name.wave] $vecs]
+    set times [dict get $wave time]
+    set from [dict get $dt from_s]
+    set to [dict get $dt t_stop_s]
+    # The deck's stop time is written to 13 digits: the last point may fall
+    # short of the window's end by that rounding.
+    if {[lindex $times 0] > $from || [lindex $times end] < $to * (1 - 1e-11)} {
+        ::wsd::row::fail [format "%s.wave covers %.6g .. %.6g s, not the window %.6g .. %.6g s" $name [lindex $times 0] [lindex $times end] $from $to]
+    }
+    set to [expr {min($to, [lindex $times end])}]
+    set half [expr {0.5 * $vdd}]
+    set phases {}
+    set why ""
+    foreach o $outs v $vecs {
+        set cr [::wsd::row::crossings $times [dict get $wave $v] $half $from $to]
+        set ph [::wsd::row::divider_phase $cr $T [dict get $dt first_edge_s] $from $to [dict get $dv spacing_tol_T]]
+        dict set ph output $o
+        lappend phases $ph
+        if {$why eq "" && ![dict get $ph divides]} { set why "$o: [dict get $ph why]" }
+    }
+    set rec [dict create f_Hz $f run $name phases $phases]
+    if {$why ne ""} {
+        note [format "%s %.4f GHz: fail, does not divide (%s)" $name [expr {$f / 1e9}] $why]
+        return [dict merge $rec [dict create pass 0 divides 0 why $why]]
+    }
+    # Each output sampled midway between its transitions, once a period.
     set volts {}
     set bits {}
-    foreach o $outs {
-        set vs {}
-        for {set k 0} {$k < [llength $times]} {incr k} { lappend vs [format %.5f [dict get $vals s${k}_[string tolower $o]]] }
+    set stimes {}
+    foreach o $outs v $vecs ph $phases {
+        set st [::wsd::row::divider_sample_times $T [dict get $dt first_edge_s] [dict get $dt first_period] \
+            [dict get $dv count_periods] [dict get $ph sample_offset_s]]
+        set vs [lmap t $st {format %.5f [::wsd::row::wave_at $times [dict get $wave $v] $t]}]
+        lappend stimes [lmap t $st {format %.10g $t}]
         lappend volts $vs
-        lappend bits [lmap v $vs {expr {$v > 0.5 * $vdd ? 1 : 0}}]
+        lappend bits [lmap x $vs {expr {$x > $half ? 1 : 0}}]
     }
     # The model: its state is unknown in silicon as in the circuit, so each
-    # output is set to its first sampled level just before the first sample
-    # (force, then release: the model holds it in its output) and the model
-    # runs on from there; every later sample must follow the model.
-    set t0 [lindex $times 0]
+    # output is set to its first sampled level just before the first model
+    # sample (force, then release: the model holds it in its output) and
+    # the model runs on from there; every later sample must follow it. The
+    # model's output changes at the rising edge, so it is sampled just
+    # before each; a latency of whole periods in the circuit is absorbed by
+    # this alignment.
+    set mtimes [dict get $dt model_times]
+    set t0 [lindex $mtimes 0]
     set force {}
     set release {}
     foreach o $outs b [lmap bs $bits {lindex $bs 0}] {
         lappend force "force dut.$o = 1'b$b;"
         lappend release "release dut.$o;"
     }
-    set events [::wsd::row::divider_clock_events $clk $f [dict get $dt t_stop_s]]
+    set events [::wsd::row::divider_clock_events $clk $f $to]
     lappend events [list [expr {$t0 - 2e-15}] [join $force " "]] [list [expr {$t0 - 1e-15}] [join $release " "]]
-    set tb [::wsd::row::model_tb $cell $clk [list $clk 0] $events $times $outs]
-    set m [::wsd::row::run_model [dict get $ctx model] $tb [llength $times] [llength $outs] [file join $dir model_$name]]
+    set tb [::wsd::row::model_tb $cell $clk [list $clk 0] $events $mtimes $outs]
+    set m [::wsd::row::run_model [dict get $ctx model] $tb [llength $mtimes] [llength $outs] [file join $dir model_$name]]
     # run_model gives one list per sample; the verdict takes one per output.
     set expected {}
     set j 0
     foreach o $outs { lappend expected [lmap smp $m {lindex $smp $j}]; incr j }
     set r [::wsd::row::divider_verdict $bits $expected $volts $vdd [dict get $ctx ratio_min]]
-    note [format "%s %.4f GHz: %s (%d sample(s) differ from the model, amplitude %.1f %% of VDD)" $name [expr {$f / 1e9}] \
-        [expr {[dict get $r pass] ? "pass" : "fail"}] [dict get $r mismatches] [expr {100.0 * [dict get $r ratio]}]]
-    return [dict merge $r [dict create f_Hz $f run $name sample_times_s $times sample_V $volts samples $bits model $expected]]
+    set ph0 [lindex $phases 0]
+    note [format "%s %.4f GHz: %s (%d sample(s) differ from the model, amplitude %.1f %% of VDD; %s transitions %.1f ps after the rising clock edge modulo the period, sampled %.1f ps after it)" \
+        $name [expr {$f / 1e9}] [expr {[dict get $r pass] ? "pass" : "fail"}] [dict get $r mismatches] [expr {100.0 * [dict get $r ratio]}] \
+        [lindex $outs 0] [expr {[dict get $ph0 offset_s] * 1e12}] [expr {[dict get $ph0 sample_offset_s] * 1e12}]]
+    return [dict merge $rec $r [dict create divides 1 why "" sample_times_s $stimes sample_V $volts samples $bits model $expected]]
 }
 
-# The part of a divider run the results keep.
+# The part of a divider run the results keep: the phase figures with
+# their units, and the samples when it divides.
 proc run_record {r} {
     set out {}
-    foreach k {f_Hz run pass mismatches amplitude_V ratio sample_V samples model} {
-        set v [dict get $r $k]
-        if {$k in {amplitude_V ratio}} { set v [format %.6g $v] }
+    foreach k {f_Hz run pass divides why} { dict set out $k [dict get $r $k] }
+    dict set out phases [lmap ph [dict get $r phases] { phase_record $ph }]
+    if {[dict get $r divides]} {
+        foreach k {mismatches amplitude_V ratio sample_times_s sample_V samples model} {
+            set v [dict get $r $k]
+            if {$k in {amplitude_V ratio}} { set v [format %.6g $v] }
+            dict set out $k $v
+        }
+    }
+    return $out
+}
+
+proc phase_record {ph} {
+    set out [dict create output [dict get $ph output]]
+    foreach k {divides crossings rises falls spacing_min_s spacing_max_s rise_offset_s fall_offset_s offset_s sample_offset_s} {
+        if {![dict exists $ph $k]} continue
+        set v [dict get $ph $k]
+        if {[string match *_s $k] && $v ne ""} { set v [format %.6g $v] }
         dict set out $k $v
+    }
+    return $out
+}
+
+# One line of the search's record.
+proc search_record {r} {
+    set out [dict create f_Hz [format %.6g [dict get $r f_Hz]] pass [dict get $r pass] divides [dict get $r divides]]
+    if {[dict get $r divides]} {
+        dict set out mismatches [dict get $r mismatches]
+        dict set out ratio [format %.4g [dict get $r ratio]]
+        dict set out sample_offset_s [format %.6g [dict get [lindex [dict get $r phases] 0] sample_offset_s]]
+    } else {
+        dict set out why [dict get $r why]
     }
     return $out
 }
@@ -352,16 +416,30 @@ proc bench_divider {ctx} {
     dict set ctx ratio_min $ratio_min
     set dv $::wsd::row::divider
     dict set ctx results [dict merge [dict get $ctx results] [dict create outputs [dict get $ctx outputs] \
-        load_F [dict get $ctx load] check_Hz $f0 amplitude_ratio_min $ratio_min \
+        load_F [dict get $ctx load] check_Hz $f0 amplitude_ratio_min $ratio_min spacing_tol_T [dict get $dv spacing_tol_T] \
         clock_edge_s [format %.6g [dict get [::wsd::row::divider_times $f0] edge_s]] \
         warmup_periods [dict get $dv warmup_periods] count_periods [dict get $dv count_periods]]]
     set ::divider_runs {}
     set r [divider_run $ctx $f0]
     dict set ::divider_runs $f0 $r
     dict set ctx results check_run [run_record $r]
+    if {![dict get $r divides]} {
+        verdict_fail $ctx [format "does not divide at %.4g GHz (row_div_check_Hz of config/targets.tcl): %s" [expr {$f0 / 1e9}] [dict get $r why]]
+    }
     if {![dict get $r pass]} {
         verdict_fail $ctx [format "does not divide at %.4g GHz (row_div_check_Hz of config/targets.tcl): %d sample(s) differ from the model, amplitude %.1f %% of VDD (at least %.0f %%)" \
             [expr {$f0 / 1e9}] [dict get $r mismatches] [expr {100.0 * [dict get $r ratio]}] [expr {100.0 * $ratio_min}]]
+    }
+    # Clock-to-output delay at the check: rising CLK 50 % to the output's
+    # 50 %, each edge of the output. The phase is known modulo the period
+    # only; at the check (500 ps) wsd_tspc_div2's delay is well below it.
+    dict set ctx results clock_to_output [lmap ph [dict get $r phases] {
+        dict create output [dict get $ph output] rise_s [format %.6g [dict get $ph rise_offset_s]] \
+            fall_s [format %.6g [dict get $ph fall_offset_s]]
+    }]
+    foreach ph [dict get $r phases] {
+        note [format "clock-to-output at %.4g GHz: CLK rising to %s rising %.2f ps, to %s falling %.2f ps" [expr {$f0 / 1e9}] \
+            [dict get $ph output] [expr {[dict get $ph rise_offset_s] * 1e12}] [dict get $ph output] [expr {[dict get $ph fall_offset_s] * 1e12}]]
     }
     # Maximum toggle rate: the check frequency is the search's lower bound
     # (its run is reused); the upper bound must fail.
@@ -374,11 +452,9 @@ proc bench_divider {ctx} {
     dict set ctx results fmax_resolution_Hz [format %.6g [dict get $fs resolution_Hz]]
     dict set ctx results fmax_search [dict create lo_Hz $f0 hi_Hz $hi steps [dict get $dv steps] \
         warmup_periods [dict get $dv warmup_periods] count_periods [dict get $dv count_periods] \
-        amplitude_ratio_min $ratio_min levels "0 / VDD (full-swing CMOS)"]
-    dict set ctx results fmax_runs [lmap run [dict get $fs runs] {
-        lassign $run f rr
-        dict create f_Hz [format %.6g $f] pass [dict get $rr pass] mismatches [dict get $rr mismatches] ratio [format %.4g [dict get $rr ratio]]
-    }]
+        amplitude_ratio_min $ratio_min spacing_tol_T [dict get $dv spacing_tol_T] levels "0 / VDD (full-swing CMOS)" \
+        sampling "midway between the output's transitions, from its crossings of VDD/2"]
+    dict set ctx results fmax_runs [lmap run [dict get $fs runs] { search_record [lindex $run 1] }]
     note [format "maximum toggle rate %.4f GHz (%.4f GHz fails; resolution %.1f MHz)" [expr {[dict get $fs pass_Hz] / 1e9}] \
         [expr {[dict get $fs fail_Hz] / 1e9}] [expr {[dict get $fs resolution_Hz] / 1e6}]]
     return $ctx
@@ -483,7 +559,7 @@ proc main {opts} {
     ::wsd::sim::ngspice_ready
     file mkdir $dir
     # A failed run must not leave an older run's outputs looking valid.
-    foreach f [glob -nocomplain -directory $dir -tails results.tcl *.sp *.log *.out model_* cell.spice] {
+    foreach f [glob -nocomplain -directory $dir -tails results.tcl *.sp *.log *.out *.wave model_* cell.spice] {
         file delete -force [file join $dir $f]
     }
     set f [open $netlist r]; set text [read $f]; close $f

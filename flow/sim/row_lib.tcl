@@ -31,15 +31,28 @@ namespace eval ::wsd::row {
     variable logic [dict create edge_2080_s 18.6e-12 hold_s 500e-12 sample_lead_s 20e-12 step_s 1e-12]
     # Divider bench. A full-swing CMOS clock (0 / VDD, edges as above but
     # never longer than a quarter period) starts low and rises at (m + 1/2) T;
-    # warmup_periods are run before the first sample (the initial state in
-    # silicon is unknown), then count_periods samples, one a period, an edge
-    # time before each rising edge (the end of the output's hold). The
-    # maximum toggle rate (§4's definition with full-swing CMOS levels) is
-    # scl_lib's fmax_search between lo_Hz (the check frequency of
+    # warmup_periods are run before anything is read (the initial state in
+    # silicon is unknown; near its limit wsd_tspc_div2 took more than 8
+    # periods to leave its start-up state: with 8, typ failed at 5.55 and
+    # 5.575 GHz between passes at 5.525 and 5.6 GHz, with 16 and 32 it
+    # passed to 5.6 GHz and failed from 5.625 GHz). The output's waveform is then read over
+    # count_periods + 1 periods: its crossings of VDD/2 give its phase
+    # (divider_phase), and it is sampled count_periods times, once a period,
+    # half a period after that phase, midway between its transitions, so a
+    # clock-to-output delay near or beyond a period does not move the sample
+    # onto an edge. A divide-by-2 toggles once a period, so crossings of the
+    # same direction are two periods apart: each such spacing (and the
+    # window's ends to the first and last crossing) within spacing_tol_T
+    # periods of it. Rise and fall are taken apart because their delays
+    # differ (duty cycle): consecutive crossings were measured 0.83 / 1.17 T
+    # apart on wsd_tspc_div2 dividing correctly (typ, 5 GHz).
+    # The maximum toggle rate (§4's definition with full-swing CMOS levels)
+    # is scl_lib's fmax_search between lo_Hz (the check frequency of
     # config/targets.tcl, which must pass) and hi_Hz (which must fail) in
     # steps bisections: resolution (hi - lo) / 2^steps, 74 MHz.
-    # steps_per_period is the transient's step.
-    variable divider [dict create warmup_periods 8 count_periods 16 hi_Hz 40e9 steps 9 steps_per_period 100]
+    # steps_per_period is the transient's largest step.
+    variable divider [dict create warmup_periods 16 count_periods 16 hi_Hz 40e9 steps 9 steps_per_period 100 \
+        spacing_tol_T 0.1]
     # Decap bench: the small-signal capacitance VDD-VSS from AC runs,
     # C = -Im(I(VDD)) / (2 pi f) with a 1 V AC source: at ac_Hz, below the
     # frequency where the series resistance of the devices' channels cuts
@@ -51,8 +64,8 @@ namespace eval ::wsd::row {
     variable bench_keys [dict create \
         logic {inputs outputs load_F input_edge_2080_s hold_s tolerance_V samples states sample_times_s
             model_samples sample_V worst_error_V worst_sample arcs} \
-        divider {outputs load_F clock_edge_s check_Hz check_run amplitude_ratio_min fmax_Hz fmax_fail_Hz
-            fmax_resolution_Hz fmax_search fmax_runs} \
+        divider {outputs load_F clock_edge_s check_Hz check_run amplitude_ratio_min spacing_tol_T clock_to_output
+            fmax_Hz fmax_fail_Hz fmax_resolution_Hz fmax_search fmax_runs} \
         tie {outputs expected level_V expected_V error_V tolerance_V} \
         decap {supply_current_A leakage_max_A capacitance_F ac_Hz capacitance_hf_F ac_hf_Hz}]
 }
@@ -415,8 +428,15 @@ proc ::wsd::row::divider_verdict {bits expected volts vdd ratio_min} {
     return [dict create pass [expr {$mism == 0 && $ratio >= $ratio_min}] mismatches $mism amplitude_V $amp ratio $ratio]
 }
 
-# Divider timing at F: {period_s edge_s clock_td_s clock_pw_s sample_times t_stop_s}.
-# The clock's 50 % crossings: rising at (m + 1/2) T, falling at (m + 1) T.
+# Divider timing at F: {period_s edge_s clock_td_s clock_pw_s first_edge_s
+# first_period from_s model_times t_stop_s}. The clock's 50 % crossings:
+# rising at (m + 1/2) T (first_edge_s is m = 0), falling at (m + 1) T. The
+# output is read from from_s (after warmup_periods) to t_stop_s, count_periods
+# + 1 periods; its samples fall in periods first_period .. first_period +
+# count_periods - 1 (divider_sample_times). The model, whose output changes
+# at the rising edge itself, is sampled once a period an edge time before
+# each rising edge (model_times); both sample sequences step one period at
+# a time and the model is aligned to the first circuit sample.
 proc ::wsd::row::divider_times {f} {
     variable logic
     variable divider
@@ -430,7 +450,192 @@ proc ::wsd::row::divider_times {f} {
         lappend times [format %.10g [expr {($m + 0.5) * $T - $e}]]
     }
     return [dict create period_s $T edge_s $e clock_td_s [expr {0.5 * $T - $e / 2.0}] \
-        clock_pw_s [expr {0.5 * $T - $e}] sample_times $times t_stop_s [expr {($warm + $n) * $T}]]
+        clock_pw_s [expr {0.5 * $T - $e}] first_edge_s [expr {0.5 * $T}] first_period $warm \
+        from_s [expr {$warm * $T}] model_times $times t_stop_s [expr {($warm + $n + 1) * $T}]]
+}
+
+# Reads a waveform that ngspice's wrdata wrote with wr_singlescale and
+# wr_vecnames: a header "time NAME ..." and rows of numbers. Returns
+# {time {t ...} NAME {v ...} ...}; an error on a missing file, another
+# header, a row that is not all numbers, time going back, fewer than two
+# rows.
+proc ::wsd::row::read_wave {path names} {
+    if {![file readable $path]} { fail "ngspice wrote no $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
+    if {![llength $lines]} { fail "$path: empty waveform" }
+    set head [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$head ne [concat time $names]} { fail "$path: header '[string trim [lindex $lines 0]]', expected 'time $names'" }
+    set cols [concat time $names]
+    set wave [dict create]
+    foreach c $cols { dict set wave $c {} }
+    set last ""
+    set i 1
+    foreach line [lrange $lines 1 end] {
+        set tok [regexp -all -inline {\S+} $line]
+        if {[llength $tok] != [llength $cols]} { fail "$path: row $i has [llength $tok] values, not [llength $cols]: '[string trim $line]'" }
+        foreach x $tok { if {![::wsd::sim::is_number $x]} { fail "$path: row $i: '$x' is not a number" } }
+        set t [lindex $tok 0]
+        if {$last ne "" && $t < $last} { fail "$path: row $i: time $t goes back from $last" }
+        set last $t
+        foreach c $cols x $tok { dict lappend wave $c $x }
+        incr i
+    }
+    if {[llength [dict get $wave time]] < 2} { fail "$path: [llength [dict get $wave time]] row(s), no waveform" }
+    return $wave
+}
+
+# Crossings of LEVEL by the waveform VALUES over TIMES within FROM .. TO:
+# {{t rise|fall} ...} in time order, t linear between the points either
+# side (a point at LEVEL counts as below it).
+proc ::wsd::row::crossings {times values level from to} {
+    if {[llength $times] != [llength $values]} { fail "[llength $times] times for [llength $values] values" }
+    set out {}
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set a [lindex $values [expr {$i - 1}]]
+        set b [lindex $values $i]
+        if {($a > $level) == ($b > $level)} continue
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        set t [expr {$t0 + ($level - $a) * ($t1 - $t0) / double($b - $a)}]
+        if {$t < $from || $t > $to} continue
+        lappend out [list $t [expr {$b > $level ? "rise" : "fall"}]]
+    }
+    return $out
+}
+
+# The waveform VALUES over TIMES at T, linear between the points either
+# side; an error outside the waveform.
+proc ::wsd::row::wave_at {times values t} {
+    set n [llength $times]
+    if {$n < 2 || $n != [llength $values]} { fail "waveform of $n times and [llength $values] values" }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        fail [format "time %.6g s outside the waveform (%.6g .. %.6g s)" $t [lindex $times 0] [lindex $times end]]
+    }
+    set lo 0
+    set hi [expr {$n - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $times $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    set t0 [lindex $times $lo]
+    set t1 [lindex $times $hi]
+    set v0 [lindex $values $lo]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ($t - $t0) * ([lindex $values $hi] - $v0) / double($t1 - $t0)}]
+}
+
+# X modulo M in 0 .. M.
+proc ::wsd::row::wrap {x m} {
+    set r [expr {fmod($x, $m)}]
+    if {$r < 0} { set r [expr {$r + $m}] }
+    # A tiny negative X rounds to M itself.
+    if {$r >= $m} { set r 0.0 }
+    return $r
+}
+
+# The phase of a divide-by-2's output from its crossings of VDD/2
+# (CROSSINGS {{t rise|fall} ...} in time order, all within FROM .. TO) on a
+# clock of period T whose rising 50 % points are EDGE + m T.
+# It divides when it crosses both ways, each crossing two periods after the
+# previous one of its direction within TOL periods, and the first and last
+# crossing of each direction lie within (2 + TOL) periods of FROM and TO:
+# it toggles once a period over the whole window. Rise and fall are apart
+# since their delays differ. Returns a dict:
+#   divides 0|1, why (empty when it divides), crossings, rises, falls,
+#   spacing_min_s, spacing_max_s: least and greatest spacing of consecutive
+#       crossings of a direction ("" with none),
+# and, when it divides,
+#   rise_offset_s, fall_offset_s: each direction's mean time after a rising
+#       clock edge, modulo T (the clock-to-output delay when it is below T)
+#   offset_s: the transitions' mean offset, modulo T
+#   sample_offset_s: offset_s + T/2 modulo T, the middle between a
+#       transition and the next, where the output is sampled
+proc ::wsd::row::divider_phase {crossings T edge from to tol} {
+    foreach x [list $T $edge $from $to $tol] { if {![::wsd::sim::is_number $x]} { fail "divider phase: '$x' is not a number" } }
+    if {$T <= 0 || $to <= $from || $tol < 0} { fail "divider phase: period $T, window $from .. $to, tolerance $tol" }
+    set times {rise {} fall {}}
+    set prev ""
+    foreach c $crossings {
+        lassign $c t dir
+        if {![::wsd::sim::is_number $t] || $dir ni {rise fall} || [llength $c] != 2} { fail "divider phase: crossing '$c' is not {t rise|fall}" }
+        if {$t < $from || $t > $to} { fail "divider phase: crossing at $t s outside the window $from .. $to s" }
+        if {$prev ne "" && $t < $prev} { fail "divider phase: crossings out of time order" }
+        set prev $t
+        dict lappend times $dir $t
+    }
+    set r [dict create divides 0 why "" crossings [llength $crossings] rises [llength [dict get $times rise]] \
+        falls [llength [dict get $times fall]] spacing_min_s "" spacing_max_s ""]
+    set gaps {}
+    set bad ""
+    foreach dir {rise fall} {
+        set ts [dict get $times $dir]
+        if {![llength $ts]} continue
+        for {set k 1} {$k < [llength $ts]} {incr k} {
+            set g [expr {[lindex $ts $k] - [lindex $ts [expr {$k - 1}]]}]
+            lappend gaps $g
+            if {$bad eq "" && abs($g - 2.0 * $T) > $tol * $T} {
+                set bad [format "%s crossings %.4g and %.4g ns are %.3f periods apart, not 2 +- %.3g" $dir \
+                    [expr {[lindex $ts [expr {$k - 1}]] * 1e9}] [expr {[lindex $ts $k] * 1e9}] [expr {$g / $T}] $tol]
+            }
+        }
+        foreach {what g} [list "the window's start to the first $dir crossing" [expr {[lindex $ts 0] - $from}] \
+                "the last $dir crossing to the window's end" [expr {$to - [lindex $ts end]}]] {
+            if {$bad eq "" && $g > (2.0 + $tol) * $T} {
+                set bad [format "%s is %.3f periods, more than 2 + %.3g: it stops toggling" $what [expr {$g / $T}] $tol]
+            }
+        }
+    }
+    if {[llength $gaps]} {
+        set sp [span $gaps]
+        dict set r spacing_min_s [dict get $sp min]
+        dict set r spacing_max_s [dict get $sp max]
+    }
+    if {![llength $crossings]} {
+        dict set r why "the output does not cross VDD/2 after settling"
+        return $r
+    }
+    foreach {dir other} {rise fall fall rise} {
+        if {![llength [dict get $times $dir]]} {
+            dict set r why "the output crosses VDD/2 only as a $other ([llength $crossings] time(s)) after settling"
+            return $r
+        }
+    }
+    if {$bad ne ""} {
+        dict set r why $bad
+        return $r
+    }
+    # Each direction's phase: the mean of its crossings less whole output
+    # periods (2 T), i.e. the intercept of the line of slope 2 T through them.
+    foreach dir {rise fall} {
+        set ts [dict get $times $dir]
+        set sum 0.0
+        set k 0
+        foreach t $ts { set sum [expr {$sum + $t - 2.0 * $k * $T}]; incr k }
+        set ph($dir) [expr {$sum / $k}]
+    }
+    # The output is high from a rise to the next fall and low from there to
+    # the next rise; the middle of the high stretch is half of that later
+    # (the low stretch's middle is T after it).
+    set high [wrap [expr {$ph(fall) - $ph(rise)}] [expr {2.0 * $T}]]
+    set mid [expr {$ph(rise) + 0.5 * $high}]
+    set sample [wrap [expr {$mid - $edge}] $T]
+    dict set r divides 1
+    dict set r rise_offset_s [wrap [expr {$ph(rise) - $edge}] $T]
+    dict set r fall_offset_s [wrap [expr {$ph(fall) - $edge}] $T]
+    dict set r offset_s [wrap [expr {$sample - 0.5 * $T}] $T]
+    dict set r sample_offset_s $sample
+    return $r
+}
+
+# The output's sample times: COUNT, one a period from period FIRST (clock
+# rising at EDGE + m T), each SAMPLE_OFFSET after its period's rising edge.
+proc ::wsd::row::divider_sample_times {T edge first count sample_offset} {
+    set out {}
+    for {set m $first} {$m < $first + $count} {incr m} {
+        lappend out [expr {$edge + $m * $T + $sample_offset}]
+    }
+    return $out
 }
 
 # Model events of the divider's clock at F until T_STOP: {{t stmt} ...}.

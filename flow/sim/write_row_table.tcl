@@ -151,20 +151,41 @@ proc section_logic {runs} {
 proc section_divider {runs} {
     set r0 [lindex $runs 0]
     set fs [dict get $r0 fmax_search]
+    set outs [dict get $r0 outputs]
     set s "## Divider bench: divide by 2 against the model, maximum toggle rate\n\n"
-    append s [format "A full-swing clock (0 / VDD; linear edges of %s 0-100 %% (%s 20-80 %%) at the check frequency, never longer than a quarter period); %d periods run, then %d sampled, the outputs (%s) once a period just before each rising edge; the rated load %.3g fF on each output. " \
-        [ps [dict get $r0 clock_edge_s]] [ps [expr {0.6 * [dict get $r0 clock_edge_s]}]] [dict get $fs warmup_periods] [dict get $fs count_periods] \
-        [join [dict get $r0 outputs] ", "] [expr {[dict get $r0 load_F] * 1e15}]]
+    append s [format "A full-swing clock (0 / VDD; linear edges of %s 0-100 %% (%s 20-80 %%) at the check frequency, never longer than a quarter period); %d periods run, then the outputs (%s) read over %d periods more; the rated load %.3g fF on each output. " \
+        [ps [dict get $r0 clock_edge_s]] [ps [expr {0.6 * [dict get $r0 clock_edge_s]}]] [dict get $fs warmup_periods] \
+        [join $outs ", "] [expr {[dict get $fs count_periods] + 1}] [expr {[dict get $r0 load_F] * 1e15}]]
+    append s [format "An output divides when it crosses VDD/2 once a period: each crossing 2 periods after the previous one of its direction, within %g of a period, over the whole window (rise and fall taken apart, as their delays differ). " \
+        [dict get $r0 spacing_tol_T]]
+    append s [format "Its phase is then taken from those crossings (their mean time after the rising clock edge, modulo the period) and it is sampled %d times, once a period, half a period after it: midway between its transitions, however long its delay from the clock. " \
+        [dict get $fs count_periods]]
     append s "The initial state is unknown in silicon: the model's outputs are set to the first sampled levels and every later sample must follow the model. "
     append s [format "Pass: it divides at %s (row_div_check_Hz, config/targets.tcl, the project's) with an amplitude (the least step between consecutive samples) of at least %.0f %% of VDD. " \
         [ghz [dict get $r0 check_Hz]] [expr {100 * [dict get $r0 amplitude_ratio_min]}]]
-    append s [format "Maximum toggle rate: §4's definition with full-swing CMOS levels (the highest clock frequency at which it still divides with that amplitude), by bisection from %s to %s in %d steps.\n\n" \
+    append s [format "Maximum toggle rate: §4's definition with full-swing CMOS levels (the highest clock frequency at which it still divides with that amplitude), by bisection from %s to %s in %d steps. " \
         [ghz [dict get $fs lo_Hz]] [ghz [dict get $fs hi_Hz]] [dict get $fs steps]]
-    append s "| corner | VDD | temperature | amplitude at the check | maximum toggle rate | next step fails at | verdict |\n|---|---|---|---|---|---|---|\n"
+    append s [format "Clock to output: at %s, from the rising clock edge's 50 %% point to the output's 50 %% point, for each edge of the output, taken modulo the period (a delay of a period or more would read short by whole periods).\n\n" \
+        [ghz [dict get $r0 check_Hz]]]
+    set head "| corner | VDD | temperature | amplitude at the check |"
+    set rule "|---|---|---|---|"
+    foreach o $outs {
+        append head " CLK rise -> $o rise | CLK rise -> $o fall |"
+        append rule "---|---|"
+    }
+    append head " maximum toggle rate | next step fails at | verdict |"
+    append rule "---|---|---|"
+    append s "$head\n$rule\n"
     foreach r $runs {
-        append s [format "| %s | %.2f V | %s C | %.1f %% of VDD | %s | %s | %s |\n" [dict get $r corner] [dict get $r vdd_V] \
-            [dict get $r temp_C] [expr {100 * [dict get $r check_run ratio]}] [ghz [dict get $r fmax_Hz]] \
-            [ghz [dict get $r fmax_fail_Hz]] [dict get $r verdict]]
+        set delays [dict create]
+        foreach d [dict get $r clock_to_output] { dict set delays [dict get $d output] $d }
+        append s [format "| %s | %.2f V | %s C | %.1f %% of VDD |" [dict get $r corner] [dict get $r vdd_V] \
+            [dict get $r temp_C] [expr {100 * [dict get $r check_run ratio]}]]
+        foreach o $outs {
+            if {![dict exists $delays $o]} { error "[dict get $r corner]: no clock-to-output delay of $o" }
+            append s " [ps [dict get $delays $o rise_s]] | [ps [dict get $delays $o fall_s]] |"
+        }
+        append s [format " %s | %s | %s |\n" [ghz [dict get $r fmax_Hz]] [ghz [dict get $r fmax_fail_Hz]] [dict get $r verdict]]
     }
     return "$s\n"
 }

@@ -15,12 +15,14 @@ outputs Q
 load_F 5e-15
 check_Hz 2e9
 amplitude_ratio_min 0.50
+spacing_tol_T 0.1
 clock_edge_s 3.1e-11
-warmup_periods 8
+warmup_periods 16
 count_periods 16
-check_run {f_Hz 2e9 run divider_01 pass 1 mismatches 0 amplitude_V 1.08004 ratio 1.00004 sample_V {{-0.00004 1.08000 -0.00004 1.08000 -0.00004 1.08000 -0.00004 1.08000 -0.00004 1.08000 -0.00004 1.08000 -0.00004 1.08000 -0.00004 1.08000}} samples {{0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1}} model {{0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1}}}
-fmax_Hz 4.07812e+09
-fmax_fail_Hz 4.15234e+09
+check_run {f_Hz 2e9 run divider_01 pass 1 divides 1 why {} phases {{output Q divides 1 crossings 17 rises 9 falls 8 spacing_min_s 1e-09 spacing_max_s 1e-09 rise_offset_s 1.07716e-10 fall_offset_s 2.02945e-10 offset_s 1.5533e-10 sample_offset_s 4.0533e-10}} mismatches 0 amplitude_V 1.08018 ratio 1.00017 sample_times_s {{8.655330349e-09 9.155330349e-09 9.655330349e-09 1.015533035e-08 1.065533035e-08 1.115533035e-08 1.165533035e-08 1.215533035e-08 1.265533035e-08 1.315533035e-08 1.365533035e-08 1.415533035e-08 1.465533035e-08 1.515533035e-08 1.565533035e-08 1.615533035e-08}} sample_V {{1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004}} samples {{1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}} model {{1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}}}
+clock_to_output {{output Q rise_s 1.07716e-10 fall_s 2.02945e-10}}
+fmax_Hz 4.67188e+09
+fmax_fail_Hz 4.74609e+09
 fmax_resolution_Hz 7.42188e+07
-fmax_search {lo_Hz 2e9 hi_Hz 40e9 steps 9 warmup_periods 8 count_periods 16 amplitude_ratio_min 0.50 levels {0 / VDD (full-swing CMOS)}}
-fmax_runs {{f_Hz 2e+09 pass 1 mismatches 0 ratio 1} {f_Hz 4e+10 pass 0 mismatches 8 ratio 0.001926} {f_Hz 2.1e+10 pass 0 mismatches 8 ratio 0.006287} {f_Hz 1.15e+10 pass 0 mismatches 7 ratio 0.01278} {f_Hz 6.75e+09 pass 0 mismatches 8 ratio 0.002333} {f_Hz 4.375e+09 pass 0 mismatches 8 ratio 0.3775} {f_Hz 3.1875e+09 pass 1 mismatches 0 ratio 0.9782} {f_Hz 3.78125e+09 pass 1 mismatches 0 ratio 0.7239} {f_Hz 4.07812e+09 pass 1 mismatches 0 ratio 0.5416} {f_Hz 4.22656e+09 pass 0 mismatches 8 ratio 0.4572} {f_Hz 4.15234e+09 pass 0 mismatches 8 ratio 0.4988}}
+fmax_search {lo_Hz 2e9 hi_Hz 40e9 steps 9 warmup_periods 16 count_periods 16 amplitude_ratio_min 0.50 spacing_tol_T 0.1 levels {0 / VDD (full-swing CMOS)} sampling {midway between the output's transitions, from its crossings of VDD/2}}
+fmax_runs {{f_Hz 2e+09 pass 1 divides 1 mismatches 0 ratio 1 sample_offset_s 4.0533e-10} {f_Hz 4e+10 pass 0 divides 0 why {Q: the window's start to the first rise crossing is 16.438 periods, more than 2 + 0.1: it stops toggling}} {f_Hz 2.1e+10 pass 0 divides 0 why {Q: rise crossings 0.7916 and 1.426 ns are 13.330 periods apart, not 2 +- 0.1}} {f_Hz 1.15e+10 pass 0 divides 0 why {Q: rise crossings 1.397 and 2.005 ns are 6.988 periods apart, not 2 +- 0.1}} {f_Hz 6.75e+09 pass 0 divides 0 why {Q: the output does not cross VDD/2 after settling}} {f_Hz 4.375e+09 pass 1 divides 1 mismatches 0 ratio 0.7054 sample_offset_s 2.99666e-11} {f_Hz 5.5625e+09 pass 0 divides 0 why {Q: the output does not cross VDD/2 after settling}} {f_Hz 4.96875e+09 pass 0 divides 0 why {Q: the output does not cross VDD/2 after settling}} {f_Hz 4.67188e+09 pass 1 divides 1 mismatches 0 ratio 0.5358 sample_offset_s 3.26126e-11} {f_Hz 4.82031e+09 pass 0 divides 0 why {Q: the output does not cross VDD/2 after settling}} {f_Hz 4.74609e+09 pass 0 divides 0 why {Q: the output does not cross VDD/2 after settling}}}

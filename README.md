@@ -339,4 +339,8 @@ delay rise / fall 32.7 / 28.7 ps (wsd_inv_1), 24.1 / 21.8 (wsd_inv_2),
 20.4 / 18.8 (wsd_inv_4), 62.5 / 70.9 (wsd_buf_2), 54.1 / 61.6
 (wsd_buf_4), 85.2 / 67.6 ps from A (wsd_and2_1); tie outputs at the rail;
 decap 16.4 fF (wsd_decap_4) and 32.1 fF (wsd_decap_8) at 1 GHz with under
-1 nA of leakage.
+1 nA of leakage. wsd_tspc_div2 divides at 2 GHz at both corners with clock to Q
+of 198 / 214 ps (Q rising / falling) at typ and 311 / 330 ps at slow;
+its maximum toggle rate is 5.56 GHz at typ and 3.34 GHz at slow (the
+bench samples Q midway between its own transitions, so a delay near a
+period does not read as a wrong bit).
