@@ -432,7 +432,7 @@ proc bench_divider {ctx} {
     }
     # Clock-to-output delay at the check: rising CLK 50 % to the output's
     # 50 %, each edge of the output. The phase is known modulo the period
-    # only; at the check (500 ps) wsd_tspc_div2's delay is well below it.
+    # only; at the check (500 ps) the TSPC divider's delay is well below it.
     dict set ctx results clock_to_output [lmap ph [dict get $r phases] {
         dict create output [dict get $ph output] rise_s [format %.6g [dict get $ph rise_offset_s]] \
             fall_s [format %.6g [dict get $ph fall_offset_s]]

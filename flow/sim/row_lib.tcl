@@ -32,7 +32,7 @@ namespace eval ::wsd::row {
     # Divider bench. A full-swing CMOS clock (0 / VDD, edges as above but
     # never longer than a quarter period) starts low and rises at (m + 1/2) T;
     # warmup_periods are run before anything is read (the initial state in
-    # silicon is unknown; near its limit wsd_tspc_div2 took more than 8
+    # silicon is unknown; near its limit the TSPC divider cell took more than 8
     # periods to leave its start-up state: with 8, typ failed at 5.55 and
     # 5.575 GHz between passes at 5.525 and 5.6 GHz, with 16 and 32 it
     # passed to 5.6 GHz and failed from 5.625 GHz). The output's waveform is then read over
@@ -45,7 +45,7 @@ namespace eval ::wsd::row {
     # window's ends to the first and last crossing) within spacing_tol_T
     # periods of it. Rise and fall are taken apart because their delays
     # differ (duty cycle): consecutive crossings were measured 0.83 / 1.17 T
-    # apart on wsd_tspc_div2 dividing correctly (typ, 5 GHz).
+    # apart on the TSPC divider cell dividing correctly (typ, 5 GHz).
     # The maximum toggle rate (§4's definition with full-swing CMOS levels)
     # is scl_lib's fmax_search between lo_Hz (the check frequency of
     # config/targets.tcl, which must pass) and hi_Hz (which must fail) in
