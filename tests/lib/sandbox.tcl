@@ -7,7 +7,7 @@ proc ::wsd::sandbox::copy {name} {
     set dir [file join $::wsd::root build tests $name]
     file delete -force $dir
     file mkdir $dir
-    foreach item {Makefile cells config flow} {
+    foreach item {Makefile cells config flow lib} {
         file copy [file join $::wsd::root $item] [file join $dir $item]
     }
     return $dir
