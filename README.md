@@ -206,7 +206,9 @@ Row cells (§3) pass the same gates in their own form:
 - DRC: each tapless cell in its frame, flat between two wsd_tap cells; the
   tap alone; and the abutment array (`make row-abut`): for each row cell A
   one row TAP A B TAP A B' TAP ... over every row cell B, every row flipped
-  against the one below and sharing its rail. DigiBnd covers every row cell
+  against the one below and sharing its rail (no cell is mirrored left to
+  right in it, which SYMMETRY X Y lets a placer do: the edge margins are
+  the same on both sides, but no DRC run shows such a pair yet). DigiBnd covers every row cell
   (§8.1 of "SG13G2 Layout Rules"), so the deck checks Cnt.c.digibnd there.
 - LVS: both decks on the frame's GDS, the one DRC reads (Magic extracts it
   by reading that GDS back), against the frame's schematic: the cell's CDL
