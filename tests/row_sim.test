@@ -104,14 +104,14 @@ namespace eval ::wsd::rowtest {
 
 test row-kind-1.0 {the bench follows from the description's ports and devices: logic, divider (an input CLK), tie (one output, no input), decap (no signal port); a cell without a device has none} -body {
     ::wsd::rowtest::boxeval {
-        list [::wsd::row::bench_kind wsd_inv_1] [::wsd::row::bench_kind rsx_div2] [::wsd::row::bench_kind rsx_tiehi] \
-            [::wsd::row::bench_kind rsx_tielo] [::wsd::row::bench_kind rsx_decap] \
-            [catch {::wsd::row::bench_kind rsx_tap} m] [string match "*holds no device*" $m]
+        list [::wsd::rowsim::bench_kind wsd_inv_1] [::wsd::rowsim::bench_kind rsx_div2] [::wsd::rowsim::bench_kind rsx_tiehi] \
+            [::wsd::rowsim::bench_kind rsx_tielo] [::wsd::rowsim::bench_kind rsx_decap] \
+            [catch {::wsd::rowsim::bench_kind rsx_tap} m] [string match "*holds no device*" $m]
     }
 } -result {logic divider tie tie decap 1 1}
 
 test row-kind-1.1 {logic states: from all zero, every input combination occurs and each input changes alone both ways at every state of the others} -body {
-    set s2 [::wsd::row::logic_states {A B}]
+    set s2 [::wsd::rowsim::logic_states {A B}]
     set combos [lsort -unique $s2]
     set single {}
     for {set k 1} {$k < [llength $s2]} {incr k} {
@@ -120,13 +120,13 @@ test row-kind-1.1 {logic states: from all zero, every input combination occurs a
         foreach x $a y $b i {0 1} { if {$x != $y} { lappend d $i$y } }
         if {[llength $d] == 1} { lappend single "[lindex $d 0]/[lindex $b [expr {1 - [string index [lindex $d 0] 0]}]]" }
     }
-    list [lindex $s2 0] $combos [lsort -unique $single] [::wsd::row::logic_states {A}]
+    list [lindex $s2 0] $combos [lsort -unique $single] [::wsd::rowsim::logic_states {A}]
 } -result {{0 0} {{0 0} {0 1} {1 0} {1 1}} {00/0 00/1 01/0 01/1 10/0 10/1 11/0 11/1} {0 1 0}}
 
 test row-kind-1.2 {arcs to time: each change of one input alone that moves an output in the model, with both edges; a change of two inputs at once is not timed} -body {
     set states {{0 0} {1 0} {1 1} {0 0} {0 1} {1 1}}
     set model {{0} {0} {1} {0} {0} {1}}
-    set ev [::wsd::row::arc_events {A B} {X} $states $model {0 1 2 3 4 5}]
+    set ev [::wsd::rowsim::arc_events {A B} {X} $states $model {0 1 2 3 4 5}]
     lmap e $ev { list [dict get $e state] [dict get $e input] [dict get $e in_edge] [dict get $e out_edge] [dict get $e t_s] }
 } -result {{2 B rise rise 2} {5 A rise rise 5}}
 
@@ -136,7 +136,7 @@ foreach corner [list $::wsd::rowtest::typ $::wsd::rowtest::slow] {
     test row-logic-pass-$corner "the hand-written inverter passes at $corner: every sample on its model, both arcs timed, results with units in their keys, the substrate joined to VSS" -body {
         set dir [::wsd::rowtest::rundir inv_$corner]
         lassign [::wsd::rowtest::bench {*}[::wsd::rowtest::inv_args [file join $::wsd::rowtest::nets inv_frame.spice] $corner $dir]] rc out
-        set r [::wsd::row::read_results [file join $dir results.tcl]]
+        set r [::wsd::rowsim::read_results [file join $dir results.tcl]]
         set arcs [dict get $r arcs]
         set ok_delays [expr {[llength $arcs] == 2}]
         foreach a $arcs {
@@ -157,7 +157,7 @@ foreach corner [list $::wsd::rowtest::typ $::wsd::rowtest::slow] {
 test row-logic-fail-1.0 {a buffer written where the inverter is expected fails: its output does not follow the model; results.tcl says fail and why} -body {
     set dir [::wsd::rowtest::rundir inv_buffer]
     lassign [::wsd::rowtest::bench {*}[::wsd::rowtest::inv_args [file join $::wsd::rowtest::nets inv_as_buffer.spice] $::wsd::rowtest::typ $dir]] rc out
-    set r [::wsd::row::read_results [file join $dir results.tcl]]
+    set r [::wsd::rowsim::read_results [file join $dir results.tcl]]
     list $rc [::wsd::rowtest::failed_with $out "does not follow its model"] [dict get $r verdict] \
         [string match "*does not follow its model*" [dict get $r reason]]
 } -result {1 1 fail 1}
@@ -272,10 +272,10 @@ test row-logic-fail-1.9 {bad arguments exit 2 with the usage} -body {
 test row-pick-1.0 {worst sample error: the greatest error over samples and outputs, whichever order the samples come in} -body {
     set v {{1.19 0.02} {0.30 1.10}}
     set e {{1 0} {0 1}}
-    set a [::wsd::row::worst_error $v $e 1.2]
-    set b [::wsd::row::worst_error [lreverse $v] [lreverse $e] 1.2]
-    set c [::wsd::row::worst_error {{0.05} {0.2}} {{0} {0}} 1.2]
-    set d [::wsd::row::worst_error {{0.2} {0.05}} {{0} {0}} 1.2]
+    set a [::wsd::rowsim::worst_error $v $e 1.2]
+    set b [::wsd::rowsim::worst_error [lreverse $v] [lreverse $e] 1.2]
+    set c [::wsd::rowsim::worst_error {{0.05} {0.2}} {{0} {0}} 1.2]
+    set d [::wsd::rowsim::worst_error {{0.2} {0.05}} {{0} {0}} 1.2]
     list [format %.3f [dict get $a error_V]] [dict get $a sample] [dict get $a output_index] \
         [format %.3f [dict get $b error_V]] [dict get $b sample] \
         [format %.3f [dict get $c error_V]] [dict get $c sample] [format %.3f [dict get $d error_V]] [dict get $d sample]
@@ -283,10 +283,10 @@ test row-pick-1.0 {worst sample error: the greatest error over samples and outpu
 
 test row-pick-1.1 {logic verdict: a worst error just under 10 % of VDD passes, just over fails} -body {
     set vdd 1.2
-    set tol [expr {[::wsd::row::target row_level_tolerance_vdd] * $vdd}]
-    set in [::wsd::row::logic_verdict [list [list [expr {$vdd - $tol + 1e-4}]] {0.0}] {{1} {0}} $vdd $tol]
-    set out [::wsd::row::logic_verdict [list [list [expr {$vdd - $tol - 1e-4}]] {0.0}] {{1} {0}} $vdd $tol]
-    set out0 [::wsd::row::logic_verdict [list {1.2} [list [expr {$tol + 1e-4}]]] {{1} {0}} $vdd $tol]
+    set tol [expr {[::wsd::rowsim::target row_level_tolerance_vdd] * $vdd}]
+    set in [::wsd::rowsim::logic_verdict [list [list [expr {$vdd - $tol + 1e-4}]] {0.0}] {{1} {0}} $vdd $tol]
+    set out [::wsd::rowsim::logic_verdict [list [list [expr {$vdd - $tol - 1e-4}]] {0.0}] {{1} {0}} $vdd $tol]
+    set out0 [::wsd::rowsim::logic_verdict [list {1.2} [list [expr {$tol + 1e-4}]]] {{1} {0}} $vdd $tol]
     list $tol [dict get $in pass] [dict get $out pass] [dict get $out0 pass]
 } -result {0.12 1 0 0}
 
@@ -296,19 +296,19 @@ test row-pick-1.2 {span and arcs: least and greatest delay and transition over a
     set e3 {input B output X out_edge fall delay_s 15e-12 transition_s 25e-12}
     set res {}
     foreach evs [list [list $e1 $e2 $e3] [list $e3 $e2 $e1]] {
-        foreach a [lsort -index 1 [::wsd::row::arcs $evs]] {
+        foreach a [lsort -index 1 [::wsd::rowsim::arcs $evs]] {
             lappend res [dict get $a input] [dict get $a events] [dict get $a delay_min_s] [dict get $a delay_max_s] \
                 [dict get $a transition_min_s] [dict get $a transition_max_s]
         }
     }
-    list $res [::wsd::row::span {3 1 2}] [::wsd::row::span {2 1 3}]
+    list $res [::wsd::rowsim::span {3 1 2}] [::wsd::rowsim::span {2 1 3}]
 } -result {{A 2 10e-12 30e-12 20e-12 40e-12 B 1 15e-12 15e-12 25e-12 25e-12 A 2 10e-12 30e-12 20e-12 40e-12 B 1 15e-12 15e-12 25e-12 25e-12} {min 1 max 3} {min 1 max 3}}
 
 test row-pick-1.3 {divider amplitude: the least step between consecutive samples, over outputs in either order} -body {
     set q {0.0 1.2 0.1 1.0}
     set qn {1.2 0.0 1.2 0.0}
-    list [::wsd::row::divider_amplitude [list $q]] [::wsd::row::divider_amplitude [list [lreverse $q]]] \
-        [::wsd::row::divider_amplitude [list $q $qn]] [::wsd::row::divider_amplitude [list $qn $q]]
+    list [::wsd::rowsim::divider_amplitude [list $q]] [::wsd::rowsim::divider_amplitude [list [lreverse $q]]] \
+        [::wsd::rowsim::divider_amplitude [list $q $qn]] [::wsd::rowsim::divider_amplitude [list $qn $q]]
 } -result {0.9 0.9 0.9 0.9}
 
 test row-pick-1.4 {divider check at its limit: amplitude just over 50 % of VDD with every sample on the model passes, just under fails, a differing sample fails} -body {
@@ -318,9 +318,9 @@ test row-pick-1.4 {divider check at its limit: amplitude just over 50 % of VDD w
     foreach d {1e-4 -1e-4} {
         set hi [expr {$rmin * $vdd + $d}]
         set v [list [list 0 $hi 0 $hi]]
-        lappend res [dict get [::wsd::row::divider_verdict {{0 1 0 1}} {{0 1 0 1}} $v $vdd $rmin] pass]
+        lappend res [dict get [::wsd::rowsim::divider_verdict {{0 1 0 1}} {{0 1 0 1}} $v $vdd $rmin] pass]
     }
-    lappend res [dict get [::wsd::row::divider_verdict {{0 1 0 1}} {{0 1 1 0}} {{0 1.08 0 1.08}} $vdd $rmin] pass]
+    lappend res [dict get [::wsd::rowsim::divider_verdict {{0 1 0 1}} {{0 1 1 0}} {{0 1.08 0 1.08}} $vdd $rmin] pass]
 } -result {0.50 1 0 0}
 
 test row-pick-1.5 {maximum toggle rate: the search keeps the highest passing frequency, for two made-up limits} -body {
@@ -335,19 +335,19 @@ test row-pick-1.5 {maximum toggle rate: the search keeps the highest passing fre
 
 test row-pick-1.6 {tie level: 1 % of VDD off the model's level passes just inside, fails just outside; 0.85 x VDD fails a tie-high} -body {
     set vdd 1.2
-    set tol [expr {[::wsd::row::target row_tie_tolerance_vdd] * $vdd}]
-    list [dict get [::wsd::row::tie_verdict [expr {$vdd - $tol + 1e-6}] 1 $vdd $tol] pass] \
-        [dict get [::wsd::row::tie_verdict [expr {$vdd - $tol - 1e-6}] 1 $vdd $tol] pass] \
-        [dict get [::wsd::row::tie_verdict [expr {$tol - 1e-6}] 0 $vdd $tol] pass] \
-        [dict get [::wsd::row::tie_verdict [expr {$tol + 1e-6}] 0 $vdd $tol] pass] \
-        [dict get [::wsd::row::tie_verdict [expr {0.85 * $vdd}] 1 $vdd $tol] pass]
+    set tol [expr {[::wsd::rowsim::target row_tie_tolerance_vdd] * $vdd}]
+    list [dict get [::wsd::rowsim::tie_verdict [expr {$vdd - $tol + 1e-6}] 1 $vdd $tol] pass] \
+        [dict get [::wsd::rowsim::tie_verdict [expr {$vdd - $tol - 1e-6}] 1 $vdd $tol] pass] \
+        [dict get [::wsd::rowsim::tie_verdict [expr {$tol - 1e-6}] 0 $vdd $tol] pass] \
+        [dict get [::wsd::rowsim::tie_verdict [expr {$tol + 1e-6}] 0 $vdd $tol] pass] \
+        [dict get [::wsd::rowsim::tie_verdict [expr {0.85 * $vdd}] 1 $vdd $tol] pass]
 } -result {1 0 1 0 0}
 
 test row-pick-1.7 {decap: a supply current just under the bound passes, just over fails (DC path); a capacitance that is not positive fails} -body {
-    set imax [::wsd::row::target row_decap_leakage_max_A]
-    list $imax [dict get [::wsd::row::decap_verdict [expr {$imax * 0.999}] 50e-15 $imax] pass] \
-        [::wsd::row::decap_verdict [expr {$imax * 1.001}] 50e-15 $imax] \
-        [dict get [::wsd::row::decap_verdict 1e-9 0 $imax] why]
+    set imax [::wsd::rowsim::target row_decap_leakage_max_A]
+    list $imax [dict get [::wsd::rowsim::decap_verdict [expr {$imax * 0.999}] 50e-15 $imax] pass] \
+        [::wsd::rowsim::decap_verdict [expr {$imax * 1.001}] 50e-15 $imax] \
+        [dict get [::wsd::rowsim::decap_verdict 1e-9 0 $imax] why]
 } -result {100e-9 1 {pass 0 why dc_path} capacitance}
 
 # ---------------------------------------------------------------- divider phase
@@ -407,8 +407,8 @@ test row-phase-1.0 {divider phase: the offsets after the rising clock edge, modu
     foreach {rd fd} {40 40 30 70 130 150 96 106} {
         set all [::wsd::rowtest::toggles $T $edge 10 40 [expr {$rd * 1e-12}] [expr {$fd * 1e-12}]]
         set cr [::wsd::rowtest::within $all $from $to]
-        set ph [::wsd::row::divider_phase $cr $T $edge $from $to 0.1]
-        set st [::wsd::row::divider_sample_times $T $edge 16 16 [dict get $ph sample_offset_s]]
+        set ph [::wsd::rowsim::divider_phase $cr $T $edge $from $to 0.1]
+        set st [::wsd::rowsim::divider_sample_times $T $edge 16 16 [dict get $ph sample_offset_s]]
         lappend res [dict get $ph divides] {*}[::wsd::rowtest::ps3 $ph {rise_offset_s fall_offset_s offset_s sample_offset_s}] \
             [expr {[::wsd::rowtest::off_middle $all $st] < 1e-16}] [expr {[lindex $st 0] >= $from && [lindex $st end] <= $to}]
     }
@@ -420,8 +420,8 @@ test row-phase-1.1 {divider phase: the measured case of wsd_tspc_div2 at 5 GHz (
     set edge 100e-12
     set all [::wsd::rowtest::toggles $T $edge 10 40 170.3e-12 203.9e-12]
     set cr [::wsd::rowtest::within $all [expr {16 * $T}] [expr {33 * $T}]]
-    set ph [::wsd::row::divider_phase $cr $T $edge [expr {16 * $T}] [expr {33 * $T}] 0.1]
-    set st [::wsd::row::divider_sample_times $T $edge 16 16 [dict get $ph sample_offset_s]]
+    set ph [::wsd::rowsim::divider_phase $cr $T $edge [expr {16 * $T}] [expr {33 * $T}] 0.1]
+    set st [::wsd::rowsim::divider_sample_times $T $edge 16 16 [dict get $ph sample_offset_s]]
     list {*}[::wsd::rowtest::ps3 $ph {rise_offset_s fall_offset_s offset_s sample_offset_s}] \
         [expr {[::wsd::rowtest::off_middle $all $st] < 1e-16}] [dict get $ph crossings] [dict get $ph rises] [dict get $ph falls]
 } -result {170.300 3.900 187.100 87.100 1 17 9 8}
@@ -451,7 +451,7 @@ test row-phase-1.2 {divider phase: crossings of a wrong spacing do not divide, n
     }]
     foreach {name cr} [list inverter $inv div3 $div3 late_0.11 [apply $late $good 0.11 $T] late_0.09 [apply $late $good 0.09 $T] \
             stops [::wsd::rowtest::toggles $T $edge 10 26 40e-12 40e-12]] {
-        set ph [::wsd::row::divider_phase [::wsd::rowtest::within $cr $from $to] $T $edge $from $to 0.1]
+        set ph [::wsd::rowsim::divider_phase [::wsd::rowtest::within $cr $from $to] $T $edge $from $to 0.1]
         lappend res $name [dict get $ph divides]
         if {![dict get $ph divides]} { lappend res [regexp {periods apart, not 2|stops toggling} [dict get $ph why] hit] $hit }
     }
@@ -460,13 +460,13 @@ test row-phase-1.2 {divider phase: crossings of a wrong spacing do not divide, n
 
 test row-phase-1.3 {divider phase: no crossing, or crossings of one direction only, do not divide; crossings out of the window or of no direction are refused} -body {
     set T 100e-12
-    set a [::wsd::row::divider_phase {} $T 50e-12 1.6e-9 3.3e-9 0.1]
-    set b [::wsd::row::divider_phase {{2e-9 rise}} $T 50e-12 1.6e-9 3.3e-9 0.1]
+    set a [::wsd::rowsim::divider_phase {} $T 50e-12 1.6e-9 3.3e-9 0.1]
+    set b [::wsd::rowsim::divider_phase {{2e-9 rise}} $T 50e-12 1.6e-9 3.3e-9 0.1]
     list [dict get $a divides] [dict get $a why] [dict get $a crossings] [dict get $a spacing_min_s] \
         [dict get $b divides] [string match "*only as a rise*" [dict get $b why]] \
-        [catch {::wsd::row::divider_phase {{1e-9 rise}} $T 50e-12 1.6e-9 3.3e-9 0.1} m1] [string match "*outside the window*" $m1] \
-        [catch {::wsd::row::divider_phase {{2e-9 up}} $T 50e-12 1.6e-9 3.3e-9 0.1} m2] [string match "*is not {t rise|fall}*" $m2] \
-        [catch {::wsd::row::divider_phase {{2.1e-9 rise} {2e-9 fall}} $T 50e-12 1.6e-9 3.3e-9 0.1} m3] [string match "*out of time order*" $m3]
+        [catch {::wsd::rowsim::divider_phase {{1e-9 rise}} $T 50e-12 1.6e-9 3.3e-9 0.1} m1] [string match "*outside the window*" $m1] \
+        [catch {::wsd::rowsim::divider_phase {{2e-9 up}} $T 50e-12 1.6e-9 3.3e-9 0.1} m2] [string match "*is not {t rise|fall}*" $m2] \
+        [catch {::wsd::rowsim::divider_phase {{2.1e-9 rise} {2e-9 fall}} $T 50e-12 1.6e-9 3.3e-9 0.1} m3] [string match "*out of time order*" $m3]
 } -result {0 {the output does not cross VDD/2 after settling} 0 {} 0 1 1 1 1 1 1 1}
 
 test row-phase-1.4 {divider phase: the least and greatest spacing of same-direction crossings, with the short and the long spacing in either order} -body {
@@ -478,7 +478,7 @@ test row-phase-1.4 {divider phase: the least and greatest spacing of same-direct
         set r0 1.65e-9
         set cr [list [list $r0 rise] [list [expr {$r0 + $T}] fall] [list [expr {$r0 + $g1 * $T}] rise] \
             [list [expr {$r0 + 3 * $T}] fall] [list [expr {$r0 + ($g1 + $g2) * $T}] rise] [list [expr {$r0 + 5 * $T}] fall]]
-        set ph [::wsd::row::divider_phase $cr $T 50e-12 1.6e-9 2.2e-9 0.1]
+        set ph [::wsd::rowsim::divider_phase $cr $T 50e-12 1.6e-9 2.2e-9 0.1]
         lappend res [dict get $ph divides] [format %.2f [expr {[dict get $ph spacing_min_s] / $T}]] [format %.2f [expr {[dict get $ph spacing_max_s] / $T}]]
     }
     set res
@@ -487,11 +487,11 @@ test row-phase-1.4 {divider phase: the least and greatest spacing of same-direct
 test row-phase-1.5 {waveform: crossings of a level in time order with their direction, within the window; values between points; a point at the level counts below it} -body {
     set t {0 1 2 3 4 5 6}
     set v {0 1 0 0.5 1 0.5 0}
-    set all [::wsd::row::crossings $t $v 0.5 0 6]
-    set part [::wsd::row::crossings $t $v 0.5 1 6]
-    list $all $part [::wsd::row::wave_at $t $v 0.25] [::wsd::row::wave_at $t $v 6] \
-        [catch {::wsd::row::wave_at $t $v 6.5} m] [string match "*outside the waveform*" $m] \
-        [::wsd::row::wrap -0.25 1.0] [::wsd::row::wrap 2.25 1.0]
+    set all [::wsd::rowsim::crossings $t $v 0.5 0 6]
+    set part [::wsd::rowsim::crossings $t $v 0.5 1 6]
+    list $all $part [::wsd::rowsim::wave_at $t $v 0.25] [::wsd::rowsim::wave_at $t $v 6] \
+        [catch {::wsd::rowsim::wave_at $t $v 6.5} m] [string match "*outside the waveform*" $m] \
+        [::wsd::rowsim::wrap -0.25 1.0] [::wsd::rowsim::wrap 2.25 1.0]
 } -result {{{0.5 rise} {1.5 fall} {3.0 rise} {5.0 fall}} {{1.5 fall} {3.0 rise} {5.0 fall}} 0.25 0.0 1 1 0.75 0.25}
 
 test row-phase-1.6 {waveform file: wrdata's header and rows are read; a missing, empty, header-only or garbled file, another header or time going back is refused} -body {
@@ -508,14 +508,14 @@ test row-phase-1.6 {waveform file: wrdata's header and rows are read; a missing,
         backwards "time v(q)\n0 0.0\n2e-12 0.6\n1e-12 1.2\n"} {
         set path [file join $dir $name.wave]
         ::wsd::rowtest::write_file $path $text
-        if {[catch {::wsd::row::read_wave $path {v(q)}} w]} {
+        if {[catch {::wsd::rowsim::read_wave $path {v(q)}} w]} {
             set w [string map [list $path ""] $w]
             lappend res $name [lindex [regexp -inline {empty waveform|no waveform|is not a number|values, not|header|goes back} $w] 0]
         } else {
             lappend res $name [dict get $w time] [dict get $w v(q)]
         }
     }
-    lappend res [catch {::wsd::row::read_wave [file join $dir none.wave] {v(q)}} m] [string match "*ngspice wrote no*" $m]
+    lappend res [catch {::wsd::rowsim::read_wave [file join $dir none.wave] {v(q)}} m] [string match "*ngspice wrote no*" $m]
 } -result {good {0 1e-12 2e-12} {0.0 0.6 1.2} empty {empty waveform} header_only {no waveform} garbled {is not a number} short_row {values, not} other_header header backwards {goes back} 1 1}
 
 # ---------------------------------------------------------------- divider, tie and decap benches
@@ -525,7 +525,7 @@ test row-divider-1.0 {the hand-written TSPC divide-by-2 divides at the check fre
     set dir [::wsd::rowtest::rundir div2]
     lassign [::wsd::rowtest::boxbench --cell rsx_div2 --netlist [file join $::wsd::rowtest::nets div2_frame.spice] \
         --subckt rsx_div2_frame --corner $::wsd::rowtest::typ --rundir $dir] rc out
-    set r [::wsd::row::read_results [file join $dir results.tcl]]
+    set r [::wsd::rowsim::read_results [file join $dir results.tcl]]
     set T [expr {1.0 / [dict get $r check_Hz]}]
     set d [lindex [dict get $r clock_to_output] 0]
     set ph [lindex [dict get $r check_run phases] 0]
@@ -533,7 +533,7 @@ test row-divider-1.0 {the hand-written TSPC divide-by-2 divides at the check fre
     # transition's offset plus half a period after a rising edge.
     set mid 1
     foreach t [lindex [dict get $r check_run sample_times_s] 0] {
-        set x [::wsd::row::wrap [expr {$t - 0.5 * $T - [dict get $ph offset_s] - 0.5 * $T}] $T]
+        set x [::wsd::rowsim::wrap [expr {$t - 0.5 * $T - [dict get $ph offset_s] - 0.5 * $T}] $T]
         if {min($x, $T - $x) > 1e-15} { set mid 0 }
     }
     list $rc [dict get $r verdict] [dict get $r bench] [dict get $r check_Hz] [dict get $r check_run pass] \
@@ -551,7 +551,7 @@ test row-divider-1.1 {an inverter driven by CLK, wired as the divider, fails: it
     set dir [::wsd::rowtest::rundir div2_inverter]
     lassign [::wsd::rowtest::boxbench --cell rsx_div2 --netlist [file join $::wsd::rowtest::nets div2_inverter.spice] \
         --subckt rsx_div2_frame --corner $::wsd::rowtest::typ --rundir $dir] rc out
-    set r [::wsd::row::read_results [file join $dir results.tcl]]
+    set r [::wsd::rowsim::read_results [file join $dir results.tcl]]
     list $rc [::wsd::rowtest::failed_with $out "does not divide at 2 GHz"] [dict get $r verdict] \
         [string match "*Q: * crossings * are 1.000 periods apart, not 2 +- 0.1*" [dict get $r reason]] \
         [dict get $r check_run divides] [dict exists $r check_run mismatches]
@@ -588,7 +588,7 @@ test row-tie-1.0 {tie cells: a tie-high and a tie-low pass at their model's leve
         set dir [::wsd::rowtest::rundir tie_$net]
         lassign [::wsd::rowtest::boxbench --cell $cell --netlist [file join $::wsd::rowtest::nets $net.spice] \
             --subckt ${cell}_frame --corner $::wsd::rowtest::typ --rundir $dir] rc out
-        set r [::wsd::row::read_results [file join $dir results.tcl]]
+        set r [::wsd::rowsim::read_results [file join $dir results.tcl]]
         lappend res $rc [dict get $r expected] [format %.2f [expr {[dict get $r level_V] / [dict get $r vdd_V]}]]
     }
     lappend res [::wsd::rowtest::failed_with $out "sits at 1.02"]
@@ -602,7 +602,7 @@ test row-decap-1.0 {decap: MOS capacitors pass with a positive capacitance and a
             --subckt rsx_decap_frame --corner $::wsd::rowtest::typ --rundir $dir] rc out
         lappend res $rc
         if {!$rc} {
-            set r [::wsd::row::read_results [file join $dir results.tcl]]
+            set r [::wsd::rowsim::read_results [file join $dir results.tcl]]
             lappend res [expr {[dict get $r capacitance_F] > 20e-15 && [dict get $r capacitance_F] < 100e-15}] \
                 [expr {[dict get $r supply_current_A] < [dict get $r leakage_max_A]}]
         }
@@ -701,9 +701,9 @@ test row-results-1.0 {results fixtures: every key of their bench, each figure's 
     set res {}
     foreach bench {logic divider tie decap} {
         foreach f [::wsd::rowtest::results $bench] {
-            set r [::wsd::row::read_results $f]
+            set r [::wsd::rowsim::read_results $f]
             set missing {}
-            foreach k [concat $::wsd::row::common_keys [dict get $::wsd::row::bench_keys $bench]] {
+            foreach k [concat $::wsd::rowsim::common_keys [dict get $::wsd::rowsim::bench_keys $bench]] {
                 if {![dict exists $r $k]} { lappend missing $k }
             }
             lappend res [llength $missing] [string match "*make_fixtures.tcl*" [dict get $r note]]

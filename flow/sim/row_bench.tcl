@@ -29,7 +29,7 @@
 # Thresholds: config/targets.tcl (row_*), the toggle rate's 50 % from
 # config/limits.tcl (§4). Writes into DIR: cell.spice, .spiceinit, the
 # decks with their logs and outputs, model_*/ (the model runs) and
-# results.tcl (::wsd::row::read_results reads it; verdict pass or fail).
+# results.tcl (::wsd::rowsim::read_results reads it; verdict pass or fail).
 # Exit 0 only when the cell passes; 1 on a failure, named on stderr (a
 # missing or unreadable input, a tool missing or failing, an output
 # unparsed, a sample off its model); 2 on bad arguments.
@@ -91,7 +91,7 @@ proc deck_head {ctx title} {
     append s ".temp [dict get $c temp]\n"
     append s ".include cell.spice\n"
     append s "VDD vdd 0 DC [dict get $c vdd]\n"
-    set nets [lmap p [::wsd::cell::ports [dict get $ctx cell]] {::wsd::row::net [dict get $ctx cell] $p}]
+    set nets [lmap p [::wsd::cell::ports [dict get $ctx cell]] {::wsd::rowsim::net [dict get $ctx cell] $p}]
     append s "XDUT [join $nets] [dict get $ctx subckt]\n"
     return $s
 }
@@ -128,15 +128,15 @@ proc echo_lines {names outfile} {
 proc bench_logic {ctx} {
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
-    set ins [::wsd::row::signal_ports $cell input]
+    set ins [::wsd::rowsim::signal_ports $cell input]
     set outs [dict get $ctx outputs]
-    set lg $::wsd::row::logic
-    set edge [::wsd::row::full_edge [dict get $lg edge_2080_s]]
-    set states [::wsd::row::logic_states $ins]
-    set tm [::wsd::row::logic_times [llength $states]]
+    set lg $::wsd::rowsim::logic
+    set edge [::wsd::rowsim::full_edge [dict get $lg edge_2080_s]]
+    set states [::wsd::rowsim::logic_states $ins]
+    set tm [::wsd::rowsim::logic_times [llength $states]]
     set changes [dict get $tm changes_s]
     set times [dict get $tm samples_s]
-    set tol [expr {[::wsd::row::target row_level_tolerance_vdd] * $vdd}]
+    set tol [expr {[::wsd::rowsim::target row_level_tolerance_vdd] * $vdd}]
     dict set ctx results [dict merge [dict get $ctx results] [dict create inputs $ins outputs $outs \
         load_F [dict get $ctx load] input_edge_2080_s [dict get $lg edge_2080_s] hold_s [dict get $lg hold_s] \
         tolerance_V [format %.6g $tol] states $states sample_times_s $times]]
@@ -150,8 +150,8 @@ proc bench_logic {ctx} {
             if {$a != $b} { lappend events [list [lindex $changes $k] "[string tolower $p] = 1'b$b;"] }
         }
     }
-    set tb [::wsd::row::model_tb $cell $ins $init $events $times $outs]
-    set model_samples [::wsd::row::run_model [dict get $ctx model] $tb [llength $times] [llength $outs] \
+    set tb [::wsd::rowsim::model_tb $cell $ins $init $events $times $outs]
+    set model_samples [::wsd::rowsim::run_model [dict get $ctx model] $tb [llength $times] [llength $outs] \
         [file join [dict get $ctx dir] model_logic]]
     dict set ctx results model_samples $model_samples
 
@@ -187,7 +187,7 @@ proc bench_logic {ctx} {
     for {set k 0} {$k < [llength $times]} {incr k} {
         lappend volts [lmap o $outs {format %.6f [dict get $vals s${k}_[string tolower $o]]}]
     }
-    set w [::wsd::row::logic_verdict $volts $model_samples $vdd $tol]
+    set w [::wsd::rowsim::logic_verdict $volts $model_samples $vdd $tol]
     dict set ctx results sample_V $volts
     dict set ctx results samples [llength $times]
     dict set ctx results worst_error_V [format %.6g [dict get $w error_V]]
@@ -204,7 +204,7 @@ proc bench_logic {ctx} {
     }
 
     # Delays and transitions of every arc, at the events the model places.
-    set evs [::wsd::row::arc_events $ins $outs $states $model_samples $changes]
+    set evs [::wsd::rowsim::arc_events $ins $outs $states $model_samples $changes]
     if {![llength $evs]} { verdict_fail $ctx "no input change moves an output in the model: no arc to time" }
     set s [deck_head $ctx "delays and output transitions at the rated load"]
     append s [loads $ctx]
@@ -258,7 +258,7 @@ proc bench_logic {ctx} {
         lappend measured [dict merge $e [dict create delay_s [format %.6g $d] transition_s [format %.6g $t]]]
         incr j
     }
-    set arcs [::wsd::row::arcs $measured]
+    set arcs [::wsd::rowsim::arcs $measured]
     dict set ctx results arcs $arcs
     dict set ctx results arc_events $measured
     foreach a $arcs {
@@ -280,11 +280,11 @@ proc divider_run {ctx f} {
     set cell [dict get $ctx cell]
     set dir [dict get $ctx dir]
     set vdd [dict get $ctx vdd]
-    set clk [::wsd::row::signal_ports $cell input]
+    set clk [::wsd::rowsim::signal_ports $cell input]
     set outs [dict get $ctx outputs]
-    set dv $::wsd::row::divider
+    set dv $::wsd::rowsim::divider
     set name [format divider_%02d [incr ::divider_run]]
-    set dt [::wsd::row::divider_times $f]
+    set dt [::wsd::rowsim::divider_times $f]
     set T [dict get $dt period_s]
     set e [dict get $dt edge_s]
     set s [deck_head $ctx [format "divides a full-swing clock at %.6g GHz" [expr {$f / 1e9}]]]
@@ -301,22 +301,22 @@ proc divider_run {ctx f} {
     append s "quit\n.endc\n.end\n"
     write_file [file join $dir $name.sp] $s
     ::wsd::sim::run_ngspice $dir $name
-    set wave [::wsd::row::read_wave [file join $dir $name.wave] $vecs]
+    set wave [::wsd::rowsim::read_wave [file join $dir $name.wave] $vecs]
     set times [dict get $wave time]
     set from [dict get $dt from_s]
     set to [dict get $dt t_stop_s]
     # The deck's stop time is written to 13 digits: the last point may fall
     # short of the window's end by that rounding.
     if {[lindex $times 0] > $from || [lindex $times end] < $to * (1 - 1e-11)} {
-        ::wsd::row::fail [format "%s.wave covers %.6g .. %.6g s, not the window %.6g .. %.6g s" $name [lindex $times 0] [lindex $times end] $from $to]
+        ::wsd::rowsim::fail [format "%s.wave covers %.6g .. %.6g s, not the window %.6g .. %.6g s" $name [lindex $times 0] [lindex $times end] $from $to]
     }
     set to [expr {min($to, [lindex $times end])}]
     set half [expr {0.5 * $vdd}]
     set phases {}
     set why ""
     foreach o $outs v $vecs {
-        set cr [::wsd::row::crossings $times [dict get $wave $v] $half $from $to]
-        set ph [::wsd::row::divider_phase $cr $T [dict get $dt first_edge_s] $from $to [dict get $dv spacing_tol_T]]
+        set cr [::wsd::rowsim::crossings $times [dict get $wave $v] $half $from $to]
+        set ph [::wsd::rowsim::divider_phase $cr $T [dict get $dt first_edge_s] $from $to [dict get $dv spacing_tol_T]]
         dict set ph output $o
         lappend phases $ph
         if {$why eq "" && ![dict get $ph divides]} { set why "$o: [dict get $ph why]" }
@@ -331,9 +331,9 @@ proc divider_run {ctx f} {
     set bits {}
     set stimes {}
     foreach o $outs v $vecs ph $phases {
-        set st [::wsd::row::divider_sample_times $T [dict get $dt first_edge_s] [dict get $dt first_period] \
+        set st [::wsd::rowsim::divider_sample_times $T [dict get $dt first_edge_s] [dict get $dt first_period] \
             [dict get $dv count_periods] [dict get $ph sample_offset_s]]
-        set vs [lmap t $st {format %.5f [::wsd::row::wave_at $times [dict get $wave $v] $t]}]
+        set vs [lmap t $st {format %.5f [::wsd::rowsim::wave_at $times [dict get $wave $v] $t]}]
         lappend stimes [lmap t $st {format %.10g $t}]
         lappend volts $vs
         lappend bits [lmap x $vs {expr {$x > $half ? 1 : 0}}]
@@ -353,15 +353,15 @@ proc divider_run {ctx f} {
         lappend force "force dut.$o = 1'b$b;"
         lappend release "release dut.$o;"
     }
-    set events [::wsd::row::divider_clock_events $clk $f $to]
+    set events [::wsd::rowsim::divider_clock_events $clk $f $to]
     lappend events [list [expr {$t0 - 2e-15}] [join $force " "]] [list [expr {$t0 - 1e-15}] [join $release " "]]
-    set tb [::wsd::row::model_tb $cell $clk [list $clk 0] $events $mtimes $outs]
-    set m [::wsd::row::run_model [dict get $ctx model] $tb [llength $mtimes] [llength $outs] [file join $dir model_$name]]
+    set tb [::wsd::rowsim::model_tb $cell $clk [list $clk 0] $events $mtimes $outs]
+    set m [::wsd::rowsim::run_model [dict get $ctx model] $tb [llength $mtimes] [llength $outs] [file join $dir model_$name]]
     # run_model gives one list per sample; the verdict takes one per output.
     set expected {}
     set j 0
     foreach o $outs { lappend expected [lmap smp $m {lindex $smp $j}]; incr j }
-    set r [::wsd::row::divider_verdict $bits $expected $volts $vdd [dict get $ctx ratio_min]]
+    set r [::wsd::rowsim::divider_verdict $bits $expected $volts $vdd [dict get $ctx ratio_min]]
     set ph0 [lindex $phases 0]
     note [format "%s %.4f GHz: %s (%d sample(s) differ from the model, amplitude %.1f %% of VDD; %s transitions %.1f ps after the rising clock edge modulo the period, sampled %.1f ps after it)" \
         $name [expr {$f / 1e9}] [expr {[dict get $r pass] ? "pass" : "fail"}] [dict get $r mismatches] [expr {100.0 * [dict get $r ratio]}] \
@@ -411,13 +411,13 @@ proc search_record {r} {
 
 proc bench_divider {ctx} {
     set cell [dict get $ctx cell]
-    set f0 [::wsd::row::target row_div_check_Hz]
+    set f0 [::wsd::rowsim::target row_div_check_Hz]
     set ratio_min [dict get [::wsd::sim::load_limits] scl_toggle_amplitude_ratio_min]
     dict set ctx ratio_min $ratio_min
-    set dv $::wsd::row::divider
+    set dv $::wsd::rowsim::divider
     dict set ctx results [dict merge [dict get $ctx results] [dict create outputs [dict get $ctx outputs] \
         load_F [dict get $ctx load] check_Hz $f0 amplitude_ratio_min $ratio_min spacing_tol_T [dict get $dv spacing_tol_T] \
-        clock_edge_s [format %.6g [dict get [::wsd::row::divider_times $f0] edge_s]] \
+        clock_edge_s [format %.6g [dict get [::wsd::rowsim::divider_times $f0] edge_s]] \
         warmup_periods [dict get $dv warmup_periods] count_periods [dict get $dv count_periods]]]
     set ::divider_runs {}
     set r [divider_run $ctx $f0]
@@ -473,10 +473,10 @@ proc bench_tie {ctx} {
     set cell [dict get $ctx cell]
     set vdd [dict get $ctx vdd]
     set o [lindex [dict get $ctx outputs] 0]
-    set tb [::wsd::row::model_tb $cell {} {} {} {1e-12} [list $o]]
-    set m [::wsd::row::run_model [dict get $ctx model] $tb 1 1 [file join [dict get $ctx dir] model_tie]]
+    set tb [::wsd::rowsim::model_tb $cell {} {} {} {1e-12} [list $o]]
+    set m [::wsd::rowsim::run_model [dict get $ctx model] $tb 1 1 [file join [dict get $ctx dir] model_tie]]
     set expected [lindex $m 0 0]
-    set tol [expr {[::wsd::row::target row_tie_tolerance_vdd] * $vdd}]
+    set tol [expr {[::wsd::rowsim::target row_tie_tolerance_vdd] * $vdd}]
     set s [deck_head $ctx "DC output level"]
     append s ".control\nop\n"
     append s "let level = v([string tolower $o])\n"
@@ -484,7 +484,7 @@ proc bench_tie {ctx} {
     append s "quit\n.endc\n.end\n"
     write_file [file join [dict get $ctx dir] tie.sp] $s
     set vals [ngspice_values $ctx tie level]
-    set r [::wsd::row::tie_verdict [dict get $vals level] $expected $vdd $tol]
+    set r [::wsd::rowsim::tie_verdict [dict get $vals level] $expected $vdd $tol]
     dict set ctx results [dict merge [dict get $ctx results] [dict create outputs [list $o] expected $expected \
         level_V [format %.6g [dict get $r level_V]] expected_V [dict get $r expected_V] \
         error_V [format %.6g [dict get $r error_V]] tolerance_V [format %.6g $tol]]]
@@ -503,11 +503,11 @@ proc bench_decap {ctx} {
     set cell [dict get $ctx cell]
     # A model with no signal port: it must still compile (a testbench that
     # instantiates it and finishes).
-    set tb [::wsd::row::model_tb $cell {} {} {} {} {}]
-    ::wsd::row::run_model [dict get $ctx model] $tb 0 0 [file join [dict get $ctx dir] model_decap]
-    set fa [dict get $::wsd::row::decap ac_Hz]
-    set fh [dict get $::wsd::row::decap ac_hf_Hz]
-    set imax [::wsd::row::target row_decap_leakage_max_A]
+    set tb [::wsd::rowsim::model_tb $cell {} {} {} {} {}]
+    ::wsd::rowsim::run_model [dict get $ctx model] $tb 0 0 [file join [dict get $ctx dir] model_decap]
+    set fa [dict get $::wsd::rowsim::decap ac_Hz]
+    set fh [dict get $::wsd::rowsim::decap ac_hf_Hz]
+    set imax [::wsd::rowsim::target row_decap_leakage_max_A]
     set s [deck_head $ctx "DC supply current and capacitance VDD-VSS"]
     # The AC stimulus rides on the supply source.
     regsub {VDD vdd 0 DC (\S+)\n} $s "VDD vdd 0 DC \\1 AC 1\n" s
@@ -530,7 +530,7 @@ proc bench_decap {ctx} {
         leakage_max_A $imax capacitance_F [format %.6g $c] ac_Hz $fa capacitance_hf_F [format %.6g $ch] ac_hf_Hz $fh]]
     note [format "supply current %.4g A (at most %.4g A), capacitance %.2f fF at %.3g MHz, %.2f fF at %.3g MHz" $i $imax \
         [expr {$c * 1e15}] [expr {$fa / 1e6}] [expr {$ch * 1e15}] [expr {$fh / 1e6}]]
-    set v [::wsd::row::decap_verdict $i $c $imax]
+    set v [::wsd::rowsim::decap_verdict $i $c $imax]
     switch -- [dict get $v why] {
         dc_path {
             verdict_fail $ctx [format "DC path VDD-VSS: the supply draws %.4g A at %.3f V, more than %.4g A (row_decap_leakage_max_A of config/targets.tcl)" \
@@ -551,7 +551,7 @@ proc main {opts} {
     set dir [file normalize [dict get $opts rundir]]
     set limits [::wsd::sim::load_limits]
     set c [::wsd::sim::corner_info $limits $corner]
-    set kind [::wsd::row::bench_kind $cell]
+    set kind [::wsd::rowsim::bench_kind $cell]
     set model [file normalize [expr {[dict exists $opts model] ? [dict get $opts model]
         : [file join [::wsd::cell::folder $cell] $cell.v]}]]
     if {![file readable $model]} { error "Verilog model missing: $model" }
@@ -563,16 +563,16 @@ proc main {opts} {
         file delete -force [file join $dir $f]
     }
     set f [open $netlist r]; set text [read $f]; close $f
-    if {[catch {::wsd::row::convert $text $cell $subckt} conv]} { error "netlist $netlist: $conv" }
+    if {[catch {::wsd::rowsim::convert $text $cell $subckt} conv]} { error "netlist $netlist: $conv" }
     foreach n [dict get $conv notes] { note "note: $n" }
     set head "* $subckt converted for the kit's ngspice models by flow/sim/row_bench.tcl\n* from $netlist\n"
     if {[dict get $conv substrate_tied]} {
-        append head "* Magic's substrate node `sub` joined to [::wsd::row::supply_port $cell ground]: in silicon the frame's taps tie the substrate to VSS.\n"
+        append head "* Magic's substrate node `sub` joined to [::wsd::rowsim::supply_port $cell ground]: in silicon the frame's taps tie the substrate to VSS.\n"
     }
     write_file [file join $dir cell.spice] "$head[dict get $conv spice]"
     write_file [file join $dir .spiceinit] [::wsd::sim::spiceinit flow/sim/row_bench.tcl]
 
-    set outs [::wsd::row::signal_ports $cell output]
+    set outs [::wsd::rowsim::signal_ports $cell output]
     set load ""
     if {[llength $outs] && $kind in {logic divider}} { set load [::wsd::cell::rated_load $cell] }
     set results [dict create cell $cell corner $corner netlist [::wsd::sim::project_path $netlist] subckt $subckt \

@@ -21,7 +21,7 @@ if {![info exists ::wsd::root]} {
 }
 source [file join $::wsd::root flow sim scl_lib.tcl]
 
-namespace eval ::wsd::row {
+namespace eval ::wsd::rowsim {
     # Logic bench. Inputs swing 0 / VDD of the corner with linear edges whose
     # 20-80 % time is edge_2080_s, the first input-transition index of §3
     # (0.0186 ns), so the 0-100 % ramp is edge_2080_s / 0.6. Each input
@@ -70,18 +70,18 @@ namespace eval ::wsd::row {
         decap {supply_current_A leakage_max_A capacitance_F ac_Hz capacitance_hf_F ac_hf_Hz}]
 }
 
-proc ::wsd::row::fail {msg} { ::wsd::sim::fail $msg }
+proc ::wsd::rowsim::fail {msg} { ::wsd::sim::fail $msg }
 
 # ---------------------------------------------------------------- the cell
 
 # The cell's devices, flattened (its default sizing: row cells have no
 # parameters).
-proc ::wsd::row::device_count {cell} {
+proc ::wsd::rowsim::device_count {cell} {
     return [llength [::wsd::cell::flat_devices $cell [::wsd::cell::params $cell {}]]]
 }
 
 # Signal ports of CELL of DIRECTION (input, output), in description order.
-proc ::wsd::row::signal_ports {cell direction} {
+proc ::wsd::rowsim::signal_ports {cell direction} {
     set out {}
     foreach p [::wsd::cell::ports $cell] {
         set i [::wsd::cell::port_info $cell $p]
@@ -91,7 +91,7 @@ proc ::wsd::row::signal_ports {cell direction} {
 }
 
 # The one port of USE (power, ground) of CELL.
-proc ::wsd::row::supply_port {cell use} {
+proc ::wsd::rowsim::supply_port {cell use} {
     set p [::wsd::cell::ports_of_use $cell $use]
     if {[llength $p] != 1} { fail "$cell has [llength $p] $use ports; the row bench needs one" }
     return [lindex $p 0]
@@ -99,7 +99,7 @@ proc ::wsd::row::supply_port {cell use} {
 
 # The bench of CELL from its ports and devices: logic, divider, tie or
 # decap; an error naming why for a cell no bench fits.
-proc ::wsd::row::bench_kind {cell} {
+proc ::wsd::rowsim::bench_kind {cell} {
     if {[::wsd::cell::kind $cell] ni {row_logic row_physical}} {
         fail "$cell is of kind [::wsd::cell::kind $cell], not a row cell"
     }
@@ -129,7 +129,7 @@ proc ::wsd::row::bench_kind {cell} {
 
 # Net of the bench a port of CELL sits on: power vdd, ground 0, a signal
 # its lower-case name.
-proc ::wsd::row::net {cell port} {
+proc ::wsd::rowsim::net {cell port} {
     switch -- [dict get [::wsd::cell::port_info $cell $port] use] {
         power { return vdd }
         ground { return 0 }
@@ -144,7 +144,7 @@ proc ::wsd::row::net {cell port} {
 # the frame's taps tie the substrate to VSS, so each `sub` node token
 # becomes the ground port before the conversion (no 1 TOhm float for it).
 # Returns convert_netlist's dict plus substrate_tied 0|1.
-proc ::wsd::row::convert {text cell subckt} {
+proc ::wsd::rowsim::convert {text cell subckt} {
     set ground [supply_port $cell ground]
     set lines {}
     set tied 0
@@ -168,7 +168,7 @@ proc ::wsd::row::convert {text cell subckt} {
 # others (counting up), the input low, high, low. Every combination occurs
 # and every single-input change occurs in both directions with the others
 # at every state, so each arc's delay can be measured.
-proc ::wsd::row::logic_states {inputs} {
+proc ::wsd::rowsim::logic_states {inputs} {
     set n [llength $inputs]
     if {$n < 1 || $n > 6} { fail "logic bench: $n inputs (1 to 6 handled)" }
     set states [list [lrepeat $n 0]]
@@ -194,7 +194,7 @@ proc ::wsd::row::logic_states {inputs} {
 
 # Times of the logic bench: state k starts at k*hold (its inputs' 50 %
 # point) and is sampled at (k+1)*hold - lead. Returns {changes_s samples_s t_stop_s}.
-proc ::wsd::row::logic_times {nstates} {
+proc ::wsd::rowsim::logic_times {nstates} {
     variable logic
     set hold [dict get $logic hold_s]
     set lead [dict get $logic sample_lead_s]
@@ -208,11 +208,11 @@ proc ::wsd::row::logic_times {nstates} {
 }
 
 # The 0-100 % ramp of an edge whose 20-80 % time is T2080.
-proc ::wsd::row::full_edge {t2080} { return [expr {$t2080 / 0.6}] }
+proc ::wsd::rowsim::full_edge {t2080} { return [expr {$t2080 / 0.6}] }
 
 # Events where one input alone changes and the model's output changes:
 # {state K input NAME in_edge rise|fall output NAME out_edge rise|fall t_s T}.
-proc ::wsd::row::arc_events {inputs outputs states model_samples changes} {
+proc ::wsd::rowsim::arc_events {inputs outputs states model_samples changes} {
     set ev {}
     for {set k 1} {$k < [llength $states]} {incr k} {
         set prev [lindex $states [expr {$k - 1}]]
@@ -238,7 +238,7 @@ proc ::wsd::row::arc_events {inputs outputs states model_samples changes} {
 # description's port order: INPUTS as regs starting at INIT ({port v}),
 # EVENTS {{t_s statement} ...}, "SAMPLE i b ..." of OUTPUTS at each of
 # SAMPLE_TIMES, then "TB_DONE". Times go to whole femtoseconds.
-proc ::wsd::row::model_tb {cell inputs init events sample_times outputs} {
+proc ::wsd::rowsim::model_tb {cell inputs init events sample_times outputs} {
     set nets {}
     foreach p [::wsd::cell::ports $cell] {
         switch -- [dict get [::wsd::cell::port_info $cell $p] use] {
@@ -284,7 +284,7 @@ proc ::wsd::row::model_tb {cell inputs init events sample_times outputs} {
 # reading). Returns the samples, each a list of NOUT bits; an error names
 # a missing tool or model, a model that does not compile, an unknown ('x'
 # or 'z') output.
-proc ::wsd::row::run_model {model tb nsamples nout dir} {
+proc ::wsd::rowsim::run_model {model tb nsamples nout dir} {
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} { fail "$tool not found on PATH" }
     }
@@ -325,7 +325,7 @@ proc ::wsd::row::run_model {model tb nsamples nout dir} {
 # sample) of lists (one per output) of volts and model bits; the error is
 # |V - bit * VDD|. Returns {error_V E sample K output_index J} of the
 # greatest error (the first one on a tie).
-proc ::wsd::row::worst_error {volts expected vdd} {
+proc ::wsd::rowsim::worst_error {volts expected vdd} {
     if {[llength $volts] != [llength $expected] || ![llength $volts]} {
         fail "[llength $volts] sampled states for [llength $expected] model states"
     }
@@ -350,14 +350,14 @@ proc ::wsd::row::worst_error {volts expected vdd} {
 
 # Verdict of a logic run: worst_error's dict with pass 1 when that error is
 # at most TOL_V.
-proc ::wsd::row::logic_verdict {volts expected vdd tol} {
+proc ::wsd::rowsim::logic_verdict {volts expected vdd tol} {
     set w [worst_error $volts $expected $vdd]
     dict set w pass [expr {[dict get $w error_V] <= $tol}]
     return $w
 }
 
 # Least and greatest of a list of numbers: {min X max Y}.
-proc ::wsd::row::span {values} {
+proc ::wsd::rowsim::span {values} {
     if {![llength $values]} { fail "no values to pick from" }
     set lo ""
     set hi ""
@@ -373,7 +373,7 @@ proc ::wsd::row::span {values} {
 # delay_s and transition_s): one per input, output and output edge, with the
 # least and greatest delay and transition over the events (the others'
 # states), in the order first met.
-proc ::wsd::row::arcs {events} {
+proc ::wsd::rowsim::arcs {events} {
     set groups {}
     foreach e $events {
         set key [list [dict get $e input] [dict get $e output] [dict get $e out_edge]]
@@ -395,7 +395,7 @@ proc ::wsd::row::arcs {events} {
 # between consecutive samples (a sampled high against the following low or
 # the reverse), and the least over the outputs. VOLTS: one list of sample
 # voltages per output.
-proc ::wsd::row::divider_amplitude {volts} {
+proc ::wsd::rowsim::divider_amplitude {volts} {
     set amp ""
     foreach vs $volts {
         if {[llength $vs] < 2} { fail "divider run with [llength $vs] samples of an output" }
@@ -414,7 +414,7 @@ proc ::wsd::row::divider_amplitude {volts} {
 # Verdict of one divider run: every sampled bit (per output, one list each)
 # equals the model's and the amplitude is at least RATIO_MIN of VDD.
 # Returns {pass 0|1 mismatches N amplitude_V A ratio R}.
-proc ::wsd::row::divider_verdict {bits expected volts vdd ratio_min} {
+proc ::wsd::rowsim::divider_verdict {bits expected volts vdd ratio_min} {
     if {[llength $bits] != [llength $expected] || [llength $bits] != [llength $volts]} {
         fail "divider verdict: [llength $bits] outputs sampled, [llength $expected] modelled, [llength $volts] measured"
     }
@@ -437,7 +437,7 @@ proc ::wsd::row::divider_verdict {bits expected volts vdd ratio_min} {
 # at the rising edge itself, is sampled once a period an edge time before
 # each rising edge (model_times); both sample sequences step one period at
 # a time and the model is aligned to the first circuit sample.
-proc ::wsd::row::divider_times {f} {
+proc ::wsd::rowsim::divider_times {f} {
     variable logic
     variable divider
     if {![::wsd::sim::is_number $f] || $f <= 0} { fail "divider frequency '$f' is not a positive number" }
@@ -459,7 +459,7 @@ proc ::wsd::row::divider_times {f} {
 # {time {t ...} NAME {v ...} ...}; an error on a missing file, another
 # header, a row that is not all numbers, time going back, fewer than two
 # rows.
-proc ::wsd::row::read_wave {path names} {
+proc ::wsd::rowsim::read_wave {path names} {
     if {![file readable $path]} { fail "ngspice wrote no $path" }
     set f [open $path r]; set text [read $f]; close $f
     set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
@@ -488,7 +488,7 @@ proc ::wsd::row::read_wave {path names} {
 # Crossings of LEVEL by the waveform VALUES over TIMES within FROM .. TO:
 # {{t rise|fall} ...} in time order, t linear between the points either
 # side (a point at LEVEL counts as below it).
-proc ::wsd::row::crossings {times values level from to} {
+proc ::wsd::rowsim::crossings {times values level from to} {
     if {[llength $times] != [llength $values]} { fail "[llength $times] times for [llength $values] values" }
     set out {}
     for {set i 1} {$i < [llength $times]} {incr i} {
@@ -506,7 +506,7 @@ proc ::wsd::row::crossings {times values level from to} {
 
 # The waveform VALUES over TIMES at T, linear between the points either
 # side; an error outside the waveform.
-proc ::wsd::row::wave_at {times values t} {
+proc ::wsd::rowsim::wave_at {times values t} {
     set n [llength $times]
     if {$n < 2 || $n != [llength $values]} { fail "waveform of $n times and [llength $values] values" }
     if {$t < [lindex $times 0] || $t > [lindex $times end]} {
@@ -526,7 +526,7 @@ proc ::wsd::row::wave_at {times values t} {
 }
 
 # X modulo M in 0 .. M.
-proc ::wsd::row::wrap {x m} {
+proc ::wsd::rowsim::wrap {x m} {
     set r [expr {fmod($x, $m)}]
     if {$r < 0} { set r [expr {$r + $m}] }
     # A tiny negative X rounds to M itself.
@@ -551,7 +551,7 @@ proc ::wsd::row::wrap {x m} {
 #   offset_s: the transitions' mean offset, modulo T
 #   sample_offset_s: offset_s + T/2 modulo T, the middle between a
 #       transition and the next, where the output is sampled
-proc ::wsd::row::divider_phase {crossings T edge from to tol} {
+proc ::wsd::rowsim::divider_phase {crossings T edge from to tol} {
     foreach x [list $T $edge $from $to $tol] { if {![::wsd::sim::is_number $x]} { fail "divider phase: '$x' is not a number" } }
     if {$T <= 0 || $to <= $from || $tol < 0} { fail "divider phase: period $T, window $from .. $to, tolerance $tol" }
     set times {rise {} fall {}}
@@ -630,7 +630,7 @@ proc ::wsd::row::divider_phase {crossings T edge from to tol} {
 
 # The output's sample times: COUNT, one a period from period FIRST (clock
 # rising at EDGE + m T), each SAMPLE_OFFSET after its period's rising edge.
-proc ::wsd::row::divider_sample_times {T edge first count sample_offset} {
+proc ::wsd::rowsim::divider_sample_times {T edge first count sample_offset} {
     set out {}
     for {set m $first} {$m < $first + $count} {incr m} {
         lappend out [expr {$edge + $m * $T + $sample_offset}]
@@ -639,7 +639,7 @@ proc ::wsd::row::divider_sample_times {T edge first count sample_offset} {
 }
 
 # Model events of the divider's clock at F until T_STOP: {{t stmt} ...}.
-proc ::wsd::row::divider_clock_events {clk f t_stop} {
+proc ::wsd::rowsim::divider_clock_events {clk f t_stop} {
     set T [expr {1.0 / $f}]
     set out {}
     set c [string tolower $clk]
@@ -652,7 +652,7 @@ proc ::wsd::row::divider_clock_events {clk f t_stop} {
 
 # Level of a tie cell: {level_V V expected_V E error_V |V - E| pass 0|1}
 # against TOL_V.
-proc ::wsd::row::tie_verdict {level expected vdd tol} {
+proc ::wsd::rowsim::tie_verdict {level expected vdd tol} {
     if {![::wsd::sim::is_number $level]} { fail "tie level '$level' is not a number" }
     if {$expected ni {0 1}} { fail "tie model level '$expected' is not 0 or 1" }
     set ev [expr {$expected * $vdd}]
@@ -662,7 +662,7 @@ proc ::wsd::row::tie_verdict {level expected vdd tol} {
 
 # Verdict of a decap's DC run: {pass 0|1 why TEXT}; the supply current I
 # must not exceed IMAX (no DC path) and the capacitance C must be positive.
-proc ::wsd::row::decap_verdict {i c imax} {
+proc ::wsd::rowsim::decap_verdict {i c imax} {
     foreach x [list $i $c $imax] { if {![::wsd::sim::is_number $x]} { fail "decap figure '$x' is not a number" } }
     if {$i > $imax} { return [dict create pass 0 why dc_path] }
     if {$c <= 0} { return [dict create pass 0 why capacitance] }
@@ -672,7 +672,7 @@ proc ::wsd::row::decap_verdict {i c imax} {
 # ---------------------------------------------------------------- targets
 
 # A project target of config/targets.tcl (read fresh), with its source.
-proc ::wsd::row::target {key} {
+proc ::wsd::rowsim::target {key} {
     set t [::wsd::sim::load_targets]
     if {![dict exists $t $key]} { fail "config/targets.tcl has no $key" }
     set v [dict get $t $key]
@@ -683,7 +683,7 @@ proc ::wsd::row::target {key} {
 # ---------------------------------------------------------------- results
 
 # Reads a row results file as data (never sourced) and checks its form.
-proc ::wsd::row::read_results {path} {
+proc ::wsd::rowsim::read_results {path} {
     variable common_keys
     variable bench_keys
     if {![file readable $path]} { fail "results file missing or unreadable: $path" }

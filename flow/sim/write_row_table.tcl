@@ -76,12 +76,12 @@ proc main {opts} {
     set sites [expr {$w / $site}]
     if {abs($sites - round($sites)) > 1e-6} { error "LEF width $w um is not a whole number of $site um sites" }
     set sites [expr {int(round($sites))}]
-    set ndev [::wsd::row::device_count $cell]
+    set ndev [::wsd::rowsim::device_count $cell]
     set files [dict get $opts results]
 
     set runs {}
     foreach path $files {
-        set r [::wsd::row::read_results $path]
+        set r [::wsd::rowsim::read_results $path]
         if {[dict get $r cell] ne $cell} { error "$path holds results of [dict get $r cell], not $cell" }
         set corner [dict get $r corner]
         if {[dict exists $runs $corner]} { error "$path: corner $corner given twice" }
@@ -95,8 +95,8 @@ proc main {opts} {
         }
         set benches [lsort -unique [lmap r [dict values $runs] {dict get $r bench}]]
         if {[llength $benches] != 1} { error "$cell: results of different benches ($benches)" }
-        if {$benches ne [::wsd::row::bench_kind $cell]} {
-            error "$cell: results of a $benches bench, its description calls for a [::wsd::row::bench_kind $cell] bench"
+        if {$benches ne [::wsd::rowsim::bench_kind $cell]} {
+            error "$cell: results of a $benches bench, its description calls for a [::wsd::rowsim::bench_kind $cell] bench"
         }
     }
 
