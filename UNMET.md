@@ -4,17 +4,17 @@ Every cell, row, gate, figure and fault of the whetstone-div specification
 (version 2) that is not built or not met yet, each with its reason. CI prints
 this file. It is empty only when all are built and met; no release is cut
 while it holds a row. One line per item: `- [ID] what — why`.
-Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5; redrawn and resized in issue 6).
+Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5; redrawn and resized in issue 6); the row template and the 16 row cells of §3 with the abutment array and their area beside the kit (issue 7).
 
 ## Cells not built
 - [cell wsd_scl_dff] §4 retiming flip-flop — not built yet
 - [cell wsd_cml2cmos] §4 CML-to-CMOS converter (>= 90 % / <= 10 % of VDD at rated frequency) — not built yet
 - [cell wsd_scl_div23] §4 2/3 cell with modulus gating — not built yet
 - [cell wsd_scl_bias] §4 bias cell and its stated DC test — not built yet; the benches bias VBIAS with a diode-connected replica of the tail the description names instead
-- [figure row cells beside the kit's cells] §3 comparison: each row cell and the kit cell of the same function and drive (its description's kit_cell; wsd_tspc_div2 beside sg13g2_dfrbp_1 wired as a toggle, §3 and §7) extracted by the same flow from their GDS and simulated on the same bench at the same corner, load and input transition, with delay, transition, input capacitance, leakage, switching energy and maximum toggle rate side by side with the ratio and the kit's own Liberty figure — not built; only the areas stand side by side (lib/area.md, make row-area, 2026-12-17: every cell at or below the kit cell's area, wsd_tspc_div2 20.97 against 52.62 um^2)
 - [block wsd_backend] §7 CMOS back end, a routed block of every row cell — not built yet (routed-block issue)
 
 ## Figures and views not built or not met
+- [figure row cells beside the kit's cells] §3 comparison: each row cell and the kit cell of the same function and drive (its description's kit_cell; wsd_tspc_div2 beside sg13g2_dfrbp_1 wired as a toggle, §3 and §7) extracted by the same flow from their GDS and simulated on the same bench at the same corner, load and input transition, with delay, transition, input capacitance, leakage, switching energy and maximum toggle rate side by side with the ratio and the kit's own Liberty figure — not built; only the areas stand side by side (lib/area.md, make row-area, 2026-12-17: every cell at or below the kit cell's area, wsd_tspc_div2 20.97 against 52.62 um^2)
 - [figure SCL clock-to-output edge order] the independent bench (flow/sim/crosscheck_scl.tcl) re-measures every figure of the tables, but the rising and falling clock-to-output delays of wsd_scl_latch and wsd_scl_div2 (symmetric cells) differ by less than the bench's tolerance, so a swap of those two columns would not be caught — listed until a bench can tell them apart
 - [figure SCL low-frequency sine drive] with a slow sine clock the divide-by-2 fails: the extracted wsd_scl_div2 does not divide at the §4 amplitude (0.20 V per side) at 0.5 and 1 GHz at slow (it does at typ from 168.75 mV; its table's input-sensitivity section, make sim, 2026-12-17), and the toggle-rate search starts at 2 GHz (flow/sim/scl_lib.tcl), so the tables' rates are the top of the passing range above 2 GHz, not a claim that every lower frequency divides — not met (a latch that holds through a slow sine's long zero crossing needs a stronger hold pair, which costs speed: issue 6 sweep, cells/wsd_scl_latch/sweep.md)
 - [target SCL toggle rate] issue 6 (config/targets.tcl): the extracted wsd_scl_div2 dividing a sine at >= 10 GHz at typ and >= 8 GHz at slow into its rated load; reached 6.99 / 6.39 GHz (wsd_scl_latch as a divide-by-2 7.24 / 6.58 GHz; cells/<cell>/table.md, make, 2026-12-17), up from 5.91 / 4.87 GHz; no point of the sizing sweep (cells/wsd_scl_latch/sweep.md) reaches the targets while its swing and tail current meet theirs — not met: with I_B*R_L fixed at 0.40 V (§4) the pairs need gm/I_D near 10 /V for gain, so device capacitance per unit of current is fixed, and the stacked CML levels (clock and data high at VDD) leave the slow corner 1.08 V for three devices
