@@ -326,4 +326,15 @@ test describe-no-cell-in-flow {no flow script, the Makefile or the CI names a ce
     set hits
 } -result {}
 
+test describe-no-machine-path {no committed file names a folder of this machine (/work, /tmp, /opt, /home, /root): the kit through $PDK_ROOT, the rest relative} -body {
+    set hits {}
+    foreach f [split [exec git -C $::wsd::root ls-files] \n] {
+        set p [file join $::wsd::root $f]
+        if {![file isfile $p]} continue
+        set fh [open $p r]; fconfigure $fh -translation binary; set t [read $fh]; close $fh
+        if {[regexp {(^|[^A-Za-z0-9_$)\}])/(work|tmp|opt|home|root)/} $t m]} { lappend hits $f }
+    }
+    set hits
+} -result {}
+
 if {![info exists ::wsd::in_runner]} {cleanupTests}

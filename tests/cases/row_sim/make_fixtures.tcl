@@ -259,7 +259,10 @@ foreach {bench cell netlist} {logic wsd_inv_1 inv_frame divider rsx_div2 div2_fr
         if {[string match cells/rsx_* [dict get $r model]] || [string match */cells/rsx_* [dict get $r model]]} {
             dict set r model [file join $cases cells $cell $cell.v]
         }
-        set note "results of flow/sim/row_bench.tcl [join $args] (a sandbox copy of the project with the test cells of $cases/cells), run $date by tclsh $cases/make_fixtures.tcl; netlist and model made relative to the project root"
+        # The note names the run folder relative to the project root: no
+        # machine path in a committed fixture.
+        set rel [lmap a $args { expr {[string first $root/ $a] == 0 ? [string range $a [string length $root/] end] : $a} }]
+        set note "results of flow/sim/row_bench.tcl [join $rel] (a sandbox copy of the project with the test cells of $cases/cells), run $date by tclsh $cases/make_fixtures.tcl; netlist and model made relative to the project root"
         set out [file join $cases results ${bench}_$corner.tcl]
         file mkdir [file dirname $out]
         set f [open $out w]

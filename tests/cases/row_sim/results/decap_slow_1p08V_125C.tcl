@@ -1,4 +1,4 @@
-note {results of flow/sim/row_bench.tcl --cell rsx_decap --netlist tests/cases/row_sim/netlists/decap_frame.spice --subckt rsx_decap_frame --corner slow_1p08V_125C --rundir /work/main/build/tests/row_sim_fixtures/runs/decap/slow_1p08V_125C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
+note {results of flow/sim/row_bench.tcl --cell rsx_decap --netlist tests/cases/row_sim/netlists/decap_frame.spice --subckt rsx_decap_frame --corner slow_1p08V_125C --rundir build/tests/row_sim_fixtures/runs/decap/slow_1p08V_125C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
 cell rsx_decap
 corner slow_1p08V_125C
 netlist tests/cases/row_sim/netlists/decap_frame.spice

@@ -1,4 +1,4 @@
-note {results of flow/sim/row_bench.tcl --cell rsx_div2 --netlist tests/cases/row_sim/netlists/div2_frame.spice --subckt rsx_div2_frame --corner typ_1p20V_25C --rundir /work/main/build/tests/row_sim_fixtures/runs/divider/typ_1p20V_25C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
+note {results of flow/sim/row_bench.tcl --cell rsx_div2 --netlist tests/cases/row_sim/netlists/div2_frame.spice --subckt rsx_div2_frame --corner typ_1p20V_25C --rundir build/tests/row_sim_fixtures/runs/divider/typ_1p20V_25C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
 cell rsx_div2
 corner typ_1p20V_25C
 netlist tests/cases/row_sim/netlists/div2_frame.spice

@@ -1,4 +1,4 @@
-note {results of flow/sim/row_bench.tcl --cell wsd_inv_1 --netlist tests/cases/row_sim/netlists/inv_frame.spice --subckt wsd_inv_1_frame --corner typ_1p20V_25C --rundir /work/main/build/tests/row_sim_fixtures/runs/logic/typ_1p20V_25C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
+note {results of flow/sim/row_bench.tcl --cell wsd_inv_1 --netlist tests/cases/row_sim/netlists/inv_frame.spice --subckt wsd_inv_1_frame --corner typ_1p20V_25C --rundir build/tests/row_sim_fixtures/runs/logic/typ_1p20V_25C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
 cell wsd_inv_1
 corner typ_1p20V_25C
 netlist tests/cases/row_sim/netlists/inv_frame.spice

@@ -1,4 +1,4 @@
-note {results of flow/sim/row_bench.tcl --cell rsx_tiehi --netlist tests/cases/row_sim/netlists/tiehi_frame.spice --subckt rsx_tiehi_frame --corner typ_1p20V_25C --rundir /work/main/build/tests/row_sim_fixtures/runs/tie/typ_1p20V_25C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
+note {results of flow/sim/row_bench.tcl --cell rsx_tiehi --netlist tests/cases/row_sim/netlists/tiehi_frame.spice --subckt rsx_tiehi_frame --corner typ_1p20V_25C --rundir build/tests/row_sim_fixtures/runs/tie/typ_1p20V_25C (a sandbox copy of the project with the test cells of tests/cases/row_sim/cells), run 2026-12-17 by tclsh tests/cases/row_sim/make_fixtures.tcl; netlist and model made relative to the project root}
 cell rsx_tiehi
 corner typ_1p20V_25C
 netlist tests/cases/row_sim/netlists/tiehi_frame.spice

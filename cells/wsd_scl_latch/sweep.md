@@ -1,6 +1,6 @@
 ## wsd_scl_latch sizing sweep (issue 6)
 
-Command: `bash flow/sweep/scl_sweep.sh wsd_scl_div2 cells/wsd_scl_latch/sweep_points.txt /tmp/final_sweep 4`, run 2026-12-17 on this commit's generator and benches. Each point rebuilds and extracts wsd_scl_div2 (two latches at the point's sizing, `make pex CELL=wsd_scl_div2 CELL_PARAMS=...`) and runs the SCL bench (flow/sim/scl_bench.tcl) at typ and slow: VBIAS from the replica path, the static states, the timed sequence against the Verilog model (the hold check) and the toggle rate of a sine clock by bisection between 2 and 34 GHz in 9 steps (74 MHz; the tables use 12). The tail current error is the divider's supply current over its two tails against I_B; the targets are config/targets.tcl's (swing at least 0.38 V at typ and 0.33 V at slow, tail error within 3 %, toggle rate 10 GHz at typ and 8 GHz at slow).
+Command: `bash flow/sweep/scl_sweep.sh wsd_scl_div2 cells/wsd_scl_latch/sweep_points.txt DIR 4` (DIR a scratch folder outside the clone), run 2026-12-17 on this commit's generator and benches. Each point rebuilds and extracts wsd_scl_div2 (two latches at the point's sizing, `make pex CELL=wsd_scl_div2 CELL_PARAMS=...`) and runs the SCL bench (flow/sim/scl_bench.tcl) at typ and slow: VBIAS from the replica path, the static states, the timed sequence against the Verilog model (the hold check) and the toggle rate of a sine clock by bisection between 2 and 34 GHz in 9 steps (74 MHz; the tables use 12). The tail current error is the divider's supply current over its two tails against I_B; the targets are config/targets.tcl's (swing at least 0.38 V at typ and 0.33 V at slow, tail error within 3 %, toggle rate 10 GHz at typ and 8 GHz at slow).
 
 | point | I_B (uA) | pair_w | latch_w | clk_w | tail_w/l | rl_l | latch (um) | area (um^2) | toggle typ / slow (GHz) | swing typ / slow (V) | tail error typ / slow (%) | swing and tail targets |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
