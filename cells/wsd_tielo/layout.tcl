@@ -14,18 +14,15 @@ proc wsd_tielo::draw {p} {
     property LEFclass "CORE TIELOW"  ;# the LEF class of a tie-low cell
     set c $::wsd::rule::cont
     set enc $::wsd::rule::act_enc_cont
-    set xs [expr {[v edge_activ] + $enc + $c/2.0}]                ;# source column
-    set xg [expr {$xs + $c/2.0 + $::wsd::rule::cont_gat}]         ;# gate, left edge
-    set xd [expr {$xg + $::wsd::rule::gat_width + $::wsd::rule::cont_gat + $c/2.0}] ;# drain column
-    set x1 [expr {$xd + $c/2.0 + $enc}]
-    lassign [diffusion n [v edge_activ] $x1 0.77] n0 n1
-    lassign [diffusion p [v edge_activ] $x1 0.42] p0 p1
-    gate $xg $n0 $p1
-    # sources to their rails
-    set m [sd_contacts n $xs $n0 $n1]
-    to_rail VSS [lindex $m 0] [lindex $m 2] [lindex $m 3]
-    set m [sd_contacts p $xs $p0 $p1]
-    to_rail VDD [lindex $m 0] [lindex $m 2] [lindex $m 1]
+    # source column, one gate, drain column: the shared strips (row.tcl)
+    set cols [columns [expr {[v edge_activ] + $enc + $c/2.0}] 2]
+    lassign $cols xs xd
+    set s [mos_strips $cols 0.77 0.42]
+    lassign [dict get $s n] n0 n1
+    lassign [dict get $s p] p0 p1
+    set xg [lindex [dict get $s gates] 0]
+    rail_column n $xs [list $n0 $n1]
+    rail_column p $xs [list $p0 $p1]
     # G: the gate contact as high between the bands as Gat.d and Cnt.e
     # (§5.8, §5.14) let it sit under the PMOS, so its Metal1 keeps M1.b
     # (§5.16) from LO's column below; endcaps along y, in line with the
