@@ -524,4 +524,85 @@ test row-lef-not-row-cell "an SCL cell is refused by the row check" -body {
     list $rc [string match "*not a row cell*" $out]
 } -result {1 1}
 
+# ==== the frame (flow/klayout/row_frame.py), DigiBnd (add_digibnd.py) and
+# the frame's schematic (flow/row/frame_cdl.tcl), on stand-in cells
+
+namespace eval ::wsd::rowlib {
+    proc frame {tag args} {
+        variable dir
+        set out [file join $dir frame_$tag.gds]
+        file delete -force $out
+        lappend out {*}[run $::env(PYTHON_EXE) [file join $::wsd::root flow klayout row_frame.py] $out ${tag}_frame {*}$args]
+    }
+    # Cell NAME's boxes per layer "L/D" in OUT.gds, as (l b r t) in nm, sorted.
+    proc boxes {gds name layer} {
+        set py {
+import sys, klayout.db as db
+l = db.Layout(); l.read(sys.argv[1]); c = l.cell(sys.argv[2])
+li = l.layer(*map(int, sys.argv[3].split("/")))
+print(sorted((p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top) for p in db.Region(c.begin_shapes_rec(li)).merged().each()))
+}
+        lindex [run $::env(PYTHON_EXE) -c $py $gds $name $layer] 1
+    }
+}
+
+test row-frame-places "three stand-in cells side by side by their DigiBnd widths, flat, in one top cell" -body {
+    set t [::wsd::rowlib::gds rsx_tap 960]; set c [::wsd::rowlib::gds rsx_cell 1440]
+    lassign [::wsd::rowlib::frame ok $t:rsx_tap $c:rsx_cell $t:rsx_tap] out rc msg
+    list $rc [string match "*rsx_tap | rsx_cell | rsx_tap, 3.360 um*" $msg] [::wsd::rowlib::boxes $out ok_frame 16/0]
+} -result {0 1 {[(0, 0, 3360, 3360)]}}
+
+test row-frame-fails "a missing GDS, a garbled GDS, a cell it lacks, a cell without DigiBnd and a bad argument each fail, named" -body {
+    set t [::wsd::rowlib::gds rsx_tap 960]
+    set bad [::wsd::rowlib::spit [file join $::wsd::rowlib::dir garbled.gds] "not a GDS\n"]
+    set res {}
+    foreach {args pattern} [list \
+        [list $t:rsx_tap [file join $::wsd::rowlib::dir none.gds]:rsx_cell] "*" \
+        [list $t:rsx_tap $bad:rsx_cell] "*" \
+        [list $t:rsx_none] "*no cell rsx_none*" \
+        [list [::wsd::rowlib::gds rsx_bare 1440 3360 --no-digibnd]:rsx_bare] "*has no DigiBnd*" \
+        [list rsx_tap] "*is not GDS:CELL*"] {
+        lassign [::wsd::rowlib::frame bad {*}$args] out rc msg
+        lappend res [expr {$rc != 0 && $rc != 99 && [string match $pattern $msg]}]
+    }
+    set res
+} -result {1 1 1 1 1}
+
+test row-frame-no-klayout "without the klayout module the frame fails" -body {
+    lassign [::wsd::rowlib::run /usr/bin/false [file join $::wsd::root flow klayout row_frame.py] x.gds x a:b] rc out
+    expr {$rc != 0}
+} -result 1
+
+test row-digibnd-over-frame "DigiBnd is put over the boundary of the cell's frame; a GDS without it, or without the cell, fails" -body {
+    set py {
+import sys, klayout.db as db
+l = db.Layout(); l.dbu = 0.001; c = l.create_cell("rsx_cell")
+c.shapes(l.layer(8, 0)).insert(db.Box(0, -135, 1440, 135))
+if sys.argv[2] == "1": c.shapes(l.layer(189, 4)).insert(db.Box(0, 0, 1440, 3360))
+l.write(sys.argv[1])
+}
+    set d $::wsd::rowlib::dir
+    ::wsd::rowlib::run $::env(PYTHON_EXE) -c $py [file join $d bnd.gds] 1
+    ::wsd::rowlib::run $::env(PYTHON_EXE) -c $py [file join $d nobnd.gds] 0
+    set tool [file join $::wsd::root flow klayout add_digibnd.py]
+    lassign [::wsd::rowlib::run $::env(PYTHON_EXE) $tool [file join $d bnd.gds] [file join $d bnd_out.gds] rsx_cell] rc1 o1
+    lassign [::wsd::rowlib::run $::env(PYTHON_EXE) $tool [file join $d nobnd.gds] [file join $d nobnd_out.gds] rsx_cell] rc2 o2
+    lassign [::wsd::rowlib::run $::env(PYTHON_EXE) $tool [file join $d bnd.gds] [file join $d x_out.gds] rsx_none] rc3 o3
+    list $rc1 [::wsd::rowlib::boxes [file join $d bnd_out.gds] rsx_cell 16/0] [expr {$rc2 != 0}] [string match "*no boundary*" $o2] \
+        [expr {$rc3 != 0}] [string match "*no cell rsx_none*" $o3]
+} -result {0 {[(0, 0, 1440, 3360)]} 1 1 1 1}
+
+test row-frame-cdl "the frame's schematic instantiates the cell by position in the description's order; a CDL without the cell's .SUBCKT fails" -body {
+    set cell [lindex [::wsd::cell::known row_logic] 0]
+    set cdl [::wsd::rowlib::spit [file join $::wsd::rowlib::dir $cell.cdl] \
+        [exec [info nameofexecutable] [file join $::wsd::root flow cell write_cdl.tcl] $cell]]
+    set tool [file join $::wsd::root flow row frame_cdl.tcl]
+    lassign [::wsd::rowlib::run [info nameofexecutable] $tool $cell $cdl] rc1 out
+    set other [::wsd::rowlib::spit [file join $::wsd::rowlib::dir other.cdl] ".SUBCKT nokit_cell A\n.ENDS\n"]
+    lassign [::wsd::rowlib::run [info nameofexecutable] $tool $cell $other] rc2 out2
+    set ports [join [::wsd::cell::ports $cell]]
+    list $rc1 [regexp -line "^\\.SUBCKT ${cell}_frame $ports\$" $out] [regexp -line "^XCELL $ports $cell\$" $out] \
+        [expr {$rc2 != 0}] [string match "*has no .SUBCKT $cell line*" $out2]
+} -result {0 1 1 1 1}
+
 if {![info exists ::wsd::in_runner]} {cleanupTests}
