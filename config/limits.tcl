@@ -7,7 +7,7 @@
 namespace eval ::wsd {}
 
 set ::wsd::limits [dict create \
-    spec_version 2 \
+    spec_version 3 \
     corners [dict create \
         typ_1p20V_25C   [dict create mos mos_tt res res_typ temp 25  vdd 1.20 rc nominal] \
         slow_1p08V_125C [dict create mos mos_ss res res_wcs temp 125 vdd 1.08 rc maximum] \
@@ -24,7 +24,9 @@ set ::wsd::limits [dict create \
     scl_toggle_amplitude_ratio_min 0.50 \
     scl_toggle_amplitude_ratio_min_source {whetstone-div specification, §4 (maximum toggle rate: differential output amplitude >= 50 % of its DC value)} \
     scl_toggle_clock sine \
-    scl_toggle_clock_source {whetstone-div specification, §4 (version 2: the clock is a sine; a latch's rate is that of two copies wired as a divide-by-2)} \
+    scl_toggle_clock_source {whetstone-div specification, §4 (since version 2: the clock is a sine; a latch's rate is that of two copies wired as a divide-by-2)} \
+    row_toggle [dict create load_F 10e-15 clock_edge_2080_period 0.10 crossing_vdd 0.50 high_vdd 0.90 low_vdd 0.10] \
+    row_toggle_source {whetstone-div specification, §3 (version 3: wsd_tspc_div2's maximum toggle rate, the highest clock frequency at which, in every checked clock period, Q has exactly one 50 % crossing, the directions alternate, and Q reaches at least 90 % of VDD after a rise and at most 10 % after a fall before the next rising clock edge, with 10 fF on Q and clock edges of 10 % of the period, 20-80 %)} \
     scl_table_corners {typ_1p20V_25C slow_1p08V_125C} \
     scl_table_corners_source {whetstone-div specification, §4 (table at typ and slow) and §8.3} \
     row_sim_corners {typ_1p20V_25C slow_1p08V_125C} \
@@ -36,4 +38,6 @@ set ::wsd::limits [dict create \
     drc_errors_max_source {whetstone-div specification, §8.1} \
     ci_minutes_max 60 \
     ci_minutes_max_source {whetstone-div specification, §8} \
+    ci_cores 2 \
+    ci_cores_source {whetstone-div specification, §8 (version 3: CI ends within 60 minutes on a machine of 2 cores)} \
 ]

@@ -17,6 +17,7 @@
 #   ::wsd::row::m1_tracks         y of the signal tracks (the rails are 0 and height)
 #   ::wsd::row::m2_tracks WIDTH   x of the Metal2 tracks over a cell of WIDTH
 #   $::wsd::row::tap_cell         the row's tie cell
+#   $::wsd::row::end_cell         the cell that ends every row
 #   $::wsd::row::site_name        the SITE's name
 # Needs nothing but Tcl 8.6 (sourced by tclsh and by Magic).
 
@@ -34,6 +35,12 @@ namespace eval ::wsd::row {
     # The row's tie cell: every other row cell is tapless, checked between
     # two of these and placed at most tap_pitch_max apart (§3).
     variable tap_cell wsd_tap
+    # The cell that ends every row (§3, version 3: "the tap may serve"): the
+    # tap, whose NWell and pSD band stop at its edges as this template draws
+    # them. Every tapless cell is checked between two of them (its frame),
+    # and the abutment array (make row-abut) starts and ends each row with
+    # one, so the kit's DRC sees a cell next to a row end.
+    variable end_cell wsd_tap
     # The SITE's name (§3), in every row cell's LEF and lib/wsd_site.lef.
     variable site_name wsd_site
     # From the kit's tech LEF (tests/row_template.test compares them with it).

@@ -66,18 +66,57 @@ test limits-toggle-amplitude-match-spec {the §4 toggle-rate amplitude ratio (50
 test limits-spec-version {limits.tcl follows the version of its copy of the specification} -body {
     regexp {^# whetstone-div specification\s+Version ([0-9]+),} $::wsd::spec::text -> v
     list $v [dict get $::wsd::limits spec_version]
-} -result {2 2}
+} -result {3 3}
 
-test limits-toggle-clock-match-spec {the §4 toggle-rate clock is a sine, and a latch's rate is that of a divide-by-2 (version 2)} -body {
+test limits-toggle-clock-match-spec {the §4 toggle-rate clock is a sine, and a latch's rate is that of a divide-by-2 (since version 2)} -body {
     set s [::wsd::spec::prose 4]
     list [regexp {The clock is a sine} $s] [dict get $::wsd::limits scl_toggle_clock] \
         [regexp {A latch's rate is that of two copies wired as a divide-by-2} $s]
 } -result {1 sine 1}
 
-test limits-ci-minutes-match-spec {the §8 CI time limit} -body {
-    regexp {CI ends within ([0-9]+) minutes} [::wsd::spec::prose 8] -> m
-    expr {[dict get $::wsd::limits ci_minutes_max] == $m}
-} -result 1
+# One flag per value of row_toggle (§3, version 3: wsd_tspc_div2's maximum
+# toggle rate), in the order load_F clock_edge_2080_period crossing_vdd
+# high_vdd low_vdd: 1 when LIMITS holds the specification's value.
+proc ::wsd::spec::row_toggle_flags {limits} {
+    set s [prose 3]
+    if {![regexp {Q has exactly one ([0-9.]+) % crossing, the directions alternate, and Q reaches at least ([0-9.]+) % of VDD after a rise and at most ([0-9.]+) % after a fall before the next rising clock edge, with ([0-9.]+) fF on Q and clock edges of ([0-9.]+) % of the period \(20-80 %\)} \
+            $s -> cross high low ff edge]} {
+        error "§3 states no maximum toggle rate of wsd_tspc_div2 in the form this test reads"
+    }
+    set t [dict get $limits row_toggle]
+    set flags {}
+    foreach {k want} [list load_F [expr {$ff * 1e-15}] clock_edge_2080_period [expr {$edge / 100.0}] \
+            crossing_vdd [expr {$cross / 100.0}] high_vdd [expr {$high / 100.0}] low_vdd [expr {$low / 100.0}]] {
+        lappend flags [expr {[dict exists $t $k] && abs([dict get $t $k] - $want) <= 1e-9 * abs($want)}]
+    }
+    return $flags
+}
+
+test limits-row-toggle-match-spec {the §3 (version 3) toggle-rate conditions of wsd_tspc_div2: 10 fF on Q, clock edges 10 % of the period, one 50 % crossing, 90 % after a rise, 10 % after a fall} -body {
+    ::wsd::spec::row_toggle_flags $::wsd::limits
+} -result {1 1 1 1 1}
+
+test limits-row-toggle-one-value-off {each toggle-rate value a little off, or missing, is flagged on that value alone} -body {
+    set res {}
+    foreach {k v} {load_F 11e-15 clock_edge_2080_period 0.11 crossing_vdd 0.51 high_vdd 0.89 low_vdd 0.11} {
+        set l $::wsd::limits
+        dict set l row_toggle $k $v
+        lappend res [::wsd::spec::row_toggle_flags $l]
+    }
+    set l $::wsd::limits
+    dict set l row_toggle [dict remove [dict get $l row_toggle] high_vdd]
+    lappend res [::wsd::spec::row_toggle_flags $l]
+    set saved $::wsd::spec::text
+    set ::wsd::spec::text [string map {"clock edges of 10 %" "clock edges of ten %"} $saved]
+    lappend res [catch {::wsd::spec::row_toggle_flags $::wsd::limits} m] [string match "*in the form this test reads*" $m]
+    set ::wsd::spec::text $saved
+    set res
+} -result {{0 1 1 1 1} {1 0 1 1 1} {1 1 0 1 1} {1 1 1 0 1} {1 1 1 1 0} {1 1 1 0 1} 1 1}
+
+test limits-ci-minutes-match-spec {the §8 CI time limit and the machine it holds on (version 3: 2 cores)} -body {
+    regexp {CI ends within ([0-9]+) minutes on a machine of ([0-9]+) cores} [::wsd::spec::prose 8] -> m n
+    list [expr {[dict get $::wsd::limits ci_minutes_max] == $m}] [expr {[dict get $::wsd::limits ci_cores] == $n}]
+} -result {1 1}
 
 test limits-row-match-spec {the §3 row height (8 Metal1 tracks of 0.42 um) and SITE width} -body {
     regexp {height ([0-9.]+) um \(8 Metal1 tracks of ([0-9.]+) um\), SITE `wsd_site`\s+([0-9.]+) x ([0-9.]+) um} \

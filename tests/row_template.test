@@ -268,6 +268,10 @@ test row-template-names-of-spec "the template's SITE and tie cell carry the spec
     list $::wsd::row::site_name $::wsd::row::tap_cell
 } -result {wsd_site wsd_tap}
 
+test row-template-end-cell "the template names the cell that ends every row (§3, version 3), the tap that the abutment array's rows start and end with (make row-abut passes tap_cell)" -body {
+    list $::wsd::row::end_cell [expr {$::wsd::row::end_cell eq $::wsd::row::tap_cell}]
+} -result {wsd_tap 1}
+
 test row-template-site-lef "lib/wsd_site.lef equals what flow/row/write_site_lef.tcl writes from the template" -body {
     set written [exec tclsh [file join $::wsd::root flow row write_site_lef.tcl]]
     set f [open [file join $::wsd::root lib wsd_site.lef] r]; set committed [read $f]; close $f

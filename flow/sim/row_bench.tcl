@@ -21,13 +21,15 @@
 #            must come once a period, and from them its phase; the output
 #            is sampled once a period midway between its transitions and
 #            compared with the model (divider_NN.sp); the clock-to-output
-#            delays at the check; then the maximum toggle rate by
-#            scl_lib's fmax_search on the same runs
+#            delays at the check; then the maximum toggle rate of §3
+#            (version 3: row_lib's toggle_verdict, toggle_NN.sp) by
+#            scl_lib's fmax_search
 #   tie      the DC output level (tie.sp)
 #   decap    the DC supply current and the capacitance VDD-VSS at two
 #            frequencies (decap.sp)
-# Thresholds: config/targets.tcl (row_*), the toggle rate's 50 % from
-# config/limits.tcl (§4). Writes into DIR: cell.spice, .spiceinit, the
+# Thresholds: config/targets.tcl (row_*), the divide check's 50 % amplitude
+# from config/limits.tcl (§4), the toggle rate's definition from its
+# row_toggle (§3). Writes into DIR: cell.spice, .spiceinit, the
 # decks with their logs and outputs, model_*/ (the model runs) and
 # results.tcl (::wsd::rowsim::read_results reads it; verdict pass or fail).
 # Exit 0 only when the cell passes; 1 on a failure, named on stderr (a
@@ -96,11 +98,12 @@ proc deck_head {ctx title} {
     return $s
 }
 
-# The rated load on each signal output.
-proc loads {ctx} {
+# The rated load (or LOAD, in farads) on each signal output.
+proc loads {ctx {load ""}} {
+    if {$load eq ""} { set load [dict get $ctx load] }
     set s ""
     foreach o [dict get $ctx outputs] {
-        append s "CL_[string tolower $o] [string tolower $o] 0 [dict get $ctx load]\n"
+        append s "CL_[string tolower $o] [string tolower $o] 0 $load\n"
     }
     return $s
 }
@@ -271,6 +274,43 @@ proc bench_logic {ctx} {
 
 # ---------------------------------------------------------------- divider
 
+# A divider deck NAME.sp with the clock of DT (row_lib's divider_times),
+# LOAD on each output, TITLE in its head: ngspice runs it and its output
+# waveform is read over the window. Returns {wave W vecs {v(o) ...} from_s
+# F to_s T}.
+proc divider_wave {ctx name title dt load} {
+    set cell [dict get $ctx cell]
+    set dir [dict get $ctx dir]
+    set clk [::wsd::rowsim::signal_ports $cell input]
+    set dv $::wsd::rowsim::divider
+    set T [dict get $dt period_s]
+    set e [dict get $dt edge_s]
+    set s [deck_head $ctx $title]
+    append s [loads $ctx $load]
+    append s [format "V_%s %s 0 PULSE(0 %.6g %.9e %.9e %.9e %.9e %.9e)\n" [string tolower $clk] [string tolower $clk] \
+        [dict get $ctx vdd] [dict get $dt clock_td_s] $e $e [dict get $dt clock_pw_s] $T]
+    append s ".control\n"
+    set step [expr {$T / [dict get $dv steps_per_period]}]
+    append s [format "tran %.12e %.12e 0 %.12e\n" $step [dict get $dt t_stop_s] $step]
+    # Every time point of the outputs, time once, named in a header.
+    set vecs [lmap o [dict get $ctx outputs] {format v(%s) [string tolower $o]}]
+    append s "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+    append s "wrdata $name.wave [join $vecs]\n"
+    append s "quit\n.endc\n.end\n"
+    write_file [file join $dir $name.sp] $s
+    ::wsd::sim::run_ngspice $dir $name
+    set wave [::wsd::rowsim::read_wave [file join $dir $name.wave] $vecs]
+    set times [dict get $wave time]
+    set from [dict get $dt from_s]
+    set to [dict get $dt t_stop_s]
+    # The deck's stop time is written to 13 digits: the last point may fall
+    # short of the window's end by that rounding.
+    if {[lindex $times 0] > $from || [lindex $times end] < $to * (1 - 1e-11)} {
+        ::wsd::rowsim::fail [format "%s.wave covers %.6g .. %.6g s, not the window %.6g .. %.6g s" $name [lindex $times 0] [lindex $times end] $from $to]
+    }
+    return [dict create wave $wave vecs $vecs from_s $from to_s [expr {min($to, [lindex $times end])}]]
+}
+
 # One divider run at F: the circuit's output waveform, its phase from its
 # crossings of VDD/2 (row_lib's divider_phase), the samples midway between
 # its transitions, the model aligned to the first sample, the verdict.
@@ -286,31 +326,12 @@ proc divider_run {ctx f} {
     set name [format divider_%02d [incr ::divider_run]]
     set dt [::wsd::rowsim::divider_times $f]
     set T [dict get $dt period_s]
-    set e [dict get $dt edge_s]
-    set s [deck_head $ctx [format "divides a full-swing clock at %.6g GHz" [expr {$f / 1e9}]]]
-    append s [loads $ctx]
-    append s [format "V_%s %s 0 PULSE(0 %.6g %.9e %.9e %.9e %.9e %.9e)\n" [string tolower $clk] [string tolower $clk] \
-        $vdd [dict get $dt clock_td_s] $e $e [dict get $dt clock_pw_s] $T]
-    append s ".control\n"
-    set step [expr {$T / [dict get $dv steps_per_period]}]
-    append s [format "tran %.12e %.12e 0 %.12e\n" $step [dict get $dt t_stop_s] $step]
-    # Every time point of the outputs, time once, named in a header.
-    set vecs [lmap o $outs {format v(%s) [string tolower $o]}]
-    append s "set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
-    append s "wrdata $name.wave [join $vecs]\n"
-    append s "quit\n.endc\n.end\n"
-    write_file [file join $dir $name.sp] $s
-    ::wsd::sim::run_ngspice $dir $name
-    set wave [::wsd::rowsim::read_wave [file join $dir $name.wave] $vecs]
+    set w [divider_wave $ctx $name [format "divides a full-swing clock at %.6g GHz" [expr {$f / 1e9}]] $dt [dict get $ctx load]]
+    set wave [dict get $w wave]
+    set vecs [dict get $w vecs]
     set times [dict get $wave time]
-    set from [dict get $dt from_s]
-    set to [dict get $dt t_stop_s]
-    # The deck's stop time is written to 13 digits: the last point may fall
-    # short of the window's end by that rounding.
-    if {[lindex $times 0] > $from || [lindex $times end] < $to * (1 - 1e-11)} {
-        ::wsd::rowsim::fail [format "%s.wave covers %.6g .. %.6g s, not the window %.6g .. %.6g s" $name [lindex $times 0] [lindex $times end] $from $to]
-    }
-    set to [expr {min($to, [lindex $times end])}]
+    set from [dict get $w from_s]
+    set to [dict get $w to_s]
     set half [expr {0.5 * $vdd}]
     set phases {}
     set why ""
@@ -396,17 +417,41 @@ proc phase_record {ph} {
     return $out
 }
 
-# One line of the search's record.
-proc search_record {r} {
-    set out [dict create f_Hz [format %.6g [dict get $r f_Hz]] pass [dict get $r pass] divides [dict get $r divides]]
-    if {[dict get $r divides]} {
-        dict set out mismatches [dict get $r mismatches]
-        dict set out ratio [format %.4g [dict get $r ratio]]
-        dict set out sample_offset_s [format %.6g [dict get [lindex [dict get $r phases] 0] sample_offset_s]]
-    } else {
-        dict set out why [dict get $r why]
+# A fraction of VDD as the results write it; empty stays empty.
+proc fraction {x} { expr {$x eq "" ? "" : [format %.4f $x]} }
+
+# One toggle-rate run at F (whetstone-div specification, §3 version 3,
+# row_lib's toggle_verdict): the clock's edges row_toggle's fraction of the
+# period (20-80 %), row_toggle's load on each output, every checked period
+# judged. Returns {f_Hz run pass why outputs {{output O high_min_vdd H
+# low_max_vdd L crossings N} ...}}.
+proc toggle_run {ctx f} {
+    set vdd [dict get $ctx vdd]
+    set tg [dict get $ctx toggle]
+    set dv $::wsd::rowsim::divider
+    set name [format toggle_%02d [incr ::toggle_run]]
+    set dt [::wsd::rowsim::divider_times $f [::wsd::rowsim::toggle_edge $f [dict get $tg clock_edge_2080_period]]]
+    set w [divider_wave $ctx $name [format "maximum toggle rate (§3), run at %.6g GHz" [expr {$f / 1e9}]] $dt [dict get $tg load_F]]
+    set wave [dict get $w wave]
+    set why ""
+    set per {}
+    foreach o [dict get $ctx outputs] v [dict get $w vecs] {
+        set r [::wsd::rowsim::toggle_verdict [dict get $wave time] [dict get $wave $v] $vdd [dict get $dt period_s] \
+            [dict get $dt first_edge_s] [dict get $dt first_period] [dict get $dv count_periods] $tg]
+        lappend per [dict create output $o crossings [dict get $r crossings] \
+            high_min_vdd [fraction [dict get $r high_min_vdd]] low_max_vdd [fraction [dict get $r low_max_vdd]]]
+        if {$why eq "" && ![dict get $r pass]} { set why "$o: [dict get $r why]" }
     }
-    return $out
+    set pass [expr {$why eq ""}]
+    note [format "%s %.4f GHz: %s%s" $name [expr {$f / 1e9}] [expr {$pass ? "pass" : "fail"}] [expr {$pass ? "" : " ($why)"}]]
+    return [dict create f_Hz [format %.6g $f] run $name pass $pass why $why outputs $per]
+}
+
+proc cached_toggle_run {ctx f} {
+    if {[dict exists $::toggle_runs $f]} { return [dict get $::toggle_runs $f] }
+    set r [toggle_run $ctx $f]
+    dict set ::toggle_runs $f $r
+    return $r
 }
 
 proc bench_divider {ctx} {
@@ -419,9 +464,7 @@ proc bench_divider {ctx} {
         load_F [dict get $ctx load] check_Hz $f0 amplitude_ratio_min $ratio_min spacing_tol_T [dict get $dv spacing_tol_T] \
         clock_edge_s [format %.6g [dict get [::wsd::rowsim::divider_times $f0] edge_s]] \
         warmup_periods [dict get $dv warmup_periods] count_periods [dict get $dv count_periods]]]
-    set ::divider_runs {}
     set r [divider_run $ctx $f0]
-    dict set ::divider_runs $f0 $r
     dict set ctx results check_run [run_record $r]
     if {![dict get $r divides]} {
         verdict_fail $ctx [format "does not divide at %.4g GHz (row_div_check_Hz of config/targets.tcl): %s" [expr {$f0 / 1e9}] [dict get $r why]]
@@ -441,30 +484,26 @@ proc bench_divider {ctx} {
         note [format "clock-to-output at %.4g GHz: CLK rising to %s rising %.2f ps, to %s falling %.2f ps" [expr {$f0 / 1e9}] \
             [dict get $ph output] [expr {[dict get $ph rise_offset_s] * 1e12}] [dict get $ph output] [expr {[dict get $ph fall_offset_s] * 1e12}]]
     }
-    # Maximum toggle rate: the check frequency is the search's lower bound
-    # (its run is reused); the upper bound must fail.
-    set hi [dict get $dv hi_Hz]
-    if {[catch {::wsd::sim::fmax_search [list cached_divider_run $ctx] $f0 $hi [dict get $dv steps]} fs]} {
+    # Maximum toggle rate (§3 version 3): from the check frequency, which
+    # must pass by that definition too, to toggle_hi_Hz, which must fail.
+    set tg [dict get [::wsd::sim::load_limits] row_toggle]
+    dict set ctx toggle $tg
+    set ::toggle_runs {}
+    set hi [dict get $dv toggle_hi_Hz]
+    if {[catch {::wsd::sim::fmax_search [list cached_toggle_run $ctx] $f0 $hi [dict get $dv toggle_steps]} fs]} {
         verdict_fail $ctx "maximum toggle rate: $fs"
     }
     dict set ctx results fmax_Hz [format %.6g [dict get $fs pass_Hz]]
     dict set ctx results fmax_fail_Hz [format %.6g [dict get $fs fail_Hz]]
     dict set ctx results fmax_resolution_Hz [format %.6g [dict get $fs resolution_Hz]]
-    dict set ctx results fmax_search [dict create lo_Hz $f0 hi_Hz $hi steps [dict get $dv steps] \
+    dict set ctx results fmax_search [dict create lo_Hz $f0 hi_Hz $hi steps [dict get $dv toggle_steps] \
         warmup_periods [dict get $dv warmup_periods] count_periods [dict get $dv count_periods] \
-        amplitude_ratio_min $ratio_min spacing_tol_T [dict get $dv spacing_tol_T] levels "0 / VDD (full-swing CMOS)" \
-        sampling "midway between the output's transitions, from its crossings of VDD/2"]
-    dict set ctx results fmax_runs [lmap run [dict get $fs runs] { search_record [lindex $run 1] }]
+        load_F [dict get $tg load_F] clock_edge_2080_period [dict get $tg clock_edge_2080_period] \
+        crossing_vdd [dict get $tg crossing_vdd] high_vdd [dict get $tg high_vdd] low_vdd [dict get $tg low_vdd]]
+    dict set ctx results fmax_runs [lmap run [dict get $fs runs] { lindex $run 1 }]
     note [format "maximum toggle rate %.4f GHz (%.4f GHz fails; resolution %.1f MHz)" [expr {[dict get $fs pass_Hz] / 1e9}] \
         [expr {[dict get $fs fail_Hz] / 1e9}] [expr {[dict get $fs resolution_Hz] / 1e6}]]
     return $ctx
-}
-
-proc cached_divider_run {ctx f} {
-    if {[dict exists $::divider_runs $f]} { return [dict get $::divider_runs $f] }
-    set r [divider_run $ctx $f]
-    dict set ::divider_runs $f $r
-    return $r
 }
 
 # ---------------------------------------------------------------- tie

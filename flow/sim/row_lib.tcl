@@ -46,13 +46,14 @@ namespace eval ::wsd::rowsim {
     # periods of it. Rise and fall are taken apart because their delays
     # differ (duty cycle): consecutive crossings were measured 0.83 / 1.17 T
     # apart on the TSPC divider cell dividing correctly (typ, 5 GHz).
-    # The maximum toggle rate (§4's definition with full-swing CMOS levels)
-    # is scl_lib's fmax_search between lo_Hz (the check frequency of
-    # config/targets.tcl, which must pass) and hi_Hz (which must fail) in
-    # steps bisections: resolution (hi - lo) / 2^steps, 74 MHz.
     # steps_per_period is the transient's largest step.
-    variable divider [dict create warmup_periods 16 count_periods 16 hi_Hz 40e9 steps 9 steps_per_period 100 \
-        spacing_tol_T 0.1]
+    # The maximum toggle rate (§3 version 3, toggle_verdict) by scl_lib's
+    # fmax_search from the check frequency (which must pass) to toggle_hi_Hz
+    # (which must fail) in toggle_steps bisections: resolution
+    # (hi - lo) / 2^steps, 19.5 MHz; warmup_periods and count_periods as
+    # the check's.
+    variable divider [dict create warmup_periods 16 count_periods 16 steps_per_period 100 \
+        spacing_tol_T 0.1 toggle_hi_Hz 12e9 toggle_steps 9]
     # Decap bench: the small-signal capacitance VDD-VSS from AC runs,
     # C = -Im(I(VDD)) / (2 pi f) with a 1 V AC source: at ac_Hz, below the
     # frequency where the series resistance of the devices' channels cuts
@@ -436,13 +437,21 @@ proc ::wsd::rowsim::divider_verdict {bits expected volts vdd ratio_min} {
 # count_periods - 1 (divider_sample_times). The model, whose output changes
 # at the rising edge itself, is sampled once a period an edge time before
 # each rising edge (model_times); both sample sequences step one period at
-# a time and the model is aligned to the first circuit sample.
-proc ::wsd::rowsim::divider_times {f} {
+# a time and the model is aligned to the first circuit sample. EDGE_S, when
+# given, is the clock's 0-100 % edge (the toggle rate's, toggle_edge);
+# otherwise the logic bench's edge, never longer than a quarter period.
+proc ::wsd::rowsim::divider_times {f {edge_s ""}} {
     variable logic
     variable divider
     if {![::wsd::sim::is_number $f] || $f <= 0} { fail "divider frequency '$f' is not a positive number" }
     set T [expr {1.0 / $f}]
     set e [expr {min([full_edge [dict get $logic edge_2080_s]], $T / 4.0)}]
+    if {$edge_s ne ""} {
+        if {![::wsd::sim::is_number $edge_s] || $edge_s <= 0 || $edge_s > $T / 2.0} {
+            fail "divider clock edge '$edge_s' s is not in (0, T/2]"
+        }
+        set e $edge_s
+    }
     set warm [dict get $divider warmup_periods]
     set n [dict get $divider count_periods]
     set times {}
@@ -648,6 +657,107 @@ proc ::wsd::rowsim::divider_clock_events {clk f t_stop} {
         if {($m + 1) * $T < $t_stop} { lappend out [list [expr {($m + 1) * $T}] "$c = 1'b0;"] }
     }
     return $out
+}
+
+# ---- Maximum toggle rate of a divide-by-2 row cell (whetstone-div
+# specification, §3, version 3): the highest clock frequency at which, in
+# every checked clock period, Q has exactly one 50 % crossing, the
+# directions alternate, and Q reaches at least 90 % of VDD after a rise and
+# at most 10 % after a fall before the next rising clock edge, with 10 fF
+# on Q and clock edges of 10 % of the period (20-80 %). The values are
+# row_toggle of config/limits.tcl; the search's bounds are the divider
+# bench's (toggle_hi_Hz, toggle_steps).
+
+# The clock's 0-100 % edge at F for a 20-80 % time of FRAC2080 periods.
+proc ::wsd::rowsim::toggle_edge {f frac2080} {
+    foreach x [list $f $frac2080] {
+        if {![::wsd::sim::is_number $x] || $x <= 0} { fail "toggle edge: '$x' is not a positive number" }
+    }
+    return [full_edge [expr {$frac2080 / double($f)}]]
+}
+
+# Verdict of the §3 toggle rate on one output's waveform (TIMES, VALUES) at
+# supply VDD: COUNT clock periods from period FIRST, each from one rising
+# clock 50 % point (EDGE + m T) to the next. LEVELS is row_toggle
+# (crossing_vdd, high_vdd, low_vdd as fractions of VDD). A period passes
+# with exactly one crossing of the crossing level in it and, after a rise,
+# a peak of at least high_vdd before the period ends (after a fall, a
+# trough of at most low_vdd); the period's end value counts. With one
+# crossing in every period and the periods side by side, the directions
+# alternate of themselves (a continuous waveform crosses a level up and
+# down in turn). Returns a dict:
+#   pass 0|1, why (the first failing period, empty on a pass), periods,
+#   crossings (in the checked periods), rises, falls,
+#   high_min_vdd: the least peak after a rise, as a fraction of VDD
+#   low_max_vdd: the greatest trough after a fall ("" where none)
+proc ::wsd::rowsim::toggle_verdict {times values vdd T edge first count levels} {
+    foreach x [list $vdd $T $edge] { if {![::wsd::sim::is_number $x]} { fail "toggle verdict: '$x' is not a number" } }
+    if {$vdd <= 0 || $T <= 0} { fail "toggle verdict: VDD $vdd V, period $T s" }
+    if {![string is integer -strict $first] || ![string is integer -strict $count] || $count < 1 || $first < 0} {
+        fail "toggle verdict: periods from '$first', count '$count'"
+    }
+    foreach k {crossing_vdd high_vdd low_vdd} {
+        if {![dict exists $levels $k] || ![::wsd::sim::is_number [dict get $levels $k]]} { fail "toggle verdict: level $k missing or not a number" }
+    }
+    set n [llength $times]
+    if {$n < 2 || $n != [llength $values]} { fail "toggle verdict: waveform of $n times and [llength $values] values" }
+    set start [expr {$edge + $first * $T}]
+    set stop [expr {$edge + ($first + $count) * $T}]
+    if {$start < [lindex $times 0] || $stop > [lindex $times end] * (1 + 1e-11)} {
+        fail [format "toggle verdict: the checked periods %.6g .. %.6g s lie outside the waveform (%.6g .. %.6g s)" \
+            $start $stop [lindex $times 0] [lindex $times end]]
+    }
+    set stop [expr {min($stop, [lindex $times end])}]
+    set mid [expr {[dict get $levels crossing_vdd] * $vdd}]
+    set hi [expr {[dict get $levels high_vdd] * $vdd}]
+    set lo [expr {[dict get $levels low_vdd] * $vdd}]
+    set cross [crossings $times $values $mid $start $stop]
+    set r [dict create pass 0 why "" periods $count crossings [llength $cross] rises 0 falls 0 high_min_vdd "" low_max_vdd ""]
+    set why ""
+    set k 0
+    for {set m 0} {$m < $count} {incr m} {
+        set a [expr {$start + $m * $T}]
+        set b [expr {min($start + ($m + 1) * $T, $stop)}]
+        set here {}
+        while {$k < [llength $cross] && [lindex $cross $k 0] < $b} { lappend here [lindex $cross $k]; incr k }
+        # The last period owns a crossing at its very end.
+        if {$m == $count - 1} { while {$k < [llength $cross]} { lappend here [lindex $cross $k]; incr k } }
+        set tag [format "period %d of %d (%.4f .. %.4f ns)" [expr {$m + 1}] $count [expr {$a * 1e9}] [expr {$b * 1e9}]]
+        if {[llength $here] != 1} {
+            if {$why eq ""} {
+                set why [format "%s: %d crossings of %.0f %% of VDD, not 1" $tag [llength $here] [expr {100.0 * [dict get $levels crossing_vdd]}]]
+            }
+            continue
+        }
+        lassign [lindex $here 0] tc dir
+        # The extreme after the crossing: every point in (tc, b) and the
+        # value at b itself.
+        set ext [wave_at $times $values $b]
+        foreach t $times v $values {
+            if {$t <= $tc} continue
+            if {$t >= $b} break
+            if {$dir eq "rise" ? $v > $ext : $v < $ext} { set ext $v }
+        }
+        set frac [expr {$ext / double($vdd)}]
+        if {$dir eq "rise"} {
+            dict incr r rises
+            if {[dict get $r high_min_vdd] eq "" || $frac < [dict get $r high_min_vdd]} { dict set r high_min_vdd $frac }
+            if {$why eq "" && $ext < $hi} {
+                set why [format "%s: Q rises but reaches %.1f %% of VDD before the next rising clock edge, not %.0f %%" \
+                    $tag [expr {100.0 * $frac}] [expr {100.0 * [dict get $levels high_vdd]}]]
+            }
+        } else {
+            dict incr r falls
+            if {[dict get $r low_max_vdd] eq "" || $frac > [dict get $r low_max_vdd]} { dict set r low_max_vdd $frac }
+            if {$why eq "" && $ext > $lo} {
+                set why [format "%s: Q falls but stays at %.1f %% of VDD before the next rising clock edge, above %.0f %%" \
+                    $tag [expr {100.0 * $frac}] [expr {100.0 * [dict get $levels low_vdd]}]]
+            }
+        }
+    }
+    dict set r why $why
+    dict set r pass [expr {$why eq ""}]
+    return $r
 }
 
 # Level of a tie cell: {level_V V expected_V E error_V |V - E| pass 0|1}

@@ -850,6 +850,7 @@ proc ::wsd::sim::toggle_try {simulate f} {
 # One line on a toggle run's verdict dict.
 proc ::wsd::sim::toggle_describe {r} {
     set parts {}
+    if {[dict exists $r why] && [dict get $r why] ne ""} { lappend parts [dict get $r why] }
     if {[dict exists $r mismatches]} { lappend parts "[dict get $r mismatches] sample(s) differ from the model" }
     if {[dict exists $r ratio] && [is_number [dict get $r ratio]]} {
         lappend parts [format "amplitude %.1f %% of DC" [expr {100.0 * [dict get $r ratio]}]]

@@ -153,7 +153,7 @@ proc section_divider {runs} {
     set fs [dict get $r0 fmax_search]
     set outs [dict get $r0 outputs]
     set s "## Divider bench: divide by 2 against the model, maximum toggle rate\n\n"
-    append s [format "A full-swing clock (0 / VDD; linear edges of %s 0-100 %% (%s 20-80 %%) at the check frequency, never longer than a quarter period); %d periods run, then the outputs (%s) read over %d periods more; the rated load %.3g fF on each output. " \
+    append s [format "Divide check: a full-swing clock (0 / VDD; linear edges of %s 0-100 %% (%s 20-80 %%) at the check frequency, never longer than a quarter period); %d periods run, then the outputs (%s) read over %d periods more; the rated load %.3g fF on each output. " \
         [ps [dict get $r0 clock_edge_s]] [ps [expr {0.6 * [dict get $r0 clock_edge_s]}]] [dict get $fs warmup_periods] \
         [join $outs ", "] [expr {[dict get $fs count_periods] + 1}] [expr {[dict get $r0 load_F] * 1e15}]]
     append s [format "An output divides when it crosses VDD/2 once a period: each crossing 2 periods after the previous one of its direction, within %g of a period, over the whole window (rise and fall taken apart, as their delays differ). " \
@@ -163,8 +163,21 @@ proc section_divider {runs} {
     append s "The initial state is unknown in silicon: the model's outputs are set to the first sampled levels and every later sample must follow the model. "
     append s [format "Pass: it divides at %s (row_div_check_Hz, config/targets.tcl, the project's) with an amplitude (the least step between consecutive samples) of at least %.0f %% of VDD. " \
         [ghz [dict get $r0 check_Hz]] [expr {100 * [dict get $r0 amplitude_ratio_min]}]]
-    append s [format "Maximum toggle rate: §4's definition with full-swing CMOS levels (the highest clock frequency at which it still divides with that amplitude), by bisection from %s to %s in %d steps. " \
-        [ghz [dict get $fs lo_Hz]] [ghz [dict get $fs hi_Hz]] [dict get $fs steps]]
+    foreach r $runs {
+        foreach k {load_F clock_edge_2080_period crossing_vdd high_vdd low_vdd} {
+            if {![dict exists $r fmax_search $k]} {
+                error "[dict get $r corner]: the toggle search names no $k (results of the bench before §3 version 3)"
+            }
+            # One sentence states the conditions of every corner.
+            if {[dict get $r fmax_search $k] != [dict get $fs $k]} {
+                error "[dict get $r corner]: the toggle search's $k [dict get $r fmax_search $k] differs from [dict get $r0 corner]'s [dict get $fs $k]"
+            }
+        }
+    }
+    append s [format "Maximum toggle rate (whetstone-div specification, §3, version 3; row_toggle of config/limits.tcl): the highest clock frequency at which, in every checked clock period (%d, after %d run first; a period from one rising clock edge's 50 %% point to the next), each output has exactly one %.0f %% crossing and reaches at least %.0f %% of VDD after a rise and at most %.0f %% after a fall before the next rising clock edge, with %.3g fF on each output and clock edges of %.0f %% of the period (20-80 %%); one crossing in every period makes the directions alternate. By bisection from %s (which must pass) to %s (which must fail) in %d steps. " \
+        [dict get $fs count_periods] [dict get $fs warmup_periods] [expr {100 * [dict get $fs crossing_vdd]}] \
+        [expr {100 * [dict get $fs high_vdd]}] [expr {100 * [dict get $fs low_vdd]}] [expr {[dict get $fs load_F] * 1e15}] \
+        [expr {100 * [dict get $fs clock_edge_2080_period]}] [ghz [dict get $fs lo_Hz]] [ghz [dict get $fs hi_Hz]] [dict get $fs steps]]
     append s [format "Clock to output: at %s, from the rising clock edge's 50 %% point to the output's 50 %% point, for each edge of the output, taken modulo the period (a delay of a period or more would read short by whole periods).\n\n" \
         [ghz [dict get $r0 check_Hz]]]
     set head "| corner | VDD | temperature | amplitude at the check |"

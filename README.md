@@ -3,9 +3,17 @@
 A cell library and sizing loop for the IHP SG13G2 kit (ihp-sg13g2): source-
 coupled-logic (SCL) divider cells for a low-jitter 32/33 dual-modulus
 prescaler, and a dense row library of 3.36 um rows. What to build and
-every limit are in the whetstone-div specification (version 2); the project
+every limit are in the whetstone-div specification (version 3); the project
 keeps its own copy of it in `tests/fixtures/` and a machine-readable copy of
 the limits it uses in `config/limits.tcl`, each value citing its section.
+Version 3 changed definitions, not limits. Of those, the project applies
+wsd_tspc_div2's maximum toggle rate (§3), the row-end cell of the template
+(§3) and CI's 2-core machine (§8); the others (§4 "divides correctly" by
+the output's zero crossings and "amplitude" by its peak, each junction
+counted once in every extracted netlist, every parameter range drawable,
+a dynamic cell's minimum clock frequency and stopped-clock current, §5's
+C_L, §7's bands and modulus partition) are on the unmet list, and every
+SCL figure below that they govern is still a version 2 reading.
 
 Built so far: **wsd_scl_latch** (SCL D-latch) and **wsd_scl_div2** (SCL
 divide-by-2 of two latches, a hierarchical layout), each from its
@@ -146,8 +154,11 @@ Tools it expects, at the versions it was run with:
   Layout Rules" section and rule name) and tech LEF; `lib/`: the SITE LEF
   `wsd_site.lef` and the area table `area.md`.
 - `config/limits.tcl`: corners of §2, the row height and SITE width of §3,
+  the conditions of wsd_tspc_div2's maximum toggle rate (§3, `row_toggle`),
   the swing, bench input and toggle-rate definitions of §4, the DRC limit
-  of §8.1, the CI time of §8 and the specification's version.
+  of §8.1, the CI time of §8 and the cores it holds on, and the
+  specification's version. `.ci/run` fails when it runs longer than that
+  time.
   `config/targets.tcl`: the project's own design targets of the SCL speed
   issue (toggle rates, swing margin, tail-current error, output-capacitance
   mismatch) and the row bench's pass levels, kept apart because they are
@@ -173,7 +184,8 @@ Each gate exits non-zero on a miss, and on anything it cannot run or read.
   capacitance (flat); ngspice at typ and slow: the cell's sampled output
   equals the Verilog model run in Icarus on the same stimulus, and the DC
   single-ended swing meets §4 at each corner. The maximum toggle rate is
-  that of §4 (version 2): a sine clock, the cell's divider circuit (a
+  that of §4 as version 2 worded it (version 3's judge by zero crossings
+  and half-period peaks is not applied yet: unmet list): a sine clock, the cell's divider circuit (a
   latch: two copies wired as a divide-by-2), every sampled bit equal to the
   model's and the least differential amplitude at least 50 % of the DC
   value. The swing clears §4's limit by the project's margin and the tail
@@ -226,8 +238,12 @@ Row cells (§3) pass the same gates in their own form:
   sample, within 10 % of VDD (a project level, `config/targets.tcl`), with
   delays and transitions at the §10 output load of 5 fF; wsd_tspc_div2
   divides a full-swing clock by 2 over 16 sampled periods at 2 GHz, and its
-  maximum toggle rate (the §4 definition with CMOS levels: every sample as
-  the model's, amplitude at least 50 % of VDD) by bisection; tie cells
+  maximum toggle rate by §3 (version 3: in each of 16 clock periods after
+  16 run first, exactly one 50 % crossing of Q, Q at least 90 % of VDD
+  after a rise and at most 10 % after a fall before the next rising clock
+  edge, 10 fF on Q, clock edges 10 % of the period; `row_toggle` of
+  `config/limits.tcl`, `toggle_verdict` of `flow/sim/row_lib.tcl`) by
+  bisection from 2 to 12 GHz; tie cells
   their DC output level (within 1 % of VDD); decaps no DC path (supply
   current below 100 nA) and their capacitance at 10 MHz and 1 GHz.
 - LEF: as for the SCL cells, and `flow/lef/check_row_lef.tcl`: CLASS CORE
@@ -295,7 +311,9 @@ uA, tail current error +0.3 / +1.7 % and +1.1 / +2.6 %; clock-to-output
 54 / 54 ps and 64 / 64 ps; maximum toggle rate (sine clock) 7.24 / 6.58 GHz
 for two latches wired as a divide-by-2 and 6.99 / 6.39 GHz for the divider
 cell (5.91 / 4.87 GHz before issue 6), short of the issue's 10 / 8 GHz
-(on the unmet list). Extracted capacitance of Q / QN: 6.93 / 7.01 fF
+(on the unmet list); these rates, and the sensitivity below, are
+version 2 readings (one sample a period), not yet judged by version 3's
+zero crossings (unmet list). Extracted capacitance of Q / QN: 6.93 / 7.01 fF
 (latch) and 8.67 / 8.75 fF (div2), 1.1 % and 1.0 % apart. The divider's
 input sensitivity runs from 169 mV per side at 0.5 GHz down to 38 mV at
 5 GHz at typ; at slow it does not divide at 0.5 and 1 GHz at the §4
@@ -311,7 +329,9 @@ cell is not built yet.
 
 ### Row cells (§3)
 
-Rows of 3.36 um (8 Metal1 tracks of 0.42 um) on SITE wsd_site, 0.48 x
+Every row starts and ends with wsd_tap, the row-end cell the template
+names (`end_cell`, §3 version 3): the abutment array's rows do, and the
+kit's DRC passes on it. Rows of 3.36 um (8 Metal1 tracks of 0.42 um) on SITE wsd_site, 0.48 x
 3.36 um; the VSS rail (0.27 um) on the bottom edge and VDD on the top,
 each shared with the flipped row beside it; NMOS band at the bottom, the
 NWell and an edge-to-edge pSD band over the PMOS band; gate contacts on
@@ -342,7 +362,9 @@ delay rise / fall 32.7 / 28.7 ps (wsd_inv_1), 24.1 / 21.8 (wsd_inv_2),
 (wsd_buf_4), 85.2 / 67.6 ps from A (wsd_and2_1); tie outputs at the rail;
 decap 16.4 fF (wsd_decap_4) and 32.1 fF (wsd_decap_8) at 1 GHz with under
 1 nA of leakage. wsd_tspc_div2 divides at 2 GHz at both corners with clock to Q
-of 198 / 214 ps (Q rising / falling) at typ and 311 / 330 ps at slow;
-its maximum toggle rate is 5.56 GHz at typ and 3.34 GHz at slow (the
-bench samples Q midway between its own transitions, so a delay near a
-period does not read as a wrong bit).
+of 198 / 214 ps (Q rising / falling) at typ and 311 / 330 ps at slow.
+Its maximum toggle rate by §3 (version 3; `make sim CELL=wsd_tspc_div2`,
+2026-12-18) is 3.758 GHz at typ and 2.332 GHz at slow (3.777 and
+2.352 GHz fail: Q reaches 89.7 % and 89.4 % of VDD before the next
+rising edge); by version 2's reading (Q sampled midway between its own
+transitions, 5 fF, 31 ps edges) the table had said 5.56 and 3.34 GHz.

@@ -1,7 +1,7 @@
 # Unmet list
 
 Every cell, row, gate, figure and fault of the whetstone-div specification
-(version 2) that is not built or not met yet, each with its reason. CI prints
+(version 3) that is not built or not met yet, each with its reason. CI prints
 this file. It is empty only when all are built and met; no release is cut
 while it holds a row. One line per item: `- [ID] what — why`.
 Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5; redrawn and resized in issue 6); the row template and the 16 row cells of §3 with the abutment array and their area beside the kit (issue 7).
@@ -12,6 +12,14 @@ Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5; redr
 - [cell wsd_scl_div23] §4 2/3 cell with modulus gating — not built yet
 - [cell wsd_scl_bias] §4 bias cell and its stated DC test — not built yet; the benches bias VBIAS with a diode-connected replica of the tail the description names instead
 - [block wsd_backend] §7 CMOS back end, a routed block of every row cell — not built yet (routed-block issue)
+
+## Definitions of version 3 not yet applied
+- [definition §4 divides correctly] version 3 judges "divides correctly" by every zero crossing of V(Q) - V(QN) (one per input period for a divide-by-2, alternating, counted with a hysteresis of 10 % of the DC differential; an extra pair of crossings inside a period fails) and the amplitude as the least, over the output half-periods, of the peak |V(Q) - V(QN)|; the SCL benches (flow/sim/scl_lib.tcl: the maximum toggle rate, the latch's divide-by-2, the input sensitivity) and their cross-checks still judge by the version 2 reading, one sample per input period at the clock's minimum, amplitude the least |V(Q) - V(QN)| at those samples — not yet measured that way: the maximum toggle rates, the input sensitivity and the dividing at 0.5 GHz of cells/wsd_scl_latch/table.md and cells/wsd_scl_div2/table.md (and the README's figures from them) are version 2 readings; issue 21 found wsd_scl_div2 crossing zero three times a period at 0.5 GHz typ, where its table says it divides
+- [definition §4 each junction counted once] version 3 fails a device whose drawn diffusion comes out with zero junction area or perimeter; Magic's hierarchical extraction of wsd_scl_div2 writes as=0 ad=0 on 18 of the master latch's devices (issue 23; the kit's model then adds default areas), and no gate counts zero areas yet — not built; every wsd_scl_div2 figure is simulated on that netlist
+- [definition §4 every parameter range drawable] version 3 asks every stated range end to draw and pass DRC and both LVS; issue 22 found four of the 28 SCL range ends failing (wsd_scl_div2 pair_w 1.0 and clk_w 1.0 not drawn, wsd_scl_latch clk_w 1.0 failing the kit's LVS, wsd_scl_div2 rl_w 2.0 failing EXTB.b), and no test draws every range end — not met
+- [figure wsd_tspc_div2 minimum clock frequency and stopped-clock current] §3 (version 3): a dynamic cell states its minimum clock frequency and its supply current with the clock stopped high and stopped low, at typ and slow; wsd_tspc_div2 is a dynamic (TSPC) cell — not measured yet
+- [figure §5 C_L as the whole output node] §5 (version 3) defines C_L by an AC admittance at the balanced operating point (wiring, devices and rated load); the jitter model that uses it is not built (see [model jitter §5]); the caps step's extracted-wiring figure is not C_L
+- [figure §7 band and modulus partition] §7 (version 3): each stage's drive and band (the first stage from 0.9 times its rated input frequency up), the NOR-principle partition of the modulus control and its loop bench at slow and typ; §4 (version 3): wsd_scl_div23's rated input frequency of at least 6.4 GHz at slow in both moduli — not built (no wsd_scl_div23 and no prescaler yet; see [cell wsd_scl_div23], [prescaler §7])
 
 ## Figures and views not built or not met
 - [figure row cells beside the kit's cells] §3 comparison: each row cell and the kit cell of the same function and drive (its description's kit_cell; wsd_tspc_div2 beside sg13g2_dfrbp_1 wired as a toggle, §3 and §7) extracted by the same flow from their GDS and simulated on the same bench at the same corner, load and input transition, with delay, transition, input capacitance, leakage, switching energy and maximum toggle rate side by side with the ratio and the kit's own Liberty figure — not built; only the areas stand side by side (lib/area.md, make row-area, 2026-12-17: every cell at or below the kit cell's area, wsd_tspc_div2 20.97 against 52.62 um^2)
