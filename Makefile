@@ -253,7 +253,7 @@ sim: $(BUILD)/sim/table.md
 caps sens:
 	@echo "$@: $(CELL) is a row cell; the $@ step is the SCL cells' (§4)"; exit 1
 else
-# ---- input sensitivity and self-oscillation of dividers (§4, version 2) ----
+# ---- input sensitivity and self-oscillation of dividers (§4) ----
 # A cell whose stimulus has a `sensitivity` line (flow/sim/sensitivity_info.tcl)
 # gets, per corner after that corner's toggle rate, the bench (sens/<corner>/)
 # and its independent cross-check (sensx/<corner>/), and the plot

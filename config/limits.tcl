@@ -23,6 +23,8 @@ set ::wsd::limits [dict create \
     scl_input_source {whetstone-div specification, §4} \
     scl_toggle_amplitude_ratio_min 0.50 \
     scl_toggle_amplitude_ratio_min_source {whetstone-div specification, §4 (maximum toggle rate: differential output amplitude >= 50 % of its DC value)} \
+    scl_divide_hysteresis_dc 0.10 \
+    scl_divide_hysteresis_dc_source {whetstone-div specification, §4 (version 3, divides correctly: zero crossings of V(Q) - V(QN) counted with a hysteresis of 10 % of the DC differential)} \
     scl_toggle_clock sine \
     scl_toggle_clock_source {whetstone-div specification, §4 (since version 2: the clock is a sine; a latch's rate is that of two copies wired as a divide-by-2)} \
     row_toggle [dict create load_F 10e-15 clock_edge_2080_period 0.10 crossing_vdd 0.50 high_vdd 0.90 low_vdd 0.10] \

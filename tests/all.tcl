@@ -24,12 +24,14 @@ if {[llength $files] == 0} {
 }
 foreach f $files {
     puts "==== [file tail $f]"
+    set t0 [clock seconds]
     if {[catch {source $f} msg]} {
         # a test file that cannot even load counts as one failure
         puts "all.tcl: $f failed to load: $msg"
         incr tcltest::numTests(Failed)
         incr tcltest::numTests(Total)
     }
+    puts "==== [file tail $f] took [expr {[clock seconds] - $t0}] s"
 }
 set passed  $tcltest::numTests(Passed)
 set failed  $tcltest::numTests(Failed)

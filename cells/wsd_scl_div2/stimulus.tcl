@@ -22,7 +22,7 @@ event fall high {}
 # clock; q/qn are the measured outputs with the rated load.
 rate_instance dut {CK ck CKN ckn Q q QN qn}
 
-# Input sensitivity (§4, version 2: dividers): the least sine amplitude per
+# Input sensitivity (§4: dividers): the least sine amplitude per
 # side at which the rate circuit divides correctly, at these clock
 # frequencies (GHz) up to each corner's maximum toggle rate and at that
 # rate, found by bisection in (0, 0.20 V] in this count of steps.

@@ -21,7 +21,7 @@ dc_state low  {CK 1 D 0} {Q 0}
 event rise low  {D 1}
 event fall high {D 0}
 
-# Maximum toggle rate (whetstone-div specification, §4, version 2): two
+# Maximum toggle rate (whetstone-div specification, §4): two
 # copies wired as a divide-by-2, each latch's data input driven by the
 # other. Nets ck/ckn carry the sine clock; q/qn are the measured outputs
 # with the rated load; VBIAS, VDD and VSS connect by their use.

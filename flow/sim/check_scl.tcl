@@ -79,12 +79,14 @@ proc model_samples {cell model stim times} {
 
 # A toggle run record of the results (fmax_pass_run or fmax_fail_run) at
 # frequency F: it must be the rate circuit's run at F (scl_lib.tcl). Returns
-# its verdict recomputed from its samples, the model's bits on the cell's
-# rate circuit and the DC differential DC_DIFF; raises an error naming
-# what does not fit.
+# its verdict re-judged by scl_lib's divide_verdict from the crossings and
+# half-period peaks it records, against the model's bits on the cell's
+# rate circuit and the DC differential DC_DIFF, with the fixed-phase
+# reading recomputed from its samples; raises an error naming what does
+# not fit.
 proc toggle_record_verdict {cell stim rec f model dc_diff} {
     if {[catch {dict size $rec}]} { error "not a dict" }
-    foreach k {f_Hz sample_times samples sample_vdiff_V ratio} {
+    foreach k {f_Hz sample_times samples sample_vdiff_V ratio events} {
         if {![dict exists $rec $k]} { error "lacks '$k'" }
     }
     if {![::wsd::sim::is_number [dict get $rec f_Hz]] || abs([dict get $rec f_Hz] - $f) > 1e-9 * $f} {
@@ -108,8 +110,17 @@ proc toggle_record_verdict {cell stim rec f model dc_diff} {
         if {![::wsd::sim::is_number $v]} { error "sample voltage '$v' is not a number" }
         if {($v > 0) != $s} { error "sample bit $s does not match its voltage $v V" }
     }
+    set ev [dict get $rec events]
+    set windows [dict get $want windows]
+    foreach c [dict get $ev crossings] {
+        lassign $c t dir
+        if {![::wsd::sim::is_number $t] || $dir ni {rise fall} || $t < [lindex $windows 0 0] || $t >= [lindex $windows end 1]} {
+            error "crossing '$c' is not {t rise|fall} within the counted periods"
+        }
+    }
     set expected [dict get [::wsd::sim::toggle_model $cell $model [dict get $stim rate_instances] $f [model_dir]] samples]
-    return [::wsd::sim::toggle_verdict $samples $expected $vdiff $dc_diff]
+    set v [::wsd::sim::divide_verdict $ev $windows $expected $dc_diff]
+    return [dict merge $v [::wsd::sim::phase_reading $samples $expected $vdiff]]
 }
 
 # The toggle checks of one results dict R: the bracket, the run at fmax
@@ -139,9 +150,10 @@ proc toggle_checks {cell stim r corner model} {
             report 0 "$label $corner" "$key: $v"
             continue
         }
-        set text [format "%.4f GHz: %d of %d samples differ from %s, amplitude %.2f %% of the DC differential %.4f V (pass needs none and >= %g %%)" \
-            [expr {$freq / 1e9}] [dict get $v mismatches] [llength [dict get $r $key samples]] \
-            [::wsd::sim::project_path $model] [expr {100.0 * [dict get $v ratio]}] $dc [expr {100 * $min}]]
+        set text [format "%.4f GHz: %d of %d counted periods wrong against %s, amplitude (least half-period peak) %.2f %% of the DC differential %.4f V (pass needs none and >= %g %%)%s" \
+            [expr {$freq / 1e9}] [dict get $v periods_wrong] [llength [dict get [::wsd::sim::toggle_stimulus $freq] windows]] \
+            [::wsd::sim::project_path $model] [expr {100.0 * [dict get $v ratio]}] $dc [expr {100 * $min}] \
+            [expr {[dict get $v why] ne "" ? "; [dict get $v why]" : ""}]]
         if {$want && abs([dict get $v ratio] - [dict get $r fmax_amplitude_ratio]) > 2e-4} {
             report 0 "$label $corner" "$text; the results state a ratio of [dict get $r fmax_amplitude_ratio]"
         } else {

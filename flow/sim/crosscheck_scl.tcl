@@ -327,7 +327,7 @@ foreach {point tag} $toggle_tags {
     dict set toggle_summary points $point [dict get $toggle_points $point]
     set v [dict get $toggle_verdicts $point]
     dict set toggle_summary verdicts $point [dict create pass [dict get $v pass] \
-        mismatches [dict get $v mismatches] ratio [format %.4f [dict get $v ratio]]]
+        periods_wrong [dict get $v periods_wrong] mismatches [dict get $v mismatches] ratio [format %.4f [dict get $v ratio]]]
 }
 finish $dir $corner [dict create cell $cell netlist $netlist results $respath \
     tolerances $::wsd::xc::tolerances measured $measured checked $checked order $order \

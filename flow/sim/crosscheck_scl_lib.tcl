@@ -503,34 +503,40 @@ proc ::wsd::xc::dc_differential {levels} {
     return [expr {$a > $b ? $a : $b}]
 }
 
-# Verdict of one rate circuit from its waveforms: the output at the
-# clock's minimum t = mT of each counted period against its own pattern
-# (started high, toggled at each of the m rising clock crossings before
-# mT, so high for even m), and the least |V(q) - V(qn)| there against
-# amplitude_ratio_min of DC_DIFF.
+# Verdict of one rate circuit from its waveforms: "divides correctly" by
+# scl_lib's judge (divide_events, divide_verdict: every zero crossing of
+# V(q) - V(qn) in the counted periods, the half-period peaks) against this
+# bench's own pattern, not the Verilog model: the output started high and
+# toggles at each rising clock crossing T/4 + mT, so it is high at mT for
+# even m. Beside it the fixed-phase reading at t = mT: the bits that
+# differ from that pattern. Returns divide_verdict's dict with mismatches
+# and vdiff_V (the fixed-phase samples).
 proc ::wsd::xc::toggle_measure {ts q qn f dc_diff} {
     set def $::wsd::sim::toggle
     set T [expr {1.0 / $f}]
     set warm [dict get $def warmup_periods]
+    set n [dict get $def count_periods]
+    set vd [lmap a $q b $qn {expr {$a - $b}}]
+    set windows [::wsd::sim::divide_windows $f]
+    set levels {}
     set bad 0
-    set least ""
     set vs {}
-    for {set m $warm} {$m < $warm + [dict get $def count_periods]} {incr m} {
-        set t [expr {$m * $T}]
-        set v [expr {[value_at $ts $q $t] - [value_at $ts $qn $t]}]
+    for {set m $warm} {$m <= $warm + $n} {incr m} {
+        set high [expr {$m % 2 == 0}]
+        lappend levels $high
+        set v [value_at $ts $vd [expr {$m * $T}]]
         lappend vs [format %.5f $v]
-        if {($v > 0) != ($m % 2 == 0)} { incr bad }
-        if {$least eq "" || abs($v) < $least} { set least [expr {abs($v)}] }
+        if {($v > 0) != $high} { incr bad }
     }
-    set ratio [expr {$least / $dc_diff}]
-    return [dict create pass [expr {$bad == 0 && $ratio >= [::wsd::sim::amplitude_ratio_min]}] \
-        mismatches $bad amplitude_V $least ratio $ratio vdiff_V $vs]
+    set ev [::wsd::sim::divide_events $ts $vd [lindex $windows 0 0] [lindex $windows end 1] [::wsd::sim::divide_band $dc_diff]]
+    set r [::wsd::sim::divide_verdict $ev $windows $levels $dc_diff]
+    return [dict merge $r [dict create mismatches $bad vdiff_V $vs]]
 }
 
 proc ::wsd::xc::ghz {f} { return [format %.4f [expr {$f / 1e9}]] }
 
 # The bracket check: {STATUS label detail} lines from the results and the
-# verdicts (dict point -> verdict with pass, mismatches, ratio) at the
+# verdicts (dict point -> verdict with pass, periods_wrong, ratio) at the
 # points of toggle_points.
 proc ::wsd::xc::toggle_compare {results verdicts} {
     variable toggle_check
@@ -547,17 +553,17 @@ proc ::wsd::xc::toggle_compare {results verdicts} {
     foreach {point want label} {below 1 "toggle below fmax" above 0 "toggle above failing frequency"} {
         set v [dict get $verdicts $point]
         set got [dict get $v pass]
-        set what [format "%s at %s GHz (%s %g %%): %d sample(s) wrong, amplitude %.1f %% of DC" \
+        set what [format "%s at %s GHz (%s %g %%): %d counted period(s) wrong, amplitude %.1f %% of DC" \
             [expr {$got ? "passes" : "fails"}] [ghz [dict get $pts $point]] \
             [expr {$want ? "fmax -" : "failing frequency +"}] [expr {100 * $tol}] \
-            [dict get $v mismatches] [expr {100.0 * [dict get $v ratio]}]]
+            [dict get $v periods_wrong] [expr {100.0 * [dict get $v ratio]}]]
         lappend out [list [expr {$got == $want ? "PASS" : "FAIL"}] $label "$what, must [expr {$want ? "pass" : "fail"}]"]
     }
     foreach {point label} {at_fmax "toggle at fmax" at_fail "toggle at failing frequency"} {
         set v [dict get $verdicts $point]
-        lappend out [list INFO $label [format "%s at %s GHz: %d sample(s) wrong, amplitude %.1f %% of DC (information only; the gate is the bracket widened by %g %%)" \
+        lappend out [list INFO $label [format "%s at %s GHz: %d counted period(s) wrong, amplitude %.1f %% of DC (information only; the gate is the bracket widened by %g %%)" \
             [expr {[dict get $v pass] ? "passes" : "fails"}] [ghz [dict get $pts $point]] \
-            [dict get $v mismatches] [expr {100.0 * [dict get $v ratio]}] [expr {100 * $tol}]]]
+            [dict get $v periods_wrong] [expr {100.0 * [dict get $v ratio]}] [expr {100 * $tol}]]]
     }
     return $out
 }
@@ -815,8 +821,8 @@ proc ::wsd::xc::bias_compare {vbias tail_error results} {
 
 # ---------------------------------------------------------------- input sensitivity and self-oscillation
 # The independent check of flow/sim/sensitivity_bench.tcl's figures
-# (flow/sim/crosscheck_sensitivity.tcl; whetstone-div specification, §4
-# version 2). Its own decks (the cosine clock as behavioural sources, each
+# (flow/sim/crosscheck_sensitivity.tcl; whetstone-div specification,
+# §4). Its own decks (the cosine clock as behavioural sources, each
 # check point a circuit of its own with its own bias replica, time step a
 # 100th of the period where the bench uses a 200th), its own measure (the
 # wrdata waveforms above, the output starting high, its own expected bits:
@@ -1022,8 +1028,8 @@ proc ::wsd::xc::sens_compare {p hi verdicts} {
         if {![dict exists $verdicts $name]} { lappend out [list FAIL "sensitivity $f GHz $name" "no verdict"]; continue }
         set v [dict get $verdicts $name]
         set got [dict get $v pass]
-        set what [format "results: %s; this bench %s at %.2f mV per side (%d sample(s) wrong, amplitude %.1f %% of DC)" \
-            $claim [expr {$got ? "passes" : "fails"}] [expr {1e3 * $a}] [dict get $v mismatches] [expr {100.0 * [dict get $v ratio]}]]
+        set what [format "results: %s; this bench %s at %.2f mV per side (%d counted period(s) wrong, amplitude %.1f %% of DC)" \
+            $claim [expr {$got ? "passes" : "fails"}] [expr {1e3 * $a}] [dict get $v periods_wrong] [expr {100.0 * [dict get $v ratio]}]]
         if {$want eq ""} {
             lappend out [list INFO "sensitivity $f GHz $name" "$what (information only)"]
         } else {

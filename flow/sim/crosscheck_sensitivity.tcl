@@ -1,5 +1,5 @@
 # Independent cross-check of sensitivity_bench.tcl's figures for a divider
-# (whetstone-div specification, §4 version 2: input sensitivity and
+# (whetstone-div specification, §4: input sensitivity and
 # self-oscillation; §8.3).
 #
 #   tclsh flow/sim/crosscheck_sensitivity.tcl --cell CELL [--params P] --netlist NETLIST
@@ -215,7 +215,7 @@ foreach p $pts {
     foreach {pname a want} $cps {
         set v [dict get $verdicts $pname]
         dict set vrec $pname [dict create amplitude_V [format %.6g $a] want $want pass [dict get $v pass] \
-            mismatches [dict get $v mismatches] ratio [format %.4f [dict get $v ratio]]]
+            periods_wrong [dict get $v periods_wrong] mismatches [dict get $v mismatches] ratio [format %.4f [dict get $v ratio]]]
     }
     lappend verdicts_all [dict create f_Hz $fr points $vrec]
     lappend checked [dict create f_Hz $fr divides [dict get $p divides] pass_V [dict get $p pass_V] fail_V [dict get $p fail_V]]

@@ -463,36 +463,10 @@ proc ::wsd::rowsim::divider_times {f {edge_s ""}} {
         from_s [expr {$warm * $T}] model_times $times t_stop_s [expr {($warm + $n + 1) * $T}]]
 }
 
-# Reads a waveform that ngspice's wrdata wrote with wr_singlescale and
-# wr_vecnames: a header "time NAME ..." and rows of numbers. Returns
-# {time {t ...} NAME {v ...} ...}; an error on a missing file, another
-# header, a row that is not all numbers, time going back, fewer than two
-# rows.
-proc ::wsd::rowsim::read_wave {path names} {
-    if {![file readable $path]} { fail "ngspice wrote no $path" }
-    set f [open $path r]; set text [read $f]; close $f
-    set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
-    if {![llength $lines]} { fail "$path: empty waveform" }
-    set head [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {$head ne [concat time $names]} { fail "$path: header '[string trim [lindex $lines 0]]', expected 'time $names'" }
-    set cols [concat time $names]
-    set wave [dict create]
-    foreach c $cols { dict set wave $c {} }
-    set last ""
-    set i 1
-    foreach line [lrange $lines 1 end] {
-        set tok [regexp -all -inline {\S+} $line]
-        if {[llength $tok] != [llength $cols]} { fail "$path: row $i has [llength $tok] values, not [llength $cols]: '[string trim $line]'" }
-        foreach x $tok { if {![::wsd::sim::is_number $x]} { fail "$path: row $i: '$x' is not a number" } }
-        set t [lindex $tok 0]
-        if {$last ne "" && $t < $last} { fail "$path: row $i: time $t goes back from $last" }
-        set last $t
-        foreach c $cols x $tok { dict lappend wave $c $x }
-        incr i
-    }
-    if {[llength [dict get $wave time]] < 2} { fail "$path: [llength [dict get $wave time]] row(s), no waveform" }
-    return $wave
-}
+# The waveform reader and interpolation are scl_lib's (shared with the SCL
+# benches).
+interp alias {} ::wsd::rowsim::read_wave {} ::wsd::sim::read_wave
+interp alias {} ::wsd::rowsim::wave_at {} ::wsd::sim::wave_at
 
 # Crossings of LEVEL by the waveform VALUES over TIMES within FROM .. TO:
 # {{t rise|fall} ...} in time order, t linear between the points either
@@ -511,27 +485,6 @@ proc ::wsd::rowsim::crossings {times values level from to} {
         lappend out [list $t [expr {$b > $level ? "rise" : "fall"}]]
     }
     return $out
-}
-
-# The waveform VALUES over TIMES at T, linear between the points either
-# side; an error outside the waveform.
-proc ::wsd::rowsim::wave_at {times values t} {
-    set n [llength $times]
-    if {$n < 2 || $n != [llength $values]} { fail "waveform of $n times and [llength $values] values" }
-    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
-        fail [format "time %.6g s outside the waveform (%.6g .. %.6g s)" $t [lindex $times 0] [lindex $times end]]
-    }
-    set lo 0
-    set hi [expr {$n - 1}]
-    while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        if {[lindex $times $mid] <= $t} { set lo $mid } else { set hi $mid }
-    }
-    set t0 [lindex $times $lo]
-    set t1 [lindex $times $hi]
-    set v0 [lindex $values $lo]
-    if {$t1 == $t0} { return $v0 }
-    return [expr {$v0 + ($t - $t0) * ([lindex $values $hi] - $v0) / double($t1 - $t0)}]
 }
 
 # X modulo M in 0 .. M.

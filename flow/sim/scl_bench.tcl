@@ -144,7 +144,7 @@ proc main {opts} {
     write_file [file join $dir tran.sp] [tran_deck $ctx $ev $edges [dict get $mrun init]]
     set lo [dict get $opts fmax-lo]
     write_file [file join $dir toggle_01.sp] [toggle_deck $ctx $lo \
-        [toggle_init $ctx $lo [file join $dir model_toggle_01]] toggle_01.out]
+        [toggle_init $ctx $lo [file join $dir model_toggle_01]] toggle_01.wave]
     if {[dict get $opts deck_only]} {
         puts "scl_bench: decks written to $dir (--deck-only, nothing simulated)"
         return
@@ -207,7 +207,7 @@ proc main {opts} {
     set runs {}
     foreach run [dict get $search runs] {
         lassign $run f r
-        lappend runs [list $f [dict get $r pass] [dict get $r mismatches] [format %.4f [dict get $r ratio]]]
+        lappend runs [list $f [dict get $r pass] [dict get $r periods_wrong] [format %.4f [dict get $r ratio]]]
     }
 
     set results [dict create \
@@ -487,8 +487,9 @@ proc toggle_init {ctx f dir} {
 # The rate circuit at F: the stimulus's rate_instances, a sine clock at the
 # CML levels (ck = cm - a cos, ckn = cm + a cos: SIN with phase -90 and
 # +90 degrees), the rated load on q/qn, every instance output started at
-# the model's state, and V(q) - V(qn) measured at each sample instant.
-proc toggle_deck {ctx f mrun outfile} {
+# the model's state, and V(q) - V(qn) written as a waveform to WAVEFILE
+# (time and qdiff, a header naming them).
+proc toggle_deck {ctx f mrun wavefile} {
     set ts [::wsd::sim::toggle_stimulus $f]
     set hi [dict get $ctx vhi]; set lo [dict get $ctx vlo]
     set cm [expr {0.5 * ($hi + $lo)}]
@@ -505,47 +506,41 @@ proc toggle_deck {ctx f mrun outfile} {
     append s "* The model's start state of every instance output.\n.ic [join $ic]\n"
     append s ".control\n"
     set step [expr {[dict get $ts period_s] / [dict get $::wsd::sim::toggle steps_per_period]}]
-    append s [format "tran %.6e %.6e 0 %.6e\n" $step [dict get $ts t_stop] $step]
-    append s "let qdiff = v(q) - v(qn)\n"
-    append s "echo \"* samples of V(q) - V(qn)\" > $outfile\n"
-    append s [sample_measures [dict get $ts sample_times] $outfile]
+    append s [format "tran %.6e %.9e 0 %.6e\n" $step [dict get $ts t_stop] $step]
+    append s [::wsd::sim::qdiff_wrdata $wavefile]
     append s "quit\n.endc\n.end\n"
     return $s
 }
 
 # One run of the toggle search at frequency F: the model on the rate
-# circuit, ngspice on its deck, the verdict. Returns the verdict dict with
-# the run's frequency, sample times, sampled bits and voltages.
+# circuit, ngspice on its deck, the judge of "divides correctly" on its
+# waveform (scl_lib's toggle_judge). Returns the verdict dict with the
+# run's frequency and the fixed-phase reading.
 proc toggle_simulate {ctx dc_diff f} {
     set dir [dict get $ctx dir]
     set name [format toggle_%02d [incr ::toggle_run]]
     set mrun [toggle_init $ctx $f [file join $dir model_$name]]
     set ts [::wsd::sim::toggle_stimulus $f]
-    write_file [file join $dir $name.sp] [toggle_deck $ctx $f $mrun $name.out]
+    write_file [file join $dir $name.sp] [toggle_deck $ctx $f $mrun $name.wave]
     run_ngspice $dir $name
-    set names {}
-    for {set i 0} {$i < [llength [dict get $ts sample_times]]} {incr i} { lappend names s$i }
-    set vals [read_values [file join $dir $name.out] $names]
-    set samples {}
-    set vdiff {}
-    foreach k $names {
-        set v [dict get $vals $k]
-        lappend samples [expr {$v > 0 ? 1 : 0}]
-        lappend vdiff [format %.5f $v]
-    }
-    set r [::wsd::sim::toggle_verdict $samples [dict get $mrun samples] $vdiff $dc_diff]
+    if {[catch {
+        set wave [::wsd::sim::read_wave [file join $dir $name.wave] qdiff]
+        ::wsd::sim::toggle_judge $wave $ts [dict get $mrun samples] $dc_diff
+    } r]} { die "toggle run $name at $f Hz: $r" }
     puts [format "scl_bench: toggle %s %.4f GHz: %s (%s)" $name [expr {$f / 1e9}] \
         [expr {[dict get $r pass] ? "pass" : "fail"}] [::wsd::sim::toggle_describe $r]]
-    return [dict merge $r [dict create f_Hz $f sample_times [dict get $ts sample_times] samples $samples \
-        sample_vdiff_V $vdiff]]
+    return [dict merge $r [dict create f_Hz $f sample_times [dict get $ts sample_times] wave $name.wave]]
 }
 
-# The part of a toggle run the results keep.
+# The part of a toggle run the results keep: the verdict, its events (the
+# crossings and half-period peaks check_scl re-judges) and the fixed-phase
+# reading.
 proc run_record {r} {
     set out {}
-    foreach k {f_Hz sample_times samples sample_vdiff_V mismatches amplitude_V ratio} {
+    foreach k {f_Hz pass why periods_wrong crossings amplitude_V ratio events sample_times samples sample_vdiff_V
+            mismatches phase_amplitude_V wave} {
         set v [dict get $r $k]
-        if {$k in {amplitude_V ratio}} { set v [format %.6g $v] }
+        if {$k in {amplitude_V ratio phase_amplitude_V}} { set v [format %.6g $v] }
         dict set out $k $v
     }
     return $out

@@ -28,34 +28,35 @@ namespace eval ::wsd::sim {
     variable number_keys {swing_V swing_q_V swing_qn_V supply_A delay_rise_s delay_fall_s
         fmax_Hz fmax_fail_Hz fmax_amplitude_ratio fmax_resolution_Hz vbias_V tail_current_error}
 
-    # Maximum toggle rate (whetstone-div specification, §4, version 2: "the
-    # highest input frequency at which the cell divides correctly over a
-    # fixed count of cycles with the differential output amplitude >= 50 %
-    # of its DC value"; the clock is a sine; a latch's rate is that of two
-    # copies wired as a divide-by-2). The divider is the cell's
-    # rate_instance circuit (cells/<cell>/stimulus.tcl), its clock
+    # Maximum toggle rate (whetstone-div specification, §4: "the highest
+    # input frequency at which the cell divides correctly over a fixed
+    # count of cycles with the differential output amplitude >= 50 % of its
+    # DC value"; the clock is a sine; a latch's rate is that of two copies
+    # wired as a divide-by-2; "divides correctly" and "amplitude" as
+    # version 3 defines them: divide_verdict below). The divider is the
+    # cell's rate_instance circuit (cells/<cell>/stimulus.tcl), its clock
     # ck = cm - a*cos(2 pi f t), ckn = cm + a*cos(2 pi f t) at the CML
     # levels of §4, so the clock starts low (the output latch holds the
     # state the bench starts from) and rises through ckn at T/4 + mT.
     #   lo_Hz hi_Hz steps   bisection between fixed bounds in a fixed count
     #                       of steps: resolution (hi - lo) / 2^steps, 9.28 MHz.
     #                       The lower bound must pass, the upper one fail.
-    #                       2 GHz, not lower: with a slow sine the held
-    #                       amplitude of the latch pair sags (the extracted
-    #                       divide-by-2 cell does not divide at 0.5 and 1 GHz
-    #                       at slow), so the pass region is not one interval
-    #                       from DC; the low end is the input-sensitivity
-    #                       step's (flow/sim/sensitivity_bench.tcl).
-    #   warmup_periods      clock periods run before the first sample.
-    #   count_periods       periods sampled after them, one sample each, at
-    #                       the clock's minimum (t = mT): the middle of the
-    #                       output latch's hold phase, where its output has
-    #                       settled and a following stage takes it.
+    #                       2 GHz, not lower: with a slow sine the divider
+    #                       does not divide at 0.5 GHz (typ and slow) and
+    #                       1 GHz (slow), so the pass region is not one
+    #                       interval from DC; the low end is the input-
+    #                       sensitivity step's (flow/sim/sensitivity_bench.tcl).
+    #   warmup_periods      clock periods run before the first counted one.
+    #   count_periods       counted input periods (divide_windows), each
+    #                       from a rising clock crossing to the next; the
+    #                       fixed-phase reading beside the verdict samples
+    #                       the output at the clock's minimum (t = mT)
+    #                       before each and after the last.
     #   steps_per_period    the transient's time step is period / this.
-    #   amplitude_ratio_min the §4 50 %: the least |V(Q) - V(QN)| over the
-    #                       samples against the DC differential value (the
-    #                       larger of the cell's two static states), read
-    #                       from config/limits.tcl.
+    #   amplitude_ratio_min the §4 50 %: the least half-period peak of
+    #                       |V(Q) - V(QN)| against the DC differential value
+    #                       (the larger of the cell's two static states),
+    #                       read from config/limits.tcl.
     variable toggle [dict create lo_Hz 2e9 hi_Hz 40e9 steps 12 warmup_periods 12 count_periods 32 \
         steps_per_period 200]
     # Static states (swing, supply current): a transient from the state's
@@ -323,7 +324,7 @@ proc ::wsd::sim::stim_rate_instance {name conn} {
     }
     dict set reading rate_instances $name $conn
 }
-# Input sensitivity of a divider (whetstone-div specification, §4 version 2:
+# Input sensitivity of a divider (whetstone-div specification, §4:
 # "the least sine amplitude at which they divide correctly, at a fixed list
 # of frequencies from 0.5 GHz to the maximum"):
 #   sensitivity -frequencies_GHz {F ...} -steps N
@@ -710,19 +711,40 @@ proc ::wsd::sim::gated_swing {r} {
 # ---------------------------------------------------------------- divider of the toggle rate
 
 # The rate circuit's stimulus at clock frequency F: {f_Hz period_s
-# sample_times}; samples at the clock's minimum t = mT for the counted
-# periods after the warm-up.
+# sample_times windows t_stop}. The counted input periods (windows, see
+# divide_windows) run from the sine clock's rising crossing T/4 + mT, where
+# the model's output changes, to the next, for the count_periods periods
+# after warmup_periods; the model and the fixed-phase reading are sampled
+# at the clock's minimum t = mT, once before each window and once after
+# the last (count_periods + 1 samples), so the model's level before and
+# after each window is known. The transient stops at the last window's end.
 proc ::wsd::sim::toggle_stimulus {f} {
     variable toggle
     if {![is_number $f] || $f <= 0} { fail "toggle frequency '$f' is not a positive number" }
     set T [expr {1.0 / $f}]
     set warm [dict get $toggle warmup_periods]
+    set n [dict get $toggle count_periods]
     set times {}
-    for {set m $warm} {$m < $warm + [dict get $toggle count_periods]} {incr m} {
+    for {set m $warm} {$m <= $warm + $n} {incr m} {
         lappend times [format %.10g [expr {$m * $T}]]
     }
-    return [dict create f_Hz $f period_s $T sample_times $times \
-        t_stop [expr {($warm + [dict get $toggle count_periods]) * $T}]]
+    return [dict create f_Hz $f period_s $T sample_times $times windows [divide_windows $f] \
+        t_stop [expr {($warm + $n + 0.25) * $T}]]
+}
+
+# The counted input periods at F: {{start end} ...}, count_periods of them
+# after warmup_periods, each from the sine clock's rising crossing
+# (T/4 + mT) to the next.
+proc ::wsd::sim::divide_windows {f} {
+    variable toggle
+    if {![is_number $f] || $f <= 0} { fail "toggle frequency '$f' is not a positive number" }
+    set T [expr {1.0 / $f}]
+    set warm [dict get $toggle warmup_periods]
+    set out {}
+    for {set m $warm} {$m < $warm + [dict get $toggle count_periods]} {incr m} {
+        lappend out [list [expr {($m + 0.25) * $T}] [expr {($m + 1.25) * $T}]]
+    }
+    return $out
 }
 
 # The square wave the model sees for the sine clock at F until T_STOP: the
@@ -754,34 +776,272 @@ proc ::wsd::sim::dc_differential {dcv} {
     return [expr {max($dh, $dl)}]
 }
 
-# Differential output amplitude of a toggle run: the least |V(Q) - V(QN)|
-# over the sample instants.
-proc ::wsd::sim::toggle_amplitude {vdiffs} {
-    if {![llength $vdiffs]} { fail "no output samples" }
-    set amp {}
-    foreach v $vdiffs {
-        if {![is_number $v]} { fail "output sample '$v' is not a number" }
-        set a [expr {abs($v)}]
-        if {$amp eq "" || $a < $amp} { set amp $a }
+# Reads a waveform that ngspice's wrdata wrote with wr_singlescale and
+# wr_vecnames: a header "time NAME ..." and rows of numbers. Returns
+# {time {t ...} NAME {v ...} ...}; an error on a missing file, another
+# header, a row that is not all numbers, time going back, fewer than two
+# rows.
+proc ::wsd::sim::read_wave {path names} {
+    if {![file readable $path]} { fail "ngspice wrote no $path" }
+    set f [open $path r]; set text [read $f]; close $f
+    set lines [lsearch -all -inline -not -regexp [split $text \n] {^\s*$}]
+    if {![llength $lines]} { fail "$path: empty waveform" }
+    set head [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$head ne [concat time $names]} { fail "$path: header '[string trim [lindex $lines 0]]', expected 'time $names'" }
+    set cols [concat time $names]
+    set wave [dict create]
+    foreach c $cols { dict set wave $c {} }
+    set last ""
+    set i 1
+    foreach line [lrange $lines 1 end] {
+        set tok [regexp -all -inline {\S+} $line]
+        if {[llength $tok] != [llength $cols]} { fail "$path: row $i has [llength $tok] values, not [llength $cols]: '[string trim $line]'" }
+        foreach x $tok { if {![is_number $x]} { fail "$path: row $i: '$x' is not a number" } }
+        set t [lindex $tok 0]
+        if {$last ne "" && $t < $last} { fail "$path: row $i: time $t goes back from $last" }
+        set last $t
+        foreach c $cols x $tok { dict lappend wave $c $x }
+        incr i
     }
-    return $amp
+    if {[llength [dict get $wave time]] < 2} { fail "$path: [llength [dict get $wave time]] row(s), no waveform" }
+    return $wave
 }
 
-# Verdict of one toggle run: every sampled bit equals the model's (EXPECTED)
-# and the amplitude is at least amplitude_ratio_min of DC_DIFF.
-# Returns {pass 0|1 mismatches N amplitude_V A ratio R}.
-proc ::wsd::sim::toggle_verdict {samples expected vdiffs dc_diff} {
+# The waveform VALUES over TIMES at T, linear between the points either
+# side; an error outside the waveform.
+proc ::wsd::sim::wave_at {times values t} {
+    set n [llength $times]
+    if {$n < 2 || $n != [llength $values]} { fail "waveform of $n times and [llength $values] values" }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        fail [format "time %.6g s outside the waveform (%.6g .. %.6g s)" $t [lindex $times 0] [lindex $times end]]
+    }
+    set lo 0
+    set hi [expr {$n - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $times $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    set t0 [lindex $times $lo]
+    set t1 [lindex $times $hi]
+    set v0 [lindex $values $lo]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ($t - $t0) * ([lindex $values $hi] - $v0) / double($t1 - $t0)}]
+}
+
+# ngspice control lines that write V(q) - V(qn) as the waveform FILE:
+# a header "time qdiff" (read_wave reads it), every time point.
+proc ::wsd::sim::qdiff_wrdata {file} {
+    return "let qdiff = v(q) - v(qn)\nset wr_singlescale\nset wr_vecnames\noption numdgt=9\nwrdata $file qdiff\n"
+}
+
+# The toggle judge of one run: the waveform WAVE (read_wave's dict with
+# the column qdiff = V(Q) - V(QN)) of the rate circuit at the stimulus
+# STIM (toggle_stimulus) against the model's bits EXPECTED at its sample
+# times (count_periods + 1) and the DC differential DC_DIFF: divides
+# correctly (divide_events, divide_verdict) and, reported beside it, the
+# fixed-phase reading (phase_reading at the clock's minimum). Returns
+# divide_verdict's dict with mismatches, phase_amplitude_V, samples,
+# sample_vdiff_V and events.
+proc ::wsd::sim::toggle_judge {wave stim expected dc_diff} {
+    set ts [dict get $wave time]
+    set vs [dict get $wave qdiff]
+    set w [dict get $stim windows]
+    set ev [divide_events $ts $vs [lindex $w 0 0] [lindex $w end 1] [divide_band $dc_diff]]
+    set r [divide_verdict $ev $w $expected $dc_diff]
+    set vdiff [lmap t [dict get $stim sample_times] { format %.5f [wave_at $ts $vs $t] }]
+    set samples [lmap v $vdiff { expr {$v > 0 ? 1 : 0} }]
+    set ph [phase_reading $samples $expected $vdiff]
+    return [dict merge $r $ph [dict create samples $samples sample_vdiff_V $vdiff events $ev]]
+}
+
+# ---------------------------------------------------------------- divides correctly
+
+# "Divides correctly" (whetstone-div specification, §4, version 3): in
+# every counted input period the differential output V(Q) - V(QN) crosses
+# zero exactly where and in the direction the Verilog model's output
+# changes (a divide-by-2: one crossing per input period, alternating),
+# crossings counted with a hysteresis of scl_divide_hysteresis_dc of the DC
+# differential (config/limits.tcl; the band is that wide, half of it each
+# side of zero); an extra pair of crossings inside a period fails, even
+# when every sampled bit is right. Amplitude: the least, over the counted
+# output half-periods, of the peak |V(Q) - V(QN)| within that half-period.
+# One judge in two steps, used by the toggle rate, the input sensitivity
+# and both cross-checks: divide_events reads a waveform into its crossings
+# and half-period peaks, divide_verdict judges those against the model's
+# levels; check_scl re-judges a run from its recorded events.
+
+# Crossings of zero by VS over TS with a hysteresis band of +-BAND: the
+# output is high once above +BAND and low once below -BAND; each change
+# between the two is one crossing, timed at the last crossing of zero
+# before it (linear between points). Returns {{t rise|fall index} ...},
+# index the point where the change was seen, and the first state ("" when
+# the waveform never leaves the band) as {crossings FIRST_STATE}.
+proc ::wsd::sim::hysteresis_crossings {ts vs band} {
+    if {[llength $ts] != [llength $vs] || [llength $ts] < 2} { fail "waveform of [llength $ts] times and [llength $vs] values" }
+    if {![is_number $band] || $band < 0} { fail "hysteresis band '$band' is not a number >= 0" }
+    set state ""
+    set first ""
+    set zero ""
+    set out {}
+    set n [llength $ts]
+    for {set i 0} {$i < $n} {incr i} {
+        set v [lindex $vs $i]
+        if {$i > 0} {
+            set a [lindex $vs [expr {$i - 1}]]
+            if {($a > 0) != ($v > 0)} {
+                set t0 [lindex $ts [expr {$i - 1}]]
+                set t1 [lindex $ts $i]
+                set zero [expr {$a == $v ? $t1 : $t0 + (0.0 - $a) * ($t1 - $t0) / double($v - $a)}]
+            }
+        }
+        set now $state
+        if {$v > $band} { set now high } elseif {$v < -$band} { set now low }
+        if {$now eq $state} continue
+        if {$state eq ""} {
+            set first $now
+        } else {
+            lappend out [list $zero [expr {$now eq "high" ? "rise" : "fall"}] $i]
+        }
+        set state $now
+    }
+    return [list $out $first]
+}
+
+# Events of a toggle run's waveform (TS, VS = V(Q) - V(QN)) over FROM .. TO
+# with the hysteresis band +-BAND: {start_state high|low|"" crossings
+# {{t rise|fall} ...} peaks {P ...} span_peak_V P}: the state at FROM, the
+# crossings within FROM .. TO, the peak |VS| between each two consecutive
+# crossings (the output's half-periods) and over the whole span.
+proc ::wsd::sim::divide_events {ts vs from to band} {
+    foreach x [list $from $to] { if {![is_number $x]} { fail "divide events: '$x' is not a number" } }
+    if {$to <= $from} { fail "divide events: span $from .. $to s is empty" }
+    if {[lindex $ts 0] > $from || [lindex $ts end] < $to * (1 - 1e-9)} {
+        fail [format "divide events: the waveform (%.6g .. %.6g s) does not cover the counted periods (%.6g .. %.6g s)" \
+            [lindex $ts 0] [lindex $ts end] $from $to]
+    }
+    foreach v $vs { if {![is_number $v]} { fail "divide events: output value '$v' is not a number" } }
+    lassign [hysteresis_crossings $ts $vs $band] all first
+    set start $first
+    set cross {}
+    set idx {}
+    foreach c $all {
+        lassign $c t dir i
+        if {$t < $from} { set start [expr {$dir eq "rise" ? "high" : "low"}]; continue }
+        if {$t >= $to} break
+        lappend cross [list [format %.9g $t] $dir]
+        lappend idx $i
+    }
+    # Peaks: the greatest |v| from the point where a crossing was seen up to
+    # the one before the next crossing was seen (that one lies past it).
+    set peaks {}
+    for {set k 1} {$k < [llength $idx]} {incr k} {
+        set p 0.0
+        foreach v [lrange $vs [lindex $idx [expr {$k - 1}]] [expr {[lindex $idx $k] - 1}]] { if {abs($v) > $p} { set p [expr {abs($v)}] } }
+        lappend peaks [format %.9g $p]
+    }
+    set span 0.0
+    foreach t $ts v $vs {
+        if {$t < $from} continue
+        if {$t > $to} break
+        if {abs($v) > $span} { set span [expr {abs($v)}] }
+    }
+    return [dict create start_state $start crossings $cross peaks $peaks span_peak_V [format %.9g $span]]
+}
+
+# Verdict of "divides correctly" on EVENTS (divide_events) over WINDOWS
+# ({{start end} ...}, the counted input periods) against LEVELS, the
+# model's output bits before the first window and after each (one more
+# than the windows): the state at the first window's start is LEVELS(0);
+# in window m the output crosses once, in the model's direction, where
+# LEVELS changes, and not at all where it holds; the amplitude (the least
+# half-period peak; the whole span's peak when it has no full half-period)
+# is at least amplitude_ratio_min of DC_DIFF. Returns {pass 0|1 why W
+# periods_wrong N crossings N amplitude_V A ratio R}; why names the first
+# wrong period.
+proc ::wsd::sim::divide_verdict {events windows levels dc_diff} {
+    if {![is_number $dc_diff] || $dc_diff <= 0} { fail "DC differential '$dc_diff' is not a positive number" }
+    if {![llength $windows] || [llength $levels] != [llength $windows] + 1} {
+        fail "[llength $windows] counted periods and [llength $levels] model levels (one more than the periods)"
+    }
+    foreach b $levels { if {$b ni {0 1}} { fail "model level '$b' is not 0 or 1" } }
+    foreach k {start_state crossings peaks span_peak_V} {
+        if {![dict exists $events $k]} { fail "divide events lack '$k'" }
+    }
+    set cross [dict get $events crossings]
+    set why ""
+    set wrong 0
+    set want0 [expr {[lindex $levels 0] ? "high" : "low"}]
+    if {[dict get $events start_state] ne $want0} {
+        set got [dict get $events start_state]
+        set why "at the first counted period's start the output is [expr {$got eq "" ? "inside the hysteresis band" : $got}], the model's $want0"
+    }
+    set k 0
+    set m 0
+    foreach w $windows {
+        lassign $w a b
+        set here {}
+        while {$k < [llength $cross] && [lindex $cross $k 0] < $b} {
+            if {[lindex $cross $k 0] >= $a} { lappend here [lindex $cross $k 1] }
+            incr k
+        }
+        set before [lindex $levels $m]
+        set after [lindex $levels [expr {$m + 1}]]
+        set want [expr {$before == $after ? {} : [list [expr {$after ? "rise" : "fall"}]]}]
+        if {$here ne $want} {
+            incr wrong
+            if {$why eq ""} {
+                set why [format "counted period %d of %d (%.4f .. %.4f ns): the output crosses zero %s, the model %s" \
+                    [expr {$m + 1}] [llength $windows] [expr {$a * 1e9}] [expr {$b * 1e9}] \
+                    [expr {[llength $here] ? "[llength $here] time(s) ([join $here {, }])" : "not at all"}] \
+                    [expr {[llength $want] ? "changes once ([lindex $want 0])" : "holds"}]]
+            }
+        }
+        incr m
+    }
+    set peaks [dict get $events peaks]
+    set amp [dict get $events span_peak_V]
+    if {[llength $peaks]} {
+        set amp ""
+        foreach p $peaks {
+            if {![is_number $p]} { fail "half-period peak '$p' is not a number" }
+            if {$amp eq "" || $p < $amp} { set amp $p }
+        }
+    }
+    if {![is_number $amp]} { fail "amplitude '$amp' is not a number" }
+    set ratio [expr {$amp / double($dc_diff)}]
+    set min [amplitude_ratio_min]
+    if {$why eq "" && $ratio < $min} {
+        set why [format "amplitude %.1f %% of the DC differential, below %.0f %%" [expr {100.0 * $ratio}] [expr {100.0 * $min}]]
+    }
+    return [dict create pass [expr {$why eq ""}] why $why periods_wrong $wrong crossings [llength $cross] \
+        amplitude_V $amp ratio $ratio]
+}
+
+# The hysteresis band's half-width for DC_DIFF: half of
+# scl_divide_hysteresis_dc of it on each side of zero.
+proc ::wsd::sim::divide_band {dc_diff} {
+    if {![is_number $dc_diff] || $dc_diff <= 0} { fail "DC differential '$dc_diff' is not a positive number" }
+    return [expr {0.5 * [dict get [load_limits] scl_divide_hysteresis_dc] * $dc_diff}]
+}
+
+# The fixed-phase reading reported beside the verdict (§4, version 3: "a
+# reading at one fixed clock phase may be reported beside it, named so"):
+# the output sampled at the clock's minimum, its bits against the model's
+# and the least |V(Q) - V(QN)| there. Returns {mismatches N
+# phase_amplitude_V A}.
+proc ::wsd::sim::phase_reading {samples expected vdiffs} {
     if {[llength $samples] != [llength $expected] || [llength $samples] != [llength $vdiffs]} {
         fail "[llength $samples] samples, [llength $expected] expected bits, [llength $vdiffs] voltages"
     }
-    if {![is_number $dc_diff] || $dc_diff <= 0} { fail "DC differential '$dc_diff' is not a positive number" }
+    if {![llength $vdiffs]} { fail "no output samples" }
     set mismatches 0
-    foreach s $samples e $expected {
+    set amp ""
+    foreach s $samples e $expected v $vdiffs {
+        if {![is_number $v]} { fail "output sample '$v' is not a number" }
         if {$s != $e} { incr mismatches }
+        if {$amp eq "" || abs($v) < $amp} { set amp [expr {abs($v)}] }
     }
-    set amp [toggle_amplitude $vdiffs]
-    set ok [expr {$mismatches == 0 && $amp >= [amplitude_ratio_min] * $dc_diff}]
-    return [dict create pass $ok mismatches $mismatches amplitude_V $amp ratio [expr {$amp / $dc_diff}]]
+    return [dict create mismatches $mismatches phase_amplitude_V $amp]
 }
 
 proc ::wsd::sim::amplitude_ratio_min {} {
@@ -796,6 +1056,7 @@ proc ::wsd::sim::toggle_definition {lo hi steps} {
         if {$k ni {lo_Hz hi_Hz steps}} { dict set d $k $v }
     }
     dict set d amplitude_ratio_min [amplitude_ratio_min]
+    dict set d divide_hysteresis_dc [dict get [load_limits] scl_divide_hysteresis_dc]
     dict set d clock [dict get [load_limits] scl_toggle_clock]
     return $d
 }
@@ -850,11 +1111,18 @@ proc ::wsd::sim::toggle_try {simulate f} {
 # One line on a toggle run's verdict dict.
 proc ::wsd::sim::toggle_describe {r} {
     set parts {}
-    if {[dict exists $r why] && [dict get $r why] ne ""} { lappend parts [dict get $r why] }
-    if {[dict exists $r mismatches]} { lappend parts "[dict get $r mismatches] sample(s) differ from the model" }
-    if {[dict exists $r ratio] && [is_number [dict get $r ratio]]} {
-        lappend parts [format "amplitude %.1f %% of DC" [expr {100.0 * [dict get $r ratio]}]]
+    if {[dict exists $r why] && [dict get $r why] ne ""} {
+        lappend parts [dict get $r why]
+    } else {
+        if {[dict exists $r periods_wrong]} { lappend parts "[dict get $r periods_wrong] counted period(s) wrong" }
+        if {[dict exists $r ratio] && [is_number [dict get $r ratio]]} {
+            lappend parts [format "amplitude %.1f %% of DC" [expr {100.0 * [dict get $r ratio]}]]
+        }
     }
+    if {[dict exists $r periods_wrong] && [dict exists $r why] && [dict get $r why] ne ""} {
+        lappend parts "[dict get $r periods_wrong] counted period(s) wrong"
+    }
+    if {[dict exists $r mismatches]} { lappend parts "fixed-phase reading: [dict get $r mismatches] sample(s) differ from the model" }
     return [expr {[llength $parts] ? [join $parts ", "] : "no detail"}]
 }
 

@@ -1,5 +1,5 @@
 # ngspice bench of a divider's input sensitivity and self-oscillation at one
-# corner (whetstone-div specification, §4 version 2), from the cell's
+# corner (whetstone-div specification, §4), from the cell's
 # description, its stimulus (the `sensitivity` and `rate_instance` lines of
 # cells/<cell>/stimulus.tcl) and the corner's results of scl_bench.tcl.
 #
@@ -144,7 +144,7 @@ proc main {opts} {
     set osc_init [dict get [model_run $ctx $fmax model_osc] init]
     if {[dict get $opts deck_only]} {
         set m [model_run $ctx [lindex $freqs 0] model_amp_01]
-        write_file [file join $dir amp_01_01.sp] [::wsd::sens::amplitude_deck $ctx [lindex $freqs 0] $hi [dict get $m init] amp_01_01.out]
+        write_file [file join $dir amp_01_01.sp] [::wsd::sens::amplitude_deck $ctx [lindex $freqs 0] $hi [dict get $m init] amp_01_01.wave]
         write_file [file join $dir osc.sp] [::wsd::sens::osc_deck $ctx $fmax $osc_init osc.txt]
         puts "sensitivity_bench: decks written to $dir (--deck-only, nothing simulated)"
         return
@@ -163,7 +163,7 @@ proc main {opts} {
         set runs {}
         foreach r [dict get $s runs] {
             lassign $r a v
-            lappend runs [list [format %.10g $a] [dict get $v pass] [dict get $v mismatches] [format %.4f [dict get $v ratio]]]
+            lappend runs [list [format %.10g $a] [dict get $v pass] [dict get $v periods_wrong] [format %.4f [dict get $v ratio]]]
         }
         set p [dict create f_Hz $fr divides [dict get $s divides] \
             pass_V [expr {[dict get $s divides] ? [format %.10g [dict get $s pass_V]] : ""}] \
@@ -220,24 +220,15 @@ proc model_run {ctx f name} {
 }
 
 # One run of the amplitude search at F, A V per side: ngspice on its deck,
-# the toggle verdict against the model's bits M.
+# the judge of "divides correctly" (scl_lib's toggle_judge) against the
+# model's bits M.
 proc amp_simulate {ctx dc_diff f m tag a} {
     set dir [dict get $ctx dir]
     set name [format amp_%s_%02d $tag [incr ::run]]
-    write_file [file join $dir $name.sp] [::wsd::sens::amplitude_deck $ctx $f $a [dict get $m init] $name.out]
+    write_file [file join $dir $name.sp] [::wsd::sens::amplitude_deck $ctx $f $a [dict get $m init] $name.wave]
     ::wsd::sim::run_ngspice $dir $name
-    set n [llength [dict get [::wsd::sim::toggle_stimulus $f] sample_times]]
-    set names {}
-    for {set i 0} {$i < $n} {incr i} { lappend names s$i }
-    set vals [::wsd::sim::read_values [file join $dir $name.out] $names]
-    set samples {}
-    set vdiff {}
-    foreach k $names {
-        set v [dict get $vals $k]
-        lappend samples [expr {$v > 0 ? 1 : 0}]
-        lappend vdiff $v
-    }
-    return [::wsd::sim::toggle_verdict $samples [dict get $m samples] $vdiff $dc_diff]
+    set wave [::wsd::sim::read_wave [file join $dir $name.wave] qdiff]
+    return [::wsd::sim::toggle_judge $wave [::wsd::sim::toggle_stimulus $f] [dict get $m samples] $dc_diff]
 }
 
 if {[catch {main $opts} err]} {

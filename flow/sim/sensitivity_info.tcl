@@ -1,5 +1,5 @@
 # Whether a cell has the input-sensitivity step (whetstone-div
-# specification, §4 version 2: dividers): "yes" when it is of kind scl and
+# specification, §4: dividers): "yes" when it is of kind scl and
 # its stimulus (cells/<cell>/stimulus.tcl) has a `sensitivity` line, "no"
 # otherwise. The Makefile asks this to add the step's targets.
 #

@@ -1,5 +1,5 @@
 # Input sensitivity and self-oscillation of an SCL divider (whetstone-div
-# specification, §4 version 2: "Dividers also report their input
+# specification, §4: "Dividers also report their input
 # sensitivity (the least sine amplitude at which they divide correctly, at
 # a fixed list of frequencies from 0.5 GHz to the maximum) and their
 # self-oscillation frequency with no input, at typ and slow"): the pieces of
@@ -257,7 +257,7 @@ proc ::wsd::sens::definition {listed steps} {
     variable osc
     set tog [::wsd::sim::toggle_definition 0 0 0]
     set d [dict create listed_Hz $listed steps $steps amplitude_max_V [amplitude_max] clock [dict get $tog clock]]
-    foreach k {warmup_periods count_periods steps_per_period amplitude_ratio_min} { dict set d $k [dict get $tog $k] }
+    foreach k {warmup_periods count_periods steps_per_period amplitude_ratio_min divide_hysteresis_dc} { dict set d $k [dict get $tog $k] }
     dict set d osc $osc
     return $d
 }
@@ -314,7 +314,7 @@ proc ::wsd::sens::read_results {path} {
     return $d
 }
 
-# One point of a results file: its frequency, its runs ({a pass mismatches
+# One point of a results file: its frequency, its runs ({a pass periods_wrong
 # ratio}), and its figures as the runs give them.
 proc ::wsd::sens::check_point {p f hi steps} {
     if {[catch {dict size $p}]} { fail "not a dict" }
@@ -326,7 +326,7 @@ proc ::wsd::sens::check_point {p f hi steps} {
     if {[catch {llength $runs} n] || $n == 0} { fail "no runs" }
     set pairs {}
     foreach r $runs {
-        if {[llength $r] != 4} { fail "run record '$r' is not {amplitude pass mismatches ratio}" }
+        if {[llength $r] != 4} { fail "run record '$r' is not {amplitude pass periods_wrong ratio}" }
         lassign $r a ok mis ratio
         if {![::wsd::sim::is_number $a] || $a <= 0 || $a > $hi * (1 + 1e-9)} { fail "run amplitude '$a' not in (0, $hi] V" }
         if {$ok ni {0 1}} { fail "run pass '$ok' is not 0 or 1" }
@@ -421,9 +421,10 @@ proc ::wsd::sens::start_state {ctx init} {
 
 # One run of the amplitude search: the rate circuit with the sine clock at F
 # and A V per side about the CML common mode (ck = cm - a cos, ckn = cm + a
-# cos, as the toggle rate's clock), V(q) - V(qn) measured at each sample
-# instant of toggle_stimulus into OUTFILE.
-proc ::wsd::sens::amplitude_deck {ctx f a init outfile} {
+# cos, as the toggle rate's clock), V(q) - V(qn) written as a waveform to
+# WAVEFILE over toggle_stimulus's span, for the judge of "divides
+# correctly" (scl_lib's toggle_judge).
+proc ::wsd::sens::amplitude_deck {ctx f a init wavefile} {
     set ts [::wsd::sim::toggle_stimulus $f]
     set cm [dict get $ctx cm]
     set s [deck_head $ctx [format "sine clock %.6g GHz, %.6g mV per side" [expr {$f / 1e9}] [expr {$a * 1e3}]]]
@@ -433,15 +434,8 @@ proc ::wsd::sens::amplitude_deck {ctx f a init outfile} {
     append s [start_state $ctx $init]
     set step [expr {[dict get $ts period_s] / [dict get $::wsd::sim::toggle steps_per_period]}]
     append s ".control\n"
-    append s [format "tran %.6e %.6e 0 %.6e\n" $step [dict get $ts t_stop] $step]
-    append s "let qdiff = v(q) - v(qn)\n"
-    append s "echo \"* samples of V(q) - V(qn)\" > $outfile\n"
-    set i 0
-    foreach t [dict get $ts sample_times] {
-        append s [format "meas tran s%d FIND qdiff AT=%.9e\n" $i $t]
-        incr i
-    }
-    for {set j 0} {$j < $i} {incr j} { append s "echo \"s$j \$&s$j\" >> $outfile\n" }
+    append s [format "tran %.6e %.9e 0 %.6e\n" $step [dict get $ts t_stop] $step]
+    append s [::wsd::sim::qdiff_wrdata $wavefile]
     append s "quit\n.endc\n.end\n"
     return $s
 }

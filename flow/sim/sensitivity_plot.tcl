@@ -1,5 +1,5 @@
-# Plot of a divider's input sensitivity (whetstone-div specification, §4
-# version 2): the least sine amplitude per side (mV) against the clock
+# Plot of a divider's input sensitivity (whetstone-div specification,
+# §4): the least sine amplitude per side (mV) against the clock
 # frequency (GHz), one curve per corner, the §4 amplitude as a line, the
 # frequencies that do not divide at it marked on that line, and each
 # corner's self-oscillation frequency seen as an input frequency (twice the

@@ -311,9 +311,9 @@ set fails {}
 foreach c $order {
     set r [dict get $rows $c]
     set fr [dict get $r fmax_fail_run]
-    lappend fails [format "%s at %.3f GHz (amplitude %.2f %% of DC; %.2f %% at the rate in the table)" $c \
-        [expr {[dict get $r fmax_fail_Hz] / 1e9}] [expr {100.0 * [dict get $fr ratio]}] \
-        [expr {100.0 * [dict get $r fmax_amplitude_ratio]}]]
+    lappend fails [format "%s at %.3f GHz (%s; amplitude %.2f %% of DC; %.2f %% at the rate in the table)" $c \
+        [expr {[dict get $r fmax_fail_Hz] / 1e9}] [expr {[dict exists $fr why] && [dict get $fr why] ne "" ? [dict get $fr why] : "no reason recorded"}] \
+        [expr {100.0 * [dict get $fr ratio]}] [expr {100.0 * [dict get $r fmax_amplitude_ratio]}]]
 }
 puts ""
 set ntails {}
@@ -325,9 +325,14 @@ puts [format "Tail current error: each static state's supply current over the %s
 puts ""
 set ninst [dict size [dict get $stim rate_instances]]
 set circuit [expr {$ninst == 1 ? "the cell itself" : "$ninst copies of the cell wired as a divide-by-2"}]
-puts [format "Maximum toggle rate (whetstone-div specification, \u00a74): the highest frequency of a sine clock at which %s (cells/%s/stimulus.tcl) divides correctly. Sine clock at the CML levels, starting low; the outputs start in the Verilog model's state; after %d warm-up periods, one sample per period for %d periods, at the clock's minimum (the middle of the output latch's hold phase); time step a %dth of the period. A frequency passes when every sampled bit equals the Verilog model's on the same circuit and clock and the least |V(%s) - V(%s)| over the samples is at least %g %% of the corner's DC differential value (the larger of its two static states). Found by bisection between %g and %g GHz in %d steps (resolution %.3g MHz); the step above it failed: %s." \
+if {![dict exists $search divide_hysteresis_dc]} {
+    puts stderr "write_table: FAIL: the toggle search names no divide_hysteresis_dc (results of the bench before §4 version 3)"
+    exit 1
+}
+puts [format "Maximum toggle rate (whetstone-div specification, \u00a74, version 3): the highest frequency of a sine clock at which %s (cells/%s/stimulus.tcl) divides correctly. Sine clock at the CML levels, starting low; the outputs start in the Verilog model's state; %d warm-up periods, then %d counted input periods, each from a rising clock crossing (where the model's output changes) to the next; time step a %dth of the period. Divides correctly (\u00a74, version 3): in every counted period V(%s) - V(%s) crosses zero exactly where and in the direction the Verilog model's output changes on the same circuit and clock (one crossing a period, alternating), crossings counted with a hysteresis of %g %% of the corner's DC differential value (the larger of its two static states; the band half of it each side of zero), and the amplitude, the least over the output's half-periods of the peak |V(%s) - V(%s)| within each, is at least %g %% of that DC value. Found by bisection between %g and %g GHz in %d steps (resolution %.3g MHz); the step above it failed: %s. The output sampled once a period at the clock's minimum (a fixed-phase reading, reported in the results, not judged) is not the verdict." \
     $circuit $cell [dict get $search warmup_periods] [dict get $search count_periods] \
-    [dict get $search steps_per_period] $qname $qnname [expr {100 * [dict get $search amplitude_ratio_min]}] \
+    [dict get $search steps_per_period] $qname $qnname [expr {100 * [dict get $search divide_hysteresis_dc]}] \
+    $qname $qnname [expr {100 * [dict get $search amplitude_ratio_min]}] \
     [expr {[dict get $search lo_Hz] / 1e9}] [expr {[dict get $search hi_Hz] / 1e9}] [dict get $search steps] \
     [expr {([dict get $search hi_Hz] - [dict get $search lo_Hz]) / pow(2, [dict get $search steps]) / 1e6}] \
     [join $fails "; "]]
@@ -356,7 +361,7 @@ if {[llength $xfiles]} {
         [expr {100 * [dict get $xc_tol delay_rel]}] [expr {[dict get $xc_tol delay_abs_s] * 1e12}] \
         [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] [expr {100 * $xc_toggle_tol}] \
         [join [lmap v $vals t $tvals {string cat $v ", toggle rate " $t}] "; "]]
-    puts [format "Its toggle bench has its own deck, sources (behavioural cosine sources), time step and waveform measure, a VBIAS source per point, expected bits from its own pattern rather than the model, and the output starting in the other state. At the table's bracket itself (information only, not gated): %s." \
+    puts [format "Its toggle bench has its own deck, sources (behavioural cosine sources), time step, a VBIAS source per point, expected bits from its own pattern rather than the model, and the output starting in the other state; it judges by the same judge of \u00a74's \"divides correctly\" (flow/sim/scl_lib.tcl: divide_events, divide_verdict). At the table's bracket itself (information only, not gated): %s." \
         [join $strict "; "]]
     set bvals {}
     foreach c $order {
