@@ -233,6 +233,57 @@ test gates-drc-real-m1-spacing-fails {§9 fault: Metal1 spacing 0.175 um, just b
     list [failed $r "*violations counted*"] [string match "*category M1.b 1*total 1*verdict FAIL*" [read_text [file join $d drc_summary.txt]]]
 } -result {fail 1}
 
+test gates-drc-count-rule-class-missing-fails {a report without the categories of any one rule class of RULE_CLASSES (a class switched off) fails, naming the class; the clean report with all passes} -body {
+    # The classes and their markers from count_drc.py itself, so that a
+    # class added there is tried here too.
+    set classes [exec $py -c "import sys; sys.path.insert(0, sys.argv\[1\]); import count_drc; print('\\n'.join(c\[0\] + ' ' + ' '.join(c\[1\]) for c in count_drc.RULE_CLASSES))" [file dirname $count]]
+    set clean [read_text [case drc_clean_lyrdb.xml]]
+    set res {}
+    foreach line [split $classes \n] {
+        set cls [lindex $line 0]
+        set cut $clean
+        foreach m [lrange $line 1 end] {
+            regsub "  <category>\n   <name>[string map {. \\.} $m]</name>\n.*?  </category>\n" $cut {} cut
+        }
+        set f [write [file join [dir drc_class_$cls] r.lyrdb] $cut]
+        lappend res $cls [failed [run $py $count --topcell gt_nmos $f] "*lacks $cls categories*"]
+    }
+    lappend res clean [passed [run $py $count --topcell gt_nmos [case drc_clean_lyrdb.xml]]]
+} -result {main-deck fail extra-rule fail FEOL fail BEOL fail offgrid fail angle fail recommended fail forbidden-layer fail pin fail clean pass}
+
+test gates-drc-real-offgrid-fails {a Metal1 box off the 5 nm grid (the case c-drc-options) added to the clean test cell: the kit deck flags metal1_drw_Offgrid, the gate fails} -body {
+    set c [cell clean]
+    set d [dir drc_real_offgrid]
+    set g [file join $d gt_nmos.gds]
+    set r [run $py [file join $::wsd::root tests lib offgrid_gds.py] [file join $c gt_nmos.gds] $g gt_nmos]
+    if {[lindex $r 0] != 0} { error "offgrid_gds: $r" }
+    set r [run $drc_sh $g gt_nmos [file join $d run]]
+    list [failed $r "*violations counted*"] \
+        [regexp {category metal1_drw_Offgrid [1-9][0-9]*\n} [read_text [file join $d run drc_summary.txt]]]
+} -result {fail 1}
+
+test gates-drc-no-offgrid-patch-fails {deliberate test bug (tests/fixtures/c-drc-options/drc_no_offgrid.patch, on a sandbox copy): the gate calling run_drc.py with --no_offgrid fails on the clean test cell and on the off-grid one, on the missing offgrid categories} -body {
+    set box [::wsd::sandbox::copy gates_no_offgrid]
+    ::wsd::sandbox::patch $box [file join $::wsd::root tests fixtures c-drc-options drc_no_offgrid.patch]
+    set sh [file join $box flow drc drc.sh]
+    set c [cell clean]
+    set d [dir drc_no_offgrid]
+    set g [file join $d gt_nmos.gds]
+    set r [run $py [file join $::wsd::root tests lib offgrid_gds.py] [file join $c gt_nmos.gds] $g gt_nmos]
+    if {[lindex $r 0] != 0} { error "offgrid_gds: $r" }
+    list [string match "*--no_density --no_offgrid*" [read_text $sh]] \
+        [failed [run $sh [file join $c gt_nmos.gds] gt_nmos [file join $d clean]] "*lacks offgrid categories*"] \
+        [failed [run $sh $g gt_nmos [file join $d offgrid]] "*lacks offgrid categories*"]
+} -result {1 fail fail}
+
+test gates-drc-offgrid-helper-fails {the off-grid helper: a missing GDS, a cell it lacks or a wrong argument count fails} -body {
+    set d [dir drc_offgrid_helper]
+    set h [file join $::wsd::root tests lib offgrid_gds.py]
+    list [lindex [run $py $h [file join $d none.gds] [file join $d o.gds] gt_nmos] 0] \
+        [lindex [run $py $h [file join [cell clean] gt_nmos.gds] [file join $d o.gds] nokit_cell] 0] \
+        [lindex [run $py $h a b] 0]
+} -result {1 1 2}
+
 # ------------------------------------------------------- KLayout LVS, §8.2
 test gates-klvs-check-match-passes {log with the match line and a matching .lvsdb pass} -body {
     passed [run $py $klvs_chk --log [case klvs_match_log.txt] --lvsdb [case klvs_match_lvsdb.txt] --topcell gt_nmos]

@@ -7,8 +7,9 @@ errors per cell. The limit is drc_errors_max in config/limits.tcl.
 Usage: count_drc.py [--topcell NAME] [--summary FILE] [--limits FILE] REPORT.lyrdb
 
 Prints every category that holds items with its count, then the total.
-Exit 0 only when the report parsed, declares categories of both the main and
-the extra-rule deck, names the expected top cell, every item belongs to a
+Exit 0 only when the report parsed, declares the categories of every rule
+class of the main and the extra-rule deck (RULE_CLASSES: none switched off),
+names the expected top cell, every item belongs to a
 declared category, and the item count is <= drc_errors_max. Exit 1 otherwise
 (missing, truncated or garbled file included); exit 2 on a usage error.
 """
@@ -19,12 +20,27 @@ import subprocess
 import sys
 import xml.etree.ElementTree as ET
 
-# Category names that only appear when a deck really ran: the main table
-# deck (ihp-sg13g2.drc) and the extra-rule deck (rule_decks/sg13g2_maximal.drc).
-# A report without the extra-rule names comes from a run with
-# --disable_extra_rules, which §8.1 forbids.
-MAIN_DECK_MARKERS = ("Act.a", "Gat.a", "Cnt.a", "M1.a", "M1.b")
-EXTRA_DECK_MARKERS = ("NW.a", "Act.d", "Gat.c", "Cnt.h", "pSD.k", "M1.c1")
+# Category names that only appear when a deck, or a class of its rules, really
+# ran. The kit's run_drc.py declares every category of a deck or class it runs,
+# whatever the layout holds (862 in a clean run of kit 0.3.0, the same for every
+# cell), and drops a class's categories when the class is switched off. §8.1
+# allows --no_density alone, so a report without one class's markers comes
+# from a run that waived that class. Each class: (markers, what drops it).
+RULE_CLASSES = (
+    ("main-deck", ("Act.a", "Gat.a", "Cnt.a", "M1.a", "M1.b"),
+     "not a full kit DRC report"),
+    ("extra-rule", ("NW.a", "Act.d", "Gat.c", "Cnt.h", "pSD.k", "M1.c1"),
+     "the extra rules did not run (--disable_extra_rules)"),
+    ("FEOL", ("Act.b", "Gat.b", "Cnt.b", "pSD.c"), "the FEOL rules did not run (--no_feol)"),
+    ("BEOL", ("M1.d", "V1.a", "M2.a"), "the BEOL rules did not run (--no_beol)"),
+    ("offgrid", ("metal1_drw_Offgrid", "activ_drw_Offgrid", "gatpoly_drw_Offgrid"),
+     "the 5 nm grid checks did not run (--no_offgrid)"),
+    ("angle", ("metal1_drw_Angle45", "cont_drw_Angle90", "activ_drw_Acute"),
+     "the angle checks did not run (--no_angle)"),
+    ("recommended", ("Pad.aR", "Pad.bR"), "the recommended rules did not run (--no_recommended)"),
+    ("forbidden-layer", ("forbidden.baspoly", "forbidden.nodrc"), "the forbidden-layer rules did not run"),
+    ("pin", ("Pin.a", "Pin.e"), "the pin rules did not run"),
+)
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", ".."))
 
@@ -94,13 +110,11 @@ def count_report(path, topcell=None):
         raise GateError(f"report declares no categories (deck did not run?): {path}")
     if len(set(names)) != len(names):
         raise GateError(f"report declares a category twice: {path}")
-    missing_main = [m for m in MAIN_DECK_MARKERS if m not in names]
-    missing_extra = [m for m in EXTRA_DECK_MARKERS if m not in names]
-    if missing_main:
-        raise GateError(f"report lacks main-deck categories {missing_main}: not a full kit DRC report")
-    if missing_extra:
-        raise GateError(f"report lacks extra-rule categories {missing_extra}: "
-                        "the extra rules did not run (whetstone-div specification, §8.1 needs them)")
+    for rule_class, markers, why in RULE_CLASSES:
+        missing = [m for m in markers if m not in names]
+        if missing:
+            raise GateError(f"report lacks {rule_class} categories {missing}: {why}; "
+                            "whetstone-div specification, §8.1 runs the full deck with --no_density alone")
 
     top = (root.findtext("top-cell") or "").strip()
     if topcell is not None and top != topcell:

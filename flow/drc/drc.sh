@@ -1,7 +1,10 @@
 #!/usr/bin/env bash
 # DRC gate, whetstone-div specification, §8.1: the kit's run_drc.py, full deck
-# (extra rules on: never --disable_extra_rules), --no_density, then
-# count_drc.py parses the merged report; run_drc.py's exit status alone is not
+# (extra rules on: never --disable_extra_rules), --no_density and no other
+# class switched off, then count_drc.py parses the merged report and fails
+# unless it declares the categories of every rule class (its RULE_CLASSES:
+# a run with --no_offgrid, --no_angle, --no_feol, --no_beol or
+# --no_recommended lacks some); run_drc.py's exit status alone is not
 # trusted.
 #
 # Usage: flow/drc/drc.sh GDS TOPCELL RUNDIR
