@@ -294,7 +294,8 @@ test physical-usage-fails {a missing argument fails} -body {
 
 # ---- the real cells through make
 foreach cell $bare {
-    test physical-real-$cell-passes "make physical CELL=$cell passes" -body {
+    test physical-real-$cell-passes "make physical CELL=$cell passes (its verdict removed first, so the check runs even where an earlier make left it up to date)" -body {
+        file delete -force [file join $::wsd::root build $cell default physical verdict]
         lassign [run make -C $::wsd::root --no-print-directory physical CELL=$cell] rc out
         expr {$rc == 0 && [regexp -line "^physical: $cell: PASS: all " $out] ? "pass" : "rc $rc: $out"}
     } -result pass
