@@ -202,18 +202,20 @@ $(BUILD)/lvs_netgen/verdict: $(BUILD)/extract/$(CELL)_lvs.spice $(CHECK_CDL) $(w
 ifneq ($(filter row_%,$(KIND)),)
 # A row cell is extracted from its frame's GDS, the one DRC and the KLayout
 # deck read (Magic reads it back; the ports get the description's order).
-$(BUILD)/extract/$(CELL)_%.spice: $(CHECK_GDS) $(addprefix $(ROOT)/flow/magic/,extract_gds.tcl write_spice.tcl) $(DESCRIBE)
+$(BUILD)/extract/$(CELL)_%.spice: $(CHECK_GDS) $(addprefix $(ROOT)/flow/magic/,extract_gds.tcl write_spice.tcl check_junctions.tcl) $(DESCRIBE)
 	rm -rf $(BUILD)/extract/$* && mkdir -p $(BUILD)/extract/$*
 	cd $(BUILD)/extract/$* && WSD_GDS=$(CHECK_GDS) WSD_TOP=$(CHECK_TOP) WSD_PORTS='$(shell $(CELL_INFO) ports $(CELL))' \
 	    WSD_EXTRACT=$* $(MAGIC) $(ROOT)/flow/magic/extract_gds.tcl > extract.log 2>&1
 	@test -s $(BUILD)/extract/$*/$(CHECK_TOP)_$*.spice || { echo "extract: Magic wrote no $(CHECK_TOP)_$*.spice"; exit 1; }
+	$(TCLSH) $(ROOT)/flow/magic/check_junctions.tcl $(BUILD)/extract/$*/$(CHECK_TOP)_$*.spice
 	cp $(BUILD)/extract/$*/$(CHECK_TOP)_$*.spice $@
 else
-$(BUILD)/extract/$(CELL)_%.spice: $(MAG) $(addprefix $(ROOT)/flow/magic/,extract.tcl write_spice.tcl)
+$(BUILD)/extract/$(CELL)_%.spice: $(MAG) $(addprefix $(ROOT)/flow/magic/,extract.tcl write_spice.tcl check_junctions.tcl)
 	rm -rf $(BUILD)/extract/$* && mkdir -p $(BUILD)/extract/$*
 	cp $(BUILD)/layout/*.mag $(BUILD)/extract/$*/
 	cd $(BUILD)/extract/$* && WSD_CELL=$(CELL) WSD_EXTRACT=$* $(MAGIC) $(ROOT)/flow/magic/extract.tcl > extract.log 2>&1
 	@test -s $(BUILD)/extract/$*/$(CELL)_$*.spice || { echo "extract: Magic wrote no $(CELL)_$*.spice"; exit 1; }
+	$(TCLSH) $(ROOT)/flow/magic/check_junctions.tcl $(BUILD)/extract/$*/$(CELL)_$*.spice
 	cp $(BUILD)/extract/$*/$(CELL)_$*.spice $@
 endif
 

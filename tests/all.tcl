@@ -22,16 +22,19 @@ if {[llength $files] == 0} {
     puts "0 passed, 1 failed"
     exit 1
 }
-foreach f $files {
-    puts "==== [file tail $f]"
-    set t0 [clock seconds]
-    if {[catch {source $f} msg]} {
+# The loop's names live in ::wsd::runner: the test files set globals of
+# their own (f, t0, ...) that must not change them.
+namespace eval ::wsd::runner {}
+foreach ::wsd::runner::file $files {
+    puts "==== [file tail $::wsd::runner::file]"
+    set ::wsd::runner::start [clock seconds]
+    if {[catch {source $::wsd::runner::file} msg]} {
         # a test file that cannot even load counts as one failure
-        puts "all.tcl: $f failed to load: $msg"
+        puts "all.tcl: $::wsd::runner::file failed to load: $msg"
         incr tcltest::numTests(Failed)
         incr tcltest::numTests(Total)
     }
-    puts "==== [file tail $f] took [expr {[clock seconds] - $t0}] s"
+    puts "==== [file tail $::wsd::runner::file] took [expr {[clock seconds] - $::wsd::runner::start}] s"
 }
 set passed  $tcltest::numTests(Passed)
 set failed  $tcltest::numTests(Failed)
