@@ -417,6 +417,65 @@ proc phase_record {ph} {
     return $out
 }
 
+# The divider against its model's clock edge at F (row_lib's
+# model_edge_verdict): the check's clock and load, the model run in Icarus
+# with samples just before every clock edge in the read window and one at
+# its end, started from the circuit's level at the first of them (force,
+# then release); the circuit's crossings of VDD/2 between the model's
+# changes, and the delays from each change to its crossing. Returns
+# {f_Hz run pass why outputs {{output O windows N rise_s R fall_s F edges E} ...}}.
+proc model_edge_run {ctx f} {
+    set cell [dict get $ctx cell]
+    set dir [dict get $ctx dir]
+    set vdd [dict get $ctx vdd]
+    set clk [::wsd::rowsim::signal_ports $cell input]
+    set outs [dict get $ctx outputs]
+    set name [format edge_%02d [incr ::edge_run]]
+    set dt [::wsd::rowsim::divider_times $f]
+    set T [dict get $dt period_s]
+    set w [divider_wave $ctx $name [format "the model's clock edge, run at %.6g GHz" [expr {$f / 1e9}]] $dt [dict get $ctx load]]
+    set wave [dict get $w wave]
+    set times [dict get $wave time]
+    set from [dict get $w from_s]
+    set to [dict get $w to_s]
+    # Edges whose next sample still lies in the window; a sample 1 ps
+    # before each (the model changes at the edge itself) and one at the end.
+    set edges [::wsd::rowsim::clock_edges $f [expr {$from + 0.01 * $T}] [expr {$to - 0.25 * $T}]]
+    set stimes [lmap e $edges { expr {[lindex $e 0] - 1e-12} }]
+    lappend stimes [expr {$to - 1e-12}]
+    set t0 [lindex $stimes 0]
+    set force {}
+    set release {}
+    foreach o $outs v [dict get $w vecs] {
+        set b [expr {[::wsd::rowsim::wave_at $times [dict get $wave $v] [expr {$t0 - 2e-15}]] > 0.5 * $vdd ? 1 : 0}]
+        lappend force "force dut.$o = 1'b$b;"
+        lappend release "release dut.$o;"
+    }
+    set events [::wsd::rowsim::divider_clock_events $clk $f $to]
+    lappend events [list [expr {$t0 - 2e-15}] [join $force " "]] [list [expr {$t0 - 1e-15}] [join $release " "]]
+    set tb [::wsd::rowsim::model_tb $cell $clk [list $clk 0] $events $stimes $outs]
+    set m [::wsd::rowsim::run_model [dict get $ctx model] $tb [llength $stimes] [llength $outs] [file join $dir model_$name]]
+    set why ""
+    set per {}
+    set j 0
+    foreach o $outs v [dict get $w vecs] {
+        set bits [lmap smp $m {lindex $smp $j}]
+        set changes [::wsd::rowsim::model_changes $edges $bits]
+        set cr [::wsd::rowsim::crossings $times [dict get $wave $v] [expr {0.5 * $vdd}] $from $to]
+        set r [::wsd::rowsim::model_edge_verdict $cr $changes]
+        set d [::wsd::rowsim::mean_delays [dict get $r delays]]
+        lappend per [dict create output $o windows [dict get $r windows] \
+            rise_s [expr {[dict get $d rise_s] eq "" ? "" : [format %.6g [dict get $d rise_s]]}] \
+            fall_s [expr {[dict get $d fall_s] eq "" ? "" : [format %.6g [dict get $d fall_s]]}] edges [dict get $d edges]]
+        if {$why eq "" && ![dict get $r pass]} { set why "$o: [dict get $r why]" }
+        incr j
+    }
+    set pass [expr {$why eq ""}]
+    note [format "%s %.4f GHz: the model's edge: %s%s" $name [expr {$f / 1e9}] [expr {$pass ? "pass" : "fail"}] \
+        [expr {$pass ? [join [lmap p $per {format " (%s: %s after the model's change at a %s clock edge, rise %.2f ps, fall %.2f ps)" [dict get $p output] [dict get $p output] [join [dict get $p edges] /] [expr {[dict get $p rise_s] * 1e12}] [expr {[dict get $p fall_s] * 1e12}]}] ""] : " ($why)"}]]
+    return [dict create f_Hz [format %.6g $f] run $name pass $pass why $why outputs $per]
+}
+
 # A fraction of VDD as the results write it; empty stays empty.
 proc fraction {x} { expr {$x eq "" ? "" : [format %.4f $x]} }
 
@@ -483,6 +542,23 @@ proc bench_divider {ctx} {
     foreach ph [dict get $r phases] {
         note [format "clock-to-output at %.4g GHz: CLK rising to %s rising %.2f ps, to %s falling %.2f ps" [expr {$f0 / 1e9}] \
             [dict get $ph output] [expr {[dict get $ph rise_offset_s] * 1e12}] [dict get $ph output] [expr {[dict get $ph fall_offset_s] * 1e12}]]
+    }
+    # The model's clock edge: the same delay after the model's change at the
+    # check frequency and at edge_check_ratio of it.
+    set fb [expr {$f0 * [dict get $dv edge_check_ratio]}]
+    set ea [model_edge_run $ctx $f0]
+    set eb [model_edge_run $ctx $fb]
+    dict set ctx results model_edge [dict create tol_s [dict get $dv edge_check_tol_s] runs [list $ea $eb]]
+    foreach e [list $ea $eb] {
+        if {![dict get $e pass]} {
+            verdict_fail $ctx [format "the output does not follow the Verilog model at %.4g GHz: %s" [expr {[dict get $e f_Hz] / 1e9}] [dict get $e why]]
+        }
+    }
+    foreach pa [dict get $ea outputs] pb [dict get $eb outputs] {
+        set ag [::wsd::rowsim::delays_agree $pa $pb [dict get $dv edge_check_tol_s]]
+        if {![dict get $ag pass]} {
+            verdict_fail $ctx [format "%s at %.4g and %.4g GHz: %s" [dict get $pa output] [expr {$f0 / 1e9}] [expr {$fb / 1e9}] [dict get $ag why]]
+        }
     }
     # Maximum toggle rate (§3 version 3): from the check frequency, which
     # must pass by that definition too, to toggle_hi_Hz, which must fail.

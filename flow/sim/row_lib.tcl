@@ -52,8 +52,13 @@ namespace eval ::wsd::rowsim {
     # (which must fail) in toggle_steps bisections: resolution
     # (hi - lo) / 2^steps, 19.5 MHz; warmup_periods and count_periods as
     # the check's.
+    # The model's clock edge (model_edge_verdict, delays_agree): the check
+    # frequency and edge_check_ratio of it; the clock-to-output delays after
+    # the model's changes agree within edge_check_tol_s (their spread on
+    # the TSPC divider cell between 2 and 1 GHz: a few ps; the other edge
+    # moves them by 250 ps).
     variable divider [dict create warmup_periods 16 count_periods 16 steps_per_period 100 \
-        spacing_tol_T 0.1 toggle_hi_Hz 12e9 toggle_steps 9]
+        spacing_tol_T 0.1 toggle_hi_Hz 12e9 toggle_steps 9 edge_check_ratio 0.5 edge_check_tol_s 20e-12]
     # Decap bench: the small-signal capacitance VDD-VSS from AC runs,
     # C = -Im(I(VDD)) / (2 pi f) with a 1 V AC source: at ac_Hz, below the
     # frequency where the series resistance of the devices' channels cuts
@@ -66,7 +71,7 @@ namespace eval ::wsd::rowsim {
         logic {inputs outputs load_F input_edge_2080_s hold_s tolerance_V samples states sample_times_s
             model_samples sample_V worst_error_V worst_sample arcs} \
         divider {outputs load_F clock_edge_s check_Hz check_run amplitude_ratio_min spacing_tol_T clock_to_output
-            fmax_Hz fmax_fail_Hz fmax_resolution_Hz fmax_search fmax_runs} \
+            model_edge fmax_Hz fmax_fail_Hz fmax_resolution_Hz fmax_search fmax_runs} \
         tie {outputs expected level_V expected_V error_V tolerance_V} \
         decap {supply_current_A leakage_max_A capacitance_F ac_Hz capacitance_hf_F ac_hf_Hz}]
 }
@@ -610,6 +615,121 @@ proc ::wsd::rowsim::divider_clock_events {clk f t_stop} {
         if {($m + 1) * $T < $t_stop} { lappend out [list [expr {($m + 1) * $T}] "$c = 1'b0;"] }
     }
     return $out
+}
+
+# ---- The divider against its model's clock edge (§8.3: the extracted cell
+# matches its Verilog model). A divide-by-2's output is periodic, so a
+# model toggling on the other clock edge, started in the circuit's state,
+# also toggles once a period: the sampled comparison alone cannot tell
+# them apart. The model runs with samples just before every clock edge,
+# rising and falling, so its changes are located at an edge; the circuit
+# must cross VDD/2 once, in the model's direction, between each model
+# change and the next, and the delay from the model's change to that
+# crossing is the clock-to-output delay. Run at two clock frequencies
+# (row_div_check_Hz and edge_check_ratio of it), that delay is the same
+# when the model acts on the edge the circuit acts on; on the other edge it
+# moves by the change of the half period (250 ps between 2 and 1 GHz).
+
+# The clock's edges from FROM to TO at F (rising at (m + 1/2) T, falling at
+# (m + 1) T): {{t rise|fall} ...} in time order.
+proc ::wsd::rowsim::clock_edges {f from to} {
+    if {![::wsd::sim::is_number $f] || $f <= 0} { fail "clock frequency '$f' is not a positive number" }
+    set T [expr {1.0 / $f}]
+    set out {}
+    for {set k [expr {int(floor(2.0 * $from / $T))}]} {0.5 * $k * $T <= $to} {incr k} {
+        set t [expr {0.5 * $k * $T}]
+        if {$t < $from || $k == 0} continue
+        lappend out [list $t [expr {$k % 2 ? "rise" : "fall"}]]
+    }
+    return $out
+}
+
+# The model's changes from its SAMPLES (one bit each, sample k taken just
+# before edge k of EDGES, and one more after the last edge): {{t dir edge}
+# ...}, t the edge's time, dir the model output's direction, edge the
+# clock edge's kind.
+proc ::wsd::rowsim::model_changes {edges samples} {
+    if {[llength $samples] != [llength $edges] + 1} {
+        fail "[llength $samples] model samples for [llength $edges] clock edges (one more is needed)"
+    }
+    set out {}
+    for {set k 0} {$k < [llength $edges]} {incr k} {
+        set a [lindex $samples $k]
+        set b [lindex $samples [expr {$k + 1}]]
+        foreach x [list $a $b] { if {$x ni {0 1}} { fail "model sample '$x' is not 0 or 1" } }
+        if {$a != $b} {
+            lappend out [list [lindex $edges $k 0] [expr {$b ? "rise" : "fall"}] [lindex $edges $k 1]]
+        }
+    }
+    return $out
+}
+
+# The circuit's CROSSINGS ({{t rise|fall} ...}) against the model's CHANGES
+# (model_changes): between each change and the next exactly one crossing,
+# in the change's direction (the stretch after the last change is not
+# judged: it may end before the output's delay). Returns {pass 0|1 why W
+# windows N delays {{dir edge delay_s} ...}}.
+proc ::wsd::rowsim::model_edge_verdict {crossings changes} {
+    if {[llength $changes] < 3} {
+        return [dict create pass 0 why "the model changes [llength $changes] time(s) in the window: too few to judge" windows 0 delays {}]
+    }
+    set why ""
+    set delays {}
+    set k 0
+    for {set i 0} {$i < [llength $changes] - 1} {incr i} {
+        lassign [lindex $changes $i] a dir edge
+        set b [lindex $changes [expr {$i + 1}] 0]
+        set here {}
+        while {$k < [llength $crossings] && [lindex $crossings $k 0] < $b} {
+            if {[lindex $crossings $k 0] >= $a} { lappend here [lindex $crossings $k] }
+            incr k
+        }
+        if {[llength $here] != 1 || [lindex $here 0 1] ne $dir} {
+            if {$why eq ""} {
+                set why [format "between the model's change at %.4f ns (%s, at a %s clock edge) and its next the output crosses VDD/2 %s" \
+                    [expr {$a * 1e9}] $dir $edge [expr {[llength $here] ? "[llength $here] time(s) ([join [lmap c $here {lindex $c 1}] {, }])" : "not at all"}]]
+            }
+            continue
+        }
+        lappend delays [list $dir $edge [expr {[lindex $here 0 0] - $a}]]
+    }
+    return [dict create pass [expr {$why eq ""}] why $why windows [expr {[llength $changes] - 1}] delays $delays]
+}
+
+# Mean delay per output direction of DELAYS ({{dir edge delay_s} ...}):
+# {rise_s R fall_s F edges {the clock edges the model changed on}}; a
+# direction without a delay is "".
+proc ::wsd::rowsim::mean_delays {delays} {
+    set sum [dict create rise 0.0 fall 0.0]
+    set n [dict create rise 0 fall 0]
+    set edges {}
+    foreach d $delays {
+        lassign $d dir edge t
+        dict set sum $dir [expr {[dict get $sum $dir] + $t}]
+        dict incr n $dir
+        if {$edge ni $edges} { lappend edges $edge }
+    }
+    set out [dict create edges [lsort $edges]]
+    foreach dir {rise fall} {
+        dict set out ${dir}_s [expr {[dict get $n $dir] ? [dict get $sum $dir] / [dict get $n $dir] : ""}]
+    }
+    return $out
+}
+
+# Do the clock-to-output delays A and B (mean_delays at two frequencies)
+# agree: each direction within TOL_S, both directions present? Returns
+# {pass 0|1 why W}.
+proc ::wsd::rowsim::delays_agree {a b tol_s} {
+    foreach dir {rise fall} {
+        set x [dict get $a ${dir}_s]
+        set y [dict get $b ${dir}_s]
+        if {$x eq "" || $y eq ""} { return [dict create pass 0 why "no output $dir to time at one of the frequencies"] }
+        if {abs($x - $y) > $tol_s} {
+            return [dict create pass 0 why [format "the delay from the model's change to the output's %s is %.1f ps at one frequency and %.1f ps at the other (more than %.1f ps apart): the model changes on another clock edge than the circuit" \
+                $dir [expr {$x * 1e12}] [expr {$y * 1e12}] [expr {$tol_s * 1e12}]]]
+        }
+    }
+    return [dict create pass 1 why ""]
 }
 
 # ---- Maximum toggle rate of a divide-by-2 row cell (whetstone-div

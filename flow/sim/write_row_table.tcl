@@ -178,6 +178,21 @@ proc section_divider {runs} {
         [dict get $fs count_periods] [dict get $fs warmup_periods] [expr {100 * [dict get $fs crossing_vdd]}] \
         [expr {100 * [dict get $fs high_vdd]}] [expr {100 * [dict get $fs low_vdd]}] [expr {[dict get $fs load_F] * 1e15}] \
         [expr {100 * [dict get $fs clock_edge_2080_period]}] [ghz [dict get $fs lo_Hz]] [ghz [dict get $fs hi_Hz]] [dict get $fs steps]]
+    set edge_vals {}
+    foreach r $runs {
+        if {![dict exists $r model_edge runs]} { error "[dict get $r corner]: no model_edge (results of the bench before the model's clock edge was checked)" }
+        set parts {}
+        foreach e [dict get $r model_edge runs] {
+            foreach o [dict get $e outputs] {
+                lappend parts [format "%s at %s %s / %s after a model change at a %s clock edge" [dict get $o output] [ghz [dict get $e f_Hz]] \
+                    [ps [dict get $o rise_s]] [ps [dict get $o fall_s]] [join [dict get $o edges] /]]
+            }
+        }
+        lappend edge_vals "[dict get $r corner]: [join $parts {, }]"
+    }
+    append s [format "The model's clock edge: the Verilog model is run with a sample just before every clock edge, rising and falling, started in the circuit's state; between each change of the model's output and the next the circuit's output crosses VDD/2 once in the model's direction, and the delay from the model's change to that crossing is the same (within %s) at %s and at %s, which a model acting on the other clock edge cannot give (the delay would move by the change of the half period): %s. " \
+        [ps [dict get [lindex $runs 0] model_edge tol_s]] [ghz [dict get [lindex [dict get [lindex $runs 0] model_edge runs] 0] f_Hz]] \
+        [ghz [dict get [lindex [dict get [lindex $runs 0] model_edge runs] 1] f_Hz]] [join $edge_vals "; "]]
     append s [format "Clock to output: at %s, from the rising clock edge's 50 %% point to the output's 50 %% point, for each edge of the output, taken modulo the period (a delay of a period or more would read short by whole periods).\n\n" \
         [ghz [dict get $r0 check_Hz]]]
     set head "| corner | VDD | temperature | amplitude at the check |"
