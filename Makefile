@@ -246,10 +246,20 @@ endif
 $(BUILD)/sim/%/results.tcl: $(PEX) $(ROW_SIM_FLOW) $(CELL_DIR)/cell.tcl $(CELL_DIR)/$(CELL).v
 	rm -rf $(BUILD)/sim/$* && mkdir -p $(BUILD)/sim/$*
 	$(TCLSH) $(ROOT)/flow/sim/row_bench.tcl --cell $(CELL) --netlist $(PEX) --subckt $(CHECK_TOP) --corner $* --rundir $(BUILD)/sim/$*
-$(BUILD)/sim/table.md: $(ROW_SIM_RESULTS) $(CELL_DIR)/$(CELL).lef $(CELL_DIR)/cell.tcl $(addprefix $(ROOT)/flow/sim/,write_row_table.tcl row_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+# The independent cross-check of each corner's figures (flow/sim/crosscheck_row.tcl,
+# its own decks and measures); the table needs it to pass.
+ROW_XC_FLOW := $(addprefix $(ROOT)/flow/sim/,crosscheck_row.tcl crosscheck_row_lib.tcl crosscheck_scl_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+ifneq ($(DEVICES),0)
+ROW_XC := $(foreach c,$(ROW_CORNERS),$(BUILD)/simx/$(c)/crosscheck.tcl)
+endif
+$(BUILD)/simx/%/crosscheck.tcl: $(BUILD)/sim/%/results.tcl $(ROW_XC_FLOW) $(CELL_DIR)/cell.tcl
+	rm -rf $(BUILD)/simx/$* && mkdir -p $(BUILD)/simx/$*
+	$(TCLSH) $(ROOT)/flow/sim/crosscheck_row.tcl --cell $(CELL) --netlist $(PEX) --subckt $(CHECK_TOP) --corner $* \
+	    --results $< --rundir $(BUILD)/simx/$*
+$(BUILD)/sim/table.md: $(ROW_SIM_RESULTS) $(ROW_XC) $(CELL_DIR)/$(CELL).lef $(CELL_DIR)/cell.tcl $(addprefix $(ROOT)/flow/sim/,write_row_table.tcl row_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
 	mkdir -p $(dir $@)
 	$(TCLSH) $(ROOT)/flow/sim/write_row_table.tcl --cell $(CELL) --lef $(CELL_DIR)/$(CELL).lef $(ROW_SIM_RESULTS) \
-	    --command "make sim CELL=$(CELL)" > $@.tmp && mv $@.tmp $@
+	    $(addprefix --xc ,$(ROW_XC)) --command "make sim CELL=$(CELL)" > $@.tmp && mv $@.tmp $@
 sim: $(BUILD)/sim/table.md
 	$(TCLSH) $(ROOT)/flow/sim/install_table.tcl $< $(CELL_DIR)/table.md
 caps sens:

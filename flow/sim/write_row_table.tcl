@@ -4,8 +4,11 @@
 # line install_table.tcl needs. A cell without a device has no bench: its
 # table says so and gives its area only.
 #
-#   tclsh flow/sim/write_row_table.tcl --cell CELL --lef CELL.lef [RESULTS.tcl ...] --command CMD
+#   tclsh flow/sim/write_row_table.tcl --cell CELL --lef CELL.lef [RESULTS.tcl ...] [--xc CROSSCHECK.tcl ...] --command CMD
 #
+# Each corner's results need the summary of flow/sim/crosscheck_row.tcl
+# on them (--xc), status PASS: the figures were re-simulated by a bench of
+# their own and agreed.
 # Exit 1 (naming why, on stderr) when a results file is missing, garbled,
 # of another cell or bench, failed, or repeats a corner; when a cell with
 # devices lacks results at a corner of row_sim_corners (config/limits.tcl)
@@ -19,17 +22,21 @@ source [file join $here row_lib.tcl]
 
 proc usage {msg} {
     puts stderr "write_row_table: $msg"
-    puts stderr "usage: tclsh flow/sim/write_row_table.tcl --cell CELL --lef CELL.lef \[RESULTS.tcl ...\] --command CMD"
+    puts stderr "usage: tclsh flow/sim/write_row_table.tcl --cell CELL --lef CELL.lef \[RESULTS.tcl ...\] \[--xc CROSSCHECK.tcl ...\] --command CMD"
     exit 2
 }
 
-set opts [dict create results {}]
+set opts [dict create results {} xc {}]
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
     switch -glob -- $a {
         --cell - --lef - --command {
             if {$i + 1 >= $argc} { usage "$a needs a value" }
             dict set opts [string range $a 2 end] [lindex $argv [incr i]]
+        }
+        --xc {
+            if {$i + 1 >= $argc} { usage "$a needs a value" }
+            dict lappend opts xc [lindex $argv [incr i]]
         }
         -* { usage "unknown option '$a'" }
         default { dict lappend opts results $a }
@@ -100,6 +107,30 @@ proc main {opts} {
         }
     }
 
+    # The independent cross-check of each corner's figures.
+    set xcs [dict create]
+    foreach path [dict get $opts xc] {
+        if {![file readable $path]} { error "cross-check summary missing or unreadable: $path" }
+        set f [open $path r]; set x [read $f]; close $f
+        if {[catch {dict size $x}]} { error "$path: not a Tcl dict (garbled)" }
+        foreach k {status cell corner results tolerances} {
+            if {![dict exists $x $k]} { error "$path lacks '$k'" }
+        }
+        if {[dict get $x cell] ne $cell} { error "$path is the cross-check of [dict get $x cell], not $cell" }
+        if {[dict get $x status] ne "PASS"} { error "$path: the cross-check of $cell at [dict get $x corner] failed" }
+        set c [dict get $x corner]
+        if {[dict exists $xcs $c]} { error "$path: cross-check at $c given twice" }
+        set checked [file normalize [file join $::wsd::root [dict get $x results]]]
+        if {$checked ni [lmap p $files {file normalize $p}]} { error "$path checked [dict get $x results], not one of the results given" }
+        dict set xcs $c $x
+    }
+    if {$ndev == 0 && [dict size $xcs]} { error "$cell holds no device, yet cross-checks are given" }
+    if {$ndev > 0} {
+        foreach c [dict get $limits row_sim_corners] {
+            if {![dict exists $xcs $c]} { error "$cell: no cross-check at corner $c (flow/sim/crosscheck_row.tcl, --xc)" }
+        }
+    }
+
     set out "# $cell\n\n"
     append out "Row cell (whetstone-div specification, §3). Its extraction and simulation gate (§8.3): "
     if {$ndev == 0} {
@@ -115,6 +146,11 @@ proc main {opts} {
     if {$ndev > 0} {
         set order [lmap c [dict get $limits row_sim_corners] {dict get $runs $c}]
         append out [section_[lindex $benches 0] $order]
+        set t [dict get [dict get $xcs [lindex [dict get $limits row_sim_corners] 0]] tolerances]
+        append out [format "Cross-check: every figure above was re-simulated at each corner by flow/sim/crosscheck_row.tcl, a bench of its own on the same extraction (its own decks, sources and measures: one event per deck, ngspice .meas or its own reading of a waveform; the toggle rate by its own reading of §3 at the rate less %g %% and the failing step plus %g %%), and agreed within %g %% or %s (delays and transitions), %g %% or %s (clock to output), %g mV (tie level), %g %% (capacitance), %g %% (supply current).\n\n" \
+            [expr {100 * [dict get $t rate_rel]}] [expr {100 * [dict get $t rate_rel]}] [expr {100 * [dict get $t delay_rel]}] [ps [dict get $t delay_abs_s]] \
+            [expr {100 * [dict get $t clock_rel]}] [ps [dict get $t clock_abs_s]] [expr {1e3 * [dict get $t level_abs_V]}] \
+            [expr {100 * [dict get $t cap_rel]}] [expr {100 * [dict get $t current_rel]}]]
     }
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     append out "Command: `[dict get $opts command]`; table written $date (UTC).\n"
