@@ -172,7 +172,12 @@ Tools it expects, at the versions it was run with:
 Each gate exits non-zero on a miss, and on anything it cannot run or read.
 
 - DRC (§8.1): the kit's `run_drc.py`, full deck with the extra rules,
-  `--no_density`; violations counted from the report database, zero allowed;
+  `--no_density` and no other rule class switched off; violations counted
+  from the report database, zero allowed. The report must declare the
+  categories of every rule class (`RULE_CLASSES` of `flow/drc/count_drc.py`:
+  main and extra decks, FEOL, BEOL, offgrid, angle, recommended,
+  forbidden layers, pins), so a run with `--no_offgrid` or another class
+  off fails;
   on the cell and on a 2 x 2 abutment array (upper row mirrored), its size
   from the regenerated LEF.
 - LVS (§8.2): the kit's KLayout deck on the GDS that DRC reads, and netgen on
@@ -181,21 +186,35 @@ Each gate exits non-zero on a miss, and on anything it cannot run or read.
   instantiates the cell by position on both sides, so a port swap fails;
   both pass only on their parsed match lines.
 - Extraction and simulation (§8.3): Magic extraction with parasitic
-  capacitance (flat); ngspice at typ and slow: the cell's sampled output
-  equals the Verilog model run in Icarus on the same stimulus, and the DC
-  single-ended swing meets §4 at each corner. The maximum toggle rate is
-  that of §4 as version 2 worded it (version 3's judge by zero crossings
-  and half-period peaks is not applied yet: unmet list): a sine clock, the cell's divider circuit (a
-  latch: two copies wired as a divide-by-2), every sampled bit equal to the
-  model's and the least differential amplitude at least 50 % of the DC
-  value. The swing clears §4's limit by the project's margin and the tail
+  capacitance, flat: a cell holding instances (wsd_scl_div2) is flattened
+  before Magic extracts it, since a hierarchical extraction wrote zero
+  junction areas on 18 of the divider's 40 devices and the kit's models
+  then add their default areas on top (§4, version 3). Every extracted
+  netlist passes `flow/magic/check_junctions.tcl` in make: each MOS device
+  gives a positive as, ad, ps and pd. ngspice at typ and slow: the cell's
+  sampled output equals the Verilog model run in Icarus on the same
+  stimulus, and the DC single-ended swing meets §4 at each corner. The
+  maximum toggle rate is that of §4 (version 3): a sine clock, the cell's
+  divider circuit (a latch: two copies wired as a divide-by-2), and it
+  divides correctly by one judge (`divide_events` and `divide_verdict` of
+  `flow/sim/scl_lib.tcl`, also used by the input sensitivity and both
+  cross-checks): in each of 32 counted input periods, from a rising clock
+  crossing to the next, V(Q) - V(QN) crosses zero exactly where and in the
+  direction the Verilog model's output changes, crossings counted with a
+  hysteresis of 10 % of the DC differential, and the least peak of
+  |V(Q) - V(QN)| over the output's half-periods is at least 50 % of the DC
+  value. The output sampled once a period at the clock's minimum is kept as
+  a fixed-phase reading beside it, not judged. The swing clears §4's limit by the project's margin and the tail
   current (each static state's supply current over the devices on the bias
   port) lies within the project's target of I_B (both in
   `config/targets.tcl`). Dividers also get their input sensitivity (the
   least sine amplitude that divides, by bisection, at the frequencies of
   their stimulus up to the maximum rate) and their self-oscillation
   frequency. An independent bench re-measures every figure of the table,
-  the sensitivity and self-oscillation too.
+  the sensitivity and self-oscillation too. `tests/sim.test` runs the case
+  c-div2-crossings (three waveforms of a bench written apart from the
+  project, `tests/fixtures/c-div2-crossings/`) through the judge: at
+  0.5 GHz it does not divide, at 2 GHz it does.
 - Output pair (issue 6 target, not a specification limit): the extracted
   capacitance of each of Q and QN (every capacitor of Magic's extraction
   on the net, coupling counted in full; device capacitance excluded),
@@ -237,7 +256,13 @@ Row cells (§3) pass the same gates in their own form:
   its Verilog model in Icarus for every input combination, sample by
   sample, within 10 % of VDD (a project level, `config/targets.tcl`), with
   delays and transitions at the §10 output load of 5 fF; wsd_tspc_div2
-  divides a full-swing clock by 2 over 16 sampled periods at 2 GHz, and its
+  divides a full-swing clock by 2 over 16 sampled periods at 2 GHz, follows
+  its Verilog model's clock edge (the model sampled just before every clock
+  edge, rising and falling; between each change of the model's output and
+  the next the circuit crosses VDD/2 once in the model's direction, and the
+  delay from the model's change to that crossing agrees within 20 ps at
+  2 GHz and at 1 GHz, which a model on the other edge cannot give: it moves
+  by the change of the half period), and its
   maximum toggle rate by §3 (version 3: in each of 16 clock periods after
   16 run first, exactly one 50 % crossing of Q, Q at least 90 % of VDD
   after a rise and at most 10 % after a fall before the next rising clock
@@ -246,6 +271,18 @@ Row cells (§3) pass the same gates in their own form:
   bisection from 2 to 12 GHz; tie cells
   their DC output level (within 1 % of VDD); decaps no DC path (supply
   current below 100 nA) and their capacitance at 10 MHz and 1 GHz.
+  An independent bench, `flow/sim/crosscheck_row.tcl` (its own decks,
+  sources and measures, none of the row bench's code), re-simulates every
+  figure of each table at each corner and the table is written only when
+  it agrees: each arc's delay and transition, one event per deck by
+  ngspice .meas, within 2 % or 0.5 ps; wsd_tspc_div2's clock to output
+  within 2 % or 1 ps and its toggle rate by its own reading of §3 (passing
+  at the rate less 1 %, failing at the failing step plus 1 %); tie levels
+  within 1 mV; decap capacitance within 2 %, supply current within 5 %.
+  `tests/row_sim.test` shows it failing on a bench that doubles every delay
+  (the case c-row-figures' patch on a sandbox copy: `make sim` stops and
+  installs no table), on swapped rise and fall and on another corner's
+  figures.
 - LEF: as for the SCL cells, and `flow/lef/check_row_lef.tcl`: CLASS CORE
   (a subclass only where it fits: SPACER, WELLTAP, TIEHIGH, TIELOW),
   SITE wsd_site, SYMMETRY X Y, SIZE whole sites by one row, each pin's

@@ -24,4 +24,6 @@ Delays (input 50 % to output 50 %) and output transitions (20-80 %) at the rated
 | slow_1p08V_125C | A -> X rise | 96.40 ps | 34.61 ps |
 | slow_1p08V_125C | A -> X fall | 107.27 ps | 35.04 ps |
 
-Command: `make sim CELL=wsd_buf_2`; table written 2026-12-17 (UTC).
+Cross-check: every figure above was re-simulated at each corner by flow/sim/crosscheck_row.tcl, a bench of its own on the same extraction (its own decks, sources and measures: one event per deck, ngspice .meas or its own reading of a waveform; the toggle rate by its own reading of §3 at the rate less 1 % and the failing step plus 1 %), and agreed within 2 % or 0.50 ps (delays and transitions), 2 % or 1.00 ps (clock to output), 1 mV (tie level), 2 % (capacitance), 5 % (supply current).
+
+Command: `make sim CELL=wsd_buf_2`; table written 2026-12-18 (UTC).
