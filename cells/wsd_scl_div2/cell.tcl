@@ -24,8 +24,14 @@ pair CK CKN clock
 pair Q  QN  output
 
 # Both latches are wsd_scl_latch at the same sizing: its parameters, with
-# its defaults and ranges.
+# its defaults and ranges, three of them narrowed to what the divider's own
+# routing draws and passes DRC and both LVS decks at (each end drawn by
+# `make drc lvs CELL=wsd_scl_div2 CELL_PARAMS='<key> <value>'`, 2026-12-18;
+# whetstone-div specification, §4, version 3: every stated range drawable).
 params_of wsd_scl_latch
+param_range pair_w 2.8 24.0 "below 2.8 um (2.7 tried) the Metal4 route finds no place where a via reaches the latch's Q"
+param_range clk_w 1.3 32.0 "at 1.2 um the Metal2 column of CKN from a clock pad hits the latch"
+param_range rl_w 0.5 1.97 "from 1.98 um the EXTBLOCK over the two latches' facing loads is closer than EXTB.b"
 
 # Load on each of Q and QN that the benches drive (§4 "rated load").
 rated_load 10e-15

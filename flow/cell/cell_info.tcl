@@ -10,6 +10,8 @@
 #        of the cell and of every sub-cell (what its layout is drawn from)
 #   tclsh flow/cell/cell_info.tcl models CELL      Verilog model files of the cell
 #   tclsh flow/cell/cell_info.tcl ports CELL       ports in order
+#   tclsh flow/cell/cell_info.tcl range_ends       "CELL KEY VALUE" for each end of
+#        every stated parameter range
 #   tclsh flow/cell/cell_info.tcl kind CELL
 #   tclsh flow/cell/cell_info.tcl devices CELL     how many devices its schematic holds
 #   tclsh flow/cell/cell_info.tcl help             cells with their kind and parameters
@@ -18,7 +20,7 @@
 source [file join [file dirname [file normalize [info script]]] describe.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh flow/cell/cell_info.tcl known|sizing|params|sources|models|ports|kind|devices|help ..."
+    puts stderr "usage: tclsh flow/cell/cell_info.tcl known|sizing|params|sources|models|ports|range_ends|kind|devices|help ..."
     exit 2
 }
 
@@ -52,6 +54,18 @@ set rc [catch {
             file join [::wsd::cell::folder $cell] $cell.v
         }
         ports { join [::wsd::cell::ports [lindex $rest 0]] " " }
+        range_ends {
+            # One line "CELL KEY VALUE" per end of every stated range of
+            # every cell with parameters (whetstone-div specification, §4,
+            # version 3: every stated range drawable).
+            set out {}
+            foreach c [::wsd::cell::known] {
+                dict for {k s} [dict get [::wsd::cell::read $c] params] {
+                    foreach e {min max} { lappend out "$c $k [dict get $s $e]" }
+                }
+            }
+            join $out \n
+        }
         kind { ::wsd::cell::kind [lindex $rest 0] }
         devices {
             set cell [lindex $rest 0]

@@ -12,6 +12,8 @@
 #   pair TRUE COMPLEMENT data|clock|output   (differential pair of two ports)
 #   param NAME DEFAULT MIN MAX STEP UNIT TEXT
 #   params_of CELL                       (take CELL's parameters, same defaults)
+#   param_range NAME MIN MAX WHY         (narrow an inherited range to what
+#                                     this cell draws, WHY its reason)
 #   rated_load FARAD                     (on each output, §4 "rated load")
 #   bias PORT -current EXPR -replica {DEVICE ...}   (a current path, top to
 #                                     bottom; INSTANCE/DEVICE inside an instance)
@@ -65,7 +67,7 @@ proc ::wsd::cell::read {cell} {
     set i [interp create -safe]
     set d [dict create name $cell file $path kind "" behaviour "" ports {} pairs {} params {} \
         rated_load_F "" bias "" devices {} instances {} params_of "" kit_cell ""]
-    foreach cmd {kind behaviour port pair param params_of rated_load bias device instance kit_cell} {
+    foreach cmd {kind behaviour port pair param params_of param_range rated_load bias device instance kit_cell} {
         interp alias $i $cmd {} ::wsd::cell::dsl_$cmd
     }
     variable reading $d
@@ -128,6 +130,26 @@ proc ::wsd::cell::dsl_params_of {cell} {
     set reading $saved
     dict set reading params_of $cell
     dict for {k v} [dict get $sub params] { dict set reading params $k $v }
+}
+# Narrows an inherited parameter's range (params_of) to what this cell's
+# own generator draws; the reason joins the parameter's text.
+proc ::wsd::cell::dsl_param_range {name min max why} {
+    variable reading
+    if {![dict exists $reading params $name]} { fail "param_range $name: no such parameter (stated or inherited before it)" }
+    set s [dict get $reading params $name]
+    foreach v [list $min $max] {
+        if {![string is double -strict $v]} { fail "param_range $name: '$v' is not a number" }
+    }
+    if {$min < [dict get $s min] || $max > [dict get $s max] || $min > $max} {
+        fail "param_range $name: $min .. $max does not narrow [dict get $s min] .. [dict get $s max]"
+    }
+    if {[dict get $s default] < $min || [dict get $s default] > $max} {
+        fail "param_range $name: the default [dict get $s default] lies outside $min .. $max"
+    }
+    dict set s min $min
+    dict set s max $max
+    dict set s text "[dict get $s text]; here $min .. $max: $why"
+    dict set reading params $name $s
 }
 proc ::wsd::cell::dsl_rated_load {farad} {
     variable reading

@@ -104,6 +104,12 @@ proc ::wsd::paint::draw_cell {cell params} {
 proc ::wsd::paint::nmos_row {x0 y0 fw l ngates gy0 gy1} {
     set c     $::wsd::rule::cont
     set enc   $::wsd::rule::act_enc_cont
+    # A finger narrower than one contact with its Activ enclosure (Cnt.a +
+    # 2 x Cnt.c) leaves its regions without a contact: the fingers would
+    # come out as devices in series, another circuit than the one drawn for.
+    if {$fw < 2*$enc + $c - 1e-9} {
+        error [format "finger width %.3f um is below one contact and its Activ enclosure (Cnt.a + 2 x Cnt.c = %.3f um): the regions would hold no contact" $fw [expr {2*$enc + $c}]]
+    }
     set cg    $::wsd::rule::cont_gat
     set end   [expr {$enc + $c + $cg}]         ;# outer region length
     set inner [expr {2 * $cg + $c}]            ;# region between two gates
