@@ -7,13 +7,12 @@ every limit are in the whetstone-div specification (version 3); the project
 keeps its own copy of it in `tests/fixtures/` and a machine-readable copy of
 the limits it uses in `config/limits.tcl`, each value citing its section.
 Version 3 changed definitions, not limits. Of those, the project applies
-wsd_tspc_div2's maximum toggle rate (§3), the row-end cell of the template
-(§3) and CI's 2-core machine (§8); the others (§4 "divides correctly" by
-the output's zero crossings and "amplitude" by its peak, each junction
-counted once in every extracted netlist, every parameter range drawable,
-a dynamic cell's minimum clock frequency and stopped-clock current, §5's
-C_L, §7's bands and modulus partition) are on the unmet list, and every
-SCL figure below that they govern is still a version 2 reading.
+§4's "divides correctly" by the output's zero crossings and "amplitude" by
+its half-period peaks, each junction counted once in every extracted
+netlist, every stated parameter range drawable, wsd_tspc_div2's maximum
+toggle rate and the template's row-end cell (§3), and CI's 2-core machine
+(§8). A dynamic cell's minimum clock frequency and stopped-clock current
+(§3), §5's C_L and §7's bands and modulus partition are on the unmet list.
 
 Built so far: **wsd_scl_latch** (SCL D-latch) and **wsd_scl_div2** (SCL
 divide-by-2 of two latches, a hierarchical layout), each from its
@@ -66,7 +65,16 @@ naming the valid ones. For example
     make lvs sim CELL=wsd_scl_div2 CELL_PARAMS='pair_w 6.0 tail_w 20.0'
 
 draws both latches of the divider at that sizing, writes its schematic from
-the description and runs both LVS and the benches.
+the description and runs both LVS and the benches. Every end of every
+stated range draws and passes DRC and both LVS decks:
+`bash flow/sweep/range_ends.sh lib/range_ends.md JOBS` runs them all (32
+ends, about 8 minutes of one core; run 2026-12-18, all pass) and writes
+the report `lib/range_ends.md`, which `tests/ranges.test` compares with
+the descriptions' ranges; CI itself draws the four ends issue 22 moved.
+The generator refuses a transistor finger too narrow to hold a contact
+(Cnt.a + 2 x Cnt.c = 0.30 um), and wsd_scl_div2 narrows three of the
+latch's ranges to what its routing draws (`param_range` in its
+description, with the reason).
 
 Where the outputs land: every step works in its own run folder,
 `build/<cell>/<sizing>/<step>/`, where `<sizing>` is `default` or the
@@ -147,15 +155,18 @@ Tools it expects, at the versions it was run with:
   area table beside the kit), `sim/` (the SCL bench, its check, the
   independent cross-check, the table, the dividers' sensitivity bench and
   its cross-check and plot, the output-capacitance bench and its check,
-  the row cells' bench and table), `sweep/` (a sizing sweep through the
-  flow).
+  the row cells' bench, its independent cross-check and table), `sweep/`
+  (a sizing sweep through the flow, and every parameter range end through
+  DRC and both LVS).
 - `config/row_template.tcl`: the row template of §3, every row value with
   its derivation from the kit's rules (`flow/magic/rules.tcl`, "SG13G2
   Layout Rules" section and rule name) and tech LEF; `lib/`: the SITE LEF
-  `wsd_site.lef` and the area table `area.md`.
+  `wsd_site.lef`, the area table `area.md` and the report of every
+  parameter range end, `range_ends.md`.
 - `config/limits.tcl`: corners of §2, the row height and SITE width of §3,
   the conditions of wsd_tspc_div2's maximum toggle rate (§3, `row_toggle`),
-  the swing, bench input and toggle-rate definitions of §4, the DRC limit
+  the swing, bench input, divide-judge hysteresis and toggle-rate
+  definitions of §4, the DRC limit
   of §8.1, the CI time of §8 and the cores it holds on, and the
   specification's version. `.ci/run` fails when it runs longer than that
   time.
@@ -165,7 +176,11 @@ Tools it expects, at the versions it was run with:
   not the specification's limits.
 - `tests/`: tcltest files and their runner `tests/all.tcl`; `tests/cases/`
   holds self-made inputs (planted faults as patches), `tests/fixtures/` files
-  from elsewhere (the copy of the specification that the tests read).
+  from elsewhere (the copy of the specification that the tests read, and
+  the cases c-div2-crossings, c-drc-options, c-ranges, c-row-figures and
+  c-tspc-model-edge as they were given: waveforms of a bench written apart
+  from the project, deliberate test-bug patches and their notes).
+  `tests/all.tcl` prints each test file's time.
 
 ## Sign-off gates (whetstone-div specification, §8)
 
@@ -313,6 +328,16 @@ for the tap and the fills, which hold no device, a GatPoly box, a gap in
 the VSS rail and the tap's tie contacts removed, each caught by the
 physical check. The cases run in parallel through one generated Makefile.
 
+The checks issues 21 to 26 found passing when they should fail each have a
+planted case, applied to a copy (the cases' patches in `tests/fixtures/`
+or `tests/cases/`): the DRC gate run with `--no_offgrid`
+(`tests/gates.test`, and a Metal1 box off the 5 nm grid); the extraction
+without its flattening (`tests/junctions.test`: make stops at the junction
+gate); a wsd_tspc_div2 model on the falling clock edge and a row bench
+that doubles every delay (`tests/row_sim.test`); the old parameter ranges
+(`tests/ranges.test`); the waveforms of the case c-div2-crossings through
+the divide judge (`tests/sim.test`).
+
 ## The cells
 
 The ports, sizes and behaviour of each cell are in its description,
@@ -332,7 +357,9 @@ that made them, the bench conditions and the cross-check, in
   25 um, tail 60/0.5 um, loads rppd 0.5 x 0.74 um) was chosen by a sweep
   through the flow, `cells/wsd_scl_latch/sweep.md`
   (`bash flow/sweep/scl_sweep.sh wsd_scl_div2 cells/wsd_scl_latch/sweep_points.txt DIR 4`):
-  the fastest point whose swing and tail current meet their targets. The
+  the fastest point whose swing and tail current meet their targets (its
+  figures are version 2 readings on the extraction that counted the master
+  latch's junctions twice; not rerun since: unmet list). The
   hold pair is 1.5 times the tracking pair: at 1.0 and 1.3 the two-latch
   ring decays to the balanced state at slow.
 - **wsd_scl_div2**: Q toggles at every rising edge of CK - CKN; master and
@@ -340,22 +367,24 @@ that made them, the bench conditions and the cross-check, in
   Metal4 over them, one VBIAS track through both; 10.56 x 43.68 um at the
   default sizing.
 
-Figures of `make` (run 2026-12-17, `make sim CELL=<cell>` on the
+Figures of `make` (run 2026-12-18, `make sim CELL=<cell>` on the
 extraction with parasitics; the tables hold the full conditions), typ /
 slow: swing 0.383 / 0.403 V (latch) and 0.383 / 0.387 V (div2, in its hold
 state), limits 0.35 / 0.30 V; supply current 752 / 763 uA and 1516 / 1539
 uA, tail current error +0.3 / +1.7 % and +1.1 / +2.6 %; clock-to-output
-54 / 54 ps and 64 / 64 ps; maximum toggle rate (sine clock) 7.24 / 6.58 GHz
-for two latches wired as a divide-by-2 and 6.99 / 6.39 GHz for the divider
-cell (5.91 / 4.87 GHz before issue 6), short of the issue's 10 / 8 GHz
-(on the unmet list); these rates, and the sensitivity below, are
-version 2 readings (one sample a period), not yet judged by version 3's
-zero crossings (unmet list). Extracted capacitance of Q / QN: 6.93 / 7.01 fF
+54 / 54 ps and 64 / 64 ps; maximum toggle rate (sine clock, §4 version 3)
+8.02 / 7.10 GHz for two latches wired as a divide-by-2 and 7.93 / 7.06 GHz
+for the divider cell, short of the issue's 10 / 8 GHz (on the unmet list).
+Version 2's reading (one sample a period) on the extraction that counted
+the master latch's junctions twice had said 7.24 / 6.58 and 6.99 / 6.39
+GHz. Extracted capacitance of Q / QN: 6.93 / 7.01 fF
 (latch) and 8.67 / 8.75 fF (div2), 1.1 % and 1.0 % apart. The divider's
-input sensitivity runs from 169 mV per side at 0.5 GHz down to 38 mV at
-5 GHz at typ; at slow it does not divide at 0.5 and 1 GHz at the §4
-amplitude (on the unmet list); it self-oscillates at 2.82 GHz (typ) and
-2.66 GHz (slow) with no input. The benches bias VBIAS from a replica of the
+input sensitivity (§4 version 3) runs from 166 mV per side at 1 GHz down
+to 34 mV at 6 GHz at typ and from 169 mV at 2 GHz to 41 mV at 5 GHz at
+slow; it does not divide at the §4 amplitude at 0.5 GHz at typ nor at 0.5
+and 1 GHz at slow (V(Q) - V(QN) crosses zero three times a period there;
+on the unmet list); it self-oscillates at 2.88 GHz (typ) and 2.73 GHz
+(slow) with no input. The benches bias VBIAS from a replica of the
 current path the description names (tracking, clock and tail device,
 `bias ... -replica {...}`): I_B through copies of it, the gates but the
 tail's at the CML high level and the top drain held at the design low
@@ -392,8 +421,10 @@ tap_pitch_max (39.84 um, from LU.a/LU.b) apart.
 Each takes no more sites than the kit cell of the same function and drive
 (`lib/area.md`, `make row-area`, 2026-12-17): 0.889 of its area (the
 rows' height ratio) for most, 0.667 for the tie cells and 0.398 for
-wsd_tspc_div2 beside sg13g2_dfrbp_1. Figures of `make` on a clean clone
-(2026-12-17, the cells' tables), typ, 5 fF load, 18.6 ps input edges:
+wsd_tspc_div2 beside sg13g2_dfrbp_1. Figures of `make` (the cells'
+tables, written 2026-12-18 with the same figures as on a clean clone on
+2026-12-17; each re-simulated by the independent cross-check), typ, 5 fF
+load, 18.6 ps input edges:
 delay rise / fall 32.7 / 28.7 ps (wsd_inv_1), 24.1 / 21.8 (wsd_inv_2),
 20.4 / 18.8 (wsd_inv_4), 62.5 / 70.9 (wsd_buf_2), 54.1 / 61.6
 (wsd_buf_4), 85.2 / 67.6 ps from A (wsd_and2_1); tie outputs at the rail;
