@@ -2,15 +2,18 @@
 # the current folder (sourced by flow/magic/extract.tcl and extract_gds.tcl):
 #   lvs : devices and connectivity, for netgen
 #   pex : with parasitic capacitance to every node (cthresh 0), for the benches (§8.3)
-# The top cell is flattened first when it holds instances: a hierarchical
-# extraction lumps a diffusion that two instances share, or that meets the
-# parent's wiring, onto one device and writes as=0 ad=0 ps=0 pd=0 on the
-# others (measured on wsd_scl_div2: 18 of 40 devices), and the kit's MOS
-# models take a zero area as "not given" and add their default on top, so a
-# junction would count twice (whetstone-div specification, §4, version 3).
-# flow/magic/check_junctions.tcl gates every netlist written here.
+# For the benches (pex) the top cell is flattened first when it holds
+# instances: a hierarchical extraction with parasitics lumps a diffusion
+# that two instances share, or that meets the parent's wiring, onto one
+# device and writes as=0 ad=0 ps=0 pd=0 on the others (measured on the SCL
+# divide-by-2: 18 of its 40 devices), and the kit's MOS models take a zero
+# area as "not given" and add their default on top, so a junction would
+# count twice (whetstone-div specification, §4, version 3). The LVS
+# netlist keeps the hierarchy netgen matches against the schematic's
+# sub-cells (its devices carry their areas too). flow/magic/check_junctions.tcl
+# gates every netlist written here.
 proc wsd_write_spice {top mode} {
-    if {[llength [cellname list children $top]]} {
+    if {$mode eq "pex" && [llength [cellname list children $top]]} {
         flatten ${top}__wsd_flat
         load ${top}__wsd_flat
         cellname delete $top

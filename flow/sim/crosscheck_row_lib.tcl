@@ -20,7 +20,8 @@ namespace eval ::wsd::xrow {
     # transitions: the two benches see the same netlist, input ramp and load
     # and agree to about 0.1 ps; 2 % (0.4 to 2.7 ps on these cells) with a
     # 0.5 ps floor still tells rise from fall on every arc whose two edges
-    # differ by more than twice that (wsd_inv_4: 20.3 / 18.8 ps), and a
+    # differ by more than twice that (the 4-finger inverter: 20.3 / 18.8
+    # ps), and a
     # factor of 2 or another corner by far. Clock to output: 2 % and 1 ps.
     # Tie level: 1 mV. Decap capacitance 2 %, its supply current 5 % with a
     # 1 pA floor. Toggle rate: the bench's rate less tol_rel must pass this

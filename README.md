@@ -202,11 +202,13 @@ Each gate exits non-zero on a miss, and on anything it cannot run or read.
   both pass only on their parsed match lines.
 - Extraction and simulation (§8.3): Magic extraction with parasitic
   capacitance, flat: a cell holding instances (wsd_scl_div2) is flattened
-  before Magic extracts it, since a hierarchical extraction wrote zero
-  junction areas on 18 of the divider's 40 devices and the kit's models
-  then add their default areas on top (§4, version 3). Every extracted
-  netlist passes `flow/magic/check_junctions.tcl` in make: each MOS device
-  gives a positive as, ad, ps and pd. ngspice at typ and slow: the cell's
+  before Magic extracts the netlist the benches simulate, since a
+  hierarchical extraction wrote zero junction areas on 18 of the
+  divider's 40 devices and the kit's models then add their default areas
+  on top (§4, version 3); netgen's netlist keeps the hierarchy it matches
+  against the schematic's sub-cells. Every extracted netlist, the
+  benches' and netgen's, passes `flow/magic/check_junctions.tcl` in make:
+  each MOS device gives a positive as, ad, ps and pd. ngspice at typ and slow: the cell's
   sampled output equals the Verilog model run in Icarus on the same
   stimulus, and the DC single-ended swing meets §4 at each corner. The
   maximum toggle rate is that of §4 (version 3): a sine clock, the cell's
