@@ -118,6 +118,17 @@ test limits-ci-minutes-match-spec {the §8 CI time limit and the machine it hold
     list [expr {[dict get $::wsd::limits ci_minutes_max] == $m}] [expr {[dict get $::wsd::limits ci_cores] == $n}]
 } -result {1 1}
 
+test limits-ci-time-gate {flow/ci_time.sh (.ci/run's last step): at the §8 limit passes, one second past it fails, unreadable limits fail, bad arguments exit 2} -body {
+    set sh [file join $::wsd::root flow ci_time.sh]
+    set lim [expr {60 * [dict get $::wsd::limits ci_minutes_max]}]
+    set res {}
+    foreach args [list [list 1000 [expr {1000 + $lim}]] [list 1000 [expr {1001 + $lim}]] [list 0 10 [file join $::wsd::root nokit_limits.tcl]] [list x]] {
+        set rc [catch {exec bash $sh {*}$args 2>@1} out]
+        lappend res [expr {$rc ? [lindex $::errorCode 2] : 0}]
+    }
+    set res
+} -result {0 1 1 2}
+
 test limits-row-match-spec {the §3 row height (8 Metal1 tracks of 0.42 um) and SITE width} -body {
     regexp {height ([0-9.]+) um \(8 Metal1 tracks of ([0-9.]+) um\), SITE `wsd_site`\s+([0-9.]+) x ([0-9.]+) um} \
         [::wsd::spec::prose 3] -> h pitch w h2

@@ -83,6 +83,7 @@ test ranges-case-points-refused {the case's four points lie outside the stated r
 test ranges-new-ends-pass {the four ends this issue moved draw and pass DRC and both LVS decks (a sandbox copy, one make each)} -body {
     variable new_ends
     set b [::wsd::sandbox::copy ranges/new_ends]
+    variable new_box $b
     set res {}
     foreach p $new_ends {
         lassign $p c k v
@@ -94,6 +95,7 @@ test ranges-new-ends-pass {the four ends this issue moved draw and pass DRC and 
 
 test ranges-old-ranges-fail {deliberate test bug (tests/cases/ranges/widen_ranges.patch, on a sandbox copy): with the old ranges the case's four points fail: the divider at pair_w 1.0 is not drawn, clock fingers of 0.25 um are refused by the generator (divider and latch), the divider at rl_w 2.0 fails the kit's DRC on EXTB.b; and the divider's clk_w just below its new end (1.2 um) is not drawn} -body {
     set b [::wsd::sandbox::copy ranges/old_ranges]
+    variable old_box $b
     ::wsd::sandbox::patch $b [file join $::wsd::root tests cases ranges widen_ranges.patch]
     set res {}
     foreach {c k v target text} {
@@ -111,6 +113,31 @@ test ranges-old-ranges-fail {deliberate test bug (tests/cases/ranges/widen_range
     }
     set res
 } -result {1 1 1 1 1 1 1 1 1 1}
+
+test ranges-script-runs {flow/sweep/range_ends.sh on a list of ends: two drawn ends pass and the report holds their rows and its command; an end that is not drawn fails it (exit 1), naming why; an empty list fails} -body {
+    variable new_box
+    variable old_box
+    set d [file join $::wsd::root build tests ranges script]
+    file delete -force $d
+    file mkdir $d
+    set res {}
+    foreach {name box ends} [list good $new_box "wsd_scl_div2 clk_w 1.3\nwsd_scl_latch clk_w 1.2\n" \
+            bad $old_box "wsd_scl_div2 pair_w 1.0\n" empty $new_box ""] {
+        set f [open [file join $d $name.txt] w]; puts -nonewline $f $ends; close $f
+        set rep [file join $d $name.md]
+        set rc [catch {exec bash [file join $box flow sweep range_ends.sh] $rep 2 [file join $d $name.txt] 2>@1} out]
+        lappend res $name [expr {$rc ? [lindex $::errorCode 2] : 0}]
+        if {[file exists $rep]} {
+            set t [read_file $rep]
+            lappend res [regexp -all -line {^\| wsd_\S+ \| \S+ \| \S+ \| pass \|$} $t] \
+                [regexp -all -line {^\| wsd_\S+ \| \S+ \| \S+ \| FAIL: .*no place where a via reaches.* \|$} $t] \
+                [regexp {Command: `bash flow/sweep/range_ends.sh \S+ 2 \S+`, run} $t]
+        } else {
+            lappend res [string match "*no range end to draw*" $out]
+        }
+    }
+    set res
+} -result {good 0 2 0 1 bad 1 0 1 1 empty 1 1}
 
 test ranges-param-range-refused {param_range refuses a parameter not stated or inherited before it, a range wider than the inherited one, a default outside it and a value not a number} -body {
     set res {}

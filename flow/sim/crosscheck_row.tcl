@@ -64,12 +64,7 @@ if {[catch {
     set vdd [dict get $c vdd]
     if {[::wsd::cell::kind $cell] ni {row_logic row_physical}} { error "$cell is not a row cell" }
     set rpath [dict get $opts results]
-    if {![file readable $rpath]} { error "results missing or unreadable: $rpath" }
-    set f [open $rpath r]; set res [read $f]; close $f
-    if {[catch {dict size $res}]} { error "$rpath: not a Tcl dict (garbled)" }
-    foreach k {cell corner netlist bench verdict} {
-        if {![dict exists $res $k]} { error "$rpath lacks '$k'" }
-    }
+    set res [::wsd::sim::read_dict $rpath results {cell corner netlist bench verdict}]
     if {[dict get $res cell] ne $cell} { error "$rpath holds results of [dict get $res cell], not $cell" }
     if {[dict get $res corner] ne $corner} { error "$rpath holds results at [dict get $res corner], not $corner" }
     if {[dict get $res verdict] ne "pass"} { error "$rpath: the bench failed; nothing to check" }
@@ -102,6 +97,16 @@ proc values {name names} {
     run_ngspice $::dir $::corner $name
     if {[catch {::wsd::sim::read_values [file join $::dir $name.out] $names} v]} { stop $::dir $::corner "read $name" $v }
     return $v
+}
+# One divider run NAME at F (clock edge EDGE 0-100 %, LOAD on each output,
+# PERIODS periods): its deck, ngspice, its outputs' waveforms.
+proc divider_run {name title f edge load periods} {
+    set cols [lmap o $::outs {format v(%s) [string tolower $o]}]
+    write_file [file join $::dir $name.sp] [::wsd::xrow::divider_deck [head $title] $::vdd $::clk $::outs $f \
+        $edge $load $periods $name.txt]
+    run_ngspice $::dir $::corner $name
+    if {[catch {::wsd::xc::read_wrdata [file join $::dir $name.txt] $cols} w]} { stop $::dir $::corner "read $name" $w }
+    return $w
 }
 proc compare {label measured reported rel abs} {
     lassign [::wsd::xrow::agree $measured $reported $rel $abs] ok detail
@@ -159,10 +164,8 @@ switch -- $bench {
         } msg]} { stop $dir $corner "results" $msg }
         set T [expr {1.0 / $f0}]
         set cols [lmap o $outs {format v(%s) [string tolower $o]}]
-        write_file [file join $dir check.sp] [::wsd::xrow::divider_deck [head "clock to output"] $vdd $clk $outs $f0 \
-            [expr {min(18.6e-12 / 0.6, $T / 4.0)}] $load [expr {$warm + $n + 1}] check.txt]
-        run_ngspice $dir $corner check
-        if {[catch {::wsd::xc::read_wrdata [file join $dir check.txt] $cols} w]} { stop $dir $corner "read check" $w }
+        set w [divider_run check "clock to output" $f0 [expr {min([dict get $::wsd::xrow::event edge_2080_s] / 0.6, $T / 4.0)}] \
+            $load [expr {$warm + $n + 1}]]
         foreach o $outs col $cols {
             set m [::wsd::xrow::clock_to_output [dict get $w time] [dict get $w $col] $vdd $f0 [expr {$warm * $T}] [expr {($warm + $n + 1) * $T}]]
             set r [lsearch -inline -index 1 $c2o $o]
@@ -177,12 +180,8 @@ switch -- $bench {
         set tg [dict get $limits row_toggle]
         set rr [dict get $tol rate_rel]
         foreach {point f want} [list below [expr {$fmax * (1 - $rr)}] 1 above [expr {$ffail * (1 + $rr)}] 0] {
-            set Tp [expr {1.0 / $f}]
-            set name toggle_$point
-            write_file [file join $dir $name.sp] [::wsd::xrow::divider_deck [head "toggle rate, $point"] $vdd $clk $outs $f \
-                [expr {[dict get $tg clock_edge_2080_period] * $Tp / 0.6}] [dict get $tg load_F] [expr {$warm + $n + 2}] $name.txt]
-            run_ngspice $dir $corner $name
-            if {[catch {::wsd::xc::read_wrdata [file join $dir $name.txt] $cols} w]} { stop $dir $corner "read $name" $w }
+            set w [divider_run toggle_$point "toggle rate, $point" $f [expr {[dict get $tg clock_edge_2080_period] / $f / 0.6}] \
+                [dict get $tg load_F] [expr {$warm + $n + 2}]]
             set pass 1
             set why ""
             foreach col $cols {

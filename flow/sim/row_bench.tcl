@@ -311,16 +311,36 @@ proc divider_wave {ctx name title dt load} {
     return [dict create wave $wave vecs $vecs from_s $from to_s [expr {min($to, [lindex $times end])}]]
 }
 
+# The Verilog model of the divider with its clock at F until TO, each
+# output set to its bit of START just before the first of SAMPLE_TIMES
+# (force, then release: the model holds it and runs on from there; the
+# state in silicon is unknown as in the circuit), sampled at SAMPLE_TIMES
+# in the run folder's DIRNAME. Returns run_model's samples.
+proc divider_model {ctx f to start sample_times dirname} {
+    set cell [dict get $ctx cell]
+    set clk [::wsd::rowsim::signal_ports $cell input]
+    set outs [dict get $ctx outputs]
+    set t0 [lindex $sample_times 0]
+    set force {}
+    set release {}
+    foreach o $outs b $start {
+        lappend force "force dut.$o = 1'b$b;"
+        lappend release "release dut.$o;"
+    }
+    set events [::wsd::rowsim::divider_clock_events $clk $f $to]
+    lappend events [list [expr {$t0 - 2e-15}] [join $force " "]] [list [expr {$t0 - 1e-15}] [join $release " "]]
+    set tb [::wsd::rowsim::model_tb $cell $clk [list $clk 0] $events $sample_times $outs]
+    return [::wsd::rowsim::run_model [dict get $ctx model] $tb [llength $sample_times] [llength $outs] \
+        [file join [dict get $ctx dir] $dirname]]
+}
+
 # One divider run at F: the circuit's output waveform, its phase from its
 # crossings of VDD/2 (row_lib's divider_phase), the samples midway between
 # its transitions, the model aligned to the first sample, the verdict.
 # Returns the verdict (pass 0|1, divides 0|1, why, and when it divides
 # mismatches, amplitude_V, ratio) with the run's figures.
 proc divider_run {ctx f} {
-    set cell [dict get $ctx cell]
-    set dir [dict get $ctx dir]
     set vdd [dict get $ctx vdd]
-    set clk [::wsd::rowsim::signal_ports $cell input]
     set outs [dict get $ctx outputs]
     set dv $::wsd::rowsim::divider
     set name [format divider_%02d [incr ::divider_run]]
@@ -342,7 +362,9 @@ proc divider_run {ctx f} {
         lappend phases $ph
         if {$why eq "" && ![dict get $ph divides]} { set why "$o: [dict get $ph why]" }
     }
-    set rec [dict create f_Hz $f run $name phases $phases]
+    # The waveform rides along for the model's clock edge (model_edge_run);
+    # run_record keeps none of it.
+    set rec [dict create f_Hz $f run $name phases $phases wave $w]
     if {$why ne ""} {
         note [format "%s %.4f GHz: fail, does not divide (%s)" $name [expr {$f / 1e9}] $why]
         return [dict merge $rec [dict create pass 0 divides 0 why $why]]
@@ -367,17 +389,7 @@ proc divider_run {ctx f} {
     # before each; a latency of whole periods in the circuit is absorbed by
     # this alignment.
     set mtimes [dict get $dt model_times]
-    set t0 [lindex $mtimes 0]
-    set force {}
-    set release {}
-    foreach o $outs b [lmap bs $bits {lindex $bs 0}] {
-        lappend force "force dut.$o = 1'b$b;"
-        lappend release "release dut.$o;"
-    }
-    set events [::wsd::rowsim::divider_clock_events $clk $f $to]
-    lappend events [list [expr {$t0 - 2e-15}] [join $force " "]] [list [expr {$t0 - 1e-15}] [join $release " "]]
-    set tb [::wsd::rowsim::model_tb $cell $clk [list $clk 0] $events $mtimes $outs]
-    set m [::wsd::rowsim::run_model [dict get $ctx model] $tb [llength $mtimes] [llength $outs] [file join $dir model_$name]]
+    set m [divider_model $ctx $f $to [lmap bs $bits {lindex $bs 0}] $mtimes model_$name]
     # run_model gives one list per sample; the verdict takes one per output.
     set expected {}
     set j 0
@@ -418,22 +430,17 @@ proc phase_record {ph} {
 }
 
 # The divider against its model's clock edge at F (row_lib's
-# model_edge_verdict): the check's clock and load, the model run in Icarus
-# with samples just before every clock edge in the read window and one at
-# its end, started from the circuit's level at the first of them (force,
-# then release); the circuit's crossings of VDD/2 between the model's
-# changes, and the delays from each change to its crossing. Returns
-# {f_Hz run pass why outputs {{output O windows N rise_s R fall_s F edges E} ...}}.
-proc model_edge_run {ctx f} {
-    set cell [dict get $ctx cell]
-    set dir [dict get $ctx dir]
+# model_edge_verdict), on W, the waveform of run NAME at the check's clock
+# and load (divider_wave): the model run in Icarus with samples just before
+# every clock edge in the read window and one at its end, started from the
+# circuit's level at the first of them (force, then release); the
+# circuit's crossings of VDD/2 between the model's changes, and the delays
+# from each change to its crossing. Returns {f_Hz run pass why outputs
+# {{output O windows N rise_s R fall_s F edges E} ...}}.
+proc model_edge_run {ctx f w name} {
     set vdd [dict get $ctx vdd]
-    set clk [::wsd::rowsim::signal_ports $cell input]
     set outs [dict get $ctx outputs]
-    set name [format edge_%02d [incr ::edge_run]]
-    set dt [::wsd::rowsim::divider_times $f]
-    set T [dict get $dt period_s]
-    set w [divider_wave $ctx $name [format "the model's clock edge, run at %.6g GHz" [expr {$f / 1e9}]] $dt [dict get $ctx load]]
+    set T [expr {1.0 / $f}]
     set wave [dict get $w wave]
     set times [dict get $wave time]
     set from [dict get $w from_s]
@@ -444,17 +451,10 @@ proc model_edge_run {ctx f} {
     set stimes [lmap e $edges { expr {[lindex $e 0] - 1e-12} }]
     lappend stimes [expr {$to - 1e-12}]
     set t0 [lindex $stimes 0]
-    set force {}
-    set release {}
-    foreach o $outs v [dict get $w vecs] {
-        set b [expr {[::wsd::rowsim::wave_at $times [dict get $wave $v] [expr {$t0 - 2e-15}]] > 0.5 * $vdd ? 1 : 0}]
-        lappend force "force dut.$o = 1'b$b;"
-        lappend release "release dut.$o;"
-    }
-    set events [::wsd::rowsim::divider_clock_events $clk $f $to]
-    lappend events [list [expr {$t0 - 2e-15}] [join $force " "]] [list [expr {$t0 - 1e-15}] [join $release " "]]
-    set tb [::wsd::rowsim::model_tb $cell $clk [list $clk 0] $events $stimes $outs]
-    set m [::wsd::rowsim::run_model [dict get $ctx model] $tb [llength $stimes] [llength $outs] [file join $dir model_$name]]
+    set start [lmap v [dict get $w vecs] {
+        expr {[::wsd::rowsim::wave_at $times [dict get $wave $v] [expr {$t0 - 2e-15}]] > 0.5 * $vdd ? 1 : 0}
+    }]
+    set m [divider_model $ctx $f $to $start $stimes model_edge_$name]
     set why ""
     set per {}
     set j 0
@@ -544,10 +544,13 @@ proc bench_divider {ctx} {
             [dict get $ph output] [expr {[dict get $ph rise_offset_s] * 1e12}] [dict get $ph output] [expr {[dict get $ph fall_offset_s] * 1e12}]]
     }
     # The model's clock edge: the same delay after the model's change at the
-    # check frequency and at edge_check_ratio of it.
+    # check frequency (the check's own waveform) and at edge_check_ratio of it.
     set fb [expr {$f0 * [dict get $dv edge_check_ratio]}]
-    set ea [model_edge_run $ctx $f0]
-    set eb [model_edge_run $ctx $fb]
+    set ea [model_edge_run $ctx $f0 [dict get $r wave] [dict get $r run]]
+    set name [format edge_%02d [incr ::edge_run]]
+    set w [divider_wave $ctx $name [format "the model's clock edge, run at %.6g GHz" [expr {$fb / 1e9}]] \
+        [::wsd::rowsim::divider_times $fb] [dict get $ctx load]]
+    set eb [model_edge_run $ctx $fb $w $name]
     dict set ctx results model_edge [dict create tol_s [dict get $dv edge_check_tol_s] runs [list $ea $eb]]
     foreach e [list $ea $eb] {
         if {![dict get $e pass]} {

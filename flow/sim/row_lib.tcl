@@ -869,9 +869,7 @@ proc ::wsd::rowsim::target {key} {
 proc ::wsd::rowsim::read_results {path} {
     variable common_keys
     variable bench_keys
-    if {![file readable $path]} { fail "results file missing or unreadable: $path" }
-    set f [open $path r]; set text [read $f]; close $f
-    if {[catch {dict size $text}]} { fail "$path: not a Tcl dict (garbled)" }
+    set text [::wsd::sim::read_dict $path "results file"]
     set missing {}
     foreach k $common_keys { if {![dict exists $text $k]} { lappend missing $k } }
     if {[llength $missing]} { fail "$path: missing key(s): $missing" }

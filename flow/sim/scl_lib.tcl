@@ -1277,19 +1277,25 @@ proc ::wsd::sim::toggle_model {cell model rate_instances f dir} {
 
 # ---------------------------------------------------------------- results
 
+# A file of one Tcl dict (results, summaries), read as data, never
+# sourced: an error when it is missing or unreadable, is not a dict, or
+# lacks one of KEYS. WHAT names the file in the message.
+proc ::wsd::sim::read_dict {path what {keys {}}} {
+    if {![file readable $path]} { fail "$what missing or unreadable: $path" }
+    set f [open $path r]; set d [read $f]; close $f
+    if {[catch {dict size $d}]} { fail "$path: not a Tcl dict (garbled)" }
+    foreach k $keys {
+        if {![dict exists $d $k]} { fail "$path lacks '$k'" }
+    }
+    return $d
+}
+
 # Reads one results file as data (never sourced) and checks its form.
 # Returns the dict or raises an error naming what is wrong.
 proc ::wsd::sim::read_results {path} {
     variable required_keys
     variable number_keys
-    if {![file readable $path]} { fail "results file missing or unreadable: $path" }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    if {[catch {llength $text} len] || $len % 2} {
-        fail "$path: not a Tcl dict (garbled)"
-    }
-    if {[catch {dict size $text}]} { fail "$path: not a Tcl dict (garbled)" }
+    set text [read_dict $path "results file"]
     set missing {}
     foreach k $required_keys {
         if {![dict exists $text $k]} { lappend missing $k }

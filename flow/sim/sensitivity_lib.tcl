@@ -268,9 +268,7 @@ proc ::wsd::sens::definition {listed steps} {
 proc ::wsd::sens::read_results {path} {
     variable required_keys
     variable number_keys
-    if {![file readable $path]} { fail "sensitivity results file missing or unreadable: $path" }
-    set f [open $path r]; set d [read $f]; close $f
-    if {[catch {dict size $d}]} { fail "$path: not a Tcl dict (garbled)" }
+    if {[catch {::wsd::sim::read_dict $path "sensitivity results file"} d]} { fail $d }
     set missing {}
     foreach k $required_keys {
         if {![dict exists $d $k]} { lappend missing $k }

@@ -19,14 +19,12 @@ namespace eval ::wsd::capsection {}
 
 proc ::wsd::capsection::fail {msg} { return -code error -errorcode {WSD CAPSECTION} $msg }
 
+# A results or check file: scl_lib.tcl's reader of one dict, its errors
+# as this script's.
+source [file join $::wsd::root flow sim scl_lib.tcl]
 proc ::wsd::capsection::read_dict {path keys} {
-    if {![file readable $path]} { fail "$path missing or unreadable" }
-    set f [open $path r]; set text [read $f]; close $f
-    if {[catch {dict size $text}]} { fail "$path: not a Tcl dict (garbled)" }
-    foreach k $keys {
-        if {![dict exists $text $k]} { fail "$path: missing key '$k'" }
-    }
-    return $text
+    if {[catch {::wsd::sim::read_dict $path "file" $keys} d]} { fail $d }
+    return $d
 }
 
 proc ::wsd::capsection::number {path what v} {

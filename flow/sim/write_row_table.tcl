@@ -110,12 +110,7 @@ proc main {opts} {
     # The independent cross-check of each corner's figures.
     set xcs [dict create]
     foreach path [dict get $opts xc] {
-        if {![file readable $path]} { error "cross-check summary missing or unreadable: $path" }
-        set f [open $path r]; set x [read $f]; close $f
-        if {[catch {dict size $x}]} { error "$path: not a Tcl dict (garbled)" }
-        foreach k {status cell corner results tolerances} {
-            if {![dict exists $x $k]} { error "$path lacks '$k'" }
-        }
+        set x [::wsd::sim::read_dict $path "cross-check summary" {status cell corner results tolerances}]
         if {[dict get $x cell] ne $cell} { error "$path is the cross-check of [dict get $x cell], not $cell" }
         if {[dict get $x status] ne "PASS"} { error "$path: the cross-check of $cell at [dict get $x corner] failed" }
         set c [dict get $x corner]

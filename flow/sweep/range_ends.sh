@@ -6,16 +6,22 @@
 # `tclsh flow/cell/cell_info.tcl range_ends`, `make drc lvs CELL=<cell>
 # CELL_PARAMS='<key> <value>'` in this tree (its own run folder per sizing),
 # JOBS at a time. Writes the report REPORT (markdown: one row per end, the
-# command and date) and exits 1 when any end fails.
-#   bash flow/sweep/range_ends.sh REPORT [JOBS]
+# command and date) and exits 1 when any end fails. ENDS, a file of such
+# lines, runs those ends alone (tests/ranges.test runs the script so).
+#   bash flow/sweep/range_ends.sh REPORT [JOBS [ENDS]]
 set -u
-report=$1; jobs=${2:-2}
+report=$1; jobs=${2:-2}; ends=${3:-}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 cd "$root" || exit 1
 export PDK=ihp-sg13g2
 logs=$root/build/range_ends
 rm -rf "$logs" && mkdir -p "$logs"
-tclsh flow/cell/cell_info.tcl range_ends > "$logs/ends.txt" || { echo "range_ends: the ends could not be listed"; exit 1; }
+if [ -n "$ends" ]; then
+    [ -r "$ends" ] || { echo "range_ends: no file $ends"; exit 1; }
+    grep . "$ends" > "$logs/ends.txt"
+else
+    tclsh flow/cell/cell_info.tcl range_ends > "$logs/ends.txt" || { echo "range_ends: the ends could not be listed"; exit 1; }
+fi
 [ -s "$logs/ends.txt" ] || { echo "range_ends: no range end to draw"; exit 1; }
 one() {
     local cell=$1 key=$2 value=$3
@@ -40,7 +46,7 @@ xargs -P "$jobs" -L 1 bash -c 'one "$@"' _ < "$logs/ends.txt" | sort > "$logs/ro
     echo "|---|---|---|---|"
     cat "$logs/rows.txt"
     echo
-    echo "Command: \`bash flow/sweep/range_ends.sh lib/range_ends.md $jobs\`, run $(date -u +%Y-%m-%d) (UTC)."
+    echo "Command: \`bash flow/sweep/range_ends.sh $report $jobs${ends:+ $ends}\`, run $(date -u +%Y-%m-%d) (UTC)."
 } > "$report"
 fails=$(grep -c 'FAIL' "$logs/rows.txt")
 echo "range_ends: $n ends, $fails failed; wrote $report"

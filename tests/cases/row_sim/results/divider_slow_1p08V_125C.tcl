@@ -21,7 +21,7 @@ warmup_periods 16
 count_periods 16
 check_run {f_Hz 2e9 run divider_01 pass 1 divides 1 why {} phases {{output Q divides 1 crossings 17 rises 9 falls 8 spacing_min_s 1e-09 spacing_max_s 1e-09 rise_offset_s 1.07716e-10 fall_offset_s 2.02945e-10 offset_s 1.5533e-10 sample_offset_s 4.0533e-10}} mismatches 0 amplitude_V 1.08018 ratio 1.00017 sample_times_s {{8.655330349e-09 9.155330349e-09 9.655330349e-09 1.015533035e-08 1.065533035e-08 1.115533035e-08 1.165533035e-08 1.215533035e-08 1.265533035e-08 1.315533035e-08 1.365533035e-08 1.415533035e-08 1.465533035e-08 1.515533035e-08 1.565533035e-08 1.615533035e-08}} sample_V {{1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004 1.08014 -0.00004}} samples {{1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}} model {{1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}}}
 clock_to_output {{output Q rise_s 1.07716e-10 fall_s 2.02945e-10}}
-model_edge {tol_s 20e-12 runs {{f_Hz 2e+09 run edge_01 pass 1 why {} outputs {{output Q windows 16 rise_s 1.07716e-10 fall_s 2.02945e-10 edges rise}}} {f_Hz 1e+09 run edge_02 pass 1 why {} outputs {{output Q windows 16 rise_s 1.07854e-10 fall_s 2.03813e-10 edges rise}}}}}
+model_edge {tol_s 20e-12 runs {{f_Hz 2e+09 run divider_01 pass 1 why {} outputs {{output Q windows 16 rise_s 1.07716e-10 fall_s 2.02945e-10 edges rise}}} {f_Hz 1e+09 run edge_01 pass 1 why {} outputs {{output Q windows 16 rise_s 1.07854e-10 fall_s 2.03813e-10 edges rise}}}}}
 fmax_Hz 3.07422e+09
 fmax_fail_Hz 3.09375e+09
 fmax_resolution_Hz 1.95312e+07

@@ -21,7 +21,7 @@ warmup_periods 16
 count_periods 16
 check_run {f_Hz 2e9 run divider_01 pass 1 divides 1 why {} phases {{output Q divides 1 crossings 17 rises 9 falls 8 spacing_min_s 1e-09 spacing_max_s 1e-09 rise_offset_s 7.11338e-11 fall_offset_s 1.31984e-10 offset_s 1.01559e-10 sample_offset_s 3.51559e-10}} mismatches 0 amplitude_V 1.20025 ratio 1.00021 sample_times_s {{8.6015589e-09 9.1015589e-09 9.6015589e-09 1.01015589e-08 1.06015589e-08 1.11015589e-08 1.16015589e-08 1.21015589e-08 1.26015589e-08 1.31015589e-08 1.36015589e-08 1.41015589e-08 1.46015589e-08 1.51015589e-08 1.56015589e-08 1.61015589e-08}} sample_V {{1.20022 -0.00003 1.20022 -0.00003 1.20022 -0.00003 1.20022 -0.00003 1.20022 -0.00003 1.20022 -0.00003 1.20022 -0.00003 1.20022 -0.00003}} samples {{1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}} model {{1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}}}
 clock_to_output {{output Q rise_s 7.11338e-11 fall_s 1.31984e-10}}
-model_edge {tol_s 20e-12 runs {{f_Hz 2e+09 run edge_01 pass 1 why {} outputs {{output Q windows 16 rise_s 7.11338e-11 fall_s 1.31984e-10 edges rise}}} {f_Hz 1e+09 run edge_02 pass 1 why {} outputs {{output Q windows 16 rise_s 7.0891e-11 fall_s 1.32044e-10 edges rise}}}}}
+model_edge {tol_s 20e-12 runs {{f_Hz 2e+09 run divider_01 pass 1 why {} outputs {{output Q windows 16 rise_s 7.11338e-11 fall_s 1.31984e-10 edges rise}}} {f_Hz 1e+09 run edge_01 pass 1 why {} outputs {{output Q windows 16 rise_s 7.0891e-11 fall_s 1.32044e-10 edges rise}}}}}
 fmax_Hz 4.94922e+09
 fmax_fail_Hz 4.96875e+09
 fmax_resolution_Hz 1.95312e+07

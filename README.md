@@ -169,7 +169,7 @@ Tools it expects, at the versions it was run with:
   definitions of §4, the DRC limit
   of §8.1, the CI time of §8 and the cores it holds on, and the
   specification's version. `.ci/run` fails when it runs longer than that
-  time.
+  time (`flow/ci_time.sh`, its last step).
   `config/targets.tcl`: the project's own design targets of the SCL speed
   issue (toggle rates, swing margin, tail-current error, output-capacitance
   mismatch) and the row bench's pass levels, kept apart because they are
