@@ -199,6 +199,12 @@ proc main {opts} {
         lappend samples [expr {$v > 0 ? 1 : 0}]
         lappend vdiff [format %.4f $v]
     }
+    # Every output crossing of the sequence against the model, not the
+    # samples alone (check_scl compares the samples with the model again).
+    if {[catch {
+        ::wsd::sim::sequence_judge [::wsd::sim::read_wave [file join $dir tran.wave] qdiff] $times [dict get $mrun samples] $dc_diff
+    } seqv]} { die "timed sequence: $seqv" }
+    if {![dict get $seqv pass]} { die "timed sequence: the output does not follow the model at every crossing: [dict get $seqv why]" }
 
     # c. Maximum toggle rate.
     set ::toggle_run 0
@@ -220,6 +226,7 @@ proc main {opts} {
         delay_fall_s [format %.6g [dict get $trv delay_fall]] \
         delay_edges_s $edges \
         samples $samples sample_times $times stimulus $seq sample_vdiff_V $vdiff \
+        sequence_crossings [dict get $seqv crossings] sequence_amplitude_V [format %.6g [dict get $seqv amplitude_V]] \
         vdd_V $vdd temp_C [dict get $c temp] mos [dict get $c mos] res [dict get $c res] \
         ib_A [dict get $bias current_A] vbias_V $vbias load_F $load \
         cml_high_V $vhi cml_low_V $vlo \
@@ -458,6 +465,7 @@ proc tran_deck {ctx ev edges init} {
     append s "echo \"delay_rise \$&delay_rise\" > tran.out\n"
     append s "echo \"delay_fall \$&delay_fall\" >> tran.out\n"
     append s [sample_measures [dict get $ev sample_times] tran.out]
+    append s [::wsd::sim::qdiff_wrdata tran.wave]
     append s "quit\n.endc\n.end\n"
     return $s
 }

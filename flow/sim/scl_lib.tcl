@@ -828,6 +828,20 @@ proc ::wsd::sim::wave_at {times values t} {
     return [expr {$v0 + ($t - $t0) * ([lindex $values $hi] - $v0) / double($t1 - $t0)}]
 }
 
+# The timed sequence by the same judge (§4, version 3: a cell "divides (or
+# follows) correctly"): between each two of its sample times TIMES the
+# output V(Q) - V(QN) of WAVE (read_wave's dict, column qdiff) crosses zero
+# exactly where and in the direction the model's output changes, its bits
+# EXPECTED at those times; the samples alone would pass a glitch between
+# them. Returns divide_verdict's dict.
+proc ::wsd::sim::sequence_judge {wave times expected dc_diff} {
+    if {[llength $times] < 2} { fail "a timed sequence of [llength $times] sample time(s)" }
+    set windows {}
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] { lappend windows [list $a $b] }
+    set ev [divide_events [dict get $wave time] [dict get $wave qdiff] [lindex $times 0] [lindex $times end] [divide_band $dc_diff]]
+    return [divide_verdict $ev $windows $expected $dc_diff]
+}
+
 # ngspice control lines that write V(q) - V(qn) as the waveform FILE:
 # a header "time qdiff" (read_wave reads it), every time point.
 proc ::wsd::sim::qdiff_wrdata {file} {

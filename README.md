@@ -208,9 +208,12 @@ Each gate exits non-zero on a miss, and on anything it cannot run or read.
   on top (§4, version 3); netgen's netlist keeps the hierarchy it matches
   against the schematic's sub-cells. Every extracted netlist, the
   benches' and netgen's, passes `flow/magic/check_junctions.tcl` in make:
-  each MOS device gives a positive as, ad, ps and pd. ngspice at typ and slow: the cell's
-  sampled output equals the Verilog model run in Icarus on the same
-  stimulus, and the DC single-ended swing meets §4 at each corner. The
+  each MOS device gives a positive as, ad, ps and pd. ngspice at typ and
+  slow: in the timed sequence the cell's sampled output equals the
+  Verilog model run in Icarus on the same stimulus and, between each two
+  samples, V(Q) - V(QN) crosses zero exactly where the model's output
+  changes (the judge below, `sequence_judge`), and the DC single-ended
+  swing meets §4 at each corner. The
   maximum toggle rate is that of §4 (version 3): a sine clock, the cell's
   divider circuit (a latch: two copies wired as a divide-by-2), and it
   divides correctly by one judge (`divide_events` and `divide_verdict` of
