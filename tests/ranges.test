@@ -139,6 +139,138 @@ test ranges-script-runs {flow/sweep/range_ends.sh on a list of ends: two drawn e
     set res
 } -result {good 0 2 0 1 bad 1 0 1 1 empty 1 1}
 
+# ---- the case c-range-grid (tests/fixtures/c-range-grid): values on the
+# old 0.01 um step of a four-finger width, which four fingers on the kit's
+# 0.005 um grid cannot draw (1.21 um came out as 1.22 um and failed the
+# kit's LVS). The steps of those widths are 0.02 um now and the description
+# reader refuses any step, end or value that leaves the grid.
+namespace eval ::wsd::ranges {
+    # The case's rows: {cell params} of the points that must be refused.
+    proc grid_case_points {} {
+        set out {}
+        foreach line [split [read_file [file join $::wsd::root tests fixtures c-range-grid README.md]] \n] {
+            if {[regexp {^\| (wsd_\S+) \| ([a-z_]+ [0-9.]+) \| .* \| refused} $line -> c p]} { lappend out [list $c $p] }
+        }
+        return $out
+    }
+}
+
+test ranges-grid-case-refused {every point of the case c-range-grid (four-finger widths off the 0.02 um step) is refused by make before anything is drawn, naming the step and the two nearest drawable values} -body {
+    set res {}
+    set points [grid_case_points]
+    foreach p $points {
+        lassign $p c params
+        lassign $params k v
+        lassign [::wsd::sandbox::make $::wsd::root layout drc lvs-klayout CELL=$c "CELL_PARAMS=$params"] rc out
+        set step 0.02
+        set below [format %g [expr {floor($v / $step) * $step}]]
+        set above [format %g [expr {ceil($v / $step) * $step}]]
+        set named [regexp "parameter $k $v is not a multiple of its step $step um; the nearest valid values are \\S*$below\\S* and \\S*$above" $out]
+        set drawn [file exists [file join $::wsd::root build $c $k-$v]]
+        if {!($rc && $named && !$drawn)} { lappend res "$c $params: rc $rc named $named drawn $drawn: [string range $out 0 300]" }
+    }
+    list [llength $points] $res
+} -result {7 {}}
+
+test ranges-grid-controls-accepted {the case's controls and the values one step from each refused point are accepted (sizing named after them)} -body {
+    set res {}
+    foreach {c params} {wsd_scl_latch {clk_w 25.02} wsd_scl_latch {tail_w 60.02} wsd_scl_latch {pair_w 10.01}
+            wsd_scl_div2 {clk_w 1.5} wsd_scl_div2 {clk_w 2.2} wsd_scl_latch {clk_w 1.22} wsd_scl_latch {clk_w 1.24}
+            wsd_scl_latch {clk_w 1.32} wsd_scl_div2 {clk_w 1.32} wsd_scl_div2 {tail_w 60.02}} {
+        lassign [info_of $::wsd::root sizing $c $params] rc out
+        if {$rc || $out ne [join $params -]} { lappend res "$c $params: $out" }
+    }
+    set res
+} -result {}
+
+test ranges-grid-every-value {every value on every stated step in every stated range, one parameter at a time, draws every finger, gate and resistor on the kit's grid (each cell with parameters, all values)} -body {
+    source [file join $::wsd::root flow cell describe.tcl]
+    set res {}
+    set n 0
+    foreach cell [::wsd::cell::known] {
+        set spec [dict get [::wsd::cell::read $cell] params]
+        set defaults [dict create]
+        dict for {k s} $spec { dict set defaults $k [dict get $s default] }
+        dict for {k s} $spec {
+            set step [dict get $s step]
+            set lo [expr {int(ceil([dict get $s min] / $step - 1e-9))}]
+            set hi [expr {int(floor([dict get $s max] / $step + 1e-9))}]
+            for {set i $lo} {$i <= $hi} {incr i} {
+                set p $defaults
+                dict set p $k [expr {$i * $step}]
+                incr n
+                set off [::wsd::cell::off_grid $cell $p]
+                if {[llength $off]} { lappend res "$cell $k [expr {$i * $step}]: $off" }
+            }
+        }
+    }
+    list [expr {$n > 30000}] [lrange $res 0 4]
+} -result {1 {}}
+
+test ranges-grid-all-ends {each cell at all range ends low and all high at once draws on the grid} -body {
+    set res {}
+    foreach cell [::wsd::cell::known scl] {
+        foreach end {min max} {
+            set p {}
+            dict for {k s} [dict get [::wsd::cell::read $cell] params] { lappend p $k [dict get $s $end] }
+            lassign [info_of $::wsd::root sizing $cell $p] rc out
+            lappend res $rc
+        }
+    }
+    set res
+} -result {0 0 0 0}
+
+test ranges-grid-description-refused {a description whose step, range end or default leaves the grid is refused when it is read, naming the parameter, the value and the device (each branch of check_steps)} -body {
+    set res {}
+    foreach {from to text} {
+        {param clk_w   25.0  1.2  32.0 0.02 um} {param clk_w   25.0  1.2  32.0 0.01 um} "parameter clk_w at 25.01 (one step from its default, step 0.01 um) draws MMC1 W/ng (ng 4) = 6.2525 um"
+        {param tail_w  60.0 2.0  120.0 0.02 um} {param tail_w  60.0 2.0  120.0 0.01 um} "parameter tail_w at 60.01 (one step from its default, step 0.01 um) draws MMT W/ng (ng 4) = 15.0025 um"
+        {param clk_w   25.0  1.2  32.0 0.02 um} {param clk_w   25.0  1.21  32.0 0.01 um} "parameter clk_w at 1.21 (its range's low end"
+        {param clk_w   25.0  1.2  32.0 0.02 um} {param clk_w   25.0  1.2  32.01 0.01 um} "parameter clk_w at 32.01 (its range's high end"
+        {param clk_w   25.0  1.2  32.0 0.02 um} {param clk_w   25.01  1.2  32.0 0.02 um} "at its defaults it draws MMC1 W/ng (ng 4) = 6.2525 um"
+        {param tail_l  0.5  0.13 2.0  0.01 um} {param tail_l  0.5  0.13 2.0  0.001 um} "parameter tail_l at 0.501 (one step from its default, step 0.001 um) draws MMT L = 0.501 um"
+        {param rl_w    0.5  0.5  2.0  0.01 um} {param rl_w    0.5  0.5  2.0  0.002 um} "parameter rl_w at 0.502 (one step from its default, step 0.002 um) draws RRL1 w = 0.502 um"
+        {param clk_w   25.0  1.2  32.0 0.02 um} {param clk_w   31.98  1.2  31.98 0.01 um} "parameter clk_w at 31.97 (one step from its default"} {
+        set b [::wsd::sandbox::copy ranges/grid_dsl]
+        set d [file join $b cells wsd_scl_latch cell.tcl]
+        set t [read_file $d]
+        if {[string first $from $t] < 0} { lappend res "not found: $from"; continue }
+        set f [open $d w]; puts -nonewline $f [string map [list $from $to] $t]; close $f
+        lassign [info_of $b sizing wsd_scl_latch {}] rc out
+        lappend res $rc [expr {[string first $text $out] >= 0}]
+    }
+    set res
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test ranges-grid-value-refused {a value that the steps allow but whose device still leaves the grid (a size not linear in the parameter, in a sandbox description) is refused, naming the device} -body {
+    set b [::wsd::sandbox::copy ranges/grid_value]
+    set d [file join $b cells wsd_scl_latch cell.tcl]
+    set t [read_file $d]
+    set from {{W $clk_w L 0.13 ng 4}}
+    set to {{W {$clk_w + ($clk_w == 30.0 ? 0.01 : 0.0)} L 0.13 ng 4}}
+    set f [open $d w]; puts -nonewline $f [string map [list $from $to] $t]; close $f
+    lassign [info_of $b sizing wsd_scl_latch {clk_w 30.0}] rc out
+    lassign [info_of $b sizing wsd_scl_latch {clk_w 30.02}] rc2 out2
+    list $rc [string match "*parameters 'clk_w 30.0' draw MMC1 W/ng (ng 4) = 7.5025 um; MMC2 W/ng (ng 4) = 7.5025 um, off the kit's 0.005 um grid: not drawable*" $out] $rc2 $out2
+} -result {1 1 0 clk_w-30.02}
+
+test ranges-grid-generator-refuses {deliberate test bug (tests/cases/ranges/grid_check_removed.patch, on a sandbox copy): with the reader's grid checks off and the old 0.01 um step, clk_w 1.21 reaches the generator, which refuses a finger off the grid instead of drawing it rounded; 1.22 draws} -body {
+    set b [::wsd::sandbox::copy ranges/grid_generator]
+    ::wsd::sandbox::patch $b [file join $::wsd::root tests cases ranges grid_check_removed.patch]
+    lassign [::wsd::sandbox::make $b layout CELL=wsd_scl_latch {CELL_PARAMS=clk_w 1.21}] rc out
+    set log [file join $b build wsd_scl_latch clk_w-1.21 layout draw.log]
+    set text [expr {[file exists $log] ? [read_file $log] : ""}]
+    lassign [::wsd::sandbox::make $b layout CELL=wsd_scl_latch {CELL_PARAMS=clk_w 1.22}] rc2 out2
+    list [expr {$rc != 0}] [expr {[string first "finger width 0.3025 um is off the kit's 0.005 um grid" "$out$text"] >= 0}] $rc2
+} -result {1 1 0}
+
+test ranges-grid-drawn-matches {four-finger widths one step off their defaults (wsd_scl_latch clk_w 1.22 and tail_w 60.02, one layout) pass DRC and both LVS decks: the drawn W is the schematic's} -body {
+    set b [::wsd::sandbox::copy ranges/grid_drawn]
+    lassign [::wsd::sandbox::make $b drc lvs CELL=wsd_scl_latch {CELL_PARAMS=clk_w 1.22 tail_w 60.02}] rc out
+    if {$rc} { puts [string range $out end-2000 end] }
+    list $rc [regexp {KLayout LVS gate PASS: wsd_scl_latch} $out] [regexp {netgen LVS gate PASS: wsd_scl_latch} $out]
+} -result {0 1 1}
+
 test ranges-param-range-refused {param_range refuses a parameter not stated or inherited before it, a range wider than the inherited one, a default outside it and a value not a number} -body {
     set res {}
     foreach {line text} {

@@ -25,14 +25,16 @@ pair Q  QN  output
 
 # Generator parameters: name, default, min, max, step, unit, meaning. W is
 # per device, summed over its fingers (tracking pair 2, hold pair 2, clock
-# pair 4, tail 4: fixed by the floorplan). The ranges are what the
+# pair 4, tail 4: fixed by the floorplan); each finger is drawn on the
+# kit's 0.005 um grid, so a four-finger W steps by 0.02 um and a two-finger
+# one by 0.01 (flow/cell/describe.tcl refuses a step that leaves the grid). The ranges are what the
 # generator draws: every end passes DRC and both LVS decks
 # (lib/range_ends.md, bash flow/sweep/range_ends.sh; whetstone-div
 # specification, §4, version 3).
 param pair_w  10.0  1.0  24.0 0.01 um "tracking pair D/DN width"
 param latch_w 15.0  1.0  24.0 0.01 um "hold (cross-coupled) pair width"
-param clk_w   25.0  1.2  32.0 0.01 um "clock pair CK/CKN width (4 fingers each, each at least one contact with its Activ enclosure, Cnt.a + 2 x Cnt.c = 0.30 um)"
-param tail_w  60.0 2.0  120.0 0.01 um "tail device width"
+param clk_w   25.0  1.2  32.0 0.02 um "clock pair CK/CKN width (4 fingers each, each at least one contact with its Activ enclosure, Cnt.a + 2 x Cnt.c = 0.30 um)"
+param tail_w  60.0 2.0  120.0 0.02 um "tail device width"
 param tail_l  0.5  0.13 2.0  0.01 um "tail device length"
 param rl_w    0.5  0.5  2.0  0.01 um "load resistor (rppd) width, Rppd.a minimum 0.5"
 param rl_l    0.74  0.5  10.0 0.01 um "load resistor (rppd) body length"

@@ -29,6 +29,11 @@ namespace eval ::wsd {}
 if {![info exists ::wsd::root]} {
     set ::wsd::root [file normalize [file join [file dirname [info script]] .. ..]]
 }
+# The kit's manufacturing grid and rule values (plain Tcl), beside this
+# reader in the flow (the root may be another project's, whose cells it reads).
+if {![info exists ::wsd::rule::grid]} {
+    source [file join [file dirname [file normalize [info script]]] .. magic rules.tcl]
+}
 namespace eval ::wsd::cell {
     variable cache [dict create]
     # The kit's devices a description may use, with their terminal counts
@@ -77,6 +82,11 @@ proc ::wsd::cell::read {cell} {
     set d $reading
     check $d
     dict set cache $cell $d
+    # The grid check reads the cell's devices through the cache.
+    if {[catch {check_steps $cell} msg]} {
+        dict unset cache $cell
+        fail "$path: $msg"
+    }
     return $d
 }
 
@@ -287,11 +297,20 @@ proc ::wsd::cell::params {cell {overrides {}}} {
         if {$v < [dict get $s min] || $v > [dict get $s max]} {
             fail "$cell parameter $k $v is out of its range [dict get $s min] .. [dict get $s max] [dict get $s unit]"
         }
-        set n [expr {$v / [dict get $s step]}]
+        set step [dict get $s step]
+        set n [expr {$v / $step}]
         if {abs($n - round($n)) > 1e-6} {
-            fail "$cell parameter $k $v is not a multiple of its step [dict get $s step] [dict get $s unit]"
+            set below [canonical [expr {floor($n) * $step}]]
+            set above [canonical [expr {ceil($n) * $step}]]
+            fail "$cell parameter $k $v is not a multiple of its step $step [dict get $s unit]; the nearest valid values are $below and $above ([param_help $cell])"
         }
         dict set p $k $v
+    }
+    # A value the steps allow whose devices still leave the grid (an
+    # expression that is not linear in the parameters) is refused too.
+    set off [off_grid $cell $p]
+    if {[llength $off]} {
+        fail "$cell parameters '$overrides' draw [join $off {; }], off the kit's $::wsd::rule::grid um grid: not drawable"
     }
     # Canonical numbers: the same sizing always reads the same.
     dict for {k v} $p { dict set p $k [canonical $v] }
@@ -438,3 +457,53 @@ proc ::wsd::cell::devices {cell params} {
     return [lmap dev [dict get [read $cell] devices] { evaluated_device $dev $params }]
 }
 proc ::wsd::cell::instances {cell} { return [dict get [read $cell] instances] }
+
+# ---- the kit's manufacturing grid (flow/magic/rules.tcl)
+# The generators draw a transistor of ng fingers as ng fingers W/ng wide and
+# a resistor as w by l, every edge on the kit's grid: a value whose finger
+# is off the grid would be drawn rounded and no longer match its schematic
+# (four fingers cannot make W = 1.21 um on a 0.005 um grid). The drawn
+# sizes of CELL's flattened devices at PARAMS that are off the grid, as
+# "DEVICE KEY = VALUE um" (empty when all are on it).
+proc ::wsd::cell::off_grid {cell params} {
+    set g $::wsd::rule::grid
+    set out {}
+    foreach dev [flat_devices $cell $params] {
+        lassign $dev name model nodes vals
+        if {$model eq "rppd"} {
+            set drawn [list w [dict get $vals w] l [dict get $vals l]]
+        } else {
+            set ng [expr {[dict exists $vals ng] ? [dict get $vals ng] : 1}]
+            set drawn [list "W/ng (ng $ng)" [expr {[dict get $vals W] / double($ng)}] L [dict get $vals L]]
+        }
+        foreach {k v} $drawn {
+            set n [expr {$v / $g}]
+            if {abs($n - round($n)) > 1e-6} { lappend out "$name $k = [format %.6g $v] um" }
+        }
+    }
+    return $out
+}
+
+# A description's steps must keep every device on the grid: each parameter
+# at its range's ends and one step from its default (the others at their
+# defaults) draws on the grid, so every value min + k x step does for the
+# linear sizes a description states (tests/ranges.test draws them all).
+proc ::wsd::cell::check_steps {cell} {
+    set spec [dict get [read $cell] params]
+    set defaults [dict create]
+    dict for {k s} $spec { dict set defaults $k [dict get $s default] }
+    set off [off_grid $cell $defaults]
+    if {[llength $off]} { fail "at its defaults it draws [join $off {; }], off the kit's $::wsd::rule::grid um grid" }
+    dict for {k s} $spec {
+        set next [expr {[dict get $s default] + [dict get $s step]}]
+        if {$next > [dict get $s max]} { set next [expr {[dict get $s default] - [dict get $s step]}] }
+        foreach {what v} [list "its range's low end" [dict get $s min] "its range's high end" [dict get $s max] "one step from its default" $next] {
+            set p $defaults
+            dict set p $k $v
+            set off [off_grid $cell $p]
+            if {[llength $off]} {
+                fail "parameter $k at [canonical $v] ($what, step [dict get $s step] [dict get $s unit]) draws [join $off {; }], off the kit's $::wsd::rule::grid um grid: state a step and range that keep every finger on it"
+            }
+        }
+    }
+}

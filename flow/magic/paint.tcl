@@ -110,6 +110,15 @@ proc ::wsd::paint::nmos_row {x0 y0 fw l ngates gy0 gy1} {
     if {$fw < 2*$enc + $c - 1e-9} {
         error [format "finger width %.3f um is below one contact and its Activ enclosure (Cnt.a + 2 x Cnt.c = %.3f um): the regions would hold no contact" $fw [expr {2*$enc + $c}]]
     }
+    # A finger off the grid would be painted rounded: the drawn W would no
+    # longer be the schematic's (flow/cell/describe.tcl refuses such sizes
+    # first; this guards any other caller).
+    foreach {what v} [list "finger width" $fw "gate length" $l] {
+        set n [expr {$v / $::wsd::rule::grid}]
+        if {abs($n - round($n)) > 1e-6} {
+            error [format "%s %.6g um is off the kit's %.3f um grid: it would be drawn rounded, unlike its schematic" $what $v $::wsd::rule::grid]
+        }
+    }
     set cg    $::wsd::rule::cont_gat
     set end   [expr {$enc + $c + $cg}]         ;# outer region length
     set inner [expr {2 * $cg + $c}]            ;# region between two gates
