@@ -219,6 +219,33 @@ $(BUILD)/extract/$(CELL)_%.spice: $(MAG) $(addprefix $(ROOT)/flow/magic/,extract
 	cp $(BUILD)/extract/$*/$(CELL)_$*.spice $@
 endif
 
+# ---- parasitics gate (§8.3): the bench netlist against an independent extraction ----
+# flow/magic/reference_pex.tcl extracts the layout the pex extraction read
+# again, flat with every capacitor and none of the flow's extraction code;
+# flow/sim/compare_parasitics.tcl holds $(PEX) against it net by net, so a
+# bench netlist that lost capacitance fails although the benches and their
+# cross-checks, reading the same netlist, agree. Each table needs it, as its
+# first input: a lost netlist stops make before a bench runs. The run folder
+# is made even under make -t and -n ('+'), as for caps.
+ifneq ($(filter row_%,$(KIND)),)
+PARASITICS_LAYOUT := $(CHECK_GDS)
+PARASITICS_ENV    := WSD_GDS=$(CHECK_GDS) WSD_TOP=$(CHECK_TOP)
+else
+PARASITICS_LAYOUT := $(MAG)
+PARASITICS_ENV    := WSD_CELL=$(CELL)
+endif
+$(BUILD)/parasitics:
+	+mkdir -p $@
+$(BUILD)/parasitics/verdict: $(PEX) $(PARASITICS_LAYOUT) $(ROOT)/flow/magic/reference_pex.tcl $(ROOT)/flow/sim/compare_parasitics.tcl | $(BUILD)/parasitics
+	rm -rf $(BUILD)/parasitics && mkdir -p $(BUILD)/parasitics
+	$(if $(filter row_%,$(KIND)),,cp $(BUILD)/layout/*.mag $(BUILD)/parasitics/)
+	cd $(BUILD)/parasitics && $(PARASITICS_ENV) $(MAGIC) $(ROOT)/flow/magic/reference_pex.tcl > reference.log 2>&1 || { tail -5 reference.log; exit 1; }
+	@test -s $(BUILD)/parasitics/reference.spice || { echo "parasitics: Magic wrote no reference.spice (see $(BUILD)/parasitics/reference.log)"; exit 1; }
+	$(TCLSH) $(ROOT)/flow/sim/compare_parasitics.tcl $(PEX) $(BUILD)/parasitics/reference.spice > $(BUILD)/parasitics/report.txt 2>&1 \
+	    || { cat $(BUILD)/parasitics/report.txt; exit 1; }
+	cat $(BUILD)/parasitics/report.txt
+	echo PASS > $@
+
 # ---- a row cell without a device (tap, fill): the stated physical check
 # instead of LVS (no shape on a device layer but the tap's ties, both rails
 # continuous edge to edge, each pin on its rail): flow/row/check_physical.py.
@@ -237,7 +264,7 @@ ifneq ($(filter row_%,$(KIND)),)
 # a divider (one CLK input) divides by 2 at 2 GHz and its maximum toggle rate; tie
 # cells their output level, decaps no DC path and their capacitance. A
 # cell without a device has no bench: its table holds its area only.
-pex: $(PEX)
+pex: $(PEX) $(BUILD)/parasitics/verdict
 ROW_CORNERS := $(shell echo 'source $(ROOT)/config/limits.tcl; puts [dict get $$::wsd::limits row_sim_corners]' | $(TCLSH))
 ROW_SIM_FLOW := $(addprefix $(ROOT)/flow/sim/,row_bench.tcl row_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(ROOT)/config/targets.tcl $(DESCRIBE)
 ifneq ($(DEVICES),0)
@@ -256,7 +283,7 @@ $(BUILD)/simx/%/crosscheck.tcl: $(BUILD)/sim/%/results.tcl $(ROW_XC_FLOW) $(CELL
 	rm -rf $(BUILD)/simx/$* && mkdir -p $(BUILD)/simx/$*
 	$(TCLSH) $(ROOT)/flow/sim/crosscheck_row.tcl --cell $(CELL) --netlist $(PEX) --subckt $(CHECK_TOP) --corner $* \
 	    --results $< --rundir $(BUILD)/simx/$*
-$(BUILD)/sim/table.md: $(ROW_SIM_RESULTS) $(ROW_XC) $(CELL_DIR)/$(CELL).lef $(CELL_DIR)/cell.tcl $(addprefix $(ROOT)/flow/sim/,write_row_table.tcl row_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
+$(BUILD)/sim/table.md: $(if $(ROW_SIM_RESULTS),$(BUILD)/parasitics/verdict) $(ROW_SIM_RESULTS) $(ROW_XC) $(CELL_DIR)/$(CELL).lef $(CELL_DIR)/cell.tcl $(addprefix $(ROOT)/flow/sim/,write_row_table.tcl row_lib.tcl scl_lib.tcl) $(ROOT)/config/limits.tcl $(DESCRIBE)
 	mkdir -p $(dir $@)
 	$(TCLSH) $(ROOT)/flow/sim/write_row_table.tcl --cell $(CELL) --lef $(CELL_DIR)/$(CELL).lef $(ROW_SIM_RESULTS) \
 	    $(addprefix --xc ,$(ROW_XC)) --command "make sim CELL=$(CELL)" > $@.tmp && mv $@.tmp $@
@@ -307,7 +334,7 @@ sens:
 endif
 
 # ---- extraction with parasitics and simulation (§8.3, §4 table) ----
-pex: $(PEX)
+pex: $(PEX) $(BUILD)/parasitics/verdict
 SIM_RESULTS := $(foreach c,$(SIM_CORNERS),$(BUILD)/sim/$(c)/results.tcl)
 XC_RESULTS  := $(foreach c,$(SIM_CORNERS),$(BUILD)/simx/$(c)/crosscheck.tcl)
 $(BUILD)/sim/%/results.tcl: $(PEX) $(SIM_FLOW) $(CELL_SIM)
@@ -321,7 +348,7 @@ $(BUILD)/sim/check.txt: $(SIM_RESULTS) $(ROOT)/flow/sim/check_scl.tcl $(ROOT)/fl
 	$(TCLSH) $(ROOT)/flow/sim/check_scl.tcl --cell $(CELL) $(SIM_RESULTS) > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@ && cat $@
 # The table: the bench's figures, then the output-pair capacitance section.
-$(BUILD)/sim/table.md: $(BUILD)/sim/check.txt $(XC_RESULTS) $(SENS_PLOT) $(SENSX_RESULTS) $(BUILD)/caps/verdict $(TABLE_FLOW)
+$(BUILD)/sim/table.md: $(BUILD)/parasitics/verdict $(BUILD)/sim/check.txt $(XC_RESULTS) $(SENS_PLOT) $(SENSX_RESULTS) $(BUILD)/caps/verdict $(TABLE_FLOW)
 	$(TCLSH) $(ROOT)/flow/sim/write_scl_table.tcl --cell $(CELL) $(SIM_RESULTS) $(foreach x,$(XC_RESULTS),--crosscheck $(x)) \
 	    $(foreach r,$(SENS_RESULTS),--sens $(r)) $(foreach x,$(SENSX_RESULTS),--sens-crosscheck $(x)) $(if $(SENS_PLOT),--sens-plot $(SENS_PLOT)) \
 	    --command "make sim CELL=$(CELL)$(if $(CELL_PARAMS), CELL_PARAMS='$(CELL_PARAMS)')" > $@
@@ -407,14 +434,21 @@ $(ROWLIB)/site/verdict: $(ROOT)/lib/wsd_site.lef $(ROOT)/flow/row/write_site_lef
 	echo "row-site: PASS: lib/wsd_site.lef equals the row template's SITE"
 	echo PASS > $@
 # Every ordered pair of row cells side by side between two taps, each row
-# of pairs flipped against the one below and sharing its rail; the kit's DRC.
-row-abut: $(ROWLIB)/abut/verdict
+# of pairs flipped against the one below and sharing its rail; the kit's
+# DRC; then its coverage, read back from the GDS and held against the
+# descriptions' row cells (check_row_abut.py), not against the list the
+# array was made from.
+row-abut: $(ROWLIB)/abut/verdict $(ROWLIB)/abut/coverage
 $(ROWLIB)/abut/verdict: $(ROW_GDS) $(ROOT)/flow/klayout/row_abut_array.py $(ROOT)/config/row_template.tcl $(ROOT)/flow/magic/rules.tcl $(wildcard $(ROOT)/flow/drc/*)
 	rm -rf $(ROWLIB)/abut && mkdir -p $(ROWLIB)/abut
 	$(PYTHON_EXE) $(ROOT)/flow/klayout/row_abut_array.py $(ROWLIB)/abut/wsd_rows_abut.gds wsd_rows_abut $(TAP_CELL) \
 	    $(foreach c,$(ROW_CELLS),$(ROOT)/build/$(c)/default/layout/$(c).gds:$(c))
 	bash $(ROOT)/flow/drc/drc.sh $(ROWLIB)/abut/wsd_rows_abut.gds wsd_rows_abut $(ROWLIB)/abut/drc
 	echo PASS > $@
+$(ROWLIB)/abut/coverage: $(ROWLIB)/abut/verdict $(ROOT)/flow/klayout/check_row_abut.py $(wildcard $(ROOT)/cells/*/cell.tcl) \
+	    $(DESCRIBE) $(ROOT)/flow/cell/cell_info.tcl $(ROOT)/config/row_template.tcl
+	$(PYTHON_EXE) $(ROOT)/flow/klayout/check_row_abut.py $(ROWLIB)/abut/wsd_rows_abut.gds wsd_rows_abut > $@.tmp || { cat $@.tmp; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@ && cat $@
 # Each row cell's area and width in sites beside the kit's cell of the same
 # function and drive, from the LEFs (lib/area.md, installed when a figure
 # changes).

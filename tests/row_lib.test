@@ -202,6 +202,97 @@ test row-abut-order "the rows follow the order the cells are given in (first cel
     lindex [split [::wsd::rowlib::rows $gds] \n] 0
 } -result {ROW 0 3360 upright wsd_tap xb xb wsd_tap xb wsd_tap wsd_tap xb xa wsd_tap}
 
+# ==== the array's coverage (flow/klayout/check_row_abut.py), on stand-in
+# cells named as the descriptions' row cells (each 1 site, the tap 2), so
+# the checker's own expectation, the descriptions, applies to them.
+namespace eval ::wsd::rowlib {
+    variable full_array ""
+    proc standins {{leave_out {}}} {
+        set parts {}
+        foreach c [row_cells] {
+            if {$c in $leave_out} continue
+            set w [sites_nm [expr {$c eq $::wsd::row::tap_cell ? 2 : 1}]]
+            lappend parts [gds $c $w]:$c
+        }
+        return $parts
+    }
+    proc check_abut {gds} {
+        run $::env(PYTHON_EXE) [file join $::wsd::root flow klayout check_row_abut.py] $gds wsd_rows_abut
+    }
+    proc edited {args} {
+        variable dir; variable cases; variable full_array
+        set out [file join $dir edited_[join $args _].gds]
+        exec $::env(PYTHON_EXE) [file join $cases edit_array.py] $full_array $out wsd_rows_abut {*}$args
+        return $out
+    }
+    variable n_row [llength [row_cells]]
+    variable n_pairs [expr {($n_row - 1) ** 2}]
+}
+
+test row-abut-coverage-full "an array of every row cell of the descriptions passes the coverage check, one row per row cell, n(1+3n) instances and (n-1)^2 ordered pairs of tapless cells" -body {
+    lassign [::wsd::rowlib::array standins_all $::wsd::row::tap_cell {*}[::wsd::rowlib::standins]] gds rc out
+    if {$rc} { error $out }
+    set ::wsd::rowlib::full_array $gds
+    lassign [::wsd::rowlib::check_abut $gds] rc out
+    set n $::wsd::rowlib::n_row
+    list $rc [string match "check_row_abut: PASS: wsd_rows_abut: $n rows, [expr {$n * (1 + 3 * $n)}] instances; all $::wsd::rowlib::n_pairs ordered pairs of the [expr {$n - 1}] tapless row cells*" $out]
+} -result {0 1}
+
+test row-abut-coverage-first-left-out "an array made without the first row cell (the case c-abut-coverage's off-by-one) fails: the cell is never placed and the 2n-3 pairs holding it are missing" -body {
+    set first [lindex [::wsd::rowlib::row_cells] 0]
+    lassign [::wsd::rowlib::array standins_short $::wsd::row::tap_cell {*}[::wsd::rowlib::standins [list $first]]] gds rc out
+    if {$rc} { error $out }
+    lassign [::wsd::rowlib::check_abut $gds] rc out
+    set n [expr {$::wsd::rowlib::n_row - 1}]
+    list $rc [string match "*FAIL: wsd_rows_abut: never placed: $first*" $out] \
+        [string match "*FAIL: wsd_rows_abut: [expr {2 * $n - 1}] of $::wsd::rowlib::n_pairs ordered pairs of tapless row cells are not side by side between two $::wsd::row::tap_cell cells (first: $first $first;*" $out]
+} -result {1 1 1}
+
+test row-abut-coverage-last-left-out "an array without the last row cell fails the same way" -body {
+    set last [lindex [::wsd::rowlib::row_cells] end]
+    lassign [::wsd::rowlib::array standins_nolast $::wsd::row::tap_cell {*}[::wsd::rowlib::standins [list $last]]] gds rc out
+    if {$rc} { error $out }
+    lassign [::wsd::rowlib::check_abut $gds] rc out
+    list $rc [string match "*never placed: $last*" $out]
+} -result {1 1}
+
+test row-abut-coverage-one-pair-gone "one cell dropped from the middle of one row: a gap and one missing pair, each named" -body {
+    lassign [::wsd::rowlib::check_abut [::wsd::rowlib::edited drop 3 5]] rc out
+    list $rc [regexp {FAIL: wsd_rows_abut: row 3: \S+ starts at x [0-9.]+ um, the cell before it ends at [0-9.]+: not abutted} $out] \
+        [string match "*FAIL: wsd_rows_abut: 1 of $::wsd::rowlib::n_pairs ordered pairs*" $out]
+} -result {1 1 1}
+
+test row-abut-coverage-orientation "an odd row placed upright (not sharing its rail with the row below) fails" -body {
+    lassign [::wsd::rowlib::check_abut [::wsd::rowlib::edited upright 1]] rc out
+    list $rc [string match "*row 1: every cell must be mirrored*" $out]
+} -result {1 1}
+
+test row-abut-coverage-row-shifted "a row moved up by 5 nm (off its row) fails" -body {
+    lassign [::wsd::rowlib::check_abut [::wsd::rowlib::edited shift 2 5]] rc out
+    list $rc [string match "*row 2 spans y*" $out]
+} -result {1 1}
+
+test row-abut-coverage-unknown-cell "a cell that is not a row cell of the descriptions fails, named" -body {
+    lassign [::wsd::rowlib::check_abut [::wsd::rowlib::edited rename 0 2 nokit_cell]] rc out
+    list $rc [string match "*row 0: nokit_cell not a row cell of the descriptions*" $out]
+} -result {1 1}
+
+test row-abut-coverage-no-tap-end "a row whose last tap is gone fails" -body {
+    lassign [::wsd::rowlib::check_abut [::wsd::rowlib::edited drop 0 [expr {3 * $::wsd::rowlib::n_row}]]] rc out
+    list $rc [string match "*row 0 does not start and end with $::wsd::row::tap_cell*" $out]
+} -result {1 1}
+
+test row-abut-coverage-unreadable "a missing array, a file that is not GDS and a GDS without the top cell each fail, named" -body {
+    set res {}
+    lassign [::wsd::rowlib::check_abut [file join $::wsd::rowlib::dir none.gds]] rc out
+    lappend res $rc [string match "*no array GDS*" $out]
+    set bad [::wsd::rowlib::spit [file join $::wsd::rowlib::dir garbled_array.gds] "not a stream file\n"]
+    lassign [::wsd::rowlib::check_abut $bad] rc out
+    lappend res $rc [string match "*cannot read*" $out]
+    lassign [::wsd::rowlib::check_abut [::wsd::rowlib::gds wsd_other 480]] rc out
+    lappend res $rc [string match "*no cell wsd_rows_abut in*" $out]
+} -result {1 1 1 1 1 1}
+
 # tap_pitch_max in sites; a cell of N sites makes the pair N + N, between
 # taps of tap_width: the widest cell that passes has the most sites with
 # tap_width + 2 N <= tap_pitch_max.
