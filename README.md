@@ -60,7 +60,12 @@ extracted capacitance of Q and QN and their mismatch) and `sens`
 cells have no parameters. `CELL_PARAMS` sets the
 generator's parameters, whose names, defaults, ranges and grid each cell's
 description states (`make help` prints them); a bad key or value stops make
-naming the valid ones. For example
+naming the valid ones. Each step keeps every drawn finger on the kit's
+0.005 um grid: a four-finger width (the latch's clock pair and tail) steps
+by 0.02 um, a two-finger one by 0.01 um, and the description reader
+(`flow/cell/describe.tcl`) refuses a description whose step or range end
+would leave the grid, and any value that would (a four-finger W of 1.21 um
+cannot be drawn: it is refused, naming 1.2 and 1.22). For example
 
     make lvs sim CELL=wsd_scl_div2 CELL_PARAMS='pair_w 6.0 tail_w 20.0'
 
@@ -147,17 +152,19 @@ Tools it expects, at the versions it was run with:
 - `flow/`: shared flow steps, none of which names a cell. `cell/` (the
   description reader, the schematic writer, what make asks of a cell),
   `magic/` (drawing helpers, the row-drawing procs `row.tcl`, rule values,
-  GDS, extraction, extraction of a frame's GDS, LEF), `klayout/` (EXTBLOCK
-  over rppd, DigiBnd over row cells, a row cell's frame, the SCL and the
-  row abutment arrays, layout picture), `drc/`, `lvs/`, `lef/` (with the
+  GDS, extraction, extraction of a frame's GDS, the parasitics gate's
+  reference extraction, LEF), `klayout/` (EXTBLOCK over rppd, DigiBnd over
+  row cells, a row cell's frame, the SCL and the row abutment arrays and the
+  row array's coverage check, layout picture), `drc/`, `lvs/`, `lef/` (with the
   row-cell LEF check), `xor/` (the gates), `row/` (the SITE LEF writer,
   the frame's schematic, the physical check of cells without devices, the
   area table beside the kit), `sim/` (the SCL bench, its check, the
   independent cross-check, the table, the dividers' sensitivity bench and
   its cross-check and plot, the output-capacitance bench and its check,
-  the row cells' bench, its independent cross-check and table), `sweep/`
-  (a sizing sweep through the flow, and every parameter range end through
-  DRC and both LVS).
+  the parasitics comparison, the row cells' bench, its independent
+  cross-check and table), `sweep/` (a sizing sweep through the flow, and
+  every parameter range end through DRC and both LVS), `doc/` (the
+  README's figure blocks, written from the tables).
 - `config/row_template.tcl`: the row template of §3, every row value with
   its derivation from the kit's rules (`flow/magic/rules.tcl`, "SG13G2
   Layout Rules" section and rule name) and tech LEF; `lib/`: the SITE LEF
@@ -179,8 +186,18 @@ Tools it expects, at the versions it was run with:
   from elsewhere (the copy of the specification that the tests read, and
   the cases c-div2-crossings, c-drc-options, c-ranges, c-row-figures and
   c-tspc-model-edge as they were given: waveforms of a bench written apart
-  from the project, deliberate test-bug patches and their notes).
-  `tests/all.tcl` prints each test file's time.
+  from the project, deliberate test-bug patches and their notes; since
+  then c-range-grid, c-row-parasitics, c-readme-figures and
+  c-abut-coverage too). `tests/all.tcl` first makes the run's one full
+  build, `make all` on a clean copy in `build/tests/signoff`
+  (`tests/lib/sandbox.tcl`), when a selected file reads it (the file says
+  so in a line `# Reads the run's shared build`): `tests/signoff.test`
+  checks that build and the tests that need built cells copy it with its
+  times (`copy_built`), so their make reruns only what their own change
+  touches. Then it runs each test file in a tclsh process of its own, as
+  many at once as the machine has cores (`-jobs N` to say otherwise), the
+  longest of the last run first, and prints each file's output and time
+  when it ends.
 
 ## Sign-off gates (whetstone-div specification, §8)
 
@@ -241,6 +258,16 @@ Each gate exits non-zero on a miss, and on anything it cannot run or read.
   measured by an ngspice AC bench on the capacitor network, within
   `scl_output_cap_mismatch_max` (3 %) of each other; an independent sum of
   the netlist's values agrees within 0.5 %. One netlist, no corners.
+- Parasitics (§8.3), SCL and row cells: `make pex` and every table need
+  the bench netlist's capacitance to match an independent extraction of
+  the same layout (`flow/magic/reference_pex.tcl`, its own Magic script:
+  flat, `cthresh 0`): the bench netlist holds capacitors, every net's total
+  (each capacitor on both its nets) and the netlist's total agree within
+  1 % or 0.001 fF (two Magic runs agree up to ext2spice's rounding), a net
+  missing on either side fails (`flow/sim/compare_parasitics.tcl`).
+  `tests/parasitics.test` plants the case c-row-parasitics (row benches
+  on a netlist without capacitors) and a finite `cthresh` on every
+  extraction on sandbox copies: make stops at this gate.
 - LEF (§8.5): regenerated from the layout and equal to the committed LEF;
   every committed pin lies on the labelled shape of its net in the GDS;
   each pin's DIRECTION and USE come from the description.
@@ -343,6 +370,12 @@ that doubles every delay (`tests/row_sim.test`); the old parameter ranges
 (`tests/ranges.test`); the waveforms of the case c-div2-crossings through
 the divide judge (`tests/sim.test`).
 
+The README's figure blocks (between `<!-- figures: NAME ... -->` and
+`<!-- figures: end -->`) are written from the committed tables by
+`tclsh flow/doc/readme_figures.tcl --write README.md`, and
+`tests/readme.test` checks them against the tables (`--check`), so a
+figure that no table supports fails, named with the table's value.
+
 ## The cells
 
 The ports, sizes and behaviour of each cell are in its description,
@@ -372,31 +405,50 @@ that made them, the bench conditions and the cross-check, in
   Metal4 over them, one VBIAS track through both; 10.56 x 43.68 um at the
   default sizing.
 
-Figures of `make` (run 2026-12-18, `make sim CELL=<cell>` on the
-extraction with parasitics; the tables hold the full conditions), typ /
-slow: swing 0.383 / 0.403 V (latch) and 0.383 / 0.387 V (div2, in its hold
-state), limits 0.35 / 0.30 V; supply current 752 / 763 uA and 1516 / 1539
-uA, tail current error +0.3 / +1.7 % and +1.1 / +2.6 %; clock-to-output
-54 / 54 ps and 64 / 64 ps; maximum toggle rate (sine clock, §4 version 3)
-8.02 / 7.10 GHz for two latches wired as a divide-by-2 and 7.93 / 7.06 GHz
-for the divider cell, short of the issue's 10 / 8 GHz (on the unmet list).
-Version 2's reading (one sample a period) on the extraction that counted
-the master latch's junctions twice had said 7.24 / 6.58 and 6.99 / 6.39
-GHz. Extracted capacitance of Q / QN: 6.93 / 7.01 fF
-(latch) and 8.67 / 8.75 fF (div2), 1.1 % and 1.0 % apart. The divider's
-input sensitivity (§4 version 3) runs from 166 mV per side at 1 GHz down
-to 34 mV at 6 GHz at typ and from 169 mV at 2 GHz to 41 mV at 5 GHz at
-slow; it does not divide at the §4 amplitude at 0.5 GHz at typ nor at 0.5
-and 1 GHz at slow (V(Q) - V(QN) crosses zero three times a period there;
-on the unmet list); it self-oscillates at 2.88 GHz (typ) and 2.73 GHz
-(slow) with no input. The benches bias VBIAS from a replica of the
-current path the description names (tracking, clock and tail device,
-`bias ... -replica {...}`): I_B through copies of it, the gates but the
-tail's at the CML high level and the top drain held at the design low
-output level by a bounded amplifier on VBIAS, solved once per corner;
-every other deck drives VBIAS from an ideal source at that value. The
-cross-check finds its own VBIAS by a DC sweep of the same path. The bias
-cell is not built yet.
+Figures of `make` at typ and slow, each copied from its cell's table with
+the command and date of the run that wrote it (the tables hold the full
+conditions; the independent cross-check re-measured every figure before
+its table was written):
+
+<!-- figures: scl (written by flow/doc/readme_figures.tcl from the tables; do not edit) -->
+- wsd_scl_latch (`cells/wsd_scl_latch/table.md`,
+  `make sim CELL=wsd_scl_latch`, table written 2026-12-18), typ_1p20V_25C /
+  slow_1p08V_125C: single-ended DC swing 0.383 / 0.403 V, swing limit >=
+  0.35 / >= 0.30 V, supply current 752.2 / 762.5 uA, tail current error +0.3
+  / +1.7 %, clock-to-output, Q rising 53.7 / 53.7 ps, clock-to-output, Q
+  falling 53.7 / 53.7 ps, maximum toggle rate 8.02 / 7.10 GHz (2 copies of
+  the cell wired as a divide-by-2, sine clock); extracted capacitance of the
+  output pair (`make caps CELL=wsd_scl_latch`, in the same table) C(Q) 6.930
+  fF, C(QN) 7.008 fF, mismatch 1.14 %.
+- wsd_scl_div2 (`cells/wsd_scl_div2/table.md`, `make sim CELL=wsd_scl_div2`,
+  table written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: single-ended
+  DC swing 0.383 / 0.387 V, swing limit >= 0.35 / >= 0.30 V, supply current
+  1516.0 / 1538.7 uA, tail current error +1.1 / +2.6 %, clock-to-output, Q
+  rising 64.1 / 64.4 ps, clock-to-output, Q falling 63.8 / 64.2 ps, maximum
+  toggle rate 7.93 / 7.06 GHz (the cell itself, sine clock); extracted
+  capacitance of the output pair (`make caps CELL=wsd_scl_div2`, in the same
+  table) C(Q) 8.666 fF, C(QN) 8.753 fF, mismatch 1.00 %; input sensitivity,
+  the least sine amplitude per side that divides, at typ_1p20V_25C 165.62 mV
+  at 1 GHz, 131.25 mV at 2 GHz, 106.25 mV at 3 GHz, 75.00 mV at 4 GHz, 37.50
+  mV at 5 GHz, 34.38 mV at 6 GHz, 93.75 mV at 7 GHz, 200.00 mV at 7.928 GHz
+  (maximum toggle rate), does not divide at the §4 amplitude (200 mV) at 0.5
+  GHz; at slow_1p08V_125C 168.75 mV at 2 GHz, 134.38 mV at 3 GHz, 90.62 mV
+  at 4 GHz, 40.62 mV at 5 GHz, 78.12 mV at 6 GHz, 190.62 mV at 7 GHz, 200.00
+  mV at 7.056 GHz (maximum toggle rate), does not divide at the §4 amplitude
+  (200 mV) at 0.5, 1 GHz; with no input it self-oscillates at 2.877 / 2.725
+  GHz (output, typ_1p20V_25C / slow_1p08V_125C).
+<!-- figures: end -->
+
+The maximum toggle rates fall short of the issue's 10 / 8 GHz target (on
+the unmet list). Where the divider does not divide at the §4 amplitude,
+V(Q) - V(QN) crosses zero three times a period (on the unmet list). The
+benches bias VBIAS from a replica of the current path the description
+names (tracking, clock and tail device, `bias ... -replica {...}`): I_B
+through copies of it, the gates but the tail's at the CML high level and
+the top drain held at the design low output level by a bounded amplifier
+on VBIAS, solved once per corner; every other deck drives VBIAS from an
+ideal source at that value. The cross-check finds its own VBIAS by a DC
+sweep of the same path. The bias cell is not built yet.
 
 ### Row cells (§3)
 
@@ -424,20 +476,61 @@ tap_pitch_max (39.84 um, from LU.a/LU.b) apart.
 | wsd_tspc_div2 | 13 | two-inverter clock buffer, three-stage TSPC flip-flop with its inverted output fed back as data, output inverter (Q; no QN) |
 
 Each takes no more sites than the kit cell of the same function and drive
-(`lib/area.md`, `make row-area`, 2026-12-17): 0.889 of its area (the
-rows' height ratio) for most, 0.667 for the tie cells and 0.398 for
-wsd_tspc_div2 beside sg13g2_dfrbp_1. Figures of `make` (the cells'
-tables, written 2026-12-18 with the same figures as on a clean clone on
-2026-12-17; each re-simulated by the independent cross-check), typ, 5 fF
-load, 18.6 ps input edges:
-delay rise / fall 32.7 / 28.7 ps (wsd_inv_1), 24.1 / 21.8 (wsd_inv_2),
-20.4 / 18.8 (wsd_inv_4), 62.5 / 70.9 (wsd_buf_2), 54.1 / 61.6
-(wsd_buf_4), 85.2 / 67.6 ps from A (wsd_and2_1); tie outputs at the rail;
-decap 16.4 fF (wsd_decap_4) and 32.1 fF (wsd_decap_8) at 1 GHz with under
-1 nA of leakage. wsd_tspc_div2 divides at 2 GHz at both corners with clock to Q
-of 198 / 214 ps (Q rising / falling) at typ and 311 / 330 ps at slow.
-Its maximum toggle rate by §3 (version 3; `make sim CELL=wsd_tspc_div2`,
-2026-12-18) is 3.758 GHz at typ and 2.332 GHz at slow (3.777 and
-2.352 GHz fail: Q reaches 89.7 % and 89.4 % of VDD before the next
-rising edge); by version 2's reading (Q sampled midway between its own
-transitions, 5 fF, 31 ps edges) the table had said 5.56 and 3.34 GHz.
+(`lib/area.md`, `make row-area`; wsd_tspc_div2 beside sg13g2_dfrbp_1 wired
+as a toggle), most by the rows' height ratio alone. Figures of `make`, each
+copied from its table with the command and date of the run that wrote it
+(the independent cross-check re-simulated every figure of a table before
+the table was written); delays at the rated load of 5 fF with 18.6 ps
+input edges, wsd_tspc_div2's maximum toggle rate by §3 (version 3), the
+decaps' capacitance from VDD to VSS with their DC supply current (the
+tables hold the full conditions):
+
+<!-- figures: row (written by flow/doc/readme_figures.tcl from the tables; do not edit) -->
+Area over that of the kit cell of the same function and drive
+(`lib/area.md`, `make row-area`, table written 2026-12-17): 0.889
+(wsd_and2_1, wsd_buf_2, wsd_buf_4, wsd_decap_4, wsd_decap_8, wsd_fill_1,
+wsd_fill_2, wsd_fill_4, wsd_fill_8, wsd_inv_1, wsd_inv_2, wsd_inv_4); 0.667
+(wsd_tiehi, wsd_tielo); 0.398 (wsd_tspc_div2); no kit cell for wsd_tap.
+
+- wsd_and2_1 (`cells/wsd_and2_1/table.md`, `make sim CELL=wsd_and2_1`, table
+  written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: delay (input 50 % to
+  output 50 %) A -> X rise 85.18 / 134.43 ps, A -> X fall 67.56 / 103.45 ps,
+  B -> X rise 88.92 / 139.63 ps, B -> X fall 72.16 / 110.13 ps.
+- wsd_buf_2 (`cells/wsd_buf_2/table.md`, `make sim CELL=wsd_buf_2`, table
+  written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: delay (input 50 % to
+  output 50 %) A -> X rise 62.51 / 96.40 ps, A -> X fall 70.85 / 107.27 ps.
+- wsd_buf_4 (`cells/wsd_buf_4/table.md`, `make sim CELL=wsd_buf_4`, table
+  written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: delay (input 50 % to
+  output 50 %) A -> X rise 54.07 / 82.38 ps, A -> X fall 61.61 / 92.10 ps.
+- wsd_inv_1 (`cells/wsd_inv_1/table.md`, `make sim CELL=wsd_inv_1`, table
+  written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: delay (input 50 % to
+  output 50 %) A -> Y fall 28.74 / 42.60 ps, A -> Y rise 32.66 / 47.35 ps.
+- wsd_inv_2 (`cells/wsd_inv_2/table.md`, `make sim CELL=wsd_inv_2`, table
+  written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: delay (input 50 % to
+  output 50 %) A -> Y fall 21.83 / 30.99 ps, A -> Y rise 24.06 / 33.75 ps.
+- wsd_inv_4 (`cells/wsd_inv_4/table.md`, `make sim CELL=wsd_inv_4`, table
+  written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: delay (input 50 % to
+  output 50 %) A -> Y fall 18.81 / 25.94 ps, A -> Y rise 20.35 / 27.87 ps.
+- wsd_tspc_div2 (`cells/wsd_tspc_div2/table.md`,
+  `make sim CELL=wsd_tspc_div2`, table written 2026-12-18), typ_1p20V_25C /
+  slow_1p08V_125C: clock to output CLK rise -> Q rise 197.77 / 311.33 ps,
+  CLK rise -> Q fall 213.99 / 330.22 ps; maximum toggle rate 3.758 / 2.332
+  GHz, the next step failing at 3.777 / 2.352 GHz.
+- wsd_decap_4 (`cells/wsd_decap_4/table.md`, `make sim CELL=wsd_decap_4`,
+  table written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: supply current
+  0.293 / 0.0765 nA, capacitance 16.98 / 16.23 fF at 10 MHz and 16.41 /
+  15.08 fF at 1e+03 MHz.
+- wsd_decap_8 (`cells/wsd_decap_8/table.md`, `make sim CELL=wsd_decap_8`,
+  table written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: supply current
+  0.577 / 0.15 nA, capacitance 33.21 / 31.72 fF at 10 MHz and 32.13 / 29.56
+  fF at 1e+03 MHz.
+- wsd_tiehi (`cells/wsd_tiehi/table.md`, `make sim CELL=wsd_tiehi`, table
+  written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: output HI at 1.2000
+  / 1.0800 V, off the model's level by 0.00 / 0.00 mV.
+- wsd_tielo (`cells/wsd_tielo/table.md`, `make sim CELL=wsd_tielo`, table
+  written 2026-12-18), typ_1p20V_25C / slow_1p08V_125C: output LO at 0.0000
+  / 0.0000 V, off the model's level by 0.00 / 0.00 mV.
+<!-- figures: end -->
+
+wsd_tspc_div2 divides at the check frequency of 2 GHz at both corners, and
+both tie cells hold their output at the rail within 1 % of VDD.
