@@ -39,6 +39,7 @@
 # build/tests/faults/<cell>/<case>/, and the gate scripts of the project are
 # run directly on the damaged copies. Clean runs of both LVS gates are the
 # controls of the faults 2 and 3.
+# Reads the run's shared build (tests/lib/sandbox.tcl).
 package require tcltest 2
 namespace import -force ::tcltest::*
 namespace eval ::wsd {}
@@ -74,7 +75,7 @@ namespace eval ::wsd::faults {
         variable cases
         if {![dict exists $built $variant dir]} {
             set rc [catch {
-                set dir [::wsd::sandbox::copy faults/src/$variant]
+                set dir [::wsd::sandbox::copy_built faults/src/$variant]
                 if {$variant ne "clean"} {
                     set p [file join $cases $variant]
                     if {![file exists $p]} { error "planted fault $p does not exist" }

@@ -79,6 +79,7 @@
 # build/tests/row_faults/<cell>/<case>/, `make -k -j<cores>`; each job writes
 # its verdicts to verdict.tcl there, which the tests below read. Clean runs
 # of both LVS gates (and of the bench where fault 3 runs) are the controls.
+# Reads the run's shared build (tests/lib/sandbox.tcl).
 package require tcltest 2
 namespace import -force ::tcltest::*
 namespace eval ::wsd {}

@@ -56,7 +56,7 @@ namespace eval ::wsd::xc {
     # stimulus's rate circuit, a sine clock, one sample per period at the
     # clock's minimum, 50 % of the DC differential) with its own deck,
     # sources (behavioural sources of the cosine, scl_bench uses SIN
-    # sources), time step (a 100th of the period, scl_bench a 200th) and
+    # sources), time step (a 100th of the period, scl_bench a 128th) and
     # measure (wrdata waveforms, interpolated), and with the output in the
     # other state: it starts high, so every sampled bit is the complement of
     # scl_bench's. Its expected bits come from that start (the output
@@ -824,7 +824,7 @@ proc ::wsd::xc::bias_compare {vbias tail_error results} {
 # (flow/sim/crosscheck_sensitivity.tcl; whetstone-div specification,
 # §4). Its own decks (the cosine clock as behavioural sources, each
 # check point a circuit of its own with its own bias replica, time step a
-# 100th of the period where the bench uses a 200th), its own measure (the
+# 100th of the period where the bench uses a 128th), its own measure (the
 # wrdata waveforms above, the output starting high, its own expected bits:
 # toggle_measure) and its own self-oscillation bench (CK and CKN on one
 # node of one source, the output starting high, single-ended crossings of

@@ -52,13 +52,17 @@ namespace eval ::wsd::sim {
     #                       fixed-phase reading beside the verdict samples
     #                       the output at the clock's minimum (t = mT)
     #                       before each and after the last.
-    #   steps_per_period    the transient's time step is period / this.
+    #   steps_per_period    the transient's time step is period / this:
+    #                       128 gave the same rates and sensitivity figures
+    #                       as 200 (make, 2026-12-18) in two thirds of the
+    #                       time (a 44-period run 4.5 s against 6.5 s); the
+    #                       cross-check runs its own at 100.
     #   amplitude_ratio_min the §4 50 %: the least half-period peak of
     #                       |V(Q) - V(QN)| against the DC differential value
     #                       (the larger of the cell's two static states),
     #                       read from config/limits.tcl.
     variable toggle [dict create lo_Hz 2e9 hi_Hz 40e9 steps 12 warmup_periods 12 count_periods 32 \
-        steps_per_period 200]
+        steps_per_period 128]
     # Static states (swing, supply current): a transient from the state's
     # outputs, held for the initial operating point and then released, run
     # to stop_s (some 40 output time constants) and read at its end; an

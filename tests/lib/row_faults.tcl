@@ -518,7 +518,7 @@ proc ::wsd::rowfaults::job_variant {out patch cell} {
     set rc [catch {
         if {![file exists $patch]} { error "planted fault $patch does not exist" }
         if {$cell ni [cells]} { error "the patch's cell $cell has no description" }
-        set dir [::wsd::sandbox::copy row_faults/src_$name]
+        set dir [::wsd::sandbox::copy_built row_faults/src_$name]
         ::wsd::sandbox::patch $dir $patch
         set v [views $dir $cell]
         lassign [::wsd::sandbox::make $dir frame schematic [dict get $v lvs] [dict get $v pex] CELL=$cell] mrc msg
@@ -600,7 +600,7 @@ proc ::wsd::rowfaults::makefile {out} {
 # and run (make -k -j<cores>). Returns make's exit status and last lines.
 proc ::wsd::rowfaults::run_all {out} {
     file delete -force $out
-    ::wsd::sandbox::copy [file join row_faults src]
+    ::wsd::sandbox::copy_built [file join row_faults src]
     makefile $out
     set jobs [exec nproc]
     set rc [catch {exec make -k -j$jobs -C $out --no-print-directory -f [file join $out Makefile] all 2>@1} msg]

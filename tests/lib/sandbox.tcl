@@ -34,10 +34,67 @@ proc ::wsd::sandbox::make {dir target args} {
     return [list $rc $out]
 }
 
+# ---- the one full build of a test run
+# `make all` on a clean copy of the project (build/tests/signoff): every
+# cell built from source once per run (whetstone-div specification, §8).
+# tests/signoff.test checks it; a test that needs built cells copies it
+# (copy_built), so that its make reruns only what its own change touches.
+# The runner (tests/all.tcl) makes it before it starts the test files and
+# names the file that holds its result in WSD_SHARED_BUILD; a test file
+# run on its own makes it the first time it asks.
+
+# The number of cores this process may use (nproc follows the CPU affinity
+# a CI job is held to); 2 when nproc cannot say.
+proc ::wsd::sandbox::cores {} {
+    if {[catch {exec nproc} n] || ![string is integer -strict $n] || $n < 1} { return 2 }
+    return $n
+}
+
+# Makes the shared build: {dir rc output}.
+proc ::wsd::sandbox::make_shared_build {} {
+    set dir [copy signoff]
+    lassign [make $dir all -j[cores]] rc out
+    return [list $dir $rc $out]
+}
+
+# The shared build of this run: {dir rc output}.
+proc ::wsd::sandbox::built {} {
+    variable shared
+    if {[info exists shared]} { return $shared }
+    if {[info exists ::env(WSD_SHARED_BUILD)]} {
+        set f $::env(WSD_SHARED_BUILD)
+        if {[catch {open $f r} chan]} { error "the runner's shared build result $f cannot be read: $chan" }
+        set text [read $chan]
+        close $chan
+        if {[catch {llength $text} n] || $n != 3} { error "the runner's shared build result $f is garbled" }
+        set shared $text
+    } else {
+        set shared [make_shared_build]
+    }
+    return $shared
+}
+
+# A copy of the shared build, sources and build folders with their times
+# kept (cp -a: make sees every step up to date), in build/tests/NAME;
+# returns its path. An error when the shared build failed: a test that
+# needs it fails, it is never skipped.
+proc ::wsd::sandbox::copy_built {name} {
+    lassign [built] src rc out
+    if {$rc != 0} {
+        error "the shared build (make all in $src) exited $rc; tests/signoff.test shows where:\n[join [lrange [split $out \n] end-10 end] \n]"
+    }
+    set dir [file join $::wsd::root build tests $name]
+    file delete -force $dir
+    file mkdir [file dirname $dir]
+    exec cp -a $src $dir
+    return $dir
+}
+
 # A PATH on which TOOL cannot be found: every PATH folder that holds TOOL is
-# replaced by a folder of links to all its other entries.
+# replaced by a folder of links to all its other entries (one folder per
+# process: test files run side by side).
 proc ::wsd::sandbox::path_without {tool} {
-    set farm_root [file join $::wsd::root build tests path_without $tool]
+    set farm_root [file join $::wsd::root build tests path_without [pid] $tool]
     file delete -force $farm_root
     set dirs {}
     set i 0

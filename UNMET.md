@@ -22,7 +22,7 @@ Built so far: the SCL cells wsd_scl_latch and wsd_scl_div2 (issues 2 and 5; redr
 - [figure row cells beside the kit's cells] §3 comparison: each row cell and the kit cell of the same function and drive (its description's kit_cell; wsd_tspc_div2 beside sg13g2_dfrbp_1 wired as a toggle, §3 and §7) extracted by the same flow from their GDS and simulated on the same bench at the same corner, load and input transition, with delay, transition, input capacitance, leakage, switching energy and maximum toggle rate side by side with the ratio and the kit's own Liberty figure — not built; only the areas stand side by side (lib/area.md, make row-area, 2026-12-17: every cell at or below the kit cell's area, wsd_tspc_div2 20.97 against 52.62 um^2)
 - [figure SCL clock-to-output edge order] the independent bench (flow/sim/crosscheck_scl.tcl) re-measures every figure of the tables, but the rising and falling clock-to-output delays of wsd_scl_latch and wsd_scl_div2 (symmetric cells) differ by less than the bench's tolerance, so a swap of those two columns would not be caught — listed until a bench can tell them apart
 - [figure SCL low-frequency sine drive] with a slow sine clock the divide-by-2 fails: judged by §4 (version 3: every zero crossing of V(Q) - V(QN)), the extracted wsd_scl_div2 does not divide at the §4 amplitude (0.20 V per side) at 0.5 GHz at typ and at 0.5 and 1 GHz at slow (at each rising clock crossing V(Q) - V(QN) swings to the wrong sign and back: three crossings a period; the case c-div2-crossings); from 1 GHz at typ and 2 GHz at slow it does (its table's input-sensitivity section, make sim, 2026-12-18); the toggle-rate search starts at 2 GHz (flow/sim/scl_lib.tcl), so the tables' rates are the top of the passing range above 2 GHz, not a claim that every lower frequency divides — not met (a latch that holds through a slow sine's long zero crossing needs a stronger hold pair, which costs speed: issue 6 sweep, cells/wsd_scl_latch/sweep.md); §4 (version 3) requires dividing at the §4 amplitude only within a cell's band (§7), which is not stated yet for wsd_scl_div2 (no prescaler)
-- [target SCL toggle rate] issue 6 (config/targets.tcl): the extracted wsd_scl_div2 dividing a sine at >= 10 GHz at typ and >= 8 GHz at slow into its rated load; reached 7.93 / 7.06 GHz by §4 (version 3) on the extraction that counts each junction once (wsd_scl_latch as a divide-by-2 8.02 / 7.10 GHz; cells/<cell>/table.md, make, 2026-12-18; the version 2 reading on the double-counting extraction had said 6.99 / 6.39 and 7.24 / 6.58); no point of the sizing sweep (cells/wsd_scl_latch/sweep.md, version 2 readings) reaches the targets while its swing and tail current meet theirs — not met: with I_B*R_L fixed at 0.40 V (§4) the pairs need gm/I_D near 10 /V for gain, so device capacitance per unit of current is fixed, and the stacked CML levels (clock and data high at VDD) leave the slow corner 1.08 V for three devices
+- [target SCL toggle rate] issue 6 (config/targets.tcl): the extracted wsd_scl_div2 dividing a sine at >= 10 GHz at typ and >= 8 GHz at slow into its rated load; reached 7.93 / 7.06 GHz by §4 (version 3) on the extraction that counts each junction once (wsd_scl_latch as a divide-by-2 8.02 / 7.10 GHz; cells/<cell>/table.md, make, 2026-12-18); no point of the sizing sweep (cells/wsd_scl_latch/sweep.md, version 2 readings) reaches the targets while its swing and tail current meet theirs — not met: with I_B*R_L fixed at 0.40 V (§4) the pairs need gm/I_D near 10 /V for gain, so device capacitance per unit of current is fixed, and the stacked CML levels (clock and data high at VDD) leave the slow corner 1.08 V for three devices
 - [figure SCL sizing sweep by version 3] the sizing sweep that chose the default (cells/wsd_scl_latch/sweep.md, issue 6, 2026-12-17) judged each point by the version 2 reading (one sample a period) on the hierarchical extraction that counted the master latch's junctions twice; it has not been rerun with §4 version 3's judge and the flattened extraction, so its figures and the choice of v2 rest on the old reading — not rerun (22 points, two corners each: about an hour of one core)
 - [target SCL clock pair steering] issue 6: a clock pair that steers the whole tail current at the §4 clock amplitude; in the static states of the default wsd_scl_latch (schematic, op) the off side of the clock pair carries 3.2 % of the tail at typ and 7.4 % at slow (it was 9 % at typ before) — not met: its gate sits at VDD - 0.4 V and the tail node at 0.2-0.35 V, so the off device keeps about 0.45 V of V_GS; a lower clock common mode or a level shift is outside §4's bench levels
 - [target SCL interdigitated pairs] issue 6: the pairs drawn interdigitated or common-centroid; the clock pair is common centroid (CK CK CKN CKN CKN CKN CK CK), the tracking and hold pairs are mirror images about the cell's centre line (each device two fingers round a shared drain), not interdigitated — not built: in one row an interdigitated or common-centroid tracking pair puts Q's and QN's drains in outer and inner regions of different size, which breaks the Q/QN capacitance match (1.1 % now); a two-row cross-quad is not drawn yet

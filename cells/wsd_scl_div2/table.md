@@ -13,7 +13,7 @@ Nodes joined only by capacitance, tied to ground by 1 TOhm in the slow_1p08V_125
 
 Tail current error: each static state's supply current over the 2 device(s) on the bias port, against I_B (tail / I_B - 1), the larger in magnitude of the two states.
 
-Maximum toggle rate (whetstone-div specification, §4, version 3): the highest frequency of a sine clock at which the cell itself (cells/wsd_scl_div2/stimulus.tcl) divides correctly. Sine clock at the CML levels, starting low; the outputs start in the Verilog model's state; 12 warm-up periods, then 32 counted input periods, each from a rising clock crossing (where the model's output changes) to the next; time step a 200th of the period. Divides correctly (§4, version 3): in every counted period V(Q) - V(QN) crosses zero exactly where and in the direction the Verilog model's output changes on the same circuit and clock (one crossing a period, alternating), crossings counted with a hysteresis of 10 % of the corner's DC differential value (the larger of its two static states; the band half of it each side of zero), and the amplitude, the least over the output's half-periods of the peak |V(Q) - V(QN)| within each, is at least 50 % of that DC value. Found by bisection between 2 and 40 GHz in 12 steps (resolution 9.28 MHz); the step above it failed: typ_1p20V_25C at 7.938 GHz (amplitude 49.8 % of the DC differential, below 50 %; amplitude 49.79 % of DC; 50.12 % at the rate in the table); slow_1p08V_125C at 7.065 GHz (amplitude 50.0 % of the DC differential, below 50 %; amplitude 49.99 % of DC; 50.40 % at the rate in the table). The output sampled once a period at the clock's minimum (a fixed-phase reading, reported in the results, not judged) is not the verdict.
+Maximum toggle rate (whetstone-div specification, §4, version 3): the highest frequency of a sine clock at which the cell itself (cells/wsd_scl_div2/stimulus.tcl) divides correctly. Sine clock at the CML levels, starting low; the outputs start in the Verilog model's state; 12 warm-up periods, then 32 counted input periods, each from a rising clock crossing (where the model's output changes) to the next; time step a 128th of the period. Divides correctly (§4, version 3): in every counted period V(Q) - V(QN) crosses zero exactly where and in the direction the Verilog model's output changes on the same circuit and clock (one crossing a period, alternating), crossings counted with a hysteresis of 10 % of the corner's DC differential value (the larger of its two static states; the band half of it each side of zero), and the amplitude, the least over the output's half-periods of the peak |V(Q) - V(QN)| within each, is at least 50 % of that DC value. Found by bisection between 2 and 40 GHz in 12 steps (resolution 9.28 MHz); the step above it failed: typ_1p20V_25C at 7.938 GHz (amplitude 49.8 % of the DC differential, below 50 %; amplitude 49.77 % of DC; 50.11 % at the rate in the table); slow_1p08V_125C at 7.065 GHz (amplitude 50.0 % of the DC differential, below 50 %; amplitude 49.97 % of DC; 50.39 % at the rate in the table). The output sampled once a period at the clock's minimum (a fixed-phase reading, reported in the results, not judged) is not the verdict.
 
 Cross-check: each figure in the table was compared with an independent ngspice bench on the same netlist and corner (flow/sim/crosscheck_scl.tcl: settled levels of one copy per static state in a transient, mean supply current over the same windows, clock-to-output from single-event benches as the mean of the single-ended 50 % crossings of the two outputs, the maximum toggle rate by re-simulating on both sides of its bracket) and agreed within 5 % (swing), 5 % (supply current), 15 % or 3 ps, whichever is larger (clock-to-output) and 1 % (maximum toggle rate: passes at the table's rate less 1 %, fails at the failing frequency plus 1 %, the table's bracket at most 1 % wide). Its values: typ_1p20V_25C swing 0.383 V, supply 1516.0 uA, clock-to-output 61.8 / 61.9 ps, toggle rate passes at 7.849 GHz (amplitude 52.8 % of DC), fails at 8.017 GHz (46.7 %); slow_1p08V_125C swing 0.387 V, supply 1538.7 uA, clock-to-output 63.2 / 63.3 ps, toggle rate passes at 6.986 GHz (amplitude 53.3 % of DC), fails at 7.136 GHz (46.6 %).
 Its toggle bench has its own deck, sources (behavioural cosine sources), time step, a VBIAS source per point, expected bits from its own pattern rather than the model, and the output starting in the other state; it judges by the same judge of §4's "divides correctly" (flow/sim/scl_lib.tcl: divide_events, divide_verdict). At the table's bracket itself (information only, not gated): typ_1p20V_25C passed at the rate in the table (50.10 %) and failed at the failing frequency (49.76 %); slow_1p08V_125C passed at the rate in the table (50.38 %) and failed at the failing frequency (49.97 %).
@@ -40,7 +40,7 @@ At typ_1p20V_25C, slow_1p08V_125C the cross-check's rise and fall delays differ 
 | typ_1p20V_25C | 2.877 | 5.753 | 153.3 | 40.1 |
 | slow_1p08V_125C | 2.725 | 5.450 | 128.8 | 33.3 |
 
-Input sensitivity (whetstone-div specification, §4, version 3): the least sine amplitude per side at which the cell divides correctly, at the listed clock frequencies (0.5, 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16, 18, 20 GHz; cells/wsd_scl_div2/stimulus.tcl) up to each corner's maximum toggle rate in the table above and at that rate. Each run is the maximum toggle rate's (flow/sim/sensitivity_bench.tcl with scl_lib.tcl's judge of §4's "divides correctly", toggle_judge): the same circuit, a sine clock about the CML common mode with the amplitude per side under test, the outputs started in the Verilog model's state, 12 warm-up periods, then 32 counted periods, time step a 200th of the period; it divides correctly when in every counted period V(Q) - V(QN) crosses zero exactly where and in the direction the model's output changes (hysteresis 10 % of the corner's DC differential) and the least half-period peak of |V(Q) - V(QN)| is at least 50 % of that DC differential. Per frequency one run at the §4 amplitude of 200 mV; when it passes, a bisection in (0, 200 mV] in 6 steps (resolution 3.125 mV; the amplitude 3.125 mV below each figure failed). A frequency that fails at 200 mV is reported as not dividing at the §4 amplitude: typ_1p20V_25C at 0.5 GHz; slow_1p08V_125C at 0.5, 1 GHz. Least amplitude over the frequencies: typ_1p20V_25C 34.38 mV at 6 GHz; slow_1p08V_125C 40.62 mV at 5 GHz.
+Input sensitivity (whetstone-div specification, §4, version 3): the least sine amplitude per side at which the cell divides correctly, at the listed clock frequencies (0.5, 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16, 18, 20 GHz; cells/wsd_scl_div2/stimulus.tcl) up to each corner's maximum toggle rate in the table above and at that rate. Each run is the maximum toggle rate's (flow/sim/sensitivity_bench.tcl with scl_lib.tcl's judge of §4's "divides correctly", toggle_judge): the same circuit, a sine clock about the CML common mode with the amplitude per side under test, the outputs started in the Verilog model's state, 12 warm-up periods, then 32 counted periods, time step a 128th of the period; it divides correctly when in every counted period V(Q) - V(QN) crosses zero exactly where and in the direction the model's output changes (hysteresis 10 % of the corner's DC differential) and the least half-period peak of |V(Q) - V(QN)| is at least 50 % of that DC differential. Per frequency one run at the §4 amplitude of 200 mV; when it passes, a bisection in (0, 200 mV] in 6 steps (resolution 3.125 mV; the amplitude 3.125 mV below each figure failed). A frequency that fails at 200 mV is reported as not dividing at the §4 amplitude: typ_1p20V_25C at 0.5 GHz; slow_1p08V_125C at 0.5, 1 GHz. Least amplitude over the frequencies: typ_1p20V_25C 34.38 mV at 6 GHz; slow_1p08V_125C 40.62 mV at 5 GHz.
 
 Self-oscillation: CK = CKN = the common mode (no input), the outputs started in the model's state, a transient of 120 periods of the corner's maximum toggle rate (time step a 100th of that period); the frequency from the rising zero crossings of V(Q) - V(QN) (hysteresis 5 % of the DC differential) over 16 periods after 8 warm-up periods, the amplitude the least half peak-to-peak over those periods; a run whose last quarter spans less than twice the hysteresis does not oscillate. The input frequency column is twice the output's (the clock frequency it divides to).
 

@@ -13,7 +13,7 @@ Nodes joined only by capacitance, tied to ground by 1 TOhm in the slow_1p08V_125
 
 Tail current error: each static state's supply current over the 1 device(s) on the bias port, against I_B (tail / I_B - 1), the larger in magnitude of the two states.
 
-Maximum toggle rate (whetstone-div specification, §4, version 3): the highest frequency of a sine clock at which 2 copies of the cell wired as a divide-by-2 (cells/wsd_scl_latch/stimulus.tcl) divides correctly. Sine clock at the CML levels, starting low; the outputs start in the Verilog model's state; 12 warm-up periods, then 32 counted input periods, each from a rising clock crossing (where the model's output changes) to the next; time step a 200th of the period. Divides correctly (§4, version 3): in every counted period V(Q) - V(QN) crosses zero exactly where and in the direction the Verilog model's output changes on the same circuit and clock (one crossing a period, alternating), crossings counted with a hysteresis of 10 % of the corner's DC differential value (the larger of its two static states; the band half of it each side of zero), and the amplitude, the least over the output's half-periods of the peak |V(Q) - V(QN)| within each, is at least 50 % of that DC value. Found by bisection between 2 and 40 GHz in 12 steps (resolution 9.28 MHz); the step above it failed: typ_1p20V_25C at 8.030 GHz (amplitude 49.9 % of the DC differential, below 50 %; amplitude 49.94 % of DC; 50.27 % at the rate in the table); slow_1p08V_125C at 7.112 GHz (amplitude 49.8 % of the DC differential, below 50 %; amplitude 49.82 % of DC; 50.18 % at the rate in the table). The output sampled once a period at the clock's minimum (a fixed-phase reading, reported in the results, not judged) is not the verdict.
+Maximum toggle rate (whetstone-div specification, §4, version 3): the highest frequency of a sine clock at which 2 copies of the cell wired as a divide-by-2 (cells/wsd_scl_latch/stimulus.tcl) divides correctly. Sine clock at the CML levels, starting low; the outputs start in the Verilog model's state; 12 warm-up periods, then 32 counted input periods, each from a rising clock crossing (where the model's output changes) to the next; time step a 128th of the period. Divides correctly (§4, version 3): in every counted period V(Q) - V(QN) crosses zero exactly where and in the direction the Verilog model's output changes on the same circuit and clock (one crossing a period, alternating), crossings counted with a hysteresis of 10 % of the corner's DC differential value (the larger of its two static states; the band half of it each side of zero), and the amplitude, the least over the output's half-periods of the peak |V(Q) - V(QN)| within each, is at least 50 % of that DC value. Found by bisection between 2 and 40 GHz in 12 steps (resolution 9.28 MHz); the step above it failed: typ_1p20V_25C at 8.030 GHz (amplitude 49.9 % of the DC differential, below 50 %; amplitude 49.92 % of DC; 50.25 % at the rate in the table); slow_1p08V_125C at 7.112 GHz (amplitude 49.8 % of the DC differential, below 50 %; amplitude 49.80 % of DC; 50.16 % at the rate in the table). The output sampled once a period at the clock's minimum (a fixed-phase reading, reported in the results, not judged) is not the verdict.
 
 Cross-check: each figure in the table was compared with an independent ngspice bench on the same netlist and corner (flow/sim/crosscheck_scl.tcl: settled levels of one copy per static state in a transient, mean supply current over the same windows, clock-to-output from single-event benches as the mean of the single-ended 50 % crossings of the two outputs, the maximum toggle rate by re-simulating on both sides of its bracket) and agreed within 5 % (swing), 5 % (supply current), 15 % or 3 ps, whichever is larger (clock-to-output) and 1 % (maximum toggle rate: passes at the table's rate less 1 %, fails at the failing frequency plus 1 %, the table's bracket at most 1 % wide). Its values: typ_1p20V_25C swing 0.383 V, supply 752.2 uA, clock-to-output 53.6 / 53.6 ps, toggle rate passes at 7.941 GHz (amplitude 52.9 % of DC), fails at 8.111 GHz (46.9 %); slow_1p08V_125C swing 0.403 V, supply 762.6 uA, clock-to-output 53.8 / 53.9 ps, toggle rate passes at 7.032 GHz (amplitude 52.8 % of DC), fails at 7.183 GHz (46.9 %).
 Its toggle bench has its own deck, sources (behavioural cosine sources), time step, a VBIAS source per point, expected bits from its own pattern rather than the model, and the output starting in the other state; it judges by the same judge of §4's "divides correctly" (flow/sim/scl_lib.tcl: divide_events, divide_verdict). At the table's bracket itself (information only, not gated): typ_1p20V_25C passed at the rate in the table (50.24 %) and failed at the failing frequency (49.91 %); slow_1p08V_125C passed at the rate in the table (50.15 %) and failed at the failing frequency (49.79 %).
