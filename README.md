@@ -109,6 +109,26 @@ stimulus and the Verilog model.
 
 `.ci/run` installs the Debian packages it uses (make, tcl, patch,
 diffutils, gnuplot-nox), checks every tool, runs `make test` and prints the unmet list.
+
+CI time (whetstone-div specification, §8: 60 minutes on a machine of 2
+cores; `ci_minutes_max` in `config/limits.tcl`, checked by
+`flow/ci_time.sh` as `.ci/run`'s last step). `make test` builds every cell
+from source once (the shared build, `make all` on a clean copy) and the
+test files read that build; then they run two at a time on 2 cores. A
+clean clone with the shared folder beside it took 1686 s on 2 cores of
+this project's machine (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run`, 2026-12-18, commit 10755df: the shared build 1005 s, the test
+files 681 s; 1515 passed, 0 failed), 47 % of the limit: a 2-core machine
+up to about 2.1 times slower than this one at that hour fits. That is a
+reading of one machine at one time, not a property of the project: one
+ngspice run of the benches took 6.5 s here in the morning and 8.3 s in the
+afternoon of the same day, and the 2.0 GHz Xeon of issue 29 took 2.3
+times as long as this machine for the commit before (3857 s against
+1694 s, its run going over the limit). By those two ratios that machine
+would take about 50 minutes for this commit: an estimate, not a run. On a
+machine slower still `.ci/run` fails its time gate, saying so; the
+project has no remedy left short of building less than every cell, which
+§8 asks for.
 The environment must give `PDK_ROOT` (the folder that holds `ihp-sg13g2`)
 and `PYTHON_EXE` (a Python with the `klayout` module; `python3` is used when
 it is unset). The project sets `PDK=ihp-sg13g2` itself, whatever the
