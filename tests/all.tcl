@@ -77,6 +77,7 @@ if {$needs_build} {
     # kept as a failed one: the files that read it fail, naming it.
     if {[catch {::wsd::sandbox::make_shared_build} shared]} { set shared [list "" 99 "the shared build did not run: $shared"] }
     set result [file join $::wsd::root build tests shared_build.tcl]
+    file mkdir [file dirname $result]
     set out [open $result w]; puts -nonewline $out $shared; close $out
     set ::env(WSD_SHARED_BUILD) $result
     puts "==== shared build took [expr {[clock seconds] - $start}] s, make exit [lindex $shared 1]"

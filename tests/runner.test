@@ -79,6 +79,26 @@ test b1 {} -body {::wsd::sandbox::copy_built x} -result {}"]]
         [lindex [split [string trim $out] \n] end]
 } -result {1 1 1 {0 passed, 1 failed, 0 skipped}}
 
+test runner-standalone-build "a test file run on its own makes the shared build itself, once, and the processes it starts read that one (WSD_SHARED_BUILD) instead of making another" -body {
+    set root [::wsd::runnertest::project standalone {}]
+    foreach d {cells config flow lib} { file mkdir [file join $root $d] }
+    set f [open [file join $root Makefile] w]; puts $f "all:\n\t@echo made >> \$(CURDIR)/../../made.txt"; close $f
+    set script [file join $root alone.tcl]
+    set f [open $script w]
+    puts $f [list namespace eval ::wsd [list set root $root]]
+    puts $f {source [file join $::wsd::root tests lib sandbox.tcl]
+set copy [::wsd::sandbox::copy_built one]
+set child [exec [info nameofexecutable] << "namespace eval ::wsd {set root $::wsd::root}; source [file join $::wsd::root tests lib sandbox.tcl]; puts \[::wsd::sandbox::copy_built two\]"]
+puts "[lindex [::wsd::sandbox::built] 1] [file exists $copy] [file exists $child]"}
+    close $f
+    set env_saved [array get ::env WSD_SHARED_BUILD]
+    unset -nocomplain ::env(WSD_SHARED_BUILD)
+    set rc [catch {exec [info nameofexecutable] $script 2>@1} out]
+    array set ::env $env_saved
+    set made [file join $root build made.txt]
+    list $rc $out [expr {[file exists $made] ? [llength [split [string trim [exec cat $made]] \n]] : 0}]
+} -result {0 {0 1 1} 1}
+
 test runner-order "one at a time, the longest file of tests/lib/test_times.tcl runs first, one it does not name last; the run's own times then lead" -body {
     set root [::wsd::runnertest::project ordering {a.test {test a1 {} -body {expr 1} -result 1}
         b.test {test b1 {} -body {expr 1} -result 1} c.test {test c1 {} -body {expr 1} -result 1}}]

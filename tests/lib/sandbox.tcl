@@ -70,6 +70,11 @@ proc ::wsd::sandbox::built {} {
         set shared $text
     } else {
         set shared [make_shared_build]
+        # Its result for the processes this one starts (jobs of a generated
+        # Makefile), so that they copy this build instead of making another.
+        set f [file join $::wsd::root build tests shared_build.tcl]
+        set chan [open $f w]; puts -nonewline $chan $shared; close $chan
+        set ::env(WSD_SHARED_BUILD) $f
     }
     return $shared
 }
