@@ -44,7 +44,7 @@ Two commands, from the top of a clone:
 `make -j N` signs the cells off in parallel (N the core count,
 `make -j$(nproc)`; every tool runs one thread). `make row-library` checks
 the row library alone: `row-site` (the SITE LEF equals the template's),
-`row-abut` (the abutment array's DRC) and `row-area` (`lib/area.md`). `make help` lists the targets and the known cells
+`row-abut` (the abutment array's DRC and coverage) and `row-area` (`lib/area.md`). `make help` lists the targets and the known cells
 with their parameters. One step of one cell:
 
     make <step> CELL=<cell> [CELL_PARAMS='<key value ...>']
@@ -308,6 +308,13 @@ Row cells (§3) pass the same gates in their own form:
   right in it, which SYMMETRY X Y lets a placer do: the edge margins are
   the same on both sides, but no DRC run shows such a pair yet). DigiBnd covers every row cell
   (§8.1 of "SG13G2 Layout Rules"), so the deck checks Cnt.c.digibnd there.
+  After its DRC, `flow/klayout/check_row_abut.py` reads the array's GDS
+  back and holds it against the descriptions' row cells, not against the
+  list make gave the array's generator: rows from y = 0 alternately
+  mirrored, every cell abutted, each row between taps, every row cell
+  placed and every ordered pair of tapless cells as TAP A B TAP;
+  `tests/signoff.test` plants the case
+  c-abut-coverage (a Makefile that leaves the first row cell out).
 - LVS: both decks on the frame's GDS, the one DRC reads (Magic extracts it
   by reading that GDS back), against the frame's schematic: the cell's CDL
   instantiated by position with the description's port order, so a port
