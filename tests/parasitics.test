@@ -135,6 +135,63 @@ test parasitics-bad-arguments {no, one or three arguments: exit 2 with the usage
     set res
 } -result {2 1 2 1 2 1}
 
+# The reference extraction's own refusals (flow/magic/reference_pex.tcl),
+# each in a run folder of its own: Magic's gds read and load do not fail on
+# a missing or garbled file, so the script asks itself.
+namespace eval ::wsd::parasitics_test {
+    # {exit reason} of the reference extraction in run folder NAME holding
+    # FILES {name text}, with ENV; the folder's path reads WORK.
+    proc reference {name envs {files {}}} {
+        variable work
+        set dir [file join $work ref_$name]
+        file delete -force $dir
+        file mkdir $dir
+        foreach {f text} $files { set c [open [file join $dir $f] w]; puts -nonewline $c $text; close $c }
+        set here [pwd]
+        cd $dir
+        lassign [run env {*}$envs magic -dnull -noconsole \
+            -rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc] \
+            [file join $::wsd::root flow magic reference_pex.tcl]] rc out
+        cd $here
+        list $rc [string map [list $dir WORK] [lindex [regexp -inline -line {^reference_pex: .*$} $out] 0]]
+    }
+}
+test parasitics-reference-refusals {the reference extraction fails, naming why, with no layout named, a GDS without its top, a missing GDS, a garbled GDS (no top cell in it), no .mag, a garbled .mag and a layout with no device (each extracts nothing to compare with)} -body {
+    set c [open [::wsd::parasitics_test::case metal_only.mag] r]; set metal [read $c]; close $c
+    set res {}
+    foreach {name envs files} [list \
+        none {} {} \
+        no_top {WSD_GDS=x.gds} {} \
+        no_gds {WSD_GDS=none.gds WSD_TOP=x} {} \
+        garbled_gds {WSD_GDS=bad.gds WSD_TOP=x} {bad.gds "not a stream file\n"} \
+        no_mag {WSD_CELL=none} {} \
+        garbled_mag {WSD_CELL=bad} {bad.mag "garbage\n"} \
+        no_device {WSD_CELL=metal_only} [list metal_only.mag $metal]] {
+        lappend res $name {*}[::wsd::parasitics_test::reference $name $envs $files]
+    }
+    join $res \n
+} -result {none
+1
+reference_pex: set WSD_GDS and WSD_TOP (a row cell's GDS) or WSD_CELL (a .mag in the run folder)
+no_top
+1
+reference_pex: WSD_GDS given without WSD_TOP
+no_gds
+1
+reference_pex: no readable GDS none.gds
+garbled_gds
+1
+reference_pex: bad.gds holds no cell x
+no_mag
+1
+reference_pex: no none.mag in WORK
+garbled_mag
+1
+reference_pex: Magic wrote no reference.spice for bad
+no_device
+1
+reference_pex: the extraction of metal_only holds no device: the layout did not read}
+
 test parasitics-flow-passes {unpatched, make pex passes the gate on the real layouts, a row cell's frame and an SCL cell, and leaves its verdict} -body {
     variable row_cell
     variable scl_cell

@@ -254,15 +254,19 @@ test ranges-grid-value-refused {a value that the steps allow but whose device st
     list $rc [string match "*parameters 'clk_w 30.0' draw MMC1 W/ng (ng 4) = 7.5025 um; MMC2 W/ng (ng 4) = 7.5025 um, off the kit's 0.005 um grid: not drawable*" $out] $rc2 $out2
 } -result {1 1 0 clk_w-30.02}
 
-test ranges-grid-generator-refuses {deliberate test bug (tests/cases/ranges/grid_check_removed.patch, on a sandbox copy): with the reader's grid checks off and the old 0.01 um step, clk_w 1.21 reaches the generator, which refuses a finger off the grid instead of drawing it rounded; 1.22 draws} -body {
+test ranges-grid-generator-refuses {deliberate test bug (tests/cases/ranges/grid_check_removed.patch, on a sandbox copy): with the reader's grid checks off and the old 0.01 um step, clk_w 1.21 reaches the generator, which refuses a finger off the grid instead of drawing it rounded, and so does a tail length of 0.501 um; 1.22 draws} -body {
     set b [::wsd::sandbox::copy ranges/grid_generator]
     ::wsd::sandbox::patch $b [file join $::wsd::root tests cases ranges grid_check_removed.patch]
     lassign [::wsd::sandbox::make $b layout CELL=wsd_scl_latch {CELL_PARAMS=clk_w 1.21}] rc out
     set log [file join $b build wsd_scl_latch clk_w-1.21 layout draw.log]
     set text [expr {[file exists $log] ? [read_file $log] : ""}]
+    lassign [::wsd::sandbox::make $b layout CELL=wsd_scl_latch {CELL_PARAMS=tail_l 0.501}] rc3 out3
+    set log3 [file join $b build wsd_scl_latch tail_l-0.501 layout draw.log]
+    set text3 [expr {[file exists $log3] ? [read_file $log3] : ""}]
     lassign [::wsd::sandbox::make $b layout CELL=wsd_scl_latch {CELL_PARAMS=clk_w 1.22}] rc2 out2
-    list [expr {$rc != 0}] [expr {[string first "finger width 0.3025 um is off the kit's 0.005 um grid" "$out$text"] >= 0}] $rc2
-} -result {1 1 0}
+    list [expr {$rc != 0}] [expr {[string first "finger width 0.3025 um is off the kit's 0.005 um grid" "$out$text"] >= 0}] \
+        [expr {$rc3 != 0}] [expr {[string first "gate length 0.501 um is off the kit's 0.005 um grid" "$out3$text3"] >= 0}] $rc2
+} -result {1 1 1 1 0}
 
 test ranges-grid-drawn-matches {four-finger widths one step off their defaults (wsd_scl_latch clk_w 1.22 and tail_w 60.02, one layout) pass DRC and both LVS decks: the drawn W is the schematic's} -body {
     set b [::wsd::sandbox::copy ranges/grid_drawn]

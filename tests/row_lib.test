@@ -13,6 +13,7 @@ if {![info exists ::wsd::root]} {set ::wsd::root [file normalize [file dirname [
 source [file join $::wsd::root flow cell describe.tcl]
 source [file join $::wsd::root config row_template.tcl]
 source [file join $::wsd::root flow row kit_equivalents.tcl]
+source [file join $::wsd::root tests lib sandbox.tcl]
 
 namespace eval ::wsd::rowlib {
     variable dir [file join $::wsd::root build tests row_lib]
@@ -281,6 +282,40 @@ test row-abut-coverage-no-tap-end "a row whose last tap is gone fails" -body {
     lassign [::wsd::rowlib::check_abut [::wsd::rowlib::edited drop 0 [expr {3 * $::wsd::rowlib::n_row}]]] rc out
     list $rc [string match "*row 0 does not start and end with $::wsd::row::tap_cell*" $out]
 } -result {1 1}
+
+test row-abut-coverage-placement-kinds "an instance array, an instance whose cell has no DigiBnd and a top with no instance each fail, named (the check reads each placed cell's own box)" -body {
+    set res {}
+    lassign [::wsd::rowlib::check_abut [::wsd::rowlib::edited repeat 0 1]] rc out
+    lappend res $rc [string match "*an instance array of *every cell is placed on its own here*" $out]
+    lassign [::wsd::rowlib::check_abut [::wsd::rowlib::edited bare 0 1 wsd_bare]] rc out
+    lappend res $rc [string match "*instance of wsd_bare has no DigiBnd 16/0*" $out]
+    lassign [::wsd::rowlib::check_abut [::wsd::rowlib::edited empty]] rc out
+    lappend res $rc [string match "*wsd_rows_abut holds no instance*" $out]
+} -result {1 1 1 1 1 1}
+
+test row-abut-coverage-expectation-unread "the check's own expectation that cannot be read fails it: no tclsh on PATH, a description that does not read, a template that does not load, a template tap that is not a row cell, a template that gives other than one tap and one height (sandbox copies of the flow)" -body {
+    set res {}
+    set py $::env(PYTHON_EXE)
+    set saved $::env(PATH)
+    set ::env(PATH) [::wsd::sandbox::path_without tclsh]
+    set rc [catch {exec $py [file join $::wsd::root flow klayout check_row_abut.py] $::wsd::rowlib::full_array wsd_rows_abut 2>@1} out]
+    set ::env(PATH) $saved
+    lappend res $rc [string match "*FAIL: cannot run tclsh*" $out]
+    foreach {name file from to text} {
+        description cells/wsd_inv_1/cell.tcl "kind row_logic" "kind nokit_kind" "the descriptions did not read"
+        template config/row_template.tcl "namespace eval ::wsd::row" "error nokit_template; namespace eval ::wsd::row" "tclsh failed"
+        tap config/row_template.tcl "variable tap_cell wsd_tap" "variable tap_cell nokit_tap" "the template's tap cell nokit_tap is not a row cell of the descriptions"
+        two_taps config/row_template.tcl "variable tap_cell wsd_tap" "variable tap_cell {wsd_tap nokit_tap}" "the row template * gave *, not its tap cell and row height"} {
+        set b [::wsd::sandbox::copy row_lib_expect_$name]
+        set path [file join $b $file]
+        set t [::wsd::rowlib::slurp $path]
+        if {[string first $from $t] < 0} { lappend res "$name: no '$from' in $file"; continue }
+        ::wsd::rowlib::spit $path [string map [list $from $to] $t]
+        set rc [catch {exec $py [file join $b flow klayout check_row_abut.py] $::wsd::rowlib::full_array wsd_rows_abut 2>@1} out]
+        lappend res $rc [string match "*FAIL: $text*" $out]
+    }
+    set res
+} -result {1 1 1 1 1 1 1 1 1 1}
 
 test row-abut-coverage-unreadable "a missing array, a file that is not GDS and a GDS without the top cell each fail, named" -body {
     set res {}

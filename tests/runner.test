@@ -99,6 +99,24 @@ puts "[lindex [::wsd::sandbox::built] 1] [file exists $copy] [file exists $child
     list $rc $out [expr {[file exists $made] ? [llength [split [string trim [exec cat $made]] \n]] : 0}]
 } -result {0 {0 1 1} 1}
 
+test runner-shared-build-result-unread "a shared build result the runner names (WSD_SHARED_BUILD) that is missing or garbled fails the test that reads it, named" -body {
+    set root [::wsd::runnertest::project result {}]
+    set script [file join $root read.tcl]
+    set f [open $script w]
+    puts $f [list namespace eval ::wsd [list set root $root]]
+    puts $f {source [file join $::wsd::root tests lib sandbox.tcl]
+if {[catch {::wsd::sandbox::copy_built x} m]} { puts $m; exit 1 }}
+    close $f
+    set garbled [file join $root garbled.tcl]
+    set f [open $garbled w]; puts $f "one \{two"; close $f
+    set res {}
+    foreach {name path text} [list missing [file join $root none.tcl] "*shared build result * cannot be read*" garbled $garbled "*shared build result * is garbled*"] {
+        set rc [catch {exec env WSD_SHARED_BUILD=$path [info nameofexecutable] $script 2>@1} out]
+        lappend res $name $rc [string match $text $out]
+    }
+    set res
+} -result {missing 1 1 garbled 1 1}
+
 test runner-order "one at a time, the longest file of tests/lib/test_times.tcl runs first, one it does not name last; the run's own times then lead" -body {
     set root [::wsd::runnertest::project ordering {a.test {test a1 {} -body {expr 1} -result 1}
         b.test {test b1 {} -body {expr 1} -result 1} c.test {test c1 {} -body {expr 1} -result 1}}]
@@ -110,14 +128,14 @@ test runner-order "one at a time, the longest file of tests/lib/test_times.tcl r
     list $rc [lmap {- x} $first {set x}] $rc2 [lmap {- x} [regexp -all -inline {==== ([abc]).test took} $out2] {set x}]
 } -result {0 {b a c} 0 {c a b}}
 
-test runner-bad-options "an unknown option or a -jobs that is not a positive count exits 2; no matching file exits 1" -body {
+test runner-bad-options "an unknown option, a -jobs that is not a positive count or a -worker without -counts exits 2; no matching file exits 1" -body {
     set root [::wsd::runnertest::project options [list pass.test [dict get $::wsd::runnertest::files pass.test]]]
     set res {}
-    foreach a {{-nokit 1} {-jobs 0} {-jobs two}} {
+    foreach a [list {-nokit 1} {-jobs 0} {-jobs two} [list -worker [file join $root tests pass.test]]] {
         lappend res [lindex [::wsd::runnertest::run $root {*}$a] 0]
     }
     lassign [::wsd::runnertest::run $root -file none*.test] rc out
     lappend res $rc [string match "*no test files match none*.test*" $out]
-} -result {2 2 2 1 1}
+} -result {2 2 2 2 1 1}
 
 if {![info exists ::wsd::in_runner]} {cleanupTests}

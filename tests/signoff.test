@@ -45,10 +45,11 @@ namespace eval ::wsd::signoff {
         variable tool_steps
         lmap s $tool_steps { if {[string first $s $out] < 0} continue; set s }
     }
-    proc same_file {rel} {
-        variable dir
+    # The committed REL and its copy in the build (or in the copy IN).
+    proc same_file {rel {in ""}} {
+        if {$in eq ""} { set in [set [namespace current]::dir] }
         set a [file join $::wsd::root $rel]
-        set b [file join $dir $rel]
+        set b [file join $in $rel]
         expr {[file exists $b] && [exec cat $a] eq [exec cat $b]}
     }
 }
@@ -201,10 +202,8 @@ test signoff-bench-edit-reruns-sim-row "editing the row bench reruns $::wsd::sig
     after 1100
     set f [open [file join $dir flow sim row_bench.tcl] a]; puts $f "# edited by tests/signoff.test"; close $f
     lassign [::wsd::sandbox::make $dir signoff CELL=$cell] rc out
-    set a [file join $::wsd::root cells $cell table.md]
-    set b [file join $dir cells $cell table.md]
     list $rc [::wsd::signoff::ran $out] [llength [regexp -all -inline "row_bench.tcl --cell $cell " $out]] \
-        [expr {[exec cat $a] eq [exec cat $b]}]
+        [::wsd::signoff::same_file cells/$cell/table.md $dir]
 } -result [list 0 {row_bench.tcl crosscheck_row.tcl write_row_table.tcl} [llength [dict get $::wsd::limits row_sim_corners]] 1]
 
 if {![info exists ::wsd::in_runner]} {cleanupTests}

@@ -38,7 +38,10 @@ def fail(msg):
 
 
 def tcl(script):
-    """Standard output of tclsh running SCRIPT; fails on any error."""
+    """Standard output of tclsh running SCRIPT; fails on any error (tclsh
+    reading a script from its input goes on after an error and exits 0, so
+    the script is caught and exits 1 itself)."""
+    script = f"if {{[catch {{\n{script}\n}} msg]}} {{ puts stderr $msg; exit 1 }}\n"
     try:
         out = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=False)
     except OSError as e:
@@ -61,7 +64,10 @@ def expected():
             fail(f"the descriptions did not read: {out.stderr.strip()}")
         cells.update(out.stdout.split())
     template = os.path.join(ROOT, "config", "row_template.tcl")
-    tap, height = tcl(f"source {{{template}}}\nputs $::wsd::row::tap_cell\nputs [::wsd::row::value height]\n").split()
+    values = tcl(f"source {{{template}}}\nputs $::wsd::row::tap_cell\nputs [::wsd::row::value height]").split()
+    if len(values) != 2:
+        fail(f"the row template {template} gave {values}, not its tap cell and row height")
+    tap, height = values
     if tap not in cells:
         fail(f"the template's tap cell {tap} is not a row cell of the descriptions")
     return sorted(cells), tap, float(height)

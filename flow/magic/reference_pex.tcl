@@ -22,8 +22,11 @@ proc reference_fail {msg} {
 if {[info exists ::env(WSD_GDS)]} {
     if {![info exists ::env(WSD_TOP)]} { reference_fail "WSD_GDS given without WSD_TOP" }
     set top $::env(WSD_TOP)
-    if {[catch {gds read $::env(WSD_GDS)} msg]} { reference_fail "cannot read $::env(WSD_GDS): $msg" }
-    # load would make an empty cell of a name the GDS lacks
+    # gds read and load report a missing or garbled file without an error:
+    # a missing file is asked here, a garbled one ends without the top cell
+    # (load would make an empty cell of a name the GDS lacks).
+    if {![file readable $::env(WSD_GDS)]} { reference_fail "no readable GDS $::env(WSD_GDS)" }
+    gds read $::env(WSD_GDS)
     if {[lsearch -exact [cellname list allcells] $top] < 0} { reference_fail "$::env(WSD_GDS) holds no cell $top" }
 } elseif {[info exists ::env(WSD_CELL)]} {
     set top $::env(WSD_CELL)
@@ -31,7 +34,7 @@ if {[info exists ::env(WSD_GDS)]} {
 } else {
     reference_fail "set WSD_GDS and WSD_TOP (a row cell's GDS) or WSD_CELL (a .mag in the run folder)"
 }
-if {[catch {load $top -silent} msg]} { reference_fail "cannot load $top: $msg" }
+load $top -silent
 select top cell
 
 # A flat copy of the top cell, whatever hierarchy the layout holds: every
@@ -41,7 +44,6 @@ set flat wsd_reference_flat
 flatten $flat
 load $flat
 select top cell
-if {[cellname list children $flat] ne ""} { reference_fail "$flat still holds instances after flatten" }
 
 extract do local
 extract all
@@ -49,4 +51,10 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice -p . -o reference.spice
+# A layout that read as nothing (a garbled .mag loads as an empty cell)
+# extracts no device: that is no reference.
+if {[catch {open reference.spice r} chan]} { reference_fail "Magic wrote no reference.spice for $top" }
+set text [read $chan]
+close $chan
+if {![regexp -line {^[XM]\S*\s} $text]} { reference_fail "the extraction of $top holds no device: the layout did not read" }
 quit -noprompt

@@ -6,6 +6,9 @@ usage: $PYTHON_EXE edit_array.py IN.gds OUT.gds TOP CHANGE [ARG ...]
   upright ROW       place every instance of row ROW unmirrored, same box
   shift ROW NM      move every instance of row ROW up by NM nm
   rename ROW K NAME the K-th instance of row ROW becomes a copy of its cell named NAME
+  bare ROW K NAME   the same, the copy without its DigiBnd (16/0)
+  repeat ROW K      the K-th instance of row ROW becomes a 1 x 2 instance array
+  empty             every instance removed
 """
 import sys
 
@@ -25,6 +28,11 @@ def main(argv):
         box = inst.cell.bbox_per_layer(bnd).transformed(inst.trans)
         rows.setdefault(box.bottom, []).append((box.left, inst))
     ordered = [sorted(rows[y], key=lambda p: p[0]) for y in sorted(rows)]
+    if change == "empty":
+        for inst in list(top.each_inst()):
+            inst.delete()
+        layout.write(out)
+        return
     row = [inst for _, inst in ordered[int(args[0])]]
     if change == "drop":
         row[int(args[1])].delete()
@@ -35,11 +43,18 @@ def main(argv):
     elif change == "shift":
         for inst in row:
             inst.trans = db.Trans(db.Vector(0, int(args[1]))) * inst.trans
-    elif change == "rename":
+    elif change in ("rename", "bare"):
         inst = row[int(args[1])]
         copy = layout.create_cell(args[2])
         copy.copy_tree(inst.cell)
+        if change == "bare":
+            copy.clear(bnd)
         inst.cell_index = copy.cell_index()
+    elif change == "repeat":
+        inst = row[int(args[1])]
+        box = inst.cell.bbox_per_layer(bnd)
+        top.insert(db.CellInstArray(inst.cell_index, inst.trans, db.Vector(box.width(), 0), db.Vector(0, 0), 2, 1))
+        inst.delete()
     else:
         sys.exit(f"edit_array: unknown change {change}")
     layout.write(out)
